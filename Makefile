@@ -1,0 +1,34 @@
+# ALCUB build and checks
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all check test signoff top clean
+
+all: build/gmid/stamp build/alcub_cal_cosim.so
+
+# gm/ID tables from the kit
+build/gmid/stamp: alcub/gmid.py
+	$(PYTHON) -m alcub.gmid build/gmid
+	touch $@
+
+sizing: build/gmid/stamp
+	$(PYTHON) -m alcub.sizing build/gmid
+
+include rtl/rtl.mk
+
+# whole circuit at typical, with its plot
+top: all
+	signoff sim signoff/alcub.toml top --corner tt --out build/top
+	$(PYTHON) -m alcub.plot_top build/top/spec/top/tt/top.dat build/top/top.png
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,20 @@
+* ALCUB top: wiring of the five leaf cells
+.subckt alcub VDD VSS VIN VCM VOUT IREF CAL AZ PHB DETEN T5 T4 T3 T2 T1 T0 DOUT
+xbias VDD VSS IREF vbn vbnc vbp vbpc vbt vbd alcub_bias
+xsw VDD VSS VIN VCM VOUT inp inn CAL PHB alcub_sw
+xota VDD VSS inp inn VOUT ta tb vbn vbnc vbp vbpc alcub_ota
+xdac VDD VSS vbt CAL T5 T4 T3 T2 T1 T0 ta tb alcub_trimdac
+xdet VDD VSS VOUT AZ DETEN vbd DOUT alcub_det
+
+* wire estimates
+cw_inp inp VSS 5f
+cw_inn inn VSS 5f
+cw_ta ta VSS 3f
+cw_tb tb VSS 3f
+cw_bias1 vbn VSS 5f
+cw_bias2 vbnc VSS 5f
+cw_bias3 vbp VSS 5f
+cw_bias4 vbpc VSS 5f
+cw_bias5 vbt VSS 3f
+cw_bias6 vbd VSS 3f
+.ends
