@@ -1,0 +1,313 @@
+"""Settling, offset and calibration-sequence figures from ngspice wrdata files."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+LIMIT_US = 40.0
+BAND = 0.01
+STEP_V = 0.3
+STEP_TOLERANCE_V = 0.05
+FLAT_TOLERANCE_V = 0.01
+FLAT_MIN_S = 5e-6
+PRESTEP_S = 20e-6
+MIN_ROWS = 10
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path):
+    if not os.path.isabs(path) and not os.path.exists(path) and os.environ.get("SIGNOFF_DIR"):
+        path = os.path.join(os.environ["SIGNOFF_DIR"], path)
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}")
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+
+    names = [name.lower() for name in lines[0]]
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: non-numeric field")
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: value not finite")
+        rows.append(values)
+    if len(rows) < MIN_ROWS:
+        raise MeasureError(f"{path}: {len(rows)} rows, too few points")
+
+    data = np.array(rows)
+    table = {}
+    for index, name in enumerate(names):
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        # wr_singlescale keeps one time column; anything else repeated is a broken file
+        if name in table:
+            raise MeasureError(f"{path}: column {name} twice")
+        table[name] = data[:, index]
+    if "time" not in table:
+        raise MeasureError(f"{path}: no time column")
+    step = np.diff(table["time"])
+    if np.any(step < 0):
+        raise MeasureError(f"{path}: time goes backwards")
+
+    # ngspice writes a breakpoint twice when the event-driven side acts on it; keep the later row
+    keep = np.append(step > 0, True)
+    return {name: values[keep] for name, values in table.items()}
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"no column {name}")
+    return table[name]
+
+
+def crossing(time, signal, level, start, rising):
+    """First time after start that signal crosses level in the given direction, or None."""
+    above = signal > level
+    if rising:
+        hits = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        hits = np.nonzero(above[:-1] & ~above[1:])[0]
+    hits = hits[time[hits + 1] > start]
+    if hits.size == 0:
+        return None
+    i = hits[0]
+    fraction = (level - signal[i]) / (signal[i + 1] - signal[i])
+    return time[i] + fraction * (time[i + 1] - time[i])
+
+
+def value_at(time, signal, at):
+    return float(np.interp(at, time, signal))
+
+
+def plateaus(time, signal):
+    """Flat stretches of signal as (first index, last index) pairs."""
+    found = []
+    start = 0
+    count = len(signal)
+    while start < count - 1:
+        low = high = signal[start]
+        end = start
+        while end + 1 < count:
+            value = signal[end + 1]
+            if max(high, value) - min(low, value) > FLAT_TOLERANCE_V:
+                break
+            low = min(low, value)
+            high = max(high, value)
+            end += 1
+        if time[end] - time[start] >= FLAT_MIN_S:
+            found.append((start, end))
+            start = end + 1
+        else:
+            start += 1
+    return found
+
+
+def find_steps(time, vin, after=None):
+    """The 0.3 V input steps as dicts of edge time, levels and window bounds."""
+    flats = plateaus(time, vin)
+    steps = []
+    for (first_a, last_a), (first_b, last_b) in zip(flats, flats[1:]):
+        before = float(np.median(vin[first_a:last_a + 1]))
+        after_level = float(np.median(vin[first_b:last_b + 1]))
+        size = after_level - before
+        if abs(abs(size) - STEP_V) > STEP_TOLERANCE_V:
+            continue
+        edge = crossing(time, vin, before + size / 2, time[last_a], size > 0)
+        if edge is None or edge > time[first_b]:
+            continue
+        if after is not None and edge < after:
+            continue
+        steps.append({
+            "edge": edge,
+            "size": size,
+            "flat_start": time[first_a],
+            "flat_end": time[last_a],
+            "window_end": time[last_b],
+        })
+    return steps
+
+
+def settle_one(time, vin, vout, step):
+    """Settling time of one step in seconds; raises MeasureError when it can't be decided."""
+    edge = step["edge"]
+    size = step["size"]
+    window_end = step["window_end"]
+    label = f"step of {size:+.3f} V at {edge * 1e6:.2f} us"
+    if window_end - edge < 2 * LIMIT_US * 1e-6:
+        raise MeasureError(f"{label}: window {(window_end - edge) * 1e6:.1f} us, "
+                           f"shorter than {2 * LIMIT_US:.0f} us")
+
+    flat = (time >= max(step["flat_start"], step["flat_end"] - PRESTEP_S)) & (time <= step["flat_end"])
+    if np.count_nonzero(flat) < 2:
+        raise MeasureError(f"{label}: too few points before the step")
+    offset = float(np.mean(vout[flat] - vin[flat]))
+    start_level = float(np.mean(vout[flat]))
+
+    inside = (time >= edge) & (time <= window_end)
+    t = time[inside]
+    out = vout[inside]
+    if t.size < 2:
+        raise MeasureError(f"{label}: too few points after the step")
+    final_vin = float(np.median(vin[inside][t >= edge + (window_end - edge) / 2]))
+    target = final_vin + offset
+    band = BAND * abs(size)
+
+    half = start_level + size / 2
+    crossed = np.any(out > half) if size > 0 else np.any(out < half)
+    if not crossed:
+        raise MeasureError(f"{label}: output never crosses half the step")
+
+    outside = np.abs(out - target) > band
+    if not outside.any():
+        raise MeasureError(f"{label}: output never leaves the band")
+    if outside[-1]:
+        raise MeasureError(f"{label}: output ends {1e3 * (out[-1] - target):+.2f} mV from "
+                           f"the expected value, outside the band")
+
+    last = np.nonzero(outside)[0][-1]
+    error_a = abs(out[last] - target) - band
+    error_b = abs(out[last + 1] - target) - band
+    fraction = error_a / (error_a - error_b) if error_a != error_b else 0.0
+    exit_time = t[last] + fraction * (t[last + 1] - t[last])
+    return exit_time - edge
+
+
+def settle_figures(table, after=None):
+    time = column(table, "time")
+    vin = column(table, "vin")
+    vout = column(table, "vout")
+    steps = find_steps(time, vin, after)
+    rises = [step for step in steps if step["size"] > 0]
+    falls = [step for step in steps if step["size"] < 0]
+    if not rises or not falls:
+        raise MeasureError(f"found {len(rises)} rising and {len(falls)} falling 0.3 V steps, "
+                           f"need both")
+    rise = max(settle_one(time, vin, vout, step) for step in rises)
+    fall = max(settle_one(time, vin, vout, step) for step in falls)
+    return {
+        "settle_rise_us": rise * 1e6,
+        "settle_fall_us": fall * 1e6,
+        "settle_us": max(rise, fall) * 1e6,
+    }
+
+
+def logic(table, name):
+    return column(table, name) > column(table, "vdd") / 2
+
+
+def codes(table):
+    return sum(logic(table, f"t{bit}").astype(int) << bit for bit in range(6))
+
+
+def sequence(table):
+    """Times of the first decision's high phase and of DONE, after checking the sequence."""
+    time = column(table, "time")
+    half = column(table, "vdd") / 2
+    clock = column(table, "clk") - half
+    reset = column(table, "rst_n") - half
+    done = column(table, "done") - half
+    cal = logic(table, "cal")
+
+    released = crossing(time, reset, 0.0, time[0], True)
+    if released is None:
+        raise MeasureError("rst_n never rises")
+    phase_a_start = crossing(time, clock, 0.0, released, True)
+    if phase_a_start is None:
+        raise MeasureError("no clock edge after reset")
+    phase_a_end = crossing(time, clock, 0.0, phase_a_start, False)
+    if phase_a_end is None:
+        raise MeasureError("first clock-high phase never ends")
+
+    span = phase_a_end - phase_a_start
+    middle = np.nonzero((time > phase_a_start + 0.1 * span) & (time < phase_a_end - 0.1 * span))[0]
+    if middle.size == 0:
+        raise MeasureError("no points in the first clock-high phase")
+    first = set(codes(table)[middle].tolist())
+    if first != {32}:
+        raise MeasureError(f"first decision began at code(s) {sorted(first)}, not 100000")
+    if not cal[middle].all():
+        raise MeasureError("CAL low during the first decision")
+
+    done_rise = crossing(time, done, 0.0, phase_a_start, True)
+    if done_rise is None:
+        raise MeasureError("DONE never rises")
+    # DONE and CAL switch on the same clock edge, so CAL is read once its edge is over
+    settled = time > done_rise + 1e-6
+    if not settled.any():
+        raise MeasureError("file ends at DONE")
+    if cal[settled].any():
+        raise MeasureError("CAL high after DONE rose")
+    if (done[settled] < 0).any():
+        raise MeasureError("DONE falls again")
+    return phase_a_start, phase_a_end, done_rise
+
+
+def top_figures(table):
+    time = column(table, "time")
+    vin = column(table, "vin")
+    vout = column(table, "vout")
+    vcm = column(table, "vcm")
+    phase_a_start, phase_a_end, done_rise = sequence(table)
+
+    figures = {"code": float(codes(table)[-1])}
+
+    end_of_a = (time >= phase_a_end - 5e-6) & (time <= phase_a_end - 0.2e-6)
+    if not end_of_a.any():
+        raise MeasureError("no points at the end of the first phase A")
+    figures["offset_raw_mv"] = 1e3 * float(np.mean(vout[end_of_a] - vcm[end_of_a]))
+
+    # flat buffer-mode stretch: second half of the time from DONE to the first input move
+    moved = np.nonzero((time > done_rise) & (np.abs(vin - value_at(time, vin, done_rise)) > FLAT_TOLERANCE_V))[0]
+    stretch_end = time[moved[0]] if moved.size else time[-1]
+    stretch = (time >= done_rise + (stretch_end - done_rise) / 2) & (time < stretch_end)
+    if np.count_nonzero(stretch) < 2:
+        raise MeasureError("no flat stretch between DONE and the first step")
+    figures["offset_mv"] = abs(1e3 * float(np.mean(vout[stretch] - vin[stretch])))
+    return figures, done_rise
+
+
+def emit(figures):
+    for name, value in figures.items():
+        if name == "code":
+            print(f"{name} = {int(value)}")
+        else:
+            print(f"{name} = {value:.4g}")
+
+
+def main(argv):
+    if len(argv) != 3 or argv[1] not in ("settle", "top"):
+        print("usage: python3 -m alcub.measure settle|top FILE", file=sys.stderr)
+        return 2
+    try:
+        table = read_table(argv[2])
+        if argv[1] == "settle":
+            emit(settle_figures(table))
+            return 0
+        figures, done_rise = top_figures(table)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+
+    emit(figures)
+    try:
+        emit(settle_figures(table, after=done_rise))
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

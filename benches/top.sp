@@ -1,0 +1,54 @@
+* ALCUB whole circuit: power-up, reset, self-trim in d_cosim, then 0.3 V steps into 100 pF
+.include cells/alcub.spice
+
+* supply and reference ramp up together
+vsupply vdd 0 pwl(0 0 20u {vdd})
+iref vdd iref pwl(0 0 20u 0.5u)
+rshunt vdd iref 100meg
+
+* common mode and input through their source resistance
+vvcm vcm_source 0 0.75
+rvcm vcm_source vcm 1k
+vvin vin_source 0 pwl(0 0.75 4250u 0.75 4250.05u 0.6 4400u 0.6 4400.05u 0.9 4550u 0.9 4550.05u 0.6)
+rvin vin_source vin 1k
+
+* clock rising at 50 us, then every 500 us
+vclk clk 0 pulse(0 {vdd} 50u 50n 50n 249.95u 500u)
+
+* reset low across the edges at 50 us and 550 us, released in the low phase
+vrst rst_n 0 pwl(0 0 800u 0 800.05u {vdd})
+
+* calibration logic; inputs and outputs are one vector each, MSB first
+.model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2})
+.model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=20n t_fall=20n)
+.model logic_out_late dac_bridge(out_low=0 out_high={vdd} t_rise=50n t_fall=20n)
+.model alcub_cal d_cosim(simulation="$ROOT/build/alcub_cal_cosim.so")
+abridge_in [clk rst_n dout] [clk_d rst_n_d dout_d] logic_in
+acal [clk_d rst_n_d dout_d] [cal_d az_d phb_d deten_d t5_d t4_d t3_d t2_d t1_d t0_d done_d] alcub_cal
+abridge_out [cal_d az_d deten_d t5_d t4_d t3_d t2_d t1_d t0_d done_d] [cal_drive az_drive deten_drive t5_drive t4_drive t3_drive t2_drive t1_drive t0_drive done] logic_out
+
+* PHB rises more slowly than AZ falls, so the detector stops auto-zeroing first
+abridge_phb [phb_d] [phb_drive] logic_out_late
+
+rcal cal_drive cal 1k
+raz az_drive az 1k
+rphb phb_drive phb 1k
+rdeten deten_drive deten 1k
+rt5 t5_drive t5 1k
+rt4 t4_drive t4 1k
+rt3 t3_drive t3 1k
+rt2 t2_drive t2 1k
+rt1 t1_drive t1 1k
+rt0 t0_drive t0 1k
+
+xdut vdd 0 vin vcm vout iref cal az phb deten t5 t4 t3 t2 t1 t0 dout alcub
+cload vout 0 100p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save vdd vin vout vcm clk rst_n cal done t5 t4 t3 t2 t1 t0
+tran 0.1u 4700u 0 1u
+wrdata top.dat vdd vin vout vcm clk rst_n cal done t5 t4 t3 t2 t1 t0
+rusage time
+.endc

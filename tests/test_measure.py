@@ -1,0 +1,377 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from alcub import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+EDGE = 50e-9
+STEP = 0.02e-6
+
+
+def write_table(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(f"{name:<15}" for name in names) + "\n")
+        for row in data:
+            handle.write(" ".join(f"{value: .8e}" for value in row) + "\n")
+    return path
+
+
+def input_wave(time, start, edges):
+    """Input starting at start and moving to each (time, level) with a 50 ns edge."""
+    vin = np.full_like(time, start)
+    level = start
+    for when, new in edges:
+        ramp = np.clip((time - when) / EDGE, 0.0, 1.0)
+        vin = vin + (new - level) * ramp
+        level = new
+    return vin
+
+
+def exponential_response(time, start, edges, taus, offset=0.0, delay=0.0):
+    """Output that follows each input edge from its mid-point plus delay with time constant tau."""
+    vout = np.full_like(time, start + offset)
+    level = start
+    for (when, new), tau in zip(edges, taus):
+        age = time - (when + EDGE / 2 + delay)
+        vout = vout + (new - level) * np.where(age > 0, -np.expm1(-np.maximum(age, 0) / tau), 0.0)
+        level = new
+    return vout
+
+
+def settle_file(tmp_path, vin, vout, time, name="settle.dat"):
+    return write_table(tmp_path / name, {"time": time, "v(vin)": vin, "v(vout)": vout})
+
+
+def run_settle(path):
+    return measure.settle_figures(measure.read_table(str(path)))
+
+
+def grid(end):
+    return np.arange(0.0, end, STEP)
+
+
+# known answers
+
+def test_exponential_both_edges(tmp_path):
+    time = grid(500e-6)
+    edges = [(100e-6, 0.9), (300e-6, 0.6)]
+    vin = input_wave(time, 0.6, edges)
+    vout = exponential_response(time, 0.6, edges, [2e-6, 3e-6], offset=2e-3, delay=0.5e-6)
+    figures = run_settle(settle_file(tmp_path, vin, vout, time))
+    assert figures["settle_rise_us"] == pytest.approx(0.5 + 2 * math.log(100), abs=0.05)
+    assert figures["settle_fall_us"] == pytest.approx(0.5 + 3 * math.log(100), abs=0.05)
+    assert figures["settle_us"] == figures["settle_fall_us"]
+
+
+def test_offset_centres_the_band(tmp_path):
+    # a 2 mV offset is one band wide: against VIN alone the output would never settle
+    time = grid(500e-6)
+    edges = [(100e-6, 0.9), (300e-6, 0.6)]
+    vin = input_wave(time, 0.6, edges)
+    vout = exponential_response(time, 0.6, edges, [1e-6, 1e-6], offset=-6e-3)
+    figures = run_settle(settle_file(tmp_path, vin, vout, time))
+    assert figures["settle_us"] == pytest.approx(math.log(100), abs=0.05)
+
+
+def test_slewed_ramp_then_exponential(tmp_path):
+    time = grid(500e-6)
+    slew = 0.05e6
+    tail = 0.03
+    tau = 2e-6
+    ramp_time = (0.3 - tail) / slew
+    edges = [(100e-6, 0.9), (300e-6, 0.6)]
+    vin = input_wave(time, 0.6, edges)
+    vout = np.full_like(time, 0.6)
+    for (when, level), sign in zip(edges, (1, -1)):
+        age = time - (when + EDGE / 2)
+        ramp = sign * slew * np.clip(age, 0, ramp_time)
+        settling = sign * tail * np.where(age > ramp_time, -np.expm1(-np.maximum(age - ramp_time, 0) / tau), 0)
+        vout = vout + ramp + settling
+    expected = (ramp_time + tau * math.log(tail / 0.003)) * 1e6
+    figures = run_settle(settle_file(tmp_path, vin, vout, time))
+    assert figures["settle_rise_us"] == pytest.approx(expected, abs=0.05)
+    assert figures["settle_fall_us"] == pytest.approx(expected, abs=0.05)
+
+
+def test_slow_tail_reads_true_time(tmp_path):
+    # fast main pole plus a 9 mV tail at 160 us: true settling is 160 ln 3 = 176 us
+    time = np.arange(0.0, 1000e-6, 0.1e-6)
+    edges = [(50e-6, 0.9), (500e-6, 0.6)]
+    vin = input_wave(time, 0.6, edges)
+    vout = np.full_like(time, 0.6)
+    level = 0.6
+    for when, new in edges:
+        size = new - level
+        age = np.maximum(time - (when + EDGE / 2), 0)
+        active = time > when + EDGE / 2
+        vout = vout + np.where(active, size - (size - 0.009 * np.sign(size)) * np.exp(-age / 1e-6)
+                               - 0.009 * np.sign(size) * np.exp(-age / 160e-6), 0)
+        level = new
+    figures = run_settle(settle_file(tmp_path, vin, vout, time))
+    assert figures["settle_rise_us"] == pytest.approx(160 * math.log(3), rel=0.02)
+
+    # the fall starts 0.5 mV short of its level, so it reads a little longer still
+    assert figures["settle_us"] > 170
+
+
+def test_slow_tail_in_short_window_gives_no_figure(tmp_path):
+    time = np.arange(0.0, 400e-6, 0.1e-6)
+    edges = [(50e-6, 0.9), (200e-6, 0.6)]
+    vin = input_wave(time, 0.6, edges)
+    vout = np.full_like(time, 0.6)
+    level = 0.6
+    for when, new in edges:
+        size = new - level
+        age = np.maximum(time - (when + EDGE / 2), 0)
+        active = time > when + EDGE / 2
+        vout = vout + np.where(active, size - (size - 0.009 * np.sign(size)) * np.exp(-age / 1e-6)
+                               - 0.009 * np.sign(size) * np.exp(-age / 160e-6), 0)
+        level = new
+    with pytest.raises(measure.MeasureError, match="outside the band"):
+        run_settle(settle_file(tmp_path, vin, vout, time))
+
+
+@pytest.mark.parametrize("taus, worst", [((1e-6, 4e-6), "fall"), ((4e-6, 1e-6), "rise")])
+def test_worst_edge_is_picked(tmp_path, taus, worst):
+    time = grid(500e-6)
+    edges = [(100e-6, 0.9), (300e-6, 0.6)]
+    vin = input_wave(time, 0.6, edges)
+    vout = exponential_response(time, 0.6, edges, taus)
+    figures = run_settle(settle_file(tmp_path, vin, vout, time))
+    assert figures["settle_us"] == pytest.approx(max(taus) * 1e6 * math.log(100), abs=0.05)
+    assert figures["settle_us"] == figures[f"settle_{worst}_us"]
+    other = "rise" if worst == "fall" else "fall"
+    assert figures[f"settle_{other}_us"] == pytest.approx(min(taus) * 1e6 * math.log(100), abs=0.05)
+
+
+def test_fall_first_then_rise(tmp_path):
+    time = grid(500e-6)
+    edges = [(100e-6, 0.6), (300e-6, 0.9)]
+    vin = input_wave(time, 0.9, edges)
+    vout = exponential_response(time, 0.9, edges, [3e-6, 1e-6])
+    figures = run_settle(settle_file(tmp_path, vin, vout, time))
+    assert figures["settle_fall_us"] == pytest.approx(3 * math.log(100), abs=0.05)
+    assert figures["settle_rise_us"] == pytest.approx(math.log(100), abs=0.05)
+
+
+def test_several_steps_take_the_worst_of_each_direction(tmp_path):
+    time = grid(900e-6)
+    edges = [(100e-6, 0.9), (300e-6, 0.6), (500e-6, 0.9), (700e-6, 0.6)]
+    vin = input_wave(time, 0.6, edges)
+    vout = exponential_response(time, 0.6, edges, [1e-6, 1e-6, 3e-6, 2e-6])
+    figures = run_settle(settle_file(tmp_path, vin, vout, time))
+    assert figures["settle_rise_us"] == pytest.approx(3 * math.log(100), abs=0.05)
+    assert figures["settle_fall_us"] == pytest.approx(2 * math.log(100), abs=0.05)
+
+
+def test_smaller_steps_are_ignored(tmp_path):
+    time = grid(700e-6)
+    edges = [(100e-6, 0.6), (300e-6, 0.9), (500e-6, 0.6)]
+    vin = input_wave(time, 0.75, edges)
+    vout = exponential_response(time, 0.75, edges, [10e-6, 1e-6, 2e-6])
+    figures = run_settle(settle_file(tmp_path, vin, vout, time))
+    assert figures["settle_rise_us"] == pytest.approx(math.log(100), abs=0.05)
+    assert figures["settle_fall_us"] == pytest.approx(2 * math.log(100), abs=0.05)
+
+
+# no figure
+
+def test_stuck_output(tmp_path):
+    time = grid(500e-6)
+    vin = input_wave(time, 0.6, [(100e-6, 0.9), (300e-6, 0.6)])
+    vout = np.full_like(time, 0.6)
+    with pytest.raises(measure.MeasureError, match="half the step"):
+        run_settle(settle_file(tmp_path, vin, vout, time))
+
+
+def test_clipped_step(tmp_path):
+    time = grid(500e-6)
+    edges = [(100e-6, 0.9), (300e-6, 0.6)]
+    vin = input_wave(time, 0.6, edges)
+    vout = np.minimum(exponential_response(time, 0.6, edges, [1e-6, 1e-6]), 0.85)
+    with pytest.raises(measure.MeasureError, match="outside the band"):
+        run_settle(settle_file(tmp_path, vin, vout, time))
+
+
+def test_output_moving_against_the_input(tmp_path):
+    time = grid(500e-6)
+    edges = [(100e-6, 0.9), (300e-6, 0.6)]
+    vin = input_wave(time, 0.6, edges)
+    vout = 1.5 - exponential_response(time, 0.6, edges, [1e-6, 1e-6])
+    with pytest.raises(measure.MeasureError):
+        run_settle(settle_file(tmp_path, vin, vout, time))
+
+
+def test_one_direction_only(tmp_path):
+    time = grid(300e-6)
+    edges = [(100e-6, 0.9)]
+    vin = input_wave(time, 0.6, edges)
+    vout = exponential_response(time, 0.6, edges, [1e-6])
+    with pytest.raises(measure.MeasureError, match="need both"):
+        run_settle(settle_file(tmp_path, vin, vout, time))
+
+
+def test_window_shorter_than_twice_the_limit(tmp_path):
+    time = grid(400e-6)
+    edges = [(100e-6, 0.9), (170e-6, 0.6)]
+    vin = input_wave(time, 0.6, edges)
+    vout = exponential_response(time, 0.6, edges, [1e-6, 1e-6])
+    with pytest.raises(measure.MeasureError, match="shorter than"):
+        run_settle(settle_file(tmp_path, vin, vout, time))
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(tmp_path / "absent.dat"))
+
+
+def test_missing_column(tmp_path):
+    time = grid(500e-6)
+    vin = input_wave(time, 0.6, [(100e-6, 0.9), (300e-6, 0.6)])
+    path = write_table(tmp_path / "settle.dat", {"time": time, "v(vin)": vin})
+    with pytest.raises(measure.MeasureError, match="no column vout"):
+        run_settle(path)
+
+
+def test_garbled_case_file():
+    with pytest.raises(measure.MeasureError, match="non-numeric"):
+        measure.read_table(str(CASES / "garbled.dat"))
+
+
+def test_short_row_case_file():
+    with pytest.raises(measure.MeasureError, match="fields"):
+        measure.read_table(str(CASES / "short_row.dat"))
+
+
+def test_repeated_breakpoint_rows(tmp_path):
+    time = grid(500e-6)
+    edges = [(100e-6, 0.9), (300e-6, 0.6)]
+    vin = input_wave(time, 0.6, edges)
+    vout = exponential_response(time, 0.6, edges, [1e-6, 2e-6])
+    repeat = np.sort(np.concatenate([np.arange(time.size), np.searchsorted(time, [100e-6, 300e-6])]))
+    figures = run_settle(settle_file(tmp_path, vin[repeat], vout[repeat], time[repeat]))
+    assert figures["settle_fall_us"] == pytest.approx(2 * math.log(100), abs=0.05)
+
+
+def test_time_going_backwards(tmp_path):
+    time = grid(500e-6)
+    time[1000] = time[900]
+    vin = input_wave(time, 0.6, [(100e-6, 0.9), (300e-6, 0.6)])
+    with pytest.raises(measure.MeasureError, match="backwards"):
+        run_settle(settle_file(tmp_path, vin, vin, time))
+
+
+def test_too_few_points(tmp_path):
+    time = np.linspace(0, 1e-3, 5)
+    path = write_table(tmp_path / "settle.dat", {"time": time, "vin": time, "vout": time})
+    with pytest.raises(measure.MeasureError, match="too few"):
+        measure.read_table(str(path))
+
+
+def test_command_line_failure_prints_no_figure(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "alcub.measure", "settle", str(CASES / "garbled.dat")],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+    assert "measure:" in result.stderr
+
+
+def test_command_line_prints_figures(tmp_path):
+    time = grid(500e-6)
+    edges = [(100e-6, 0.9), (300e-6, 0.6)]
+    vin = input_wave(time, 0.6, edges)
+    vout = exponential_response(time, 0.6, edges, [1e-6, 2e-6])
+    path = settle_file(tmp_path, vin, vout, time)
+    result = subprocess.run([sys.executable, "-m", "alcub.measure", "settle", str(path)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert set(lines) == {"settle_rise_us", "settle_fall_us", "settle_us"}
+    assert float(lines["settle_us"]) == pytest.approx(2 * math.log(100), abs=0.05)
+
+
+# whole-circuit sequence
+
+PERIOD = 500e-6
+CLOCK_START = 50e-6
+RELEASE = 800e-6
+VDD = 1.2
+
+
+def top_columns(first_code=32, cal_after_done=False, offset_raw=-7e-3, offset=0.2e-3, final_code=44):
+    """A top run as the bench writes it: reset, six decisions, DONE, then the input steps."""
+    time = np.arange(0.0, 4700e-6, 0.1e-6)
+    phase = np.mod(time - CLOCK_START, PERIOD)
+    clock = np.where((time >= CLOCK_START) & (phase < PERIOD / 2), VDD, 0.0)
+    reset = np.where(time > RELEASE, VDD, 0.0)
+
+    first_edge = CLOCK_START + 2 * PERIOD
+    done_time = first_edge + 6 * PERIOD
+    codes = np.zeros_like(time, dtype=int)
+    codes[time >= CLOCK_START] = 32
+    codes[time >= first_edge] = first_code
+    path = [48, 40, 44, 46, 45, final_code]
+    for index, code in enumerate(path):
+        codes[time >= first_edge + (index + 1) * PERIOD] = code
+    cal = np.where((time >= CLOCK_START) & (time < done_time), VDD, 0.0)
+    if cal_after_done:
+        cal = np.where(time >= CLOCK_START, VDD, 0.0)
+    done = np.where(time >= done_time, VDD, 0.0)
+
+    edges = [(4250e-6, 0.6), (4400e-6, 0.9), (4550e-6, 0.6)]
+    vin = input_wave(time, 0.75, edges)
+    vout = exponential_response(time, 0.75, edges, [1e-6, 1.5e-6, 2e-6], offset=offset)
+    vcm = np.full_like(time, 0.75)
+    during_cal = (time >= CLOCK_START) & (time < done_time)
+    vout = np.where(during_cal, 0.75 + offset_raw, vout)
+
+    columns = {"time": time, "vdd": np.full_like(time, VDD), "vin": vin, "vout": vout, "vcm": vcm,
+               "clk": clock, "rst_n": reset, "cal": cal, "done": done}
+    for bit in range(5, -1, -1):
+        columns[f"t{bit}"] = np.where((codes >> bit) & 1, VDD, 0.0)
+    return columns
+
+
+def run_top(tmp_path, capsys, **options):
+    path = write_table(tmp_path / "top.dat", top_columns(**options))
+    status = measure.main(["measure", "top", str(path)])
+    output = capsys.readouterr().out
+    return status, dict(line.split(" = ") for line in output.splitlines())
+
+
+def test_top_good_sequence(tmp_path, capsys):
+    status, figures = run_top(tmp_path, capsys)
+    assert status == 0
+    assert int(figures["code"]) == 44
+    assert float(figures["offset_raw_mv"]) == pytest.approx(-7.0, abs=0.01)
+    assert float(figures["offset_mv"]) == pytest.approx(0.2, abs=0.01)
+    assert float(figures["settle_rise_us"]) == pytest.approx(1.5 * math.log(100), abs=0.05)
+    assert float(figures["settle_fall_us"]) == pytest.approx(2 * math.log(100), abs=0.05)
+    assert float(figures["settle_us"]) == pytest.approx(2 * math.log(100), abs=0.05)
+
+
+def test_top_offset_sign(tmp_path, capsys):
+    status, figures = run_top(tmp_path, capsys, offset_raw=4e-3, offset=-0.3e-3)
+    assert status == 0
+    assert float(figures["offset_raw_mv"]) == pytest.approx(4.0, abs=0.01)
+    assert float(figures["offset_mv"]) == pytest.approx(0.3, abs=0.01)
+
+
+def test_top_first_decision_not_at_mid_code(tmp_path, capsys):
+    status, figures = run_top(tmp_path, capsys, first_code=0)
+    assert status != 0
+    assert figures == {}
+
+
+def test_top_done_with_cal_high(tmp_path, capsys):
+    status, figures = run_top(tmp_path, capsys, cal_after_done=True)
+    assert status != 0
+    assert figures == {}
