@@ -15,7 +15,7 @@ SPICEINIT = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 
 CORNERS = {"tt": ("mos_tt", 27.0), "ss_cold": ("mos_ss", -40.0), "ff_hot": ("mos_ff", 85.0)}
 DEVICES = ("nmos", "pmos")
-LENGTHS_UM = (0.5, 1.0, 2.0, 4.0, 6.0)
+LENGTHS_UM = (0.5, 1.0, 2.0, 4.0, 6.0, 10.0)
 WIDTH_UM = 10.0
 VDS = 0.3
 VDS_STEP = 0.01

@@ -8,6 +8,7 @@ from alcub.gmid import Tables
 
 BOLTZMANN = 1.380649e-23
 UNIT_CURRENT = 50e-9
+CMIM_DENSITY = 1.5e-15
 
 # design point
 BETA = 1.0
@@ -23,13 +24,16 @@ TEMPERATURE = 300.0
 KE = 8 / 3
 KI = 9 / 4
 
-# geometry choices
-PAIR_W, PAIR_L = 7.0, 6.0
-LOAD_W, LOAD_L = 8.0, 1.0
+# geometry
+# The pair runs at W/L = 0.4 so that its Vgs, not the load's Vsg, sets the drain
+# headroom at VIN = 0.9 V on 1.08 V. The tail is 8 units, above eq. 30, because the
+# flicker of pair and load would otherwise put the 10 kHz noise above 200 nV/rtHz.
+PAIR_W, PAIR_L = 4.0, 10.0
+TAIL_UNITS = 8
+LOAD_W, LOAD_L, LOAD_FINGERS = 8.0, 2.0, 2
 FEEDFORWARD_W, FEEDFORWARD_L = 4.0, 0.5
 STAGE3_L = 1.0
 MIRROR_L = 2.0
-CMIM_DENSITY = 1.5e-15
 
 
 def stage_figures():
@@ -49,60 +53,62 @@ def stage_figures():
     # eqs. 16 and 17
     y = (x + KE * KI * load_ratio) / (x + load_ratio)
     z = KE**2 * KI * load_ratio * (x + load_ratio) / (x**2 * (x + KE * KI * load_ratio))
-    return {"gbw": gbw, "cc1": cc1, "gm1": gm1, "gm2": y * BETA * gm1, "gm3": z * BETA * gm1}
-
-
-def units(current):
-    return max(1, round(current / UNIT_CURRENT))
+    return {"gbw": gbw, "cc1": cc1, "gm1": gm1, "gm2_ratio": y, "gm3_ratio": z}
 
 
 def devices(tables, figures, corner="tt"):
     rows = []
 
-    # input pair: fixed area near W/L = 1, so its gm/ID follows from its density
-    current1 = figures["gm1"] / GAMMA
-    for _ in range(20):
-        ratio, vgs = tables.gmid_at_density(corner, "nmos", PAIR_L, current1 / PAIR_W)
-        current1 = figures["gm1"] / ratio
-    tail_units = 2 * math.ceil(current1 / UNIT_CURRENT)
+    # stage 1
+    tail_units = max(TAIL_UNITS, 2 * math.ceil(figures["gm1"] / GAMMA / UNIT_CURRENT / 2))
     current1 = tail_units * UNIT_CURRENT / 2
     ratio, vgs = tables.gmid_at_density(corner, "nmos", PAIR_L, current1 / PAIR_W)
-    rows.append(("M1 M2 pair", "nmos", PAIR_W, PAIR_L, current1, ratio * current1, vgs))
-    rows.append(("M5 tail", "nmos", tail_units, 2.0, 2 * current1, None, None))
+    gm1 = ratio * current1
+    rows.append(("M1 M2 pair", "nmos", f"{PAIR_W:.1f}", PAIR_L, current1, gm1, vgs))
+    rows.append(("M5 tail", "nmos", f"{tail_units} units", 2.0, 2 * current1, None, None))
 
-    ratio, vgs = tables.gmid_at_density(corner, "pmos", LOAD_L, current1 / LOAD_W)
-    rows.append(("M3 M4 load", "pmos", LOAD_W, LOAD_L, current1, ratio * current1, vgs))
+    finger = current1 / LOAD_FINGERS
+    ratio, vgs = tables.gmid_at_density(corner, "pmos", LOAD_L, finger / LOAD_W)
+    rows.append(("M3 M4 load", "pmos", f"{LOAD_FINGERS}x{LOAD_W:.0f}", LOAD_L, current1,
+                 ratio * current1, vgs))
 
-    # Stage 2 and feed-forward repeat the load finger at its Vsg. A single sg13_lv_pmos
-    # finger much wider than 10 um loses most of its current in the model, so never widen.
-    fingers6 = round(figures["gm2"] / GAMMA / current1)
-    current2 = fingers6 * current1
-    rows.append((f"M6 stage 2 x{fingers6}", "pmos", LOAD_W, LOAD_L, current2, ratio * current2, vgs))
-    rows.append(("M7 stage 2 sink", "nmos", units(current2), 2.0, current2, None, None))
+    # Gm2 and Gm3 follow the Gm1 that the pair gives, by eqs. 16 and 17. Stage 2 repeats
+    # the load finger, because a single sg13_lv_pmos finger much wider than 10 um loses
+    # most of its current in the model.
+    gm2 = figures["gm2_ratio"] * BETA * gm1
+    fingers6 = round(gm2 / GAMMA / finger)
+    current2 = fingers6 * finger
+    rows.append(("M6 stage 2", "pmos", f"{fingers6}x{LOAD_W:.0f}", LOAD_L, current2,
+                 ratio * current2, vgs))
+    rows.append(("M7 stage 2 sink", "nmos", f"{round(current2 / UNIT_CURRENT)} units", 2.0,
+                 current2, None, None))
 
     # M11 uses short fingers to halve its gate-drain tunnelling from OUT
+    gm3 = figures["gm3_ratio"] * BETA * gm1
     finger11 = FEEDFORWARD_W * tables.density_at_vgs(corner, "pmos", FEEDFORWARD_L, vgs)
-    fingers11 = int(figures["gm3"] / GAMMA / finger11)
+    fingers11 = round(gm3 / GAMMA / finger11)
     current3 = fingers11 * finger11
     ratio11, _ = tables.gmid_at_density(corner, "pmos", FEEDFORWARD_L, finger11 / FEEDFORWARD_W)
-    rows.append((f"M11 feed-forward x{fingers11}", "pmos", FEEDFORWARD_W, FEEDFORWARD_L, current3,
-                 ratio11 * current3, vgs))
+    rows.append(("M11 feed-forward", "pmos", f"{fingers11}x{FEEDFORWARD_W:.0f}", FEEDFORWARD_L,
+                 current3, ratio11 * current3, vgs))
 
+    # stage 3
     current8 = current3 / MIRROR_RATIO
     vgs8, density8, _ = tables.at_gmid(corner, "pmos", STAGE3_L, GAMMA)
     width8 = current8 / density8
-    rows.append(("M8 stage 3", "pmos", width8, STAGE3_L, current8, GAMMA * current8, vgs8))
-
+    rows.append(("M8 stage 3", "pmos", f"{width8:.2f}", STAGE3_L, current8, GAMMA * current8, vgs8))
     vgs9, density9, _ = tables.at_gmid(corner, "nmos", MIRROR_L, GAMMA)
     width9 = current8 / density9
-    rows.append(("M9 mirror in", "nmos", width9, MIRROR_L, current8, GAMMA * current8, vgs9))
-    rows.append(("M10 mirror out", "nmos", MIRROR_RATIO * width9, MIRROR_L, current3,
+    rows.append(("M9 mirror in", "nmos", f"{width9:.2f}", MIRROR_L, current8, GAMMA * current8, vgs9))
+    rows.append(("M10 mirror out", "nmos", f"{MIRROR_RATIO}x{width9:.2f}", MIRROR_L, current3,
                  GAMMA * current3, vgs9))
 
     # enhancer sense copies M8 against one unit, so it trips when M8 falls to about 22%
-    rows.append(("M12 enhancer sense", "pmos", width8, STAGE3_L, UNIT_CURRENT, None, None))
-    rows.append(("M13 enhancer sink", "nmos", 1, 2.0, UNIT_CURRENT, None, None))
-    return rows
+    rows.append(("M12 enhancer sense", "pmos", f"{width8:.2f}", STAGE3_L, UNIT_CURRENT, None, None))
+    rows.append(("M13 enhancer sink", "nmos", "1 unit", 2.0, UNIT_CURRENT, None, None))
+
+    quiescent = 2 * current1 + current2 + current3 + current8 + UNIT_CURRENT
+    return rows, {"gm1": gm1, "gm2": gm2, "gm3": gm3, "current": quiescent}
 
 
 def main():
@@ -112,24 +118,30 @@ def main():
     args = parser.parse_args()
     tables = Tables(args.tables)
     figures = stage_figures()
+    rows, realised = devices(tables, figures, args.corner)
 
-    print(f"GBW  {figures['gbw'] / (2 * math.pi) / 1e3:7.1f} kHz")
-    print(f"CC1  {figures['cc1'] * 1e12:7.2f} pF  ({figures['cc1'] / CMIM_DENSITY:.0f} um2)")
-    print(f"CC2  {CC2 * 1e12:7.2f} pF  ({CC2 / CMIM_DENSITY:.0f} um2)")
-    for stage in ("gm1", "gm2", "gm3"):
-        print(f"G{stage[1:]}  {figures[stage] * 1e6:7.2f} uS  I = {figures[stage] / GAMMA * 1e9:6.0f} nA"
-              " at gm/ID = 25")
+    print("reference procedure, gm/ID = 25 /V")
+    print(f"  GBW  {figures['gbw'] / (2 * math.pi) / 1e3:7.1f} kHz")
+    print(f"  CC1  {figures['cc1'] * 1e12:7.2f} pF  ({figures['cc1'] / CMIM_DENSITY:.0f} um2)")
+    print(f"  CC2  {CC2 * 1e12:7.2f} pF  ({CC2 / CMIM_DENSITY:.0f} um2)")
+    print(f"  Gm1  {figures['gm1'] * 1e6:7.2f} uS  I1 = {figures['gm1'] / GAMMA * 1e9:.0f} nA")
+    print(f"  Gm2  {figures['gm2_ratio'] * figures['gm1'] * 1e6:7.2f} uS"
+          f"  I2 = {figures['gm2_ratio'] * figures['gm1'] / GAMMA * 1e9:.0f} nA")
+    print(f"  Gm3  {figures['gm3_ratio'] * figures['gm1'] * 1e6:7.2f} uS"
+          f"  I3 = {figures['gm3_ratio'] * figures['gm1'] / GAMMA * 1e9:.0f} nA")
     print()
-    print(f"{'device':20s} {'type':5s} {'W um':>7s} {'L um':>5s} {'I nA':>7s} {'gm uS':>7s} {'Vgs V':>6s}")
-    total = 0.0
-    for name, kind, width, length, current, gm, vgs in devices(tables, figures, args.corner):
+    print(f"devices at {args.corner}")
+    print(f"  {'device':20s} {'type':5s} {'W um':>10s} {'L um':>5s} {'I nA':>7s} {'gm uS':>7s} {'Vgs V':>6s}")
+    for name, kind, width, length, current, gm, vgs in rows:
         gm_text = f"{gm * 1e6:7.2f}" if gm else "      -"
         vgs_text = f"{vgs:6.3f}" if vgs is not None else "     -"
-        size = f"{width:7.2f}" if "tail" not in name and "sink" not in name else f"{width:4.0f} un"
-        print(f"{name:20s} {kind:5s} {size:>7s} {length:5.1f} {current * 1e9:7.0f} {gm_text} {vgs_text}")
-        if name.split()[0] in ("M5", "M7", "M11", "M8", "M13"):
-            total += current
-    print(f"\nquiescent current {total * 1e6:.2f} uA ({args.corner})")
+        print(f"  {name:20s} {kind:5s} {width:>10s} {length:5.1f} {current * 1e9:7.0f} {gm_text} {vgs_text}")
+    print()
+    print(f"Gm1 {realised['gm1'] * 1e6:.2f} uS, Gm2 {realised['gm2'] * 1e6:.2f} uS,"
+          f" Gm3 {realised['gm3'] * 1e6:.2f} uS")
+    print(f"GBW with CC1 = {figures['cc1'] * 1e12:.2f} pF:"
+          f" {realised['gm1'] / figures['cc1'] / (2 * math.pi) / 1e3:.0f} kHz")
+    print(f"quiescent current {realised['current'] * 1e6:.2f} uA")
 
 
 if __name__ == "__main__":

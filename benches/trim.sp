@@ -9,9 +9,15 @@
 vdd vdd 0 {vdd}
 iref vdd iref 0.5u
 rshunt vdd iref 100meg
-vin vin 0 0.75
-vcm vcm 0 0.75
+vvin vin_source 0 0.75
+rvin vin_source vin 1k
+vvcm vcm_source 0 0.75
+rvcm vcm_source vcm 1k
 cload vout 0 100p
+
+* The ss_cold operating point fails without a hint and the transient fallback can leave
+* the loop unsettled.
+.nodeset v(vout)=0.75
 
 * logic, after calibration
 vlow low_source 0 0

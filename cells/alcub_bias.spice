@@ -33,13 +33,13 @@ xm4_source d_top VBP VDD VDD sg13_lv_pmos w=2u l=2u ad=0.58p as=0.58p pd=4.58u p
 xm4_source_cascode VBD VBPC d_top VDD sg13_lv_pmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ PMOS cascode unit
 xm4_diode VBD VBD VSS VSS sg13_lv_nmos w=1u l=2u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ sink unit
 
-* VBT leg, 90 nA
+* VBT leg, 100 nA
 * The DAC's tail copies this diode and splits its current among 127 half units. Its
-* drain sits 70 mV lower than the diode's, so I_LSB = 0.9 x 90 nA / 63.5 = 1.28 nA,
-* a 0.6 mV step on the amplifier's Gm1 of 4.3 uS.
+* drain sits 70 mV lower than the diode's, so I_LSB = 0.9 x 100 nA / 63.5 = 1.42 nA,
+* a 0.6 mV step on the amplifier's Gm1 of 4.6 uS.
 * The width of xm5_source and xm5_source_cascode is the one ratio that sets the step.
-xm5_source t_top VBP VDD VDD sg13_lv_pmos w=3.6u l=2u ad=1.04p as=1.04p pd=7.78u ps=7.78u $ 1.8 units
-xm5_source_cascode VBT VBPC t_top VDD sg13_lv_pmos w=3.6u l=1u ad=1.04p as=1.04p pd=7.78u ps=7.78u $ cascode scaled with the source
+xm5_source t_top VBP VDD VDD sg13_lv_pmos w=4u l=2u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ 2 units
+xm5_source_cascode VBT VBPC t_top VDD sg13_lv_pmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ cascode scaled with the source
 xm5_diode VBT VBT VSS VSS sg13_lv_nmos w=1u l=2u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ replica of the DAC tail
 
 * wire estimates

@@ -62,3 +62,62 @@ Verilator library name
 ``ngspice vlnggen`` names its output after a ``.v`` source, so with ``.sv`` sources it wrote a
 file called ``.so``. The make rule renames it to ``build/alcub_cal_cosim.so``.
 
+Wide PMOS fingers
+-----------------
+
+A single sg13_lv_pmos finger wider than about 16 um carried about a hundredth of the current
+per um that a narrower copy carries in the model. A 45 um stage-2 device gave 0.84 uA at a Vsg
+where a copy of the load would give 5 uA. Wide PMOS devices are now repeated 8 um fingers
+(m= on the kit device), and no single finger is widened.
+
+Slew-rate enhancer limit cycle
+------------------------------
+
+A 2/0.5 um enhancer pull-up delivered up to 75 uA, and at the 0.9 V level the output
+oscillated with a 2.5 us period. A 1/2 um pull-up ended it, and the overshoot is now about
+15 mV (settle bench, tt).
+
+Enhancer half on at rest
+------------------------
+
+The enhancer compared its sense current against a plain unit sink, whose current doubled at
+1 V of drain (NMOS DIBL, gds/ID about 0.9 /V). The helper sat half on at rest with its gate at
+0.92 V, and the phase margin moved with VIN. It now senses with a full copy of M8 against a
+cascoded unit, and the gate rests at 1.19 V.
+
+Feed-forward gate leakage capped the DC gain
+--------------------------------------------
+
+The gate-drain tunnelling of the feed-forward device M11 (about 100 pS at ff_hot), multiplied
+by the gain from v1 to OUT (about 16,000), loaded v1. The first-stage gain fell to 2.4 and the
+DC gain to 88 dB at ff_hot. Fingers of 4/0.5 um halve that conductance, which gave 91.8 dB.
+
+Loop bench operating point at ss_cold
+-------------------------------------
+
+With the L/C loop break the DC operating point failed at ss_cold, and the transient fallback
+held VCM at 0 V on the 1 F capacitor, so the bench printed 4.5 mV of pair Vds and a railed
+open loop. ``.nodeset`` of VCM and VOUT to {vin} fixed it, and the settle bench got
+``.nodeset v(vout)=0.6`` as well.
+
+Input pair headroom
+-------------------
+
+A 7/6 um pair with an 8/1 um load kept only 88 mV of Vds at ss_cold with VIN = 0.9 V, below
+the 120 mV that finding R6 asks for. The pair is now 4/10 um (W/L 0.4, the same area) with a
+sparser load of two 8/2 um fingers, which gives 127 mV. The tail went to 8 units to keep Gm1.
+
+Load flicker noise
+------------------
+
+Small load fingers put the 10 kHz input noise at 195-237 nV/rtHz. Growing the load area to
+32 um2 brought it to 168 nV/rtHz (noise bench, tt).
+
+Trim step after the amplifier settled
+-------------------------------------
+
+The first-cut amplifier's Gm1 came out at about 4.6 uS instead of 3.6 uS, so one code moved
+the offset by only 0.57 mV at tt and the trim range at ss_cold fell to 12.8 mV, close to the
+specification's 12 mV. The VBT leg went from 90 nA to 100 nA (xm5 in alcub_bias 3.6 um to
+4 um wide), which gives 0.62 mV a code at tt and 14.1 mV of range at ss_cold (trim bench).
+
