@@ -4,10 +4,15 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all check test signoff top clean
 
-all: build/gmid/stamp build/alcub_cal_cosim.so
+all: build/deps build/gmid/stamp build/alcub_cal_cosim.so
+
+# Python packages the scripts import
+build/deps: requirements.txt
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	mkdir -p build && touch $@
 
 # gm/ID tables from the kit
-build/gmid/stamp: alcub/gmid.py
+build/gmid/stamp: alcub/gmid.py build/deps
 	$(PYTHON) -m alcub.gmid build/gmid
 	touch $@
 
@@ -18,7 +23,7 @@ include rtl/rtl.mk
 
 # whole circuit at typical, with its plot
 top: all
-	signoff sim signoff/alcub.toml top --corner tt --out build/top
+	signoff sim signoff/alcub.toml top --corner tt --samples 0 --out build/top
 	$(PYTHON) -m alcub.plot_top build/top/spec/top/tt/top.dat build/top/top.png
 
 test: all
