@@ -10,6 +10,10 @@ LIMIT_US = 40.0
 BAND = 0.01
 STEP_V = 0.3
 STEP_TOLERANCE_V = 0.05
+# An input move is 50 mV or more; switching kicks through the source resistance reach 10 mV.
+MOVE_V = 0.05
+# the flat stretch stops this long before the input's edge, while the output still lags
+EDGE_GUARD_S = 1e-6
 FLAT_TOLERANCE_V = 0.01
 FLAT_MIN_S = 5e-6
 PRESTEP_S = 20e-6
@@ -269,8 +273,8 @@ def top_figures(table):
     figures["offset_raw_mv"] = 1e3 * float(np.mean(vout[end_of_a] - vcm[end_of_a]))
 
     # flat buffer-mode stretch: second half of the time from DONE to the first input move
-    moved = np.nonzero((time > done_rise) & (np.abs(vin - value_at(time, vin, done_rise)) > FLAT_TOLERANCE_V))[0]
-    stretch_end = time[moved[0]] if moved.size else time[-1]
+    moved = np.nonzero((time > done_rise) & (np.abs(vin - value_at(time, vin, done_rise)) > MOVE_V))[0]
+    stretch_end = time[moved[0]] - EDGE_GUARD_S if moved.size else time[-1]
     stretch = (time >= done_rise + (stretch_end - done_rise) / 2) & (time < stretch_end)
     if np.count_nonzero(stretch) < 2:
         raise MeasureError("no flat stretch between DONE and the first step")

@@ -121,3 +121,14 @@ the offset by only 0.57 mV at tt and the trim range at ss_cold fell to 12.8 mV, 
 specification's 12 mV. The VBT leg went from 90 nA to 100 nA (xm5 in alcub_bias 3.6 um to
 4 um wide), which gives 0.62 mV a code at tt and 14.1 mV of range at ss_cold (trim bench).
 
+Offset read across the end of calibration
+-----------------------------------------
+
+The first whole CI run failed offset_trimmed with 205.7 mV at ff_hot, mismatch sample 5,
+although the output sat 0.29 mV above VIN after DONE. When the input switch returns INP to VIN
+with the output railed at 0.96 V from the last phase B, it kicks VIN by 11 mV through the 1 k
+source resistance. measure.py took any 10 mV move of VIN as the first step and averaged the
+offset over the railed output. A move now has to exceed 50 mV, and the flat stretch stops 1 us
+before the input's edge so that the lagging output is left out (0.29 mV from the same file).
+Two pytest cases cover the kick and the lag.
+

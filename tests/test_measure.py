@@ -306,7 +306,7 @@ RELEASE = 800e-6
 VDD = 1.2
 
 
-def top_columns(first_code=32, cal_after_done=False, offset_raw=-7e-3, offset=0.2e-3, final_code=44):
+def top_columns(first_code=32, cal_after_done=False, offset_raw=-7e-3, offset=0.2e-3, final_code=44, kick=False, lag=0.0):
     """A top run as the bench writes it: reset, six decisions, DONE, then the input steps."""
     time = np.arange(0.0, 4700e-6, 0.1e-6)
     phase = np.mod(time - CLOCK_START, PERIOD)
@@ -328,10 +328,14 @@ def top_columns(first_code=32, cal_after_done=False, offset_raw=-7e-3, offset=0.
 
     edges = [(4250e-6, 0.6), (4400e-6, 0.9), (4550e-6, 0.6)]
     vin = input_wave(time, 0.75, edges)
-    vout = exponential_response(time, 0.75, edges, [1e-6, 1.5e-6, 2e-6], offset=offset)
+    vout = exponential_response(time, 0.75, edges, [1e-6, 1.5e-6, 2e-6], offset=offset, delay=lag)
     vcm = np.full_like(time, 0.75)
     during_cal = (time >= CLOCK_START) & (time < done_time)
     vout = np.where(during_cal, 0.75 + offset_raw, vout)
+    if kick:
+        # output railed in the last phase B, and the input switch kicks VIN as DONE rises
+        vout = np.where((time > done_time - 10e-6) & (time < done_time + 5e-6), 0.956, vout)
+        vin = np.where((time > done_time) & (time < done_time + 0.5e-6), vin + 0.012, vin)
 
     columns = {"time": time, "vdd": np.full_like(time, VDD), "vin": vin, "vout": vout, "vcm": vcm,
                "clk": clock, "rst_n": reset, "cal": cal, "done": done}
@@ -375,3 +379,21 @@ def test_top_done_with_cal_high(tmp_path, capsys):
     status, figures = run_top(tmp_path, capsys, cal_after_done=True)
     assert status != 0
     assert figures == {}
+
+
+def test_top_kick_at_done_does_not_cut_the_flat_stretch(tmp_path, capsys):
+    status, figures = run_top(tmp_path, capsys, kick=True)
+    assert status == 0
+    assert float(figures["offset_mv"]) == pytest.approx(0.2, abs=0.01)
+
+
+def test_top_flat_stretch_ends_before_a_lagging_output(tmp_path, capsys):
+    columns = top_columns(lag=0.3e-6)
+    time = columns["time"]
+    ramp = (time >= 4250e-6) & (time < 4251e-6)
+    columns["vin"] = np.where(ramp, 0.75 - 0.15 * (time - 4250e-6) / 1e-6, columns["vin"])
+    path = write_table(tmp_path / "top.dat", columns)
+    status = measure.main(["measure", "top", str(path)])
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert status == 0
+    assert float(figures["offset_mv"]) == pytest.approx(0.2, abs=0.01)
