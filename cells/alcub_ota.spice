@@ -28,7 +28,7 @@ xm10 OUT mirror VSS VSS sg13_lv_nmos w=2u l=2u ad=0.58p as=0.58p pd=4.58u ps=4.5
 xm12 boost v2 VDD VDD sg13_lv_pmos w=3.9u l=1u ad=1.13p as=1.13p pd=8.38u ps=8.38u      $ copy of M8 against one unit, trips when M8 falls below 20%
 xm13 boostc VBN VSS VSS sg13_lv_nmos w=1u l=2u ad=0.29p as=0.29p pd=2.58u ps=2.58u       $ one unit
 xm13c boost VBNC boostc VSS sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u   $ cascode, the unit alone doubles its current at 1 V
-xm14 OUT boost VDD VDD sg13_lv_pmos w=1u l=2u ad=0.29p as=0.29p pd=2.58u ps=2.58u        $ pull-up helper, limited so it cannot ring the 100 pF
+xm14 OUT boost VDD VDD sg13_lv_pmos w=1u l=2u ad=0.29p as=0.29p pd=2.58u ps=2.58u        $ enhancer pull-up, limited so it cannot ring the 100 pF
 
 * compensation
 xc1 TB OUT cap_cmim w=49u l=49u       $ CC1 3.6 pF (sizing.py, eq. 29)

@@ -81,7 +81,7 @@ Enhancer half on at rest
 ------------------------
 
 The enhancer compared its sense current against a plain unit sink, whose current doubled at
-1 V of drain (NMOS DIBL, gds/ID about 0.9 /V). The helper sat half on at rest with its gate at
+1 V of drain (NMOS DIBL, gds/ID about 0.9 /V). The pull-up sat half on at rest with its gate at
 0.92 V, and the phase margin moved with VIN. It now senses with a full copy of M8 against a
 cascoded unit, and the gate rests at 1.19 V.
 
