@@ -96,7 +96,7 @@ signoff/, and print signoff/pending:
 
 Both commands build what they need first (`make` builds the gm/ID tables and the Verilator
 library of the logic, and installs the Python packages of requirements.txt). `.ci/run` calls
-`make check`. One CI run took 165 s on 8 cores (2026-12-24, clean clone).
+`make check`. A CI run takes about 3 minutes on 8 cores (165 s and 186 s in two runs on clean clones, 2026-12-24).
 
 ![Self-trim and steps at typical](doc/top_tt.png)
 
