@@ -101,11 +101,8 @@ def test_slewed_ramp_then_exponential(tmp_path):
     assert figures["settle_fall_us"] == pytest.approx(expected, abs=0.05)
 
 
-def test_slow_tail_reads_true_time(tmp_path):
-    # fast main pole plus a 9 mV tail at 160 us: true settling is 160 ln 3 = 176 us
-    time = np.arange(0.0, 1000e-6, 0.1e-6)
-    edges = [(50e-6, 0.9), (500e-6, 0.6)]
-    vin = input_wave(time, 0.6, edges)
+def slow_tail_response(time, edges):
+    """Output with a 1 us main pole and a 9 mV tail of 160 us after each edge, from 0.6 V."""
     vout = np.full_like(time, 0.6)
     level = 0.6
     for when, new in edges:
@@ -115,6 +112,15 @@ def test_slow_tail_reads_true_time(tmp_path):
         vout = vout + np.where(active, size - (size - 0.009 * np.sign(size)) * np.exp(-age / 1e-6)
                                - 0.009 * np.sign(size) * np.exp(-age / 160e-6), 0)
         level = new
+    return vout
+
+
+def test_slow_tail_reads_true_time(tmp_path):
+    # fast main pole plus a 9 mV tail at 160 us: true settling is 160 ln 3 = 176 us
+    time = np.arange(0.0, 1000e-6, 0.1e-6)
+    edges = [(50e-6, 0.9), (500e-6, 0.6)]
+    vin = input_wave(time, 0.6, edges)
+    vout = slow_tail_response(time, edges)
     figures = run_settle(settle_file(tmp_path, vin, vout, time))
     assert figures["settle_rise_us"] == pytest.approx(160 * math.log(3), rel=0.02)
 
@@ -126,15 +132,7 @@ def test_slow_tail_in_short_window_gives_no_figure(tmp_path):
     time = np.arange(0.0, 400e-6, 0.1e-6)
     edges = [(50e-6, 0.9), (200e-6, 0.6)]
     vin = input_wave(time, 0.6, edges)
-    vout = np.full_like(time, 0.6)
-    level = 0.6
-    for when, new in edges:
-        size = new - level
-        age = np.maximum(time - (when + EDGE / 2), 0)
-        active = time > when + EDGE / 2
-        vout = vout + np.where(active, size - (size - 0.009 * np.sign(size)) * np.exp(-age / 1e-6)
-                               - 0.009 * np.sign(size) * np.exp(-age / 160e-6), 0)
-        level = new
+    vout = slow_tail_response(time, edges)
     with pytest.raises(measure.MeasureError, match="outside the band"):
         run_settle(settle_file(tmp_path, vin, vout, time))
 
