@@ -1,11 +1,14 @@
 Design failures
 ===============
 
-Each failure met while building ALCUB, with its cause and the fix. Figures come from
-schematic runs at the corner named.
+Each failure met while building ALCUB, with its cause and the fix, grouped by block. Figures
+come from schematic runs at the corner named.
+
+Bias (alcub_bias)
+-----------------
 
 Cascoded NMOS reference in weak inversion
------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first alcub_bias put a wide-swing cascode on the VBN leg. At 50 nA the unit's Vgs is only
 0.19 V at tt and 0.10 V at ff 85 C, below the cascode's source level of 0.23 V, so the leg's
@@ -14,56 +17,16 @@ plain stack of two diodes, and VBNC comes from a separate leg whose lower diode 
 strong.
 
 Self-cascode for VBNC
----------------------
+~~~~~~~~~~~~~~~~~~~~~
 
 A self-cascode stack for VBNC gave only 30-70 mV of drain level in weak inversion. Reaching
 0.2 V would need a W/L ratio near 2000. Two diodes in series replaced it.
 
-Nanoamp diode mirror for the trim DAC
--------------------------------------
-
-A diode carrying the 1.1 nA LSB sits at a Vgs of 6-20 mV at ff 85 C for any length from 0.3 to
-4 um, so it runs in triode while its copy at 0.7 V of Vds carries 4 to 10 times more. The DAC
-now takes one 90 nA tail at an ordinary current density and splits it among the bit devices by
-width, all gates at VBT and all sources on the tail's drain.
-
-Trim bench figures lost between operating points
-------------------------------------------------
-
-In benches/trim.sp, vectors made with ``let`` vanished after the next ``op`` and the deck
-stopped with "vector not available". Each offset is now kept in a ``set`` variable.
-
-Search walked to the wrong end
-------------------------------
-
-The first whole-circuit run at tt ended on code 63 with 15 mV of offset left. A higher code
-steers more current into TA and lowers the offset, and DOUT is high when OUT rose in phase B
-(four inversions through the detector), so the logic must keep a bit when DOUT is high. The
-keep rule in alcub_cal was inverted (``keep = det``).
-
-Half cell on the wrong side
----------------------------
-
-A successive-approximation search always ends on the last code before the zero crossing, so
-the half cell must add half a code after calibration. With the half cell on TA while CAL the
-residual was 1 to 1.5 codes (0.62 mV at tt, 0.86 mV at ff_hot). The half cell now sits on TB
-while CAL and on TA after DONE, which gave code 32 and 0.14 mV at tt.
-
-Repeated time rows in waveform files
-------------------------------------
-
-ngspice writes two rows with the same time at breakpoints where the logic switches, and
-measure.py first refused such files as "time does not increase". It now keeps the later row
-of a repeated pair and refuses only time that runs backwards.
-
-Verilator library name
-----------------------
-
-``ngspice vlnggen`` names its output after a ``.v`` source, so with ``.sv`` sources it wrote a
-file called ``.so``. The make rule renames it to ``build/alcub_cal_cosim.so``.
+Amplifier (alcub_ota)
+---------------------
 
 Wide PMOS fingers
------------------
+~~~~~~~~~~~~~~~~~
 
 A single sg13_lv_pmos finger wider than about 16 um carried about a hundredth of the current
 per um that a narrower copy carries in the model. A 45 um stage-2 device gave 0.84 uA at a Vsg
@@ -71,14 +34,14 @@ where a copy of the load would give 5 uA. Wide PMOS devices are now repeated 8 u
 (m= on the kit device), and no single finger is widened.
 
 Slew-rate enhancer limit cycle
-------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A 2/0.5 um enhancer pull-up delivered up to 75 uA, and at the 0.9 V level the output
 oscillated with a 2.5 us period. A 1/2 um pull-up ended it, and the overshoot is now about
 15 mV (settle bench, tt).
 
 Enhancer half on at rest
-------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~
 
 The enhancer compared its sense current against a plain unit sink, whose current doubled at
 1 V of drain (NMOS DIBL, gds/ID about 0.9 /V). The pull-up sat half on at rest with its gate at
@@ -86,43 +49,95 @@ The enhancer compared its sense current against a plain unit sink, whose current
 cascoded unit, and the gate rests at 1.19 V.
 
 Feed-forward gate leakage capped the DC gain
---------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The gate-drain tunnelling of the feed-forward device M11 (about 100 pS at ff_hot), multiplied
 by the gain from v1 to OUT (about 16,000), loaded v1. The first-stage gain fell to 2.4 and the
 DC gain to 88 dB at ff_hot. Fingers of 4/0.5 um halve that conductance, which gave 91.8 dB.
 
-Loop bench operating point at ss_cold
--------------------------------------
-
-With the L/C loop break the DC operating point failed at ss_cold, and the transient fallback
-held VCM at 0 V on the 1 F capacitor, so the bench printed 4.5 mV of pair Vds and a railed
-open loop. ``.nodeset`` of VCM and VOUT to {vin} fixed it, and the settle bench got
-``.nodeset v(vout)=0.6`` as well.
-
 Input pair headroom
--------------------
+~~~~~~~~~~~~~~~~~~~
 
 A 7/6 um pair with an 8/1 um load kept only 88 mV of Vds at ss_cold with VIN = 0.9 V, below
 the 120 mV that finding R6 asks for. The pair is now 4/10 um (W/L 0.4, the same area) with a
 sparser load of two 8/2 um fingers, which gives 127 mV. The tail went to 8 units to keep Gm1.
 
 Load flicker noise
-------------------
+~~~~~~~~~~~~~~~~~~
 
 Small load fingers put the 10 kHz input noise at 195-237 nV/rtHz. Growing the load area to
 32 um2 brought it to 168 nV/rtHz (noise bench, tt).
 
+Trim DAC (alcub_trimdac)
+------------------------
+
+Nanoamp diode mirror for the trim DAC
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A diode carrying the 1.1 nA LSB sits at a Vgs of 6-20 mV at ff 85 C for any length from 0.3 to
+4 um, so it runs in triode while its copy at 0.7 V of Vds carries 4 to 10 times more. The DAC
+now takes one 90 nA tail at an ordinary current density and splits it among the bit devices by
+width, all gates at VBT and all sources on the tail's drain.
+
+Half cell on the wrong side
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A successive-approximation search always ends on the last code before the zero crossing, so
+the half cell must add half a code after calibration. With the half cell on TA while CAL the
+residual was 1 to 1.5 codes (0.62 mV at tt, 0.86 mV at ff_hot). The half cell now sits on TB
+while CAL and on TA after DONE, which gave code 32 and 0.14 mV at tt.
+
 Trim step after the amplifier settled
--------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first-cut amplifier's Gm1 came out at about 4.6 uS instead of 3.6 uS, so one code moved
 the offset by only 0.57 mV at tt and the trim range at ss_cold fell to 12.8 mV, close to the
 specification's 12 mV. The VBT leg went from 90 nA to 100 nA (xm5 in alcub_bias 3.6 um to
 4 um wide), which gives 0.62 mV a code at tt and 14.1 mV of range at ss_cold (trim bench).
 
+Calibration logic (alcub_cal)
+-----------------------------
+
+Search walked to the wrong end
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first whole-circuit run at tt ended on code 63 with 15 mV of offset left. A higher code
+steers more current into TA and lowers the offset, and DOUT is high when OUT rose in phase B
+(four inversions through the detector), so the logic must keep a bit when DOUT is high. The
+keep rule in alcub_cal was inverted (``keep = det``).
+
+Verilator library name
+~~~~~~~~~~~~~~~~~~~~~~
+
+``ngspice vlnggen`` names its output after a ``.v`` source, so with ``.sv`` sources it wrote a
+file called ``.so``. The make rule renames it to ``build/alcub_cal_cosim.so``.
+
+Benches and measurement
+-----------------------
+
+Trim bench figures lost between operating points
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In benches/trim.sp, vectors made with ``let`` vanished after the next ``op`` and the deck
+stopped with "vector not available". Each offset is now kept in a ``set`` variable.
+
+Repeated time rows in waveform files
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice writes two rows with the same time at breakpoints where the logic switches, and
+measure.py first refused such files as "time does not increase". It now keeps the later row
+of a repeated pair and refuses only time that runs backwards.
+
+Loop bench operating point at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the L/C loop break the DC operating point failed at ss_cold, and the transient fallback
+held VCM at 0 V on the 1 F capacitor, so the bench printed 4.5 mV of pair Vds and a railed
+open loop. ``.nodeset`` of VCM and VOUT to {vin} fixed it, and the settle bench got
+``.nodeset v(vout)=0.6`` as well.
+
 Offset read across the end of calibration
------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first whole CI run failed offset_trimmed with 205.7 mV at ff_hot, mismatch sample 5,
 although the output sat 0.29 mV above VIN after DONE. When the input switch returns INP to VIN
@@ -131,4 +146,3 @@ source resistance. measure.py took any 10 mV move of VIN as the first step and a
 offset over the railed output. A move now has to exceed 50 mV, and the flat stretch stops 1 us
 before the input's edge so that the lagging output is left out (0.29 mV from the same file).
 Two pytest cases cover the kick and the lag.
-
