@@ -1,14 +1,10 @@
 * ALCUB unity-gain loop, broken at the amplifier's inverting input
 .include cells/alcub.spice
+.include benches/fixture.inc
 .param vin=0.75
 
 xdut vdd 0 vin vcm vout iref cal az phb deten t5 t4 t3 t2 t1 t0 dout alcub
-vdd vdd 0 {vdd}
-cload vout 0 100p
-
-* reference current, 100 Meg for its source's output resistance
-iref vdd iref 0.5u
-rref vdd iref 100meg
+rphb phb vdd 1k
 
 * loop break
 * The top has no pin between the feedback switch and the OTA's INN gate, so PHB = 1
@@ -22,19 +18,6 @@ vinject inject 0 0 ac 1
 * At ss_cold the operating point fails without a start near the buffer's level, and
 * the transient fallback then holds VCM at 0 V on the 1 F capacitor.
 .nodeset v(vcm)={vin} v(vout)={vin}
-
-* logic inputs, code 100000
-vlow low 0 0
-rcal cal low 1k
-raz az low 1k
-rphb phb vdd 1k
-rdeten deten low 1k
-rt5 t5 vdd 1k
-rt4 t4 low 1k
-rt3 t3 low 1k
-rt2 t2 low 1k
-rt1 t1 low 1k
-rt0 t0 low 1k
 
 vvin vin_source 0 {vin}
 rvin vin_source vin 1k

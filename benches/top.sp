@@ -52,3 +52,4 @@ tran 0.1u 4700u 0 1u
 wrdata top.dat vdd vin vout vcm clk rst_n cal done t5 t4 t3 t2 t1 t0
 rusage time
 .endc
+.end
