@@ -6,29 +6,24 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
-import numpy as np
 
-
-def read(path):
-    with open(path) as handle:
-        names = [name.removeprefix("v(").removesuffix(")") for name in handle.readline().split()]
-        data = np.loadtxt(handle)
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise SystemExit(f"{path}: {len(names)} names but rows of another width")
-    return {name: data[:, index] for index, name in enumerate(names)}
+from alcub import measure
 
 
 def main(source, target):
-    trace = read(source)
+    try:
+        trace = measure.read_table(source)
+        code = measure.codes(trace)
+        cal = measure.logic(trace, "cal")
+    except measure.MeasureError as error:
+        raise SystemExit(f"plot_top: {error}")
     time_ms = trace["time"] * 1e3
-    high = trace["vdd"] / 2
-    code = sum((trace[f"t{bit}"] > high).astype(int) << bit for bit in range(6))
 
     figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(7, 6),
                                                   gridspec_kw={"height_ratios": [1, 1.4, 1.4]})
     middle.sharex(top)
     top.step(time_ms, code, where="post", color="black")
-    top.plot(time_ms, 63 * (trace["cal"] > high), color="tab:orange", lw=0.8, label="CAL")
+    top.plot(time_ms, 63 * cal, color="tab:orange", lw=0.8, label="CAL")
     top.set_ylabel("trim code")
     top.legend(loc="upper right", fontsize=8)
 
