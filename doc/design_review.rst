@@ -26,9 +26,9 @@ test or run of this project that covers it. No limit of the specification was ea
        spans a whole step, and six bits cannot meet both the trim range and the residual
        limit over temperature.
      - high
-     - A half cell (I_LSB/2) sits on TB while CAL and on TA after DONE, so the search
-       compares half a step below the applied code and the code found gains half a step
-       once calibration ends. The top bench prints the residual as a
+     - A half cell (I_LSB/2) sits on TB while CAL and on TA after DONE, so the trim
+       applied in buffer mode lies half a step above the last code that the search
+       tested, and the residual is within half a step. The top bench prints the residual as a
        magnitude (``offset_mv``).
      - Row ``offset_trimmed`` (8 samples, 3 corners) of ``signoff run``. The logic-bench
        case with an offset just above and just below a code boundary is not built yet
