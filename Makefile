@@ -1,10 +1,11 @@
 # ALCUB build and checks
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check test signoff top clean
+.PHONY: all check test signoff top clean layout layout-png
 
-all: build/deps build/gmid/stamp build/alcub_cal_cosim.so
+all: build/deps build/gmid/stamp build/alcub_cal_cosim.so layout
 
 # Python packages the scripts import
 build/deps: requirements.txt
@@ -20,6 +21,13 @@ sizing: build/gmid/stamp
 	$(PYTHON) -m alcub.sizing build/gmid
 
 include rtl/rtl.mk
+
+# drawn amplifier core, from the kit's PCells (build/gds/alcub_ota.gds)
+layout:
+	$(KLAYOUT_PYTHON) layout/alcub_ota.py
+
+layout-png:
+	$(KLAYOUT_PYTHON) layout/alcub_ota.py --png doc/alcub_ota_layout.png
 
 # whole circuit at typical, with its plot
 top: all

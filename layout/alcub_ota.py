@@ -1,0 +1,324 @@
+# ALCUB amplifier core (alcub_ota) drawn from the SG13G2 PCells, wired by hand
+import os
+import sys
+
+KLAYOUT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
+for sub in ("python/pycell4klayout-api/source/python", "python"):
+    sys.path.insert(0, os.path.join(KLAYOUT, sub))
+import klayout.db as db
+import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+
+OUTPUT = "build/gds/alcub_ota.gds"
+
+# sizes: finger width, length, fingers (um), as in cells/alcub_ota.spice
+SIZES = {
+    "m1": (2.0, 10.0, 2),    # w=4u drawn as two fingers for the ABBA pair
+    "m2": (2.0, 10.0, 2),
+    "m3": (8.0, 2.0, 2),
+    "m4": (8.0, 2.0, 2),
+    "m5": (1.0, 2.0, 8),
+    "m5c": (1.0, 1.0, 8),
+    "m6": (8.0, 2.0, 10),
+    "m7": (1.0, 2.0, 20),
+    "m7c": (1.0, 1.0, 20),
+    "m8": (3.9, 1.0, 1),
+    "m9": (2.0, 2.0, 1),
+    "m10": (2.0, 2.0, 4),
+    "m11": (4.0, 0.5, 8),
+    "m12": (3.9, 1.0, 1),
+    "m13": (1.0, 2.0, 1),
+    "m13c": (1.0, 1.0, 1),
+    "m14": (1.0, 2.0, 1),
+}
+CAPS = {"c1": 49.0, "c2": 11.5}  # cmim side (um)
+
+# drain, gate, source
+NETS = {
+    "m5": ("tailc", "VBN", "VSS"),
+    "m5c": ("tail", "VBNC", "tailc"),
+    "m6": ("v2", "TB", "VDD"),
+    "m7": ("sink2", "VBN", "VSS"),
+    "m7c": ("v2", "VBNC", "sink2"),
+    "m8": ("mirror", "v2", "VDD"),
+    "m9": ("mirror", "mirror", "VSS"),
+    "m10": ("OUT", "mirror", "VSS"),
+    "m11": ("OUT", "TB", "VDD"),
+    "m12": ("boost", "v2", "VDD"),
+    "m13": ("boostc", "VBN", "VSS"),
+    "m13c": ("boost", "VBNC", "boostc"),
+    "m14": ("OUT", "boost", "VDD"),
+}
+
+PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "TA", "TB", "VBN", "VBNC", "VBP", "VBPC"]
+
+GRID = 0.005
+TRACK = 0.3          # Metal2 track and Metal3 trunk width, below every wide-metal rule
+TRACK_PITCH = 0.7
+TRUNK_PITCH = 0.8
+GROUP_GAP = 1.0      # Activ gap between device groups in a row
+DUMMY_GAP = 0.24
+TIE_GAP = 0.8        # from a tie strip to the nearest track
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("alcub_ota")
+
+
+def layer(number, datatype=0):
+    return layout.layer(number, datatype)
+
+
+ACTIV, GATPOLY, METAL1, METAL2, METAL3 = layer(1), layer(5), layer(8), layer(10), layer(30)
+METAL5, TOPMETAL1, NWELL = layer(67), layer(126), layer(31)
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+def rect(layer_index, x1, y1, x2, y2):
+    top.shapes(layer_index).insert(db.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
+
+
+def um(value):
+    return f"{round(value, 4):g}u"
+
+
+pcell_cache = {}
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in pcell_cache:
+        cell = layout.create_cell(name, "SG13_dev", params)
+        if cell is None or cell.bbox().empty():
+            sys.exit(f"alcub_ota: PCell {name} {params} drew nothing")
+        pcell_cache[key] = cell
+    return pcell_cache[key]
+
+
+def place(cell, x, y):
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(snap(x), snap(y))))
+
+
+def via(x, y, bottom, top_layer, columns=1, rows=1):
+    place(pcell("via_stack", b_layer=bottom, t_layer=top_layer,
+                vn_columns=columns, vn_rows=rows), x, y)
+
+
+# connection points per net, gathered while drawing and joined at the trunks
+tracks = {}       # (y, net) -> lowest x on the track
+trunk_points = {}  # net -> y values where a track or strap meets the trunk
+
+
+def on_track(net, x, y):
+    key = (snap(y), net)
+    tracks[key] = min(tracks.get(key, x), x)
+
+
+# device groups
+
+def standard(device, kind):
+    finger_w, length, fingers = SIZES[device]
+    drain, gate, source = NETS[device]
+    columns = [source if i % 2 == 0 else drain for i in range(fingers + 1)]
+    return dict(kind=kind, finger_w=finger_w, length=length,
+                columns=columns, gates=[gate] * fingers)
+
+
+def pair():
+    # ABBA between two dummies. The dummies stand apart at the least Activ gap with
+    # every terminal on VSS, so they add nothing to TA or tail and LVS drops them.
+    finger_w, length, fingers = SIZES["m1"]
+    assert SIZES["m2"] == SIZES["m1"] and fingers == 2
+    dummy = dict(kind="nmos", finger_w=finger_w, length=length,
+                 columns=["VSS", "VSS"], gates=["VSS"], gap=DUMMY_GAP)
+    core = dict(kind="nmos", finger_w=finger_w, length=length,
+                columns=["TA", "tail", "TB", "tail", "TA"],
+                gates=["INN", "INP", "INP", "INN"], gap=DUMMY_GAP)
+    return [dummy, core, dict(dummy)]
+
+
+def loads():
+    # ABBA on shared VDD columns, all gates on TA
+    finger_w, length, fingers = SIZES["m3"]
+    assert SIZES["m4"] == SIZES["m3"] and fingers == 2
+    return dict(kind="pmos", finger_w=finger_w, length=length,
+                columns=["TA", "VDD", "TB", "VDD", "TA"],
+                gates=["TA"] * 4)
+
+
+def ordered(nets):
+    seen = []
+    for net in nets:
+        if net not in seen:
+            seen.append(net)
+    return seen
+
+
+def draw_row(y, groups):
+    """Place one row of groups from y upwards; return the row's top."""
+    sd_nets = ordered(n for g in groups for n in g["columns"])
+    gate_nets = ordered(n for g in groups for n in g["gates"])
+    tallest = max(g["finger_w"] for g in groups)
+    y_activ = y + 0.15 + 0.8 + (len(sd_nets) - 1) * TRACK_PITCH
+    sd_track = {net: y_activ - 0.8 - k * TRACK_PITCH for k, net in enumerate(sd_nets)}
+    gate_track = {net: y_activ + tallest + 1.0 + k * TRACK_PITCH
+                  for k, net in enumerate(gate_nets)}
+
+    x = 0.0
+    for group in groups:
+        pitch = group["length"] + 0.38
+        fingers = len(group["gates"])
+        finger_w = group["finger_w"]
+        place(pcell(group["kind"], w=um(finger_w * fingers), l=um(group["length"]), ng=fingers),
+              x, y_activ)
+
+        for i, net in enumerate(group["columns"]):
+            xc = x + 0.15 + i * pitch
+            yt = sd_track[net]
+            rect(METAL1, xc - 0.08, yt - 0.105, xc + 0.08, y_activ + 0.1)
+            via(xc, yt, "Metal1", "Metal2")
+            on_track(net, xc, yt)
+
+        for j, net in enumerate(group["gates"]):
+            xg = x + 0.34 + group["length"] / 2 + j * pitch
+            yp = y_activ + finger_w + 0.23
+            yt = gate_track[net]
+            via(xg, yp, "GatPoly", "Metal1")
+            rect(METAL1, xg - 0.08, yp - 0.08, xg + 0.08, yt + 0.105)
+            via(xg, yt, "Metal1", "Metal2")
+            on_track(net, xg, yt)
+
+        x += fingers * pitch + 0.3 + group.get("gap", GROUP_GAP)
+
+    return max(gate_track.values()) + 0.15
+
+
+def row_length(groups):
+    return sum(len(g["gates"]) * (g["length"] + 0.38) + 0.3 + g.get("gap", GROUP_GAP)
+               for g in groups) - groups[-1].get("gap", GROUP_GAP)
+
+
+strips = []  # (net, y bottom, y top) of each tie strip's Metal1
+
+
+def tie_strip(kind, y, length):
+    """A ptap1 or ntap1 strip under the rows, its Metal1 run out to the supply trunk."""
+    if kind == "ptap1":
+        place(pcell("ptap1", w=um(length), l="0.78u"), 0.0, y)
+        strips.append(("VSS", y + 0.09, y + 0.69))
+        return y + 0.78
+    place(pcell("ntap1", w=um(length), l="1u"), 0.0, y)
+    strips.append(("VDD", y + 0.03, y + 0.97))
+    return y + 1.0
+
+
+# rows
+nmos_rows = [
+    [standard("m7", "nmos")],
+    [standard("m5", "nmos"), standard("m13", "nmos")],
+    [standard("m7c", "nmos"), standard("m5c", "nmos"), standard("m13c", "nmos")],
+    [standard("m9", "nmos"), standard("m10", "nmos")],
+    pair(),
+]
+pmos_rows = [
+    [loads(), standard("m8", "pmos"), standard("m12", "pmos"), standard("m14", "pmos")],
+    [standard("m6", "pmos"), standard("m11", "pmos")],
+]
+width = snap(max(row_length(r) for r in nmos_rows + pmos_rows))
+
+# NMOS rows between substrate tie strips, which keeps every N+ area well inside LU.b
+y = tie_strip("ptap1", 0.0, width)
+for groups in nmos_rows:
+    y = draw_row(y + TIE_GAP, groups)
+    y = tie_strip("ptap1", y + TIE_GAP, width)
+
+# PMOS rows in one NWell, between NWell tie strips
+well_bottom = y + 1.5
+y = tie_strip("ntap1", well_bottom + 0.5, width)
+for groups in pmos_rows:
+    y = draw_row(y + TIE_GAP, groups)
+    y = tie_strip("ntap1", y + TIE_GAP, width)
+well_top = y + 0.5
+rect(NWELL, -0.5, well_bottom, width + 0.5, well_top)
+rows_top = well_top
+
+# trunks
+# One vertical Metal3 trunk for each net, right of the rows. The capacitor nets come
+# last, nearest the capacitors, at a wider pitch for their tall via stacks.
+order = ["VSS", "VDD", "VBN", "VBNC", "VBP", "VBPC", "INP", "INN", "tail", "tailc",
+         "sink2", "boostc", "boost", "mirror", "TA", "v2", "OUT", "TB"]
+trunk_x = {}
+x = width + 1.5
+for net in order:
+    trunk_x[net] = snap(x)
+    x += TRUNK_PITCH if net not in ("TA", "v2", "OUT") else 2.0
+trunks_right = x
+
+for (y_track, net), x_first in tracks.items():
+    rect(METAL2, x_first - 0.3, y_track - TRACK / 2, trunk_x[net] + 0.15, y_track + TRACK / 2)
+    via(trunk_x[net], y_track, "Metal2", "Metal3")
+    trunk_points.setdefault(net, []).append(y_track)
+
+for net, y_bottom, y_top in strips:
+    rect(METAL1, width - 0.5, y_bottom, trunk_x[net] + 0.3, y_top)
+    via(trunk_x[net], (y_bottom + y_top) / 2, "Metal1", "Metal3")
+    rect(METAL2, trunk_x[net] - 0.15, y_bottom, trunk_x[net] + 0.15, y_top)  # M2.d area
+    trunk_points.setdefault(net, []).append((y_bottom + y_top) / 2)
+
+# compensation capacitors, top plate (TopMetal1) on TB as in the schematic
+x_cap = trunks_right + 2.0
+c1, c2 = CAPS["c1"], CAPS["c2"]
+c1_y = 0.6
+c2_y = c1_y + c1 + 0.6 + 2.0 + 0.6
+place(pcell("cmim", w=um(c1), l=um(c1)), x_cap + 0.6, c1_y)
+place(pcell("cmim", w=um(c2), l=um(c2)), x_cap + 0.6, c2_y)
+
+
+def bottom_plate_strap(net, y_strap):
+    via(trunk_x[net], y_strap, "Metal3", "Metal5", 2, 2)
+    rect(METAL5, trunk_x[net] - 0.5, y_strap - 0.5, x_cap + 1.0, y_strap + 0.5)
+    trunk_points.setdefault(net, []).append(y_strap)
+
+
+def top_plate_strap(net, y_strap, x_plate):
+    via(trunk_x[net], y_strap, "Metal3", "TopMetal1", 2, 2)
+    rect(TOPMETAL1, trunk_x[net] - 0.82, y_strap - 0.82, x_plate + 2.0, y_strap + 0.82)
+    trunk_points.setdefault(net, []).append(y_strap)
+
+
+bottom_plate_strap("OUT", c1_y + 10.0)
+top_plate_strap("TB", c1_y + c1 / 2, x_cap + 0.6 + 0.56)
+bottom_plate_strap("v2", c2_y + 1.5)
+top_plate_strap("TB", c2_y + c2 - 3.0, x_cap + 0.6 + 0.56)
+
+# trunks and port labels
+for net in order:
+    points = trunk_points.get(net, [])
+    if not points:
+        if net not in PORTS:
+            sys.exit(f"alcub_ota: net {net} has no connection")
+        points = [rows_top - 2.0, rows_top]
+    y_low, y_high = min(points), max(points)
+    if y_high - y_low < 1.0:
+        y_high = y_low + 1.0
+    rect(METAL3, trunk_x[net] - TRACK / 2, y_low - 0.15, trunk_x[net] + TRACK / 2, y_high + 0.15)
+    if net in PORTS:
+        top.shapes(layer(30, 25)).insert(db.DText(net, db.DTrans(trunk_x[net], snap(y_high))))
+
+os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+options = db.SaveLayoutOptions()
+options.write_context_info = False
+layout.write(OUTPUT, options)
+box = top.dbbox()
+print(f"alcub_ota: {OUTPUT}, {box.width():.2f} x {box.height():.2f} um, "
+      f"{box.width() * box.height():.0f} um2")
+
+if "--png" in sys.argv:
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(OUTPUT)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(sys.argv[sys.argv.index("--png") + 1], 1000, 700)
