@@ -294,12 +294,15 @@ bottom_plate_strap("v2", c2_y + 1.5)
 top_plate_strap("TB", c2_y + c2 - 3.0, x_cap + 0.6 + 0.56)
 
 # trunks and port labels
+# A port that nothing inside uses still gets a labelled piece of trunk.
+unused = [net for net in order if net not in trunk_points]
+for k, net in enumerate(unused):
+    if net not in PORTS:
+        sys.exit(f"alcub_ota: net {net} has no connection")
+    trunk_points[net] = [rows_top - 3.5 - 2.0 * k, rows_top - 2.0 - 2.0 * k]
+
 for net in order:
-    points = trunk_points.get(net, [])
-    if not points:
-        if net not in PORTS:
-            sys.exit(f"alcub_ota: net {net} has no connection")
-        points = [rows_top - 2.0, rows_top]
+    points = trunk_points[net]
     y_low, y_high = min(points), max(points)
     if y_high - y_low < 1.0:
         y_high = y_low + 1.0
@@ -318,7 +321,19 @@ print(f"alcub_ota: {OUTPUT}, {box.width():.2f} x {box.height():.2f} um, "
 if "--png" in sys.argv:
     import klayout.lay as lay
     view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
     view.load_layout(OUTPUT)
     view.max_hier()
+
+    # marker layers off
+    entry = view.begin_layers()
+    while not entry.at_end():
+        properties = entry.current()
+        if properties.source_layer in (32, 40, 51, 63):
+            properties.visible = False
+            view.set_layer_properties(entry, properties)
+        entry.next()
+
     view.zoom_fit()
-    view.save_image(sys.argv[sys.argv.index("--png") + 1], 1000, 700)
+    view.save_image(sys.argv[sys.argv.index("--png") + 1], 1000, 620)
