@@ -68,6 +68,24 @@ Load flicker noise
 Small load fingers put the 10 kHz input noise at 195-237 nV/rtHz. Growing the load area to
 32 um2 brought it to 168 nV/rtHz (noise bench, tt).
 
+Pair dummies on the TA columns (layout)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first drawing of the ABBA pair ended each row with a dummy finger that shared the outer
+TA column and had its gate on VSS. LVS refused it with "sg13_lv_nmos: 11 in the layout, 10 in
+the schematic" (signoff run --only drc,lvs on the drawn core, against the schematic without
+its wire estimates), because a dummy with only its source and drain shorted is still a
+device on TA. With the gate on TA as well LVS dropped them, but then each dummy gate loads TA.
+The dummies now stand apart at the least Activ gap (0.24 um) with every terminal on VSS.
+
+Via stacks under the minimum metal area (layout)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the same first run DRC reported M2.d at the Metal1-to-Metal3 stacks where the tie strips
+meet the VSS trunk, and M4.d at the 1 x 1 Metal3-to-Metal5 stacks of the capacitor straps. The
+intermediate pads of a 1 x 1 via_stack are smaller than 0.144 um2. The tie strip stacks got a
+Metal2 patch, and the capacitor straps use 2 x 2 stacks.
+
 Trim DAC (alcub_trimdac)
 ------------------------
 
