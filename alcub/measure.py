@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -17,7 +18,12 @@ EDGE_GUARD_S = 1e-6
 FLAT_TOLERANCE_V = 0.01
 FLAT_MIN_S = 5e-6
 PRESTEP_S = 20e-6
+# After its last exit the output must stay in the band this long before the window ends, so
+# that a ring which happens to sit inside the band on the last rows gives no figure.
+DWELL_S = 20e-6
 MIN_ROWS = 10
+# wrdata writes every value as d.dddde+dd with one mantissa length for the whole file
+NUMBER = re.compile(r"[-+]?\d\.(\d+)e[-+]\d{2,3}")
 
 
 class MeasureError(Exception):
@@ -29,21 +35,33 @@ def read_table(path):
         path = os.path.join(os.environ["SIGNOFF_DIR"], path)
     try:
         with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}")
+            text = handle.read()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"cannot read {path}: {getattr(error, 'strerror', None) or error}")
+    lines = [line.split() for line in text.splitlines() if line.strip()]
     if not lines:
         raise MeasureError(f"{path} is empty")
+    # a file cut off while being written ends inside a row
+    if not text.endswith("\n"):
+        raise MeasureError(f"{path}: last row not terminated, file truncated")
 
     names = [name.lower() for name in lines[0]]
     rows = []
+    digits = None
     for number, fields in enumerate(lines[1:], start=2):
         if len(fields) != len(names):
             raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: non-numeric field")
+        values = []
+        for field in fields:
+            match = NUMBER.fullmatch(field)
+            if not match:
+                raise MeasureError(f"{path}:{number}: non-numeric field {field!r}")
+            if digits is None:
+                digits = len(match.group(1))
+            elif len(match.group(1)) != digits:
+                raise MeasureError(f"{path}:{number}: {field!r} has {len(match.group(1))} digits, "
+                                   f"the file {digits}: truncated number")
+            values.append(float(field))
         if not all(math.isfinite(value) for value in values):
             raise MeasureError(f"{path}:{number}: value not finite")
         rows.append(values)
@@ -181,11 +199,24 @@ def settle_one(time, vin, vout, step):
                            f"the expected value, outside the band")
 
     last = np.nonzero(outside)[0][-1]
-    error_a = abs(out[last] - target) - band
-    error_b = abs(out[last + 1] - target) - band
-    fraction = error_a / (error_a - error_b) if error_a != error_b else 0.0
-    exit_time = t[last] + fraction * (t[last + 1] - t[last])
+    exit_time = t[last] + band_exit(out[last] - target, out[last + 1] - target, band) * (t[last + 1] - t[last])
+    if window_end - exit_time < DWELL_S:
+        raise MeasureError(f"{label}: last leaves the band {(window_end - exit_time) * 1e6:.1f} us "
+                           f"before the window ends, does not stay in it for {DWELL_S * 1e6:.0f} us")
     return exit_time - edge
+
+
+def band_exit(error_out, error_in, band):
+    """Fraction of a row interval at which the error enters the band for good.
+
+    A settling error decays exponentially, so the crossing is found on the log of its
+    magnitude. When the error passes through zero between the rows, the log has no meaning
+    there and the signed error is taken as linear.
+    """
+    if error_out * error_in > 0:
+        return math.log(abs(error_out) / band) / math.log(abs(error_out) / abs(error_in))
+    edge = math.copysign(band, error_out)
+    return (error_out - edge) / (error_out - error_in)
 
 
 def settle_figures(table, after=None):

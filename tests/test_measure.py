@@ -180,6 +180,71 @@ def test_smaller_steps_are_ignored(tmp_path):
     assert figures["settle_fall_us"] == pytest.approx(2 * math.log(100), abs=0.05)
 
 
+def rows_with_fine_edges(end, edges, row=1e-6):
+    """1 us rows as ngspice writes them between breakpoints, 10 ns rows across each input edge."""
+    coarse = np.arange(0.0, end, row)
+    fine = [np.arange(when - 0.1e-6, when + 0.2e-6, 0.01e-6) for when, _ in edges]
+    return np.unique(np.round(np.concatenate([coarse, *fine]), 12))
+
+
+def test_exit_between_coarse_rows_on_the_log_of_the_error(tmp_path):
+    # the exit falls half way between 1 us rows, where a linear error reads 0.12 us late
+    edges = [(100e-6, 0.9), (300e-6, 0.6)]
+    time = rows_with_fine_edges(500e-6, edges)
+    delay = 105.5e-6 - 100.025e-6 - 1e-6 * math.log(100)
+    vin = input_wave(time, 0.6, edges)
+    vout = exponential_response(time, 0.6, edges, [1e-6, 1e-6], delay=delay)
+    figures = run_settle(settle_file(tmp_path, vin, vout, time))
+    assert figures["settle_rise_us"] == pytest.approx(5.475, abs=0.01)
+    assert figures["settle_fall_us"] == pytest.approx(5.475, abs=0.01)
+
+
+@pytest.mark.parametrize("outside, inside, fraction", [
+    (6e-3, 1.5e-3, 0.5), (-6e-3, -1.5e-3, 0.5),
+    (4e-3, -2e-3, 1 / 6), (-4e-3, 2e-3, 1 / 6),
+    (3.3e-3, 0.0, 1 / 11),
+])
+def test_band_exit_fraction(outside, inside, fraction):
+    # same sign: log of the magnitude; through zero: the signed error, linear
+    assert measure.band_exit(outside, inside, 3e-3) == pytest.approx(fraction, rel=1e-9)
+
+
+def slow_exponential(taus):
+    time = grid(500e-6)
+    edges = [(100e-6, 0.9), (300e-6, 0.6)]
+    vin = input_wave(time, 0.6, edges)
+    return time, vin, exponential_response(time, 0.6, edges, taus)
+
+
+def test_dwell_long_enough_gives_the_figure(tmp_path):
+    # 38 us x ln 100 = 175.0 us, 25 us before the window ends
+    time, vin, vout = slow_exponential([38e-6, 1e-6])
+    figures = run_settle(settle_file(tmp_path, vin, vout, time))
+    assert figures["settle_rise_us"] == pytest.approx(38 * math.log(100), abs=0.05)
+    assert figures["settle_us"] == figures["settle_rise_us"]
+
+
+@pytest.mark.parametrize("taus", [(40e-6, 1e-6), (1e-6, 40e-6)])
+def test_dwell_too_short_gives_no_figure(tmp_path, taus):
+    # 40 us x ln 100 = 184.2 us ends inside the band, but only 16 us before the window ends
+    time, vin, vout = slow_exponential(taus)
+    with pytest.raises(measure.MeasureError, match="does not stay"):
+        run_settle(settle_file(tmp_path, vin, vout, time))
+
+
+def test_ringing_that_never_stays_in_the_band(tmp_path):
+    # a 1 MHz ring 1.3 band wide that sits inside the band on the last rows of each window
+    time = grid(500e-6)
+    edges = [(100e-6, 0.9), (300e-6, 0.6)]
+    vin = input_wave(time, 0.6, edges)
+    vout = exponential_response(time, 0.6, edges, [1e-6, 1e-6])
+    for when, _ in edges:
+        age = time - (when + EDGE / 2)
+        vout = vout + np.where(age > 0, 3.9e-3 * np.sin(2 * math.pi * 1e6 * age), 0.0)
+    with pytest.raises(measure.MeasureError, match="does not stay"):
+        run_settle(settle_file(tmp_path, vin, vout, time))
+
+
 # no figure
 
 def test_stuck_output(tmp_path):
@@ -242,6 +307,33 @@ def test_missing_column(tmp_path):
 def test_garbled_case_file():
     with pytest.raises(measure.MeasureError, match="non-numeric"):
         measure.read_table(str(CASES / "garbled.dat"))
+
+
+@pytest.mark.parametrize("name, reason", [
+    ("truncated_number.dat", "truncated number"),
+    ("cut_exponent.dat", "non-numeric"),
+    ("unterminated.dat", "truncated"),
+])
+def test_truncated_case_files(name, reason):
+    with pytest.raises(measure.MeasureError, match=reason):
+        measure.read_table(str(CASES / name))
+
+
+@pytest.mark.parametrize("field", ["nan", "inf", "6e-01", "6.0", "0x1p-3", "6.00000000e-01x"])
+def test_numbers_not_in_wrdata_form(tmp_path, field):
+    lines = (CASES / "garbled.dat").read_text().splitlines()[:15]
+    lines[5] = f"  5.00000000e-06   6.00000000e-01   {field}"
+    path = tmp_path / "settle.dat"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="non-numeric"):
+        measure.read_table(str(path))
+
+
+def test_empty_file(tmp_path):
+    path = tmp_path / "settle.dat"
+    path.write_text("")
+    with pytest.raises(measure.MeasureError, match="empty"):
+        measure.read_table(str(path))
 
 
 def test_short_row_case_file():
