@@ -10,6 +10,9 @@ rvcm vcm_source vcm 1k
 vvin vin_source 0 0.75 ac 1
 rvin vin_source vin 1k
 
+* start the operating point at the buffer's level
+.nodeset v(vout)=0.75
+
 .control
 noise v(vout) vvin dec 10 1k 100k
 setplot noise1

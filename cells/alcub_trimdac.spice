@@ -5,7 +5,9 @@
 * One tail sets the total. The bit devices share its drain and the gate VBT and split
 * the total by width, so a bit needs no gate bias of its own. At ff 85 C a bit device
 * runs at Vgs below zero, which a diode mirror at 1 nA could not reach.
-xtail tail VBT VSS VSS sg13_lv_nmos w=1u l=2u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ copy of the VBT diode, 63.5 I_LSB
+* The tail is 32 um long so that the splitter, 1000 times its W/L, lifts its drain
+* 70 mV beyond saturation at ss -40 C, and its DIBL against the VBT diode stays below 5%.
+xtail tail VBT VSS VSS sg13_lv_nmos w=1u l=32u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ copy of the VBT diode, 63.5 I_LSB
 xsplit5 bit5 VBT tail VSS sg13_lv_nmos w=1u l=4u m=64 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ 4 um2 half unit, one device a bit for its own mismatch draw
 xsplit4 bit4 VBT tail VSS sg13_lv_nmos w=1u l=4u m=32 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ 32 half units
 xsplit3 bit3 VBT tail VSS sg13_lv_nmos w=1u l=4u m=16 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ 16 half units
