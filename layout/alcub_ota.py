@@ -16,26 +16,25 @@ SIZES = {
     "m2": (2.0, 10.0, 2),
     "m3": (8.0, 2.0, 2),
     "m4": (8.0, 2.0, 2),
-    "m5": (1.0, 2.0, 8),
-    "m5c": (1.0, 1.0, 8),
+    "m5": (1.0, 48.0, 8),
     "m6": (8.0, 2.0, 10),
-    "m7": (1.0, 2.0, 20),
+    "m7": (1.0, 48.0, 20),
     "m7c": (1.0, 1.0, 20),
-    "m8": (3.9, 1.0, 1),
-    "m9": (2.0, 2.0, 1),
-    "m10": (2.0, 2.0, 4),
-    "m11": (4.0, 0.5, 8),
-    "m12": (3.9, 1.0, 1),
-    "m13": (1.0, 2.0, 1),
+    "m8": (3.9, 1.0, 2),
+    "m9": (2.0, 2.0, 2),
+    "m10": (2.0, 2.0, 8),
+    "m11": (4.0, 0.5, 16),
+    "m12": (3.9, 1.0, 2),
+    "m13": (1.0, 48.0, 1),
     "m13c": (1.0, 1.0, 1),
-    "m14": (1.0, 2.0, 1),
+    "m14": (5.0, 0.5, 20),
+    "m15": (1.0, 0.5, 1),
 }
 CAPS = {"c1": 49.0, "c2": 11.5}  # cmim side (um)
 
 # drain, gate, source
 NETS = {
-    "m5": ("tailc", "VBN", "VSS"),
-    "m5c": ("tail", "VBNC", "tailc"),
+    "m5": ("tail", "VBN", "VSS"),
     "m6": ("v2", "TB", "VDD"),
     "m7": ("sink2", "VBN", "VSS"),
     "m7c": ("v2", "VBNC", "sink2"),
@@ -47,6 +46,7 @@ NETS = {
     "m13": ("boostc", "VBN", "VSS"),
     "m13c": ("boost", "VBNC", "boostc"),
     "m14": ("OUT", "boost", "VDD"),
+    "m15": ("boost", "boost", "VDD"),
 }
 
 PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "TA", "TB", "VBN", "VBNC", "VBP", "VBPC"]
@@ -57,6 +57,8 @@ TRACK_PITCH = 0.7
 TRUNK_PITCH = 0.8
 GROUP_GAP = 1.0      # Activ gap between device groups in a row
 DUMMY_GAP = 0.24
+UNIT_GAP = 0.3       # Activ gap between upright units
+ARRAY_X = 2.0
 TIE_GAP = 0.8        # from a tie strip to the nearest track
 
 layout = db.Layout()
@@ -195,6 +197,60 @@ def draw_row(y, groups):
     return max(gate_track.values()) + 0.15
 
 
+def draw_upright_units(y, devices):
+    """Long-channel units turned upright side by side on one gate, sources down to the
+    tie strip below and drains up to a channel of tracks; return the channel's top."""
+    gate = NETS[devices[0]][1]
+    finger_w, length, _ = SIZES[devices[0]]
+    assert all(NETS[d][1:] == (gate, "VSS") and SIZES[d][:2] == (finger_w, length)
+               for d in devices)
+    unit = pcell("nmos", w=um(finger_w), l=um(length), ng=1)
+    activ_top = length + 0.68
+    y0 = y + 0.6
+    drain_nets = ordered(NETS[d][0] for d in devices)
+    track = {net: y0 + activ_top + 0.8 + k * TRACK_PITCH
+             for k, net in enumerate(drain_nets + [gate])}
+
+    x = ARRAY_X
+    for device in devices:
+        x_start = x
+        for _ in range(SIZES[device][2]):
+            top.insert(db.DCellInstArray(unit.cell_index(),
+                                         db.DTrans(db.DTrans.R90, db.DVector(snap(x + finger_w), snap(y0)))))
+            x += finger_w + UNIT_GAP
+        x_stop = x - UNIT_GAP
+        drain = NETS[device][0]
+        rect(METAL1, x_start, y0 + activ_top - 0.23, x_stop, y0 + activ_top - 0.07)
+        x_mid = (x_start + x_stop) / 2
+        rect(METAL1, x_mid - 0.08, y0 + activ_top - 0.23, x_mid + 0.08, track[drain] + 0.105)
+        via(x_mid, track[drain], "Metal1", "Metal2")
+        on_track(drain, x_mid, track[drain])
+        x += GROUP_GAP - UNIT_GAP
+    x_end = x - GROUP_GAP
+
+    # one gate over all units, contacted beyond the last
+    rect(GATPOLY, ARRAY_X - 0.18, y0 + 0.34, x_end + 0.7, y0 + 0.34 + length)
+    x_contact = x_end + 0.53
+    y_contact = y0 + 0.34 + length / 2
+    via(x_contact, y_contact, "GatPoly", "Metal1")
+    rect(METAL1, x_contact - 0.08, y_contact - 0.08, x_contact + 0.08, track[gate] + 0.105)
+    via(x_contact, track[gate], "Metal1", "Metal2")
+    on_track(gate, x_contact, track[gate])
+
+    # sources onto the tie strip below, ties on both sides for LU.b
+    rect(METAL1, ARRAY_X, y - 0.2, x_end, y0 + 0.23)
+    for x_tie in (ARRAY_X - 1.6, x_end + 1.5):
+        place(pcell("ptap1", w="0.78u", l=um(activ_top)), x_tie, y0)
+        rect(METAL1, x_tie + 0.14, y - 0.2, x_tie + 0.64, y0 + 1.0)
+    return max(track.values()) + 0.15
+
+
+def array_width(devices):
+    units = sum(SIZES[d][2] for d in devices)
+    return ARRAY_X + units * (SIZES[devices[0]][0] + UNIT_GAP) \
+        + (len(devices) - 1) * (GROUP_GAP - UNIT_GAP) + 1.5 + 0.78
+
+
 def row_length(groups):
     return sum(len(g["gates"]) * (g["length"] + 0.38) + 0.3 + g.get("gap", GROUP_GAP)
                for g in groups) - groups[-1].get("gap", GROUP_GAP)
@@ -215,21 +271,23 @@ def tie_strip(kind, y, length):
 
 
 # rows
+units = ["m5", "m7", "m13"]
 nmos_rows = [
-    [standard("m7", "nmos")],
-    [standard("m5", "nmos"), standard("m13", "nmos")],
-    [standard("m7c", "nmos"), standard("m5c", "nmos"), standard("m13c", "nmos")],
+    [standard("m7c", "nmos"), standard("m13c", "nmos")],
     [standard("m9", "nmos"), standard("m10", "nmos")],
     pair(),
 ]
 pmos_rows = [
-    [loads(), standard("m8", "pmos"), standard("m12", "pmos"), standard("m14", "pmos")],
+    [loads(), standard("m8", "pmos"), standard("m12", "pmos"), standard("m15", "pmos")],
     [standard("m6", "pmos"), standard("m11", "pmos")],
+    [standard("m14", "pmos")],
 ]
-width = snap(max(row_length(r) for r in nmos_rows + pmos_rows))
+width = snap(max([row_length(r) for r in nmos_rows + pmos_rows] + [array_width(units)]))
 
-# NMOS rows between substrate tie strips, which keeps every N+ area well inside LU.b
+# NMOS between substrate tie strips, which keeps every N+ area well inside LU.b
 y = tie_strip("ptap1", 0.0, width)
+y = draw_upright_units(y, units)
+y = tie_strip("ptap1", y + TIE_GAP, width)
 for groups in nmos_rows:
     y = draw_row(y + TIE_GAP, groups)
     y = tie_strip("ptap1", y + TIE_GAP, width)
@@ -247,7 +305,7 @@ rows_top = well_top
 # trunks
 # One vertical Metal3 trunk for each net, right of the rows. The capacitor nets come
 # last, nearest the capacitors, at a wider pitch for their tall via stacks.
-order = ["VSS", "VDD", "VBN", "VBNC", "VBP", "VBPC", "INP", "INN", "tail", "tailc",
+order = ["VSS", "VDD", "VBN", "VBNC", "VBP", "VBPC", "INP", "INN", "tail",
          "sink2", "boostc", "boost", "mirror", "TA", "v2", "OUT", "TB"]
 trunk_x = {}
 x = width + 1.5
