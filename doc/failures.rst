@@ -86,6 +86,15 @@ meet the VSS trunk, and M4.d at the 1 x 1 Metal3-to-Metal5 stacks of the capacit
 intermediate pads of a 1 x 1 via_stack are smaller than 0.144 um2. The tie strip stacks got a
 Metal2 patch, and the capacitor straps use 2 x 2 stacks.
 
+Substrate ties of the long units (layout)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 29 upright 1/48 um units (M5, M7, M13) first had substrate ties only at the two sides of
+their 40 um wide array. The kit's DRC passed, since it reads only the source and drain ends as
+N+ area, but the own LU.b measure (layout/rules.py), which also counts the channel, read
+20.56 um at the middle of the array. A ptap1 now follows each group of units, and the worst
+distance is 14.0 um.
+
 Trim DAC (alcub_trimdac)
 ------------------------
 

@@ -198,19 +198,26 @@ def draw_row(y, groups):
 
 
 def draw_upright_units(y, devices):
-    """Long-channel units turned upright side by side on one gate, sources down to the
-    tie strip below and drains up to a channel of tracks; return the channel's top."""
+    """Long-channel units turned upright side by side, a substrate tie after each group,
+    sources down to the tie strip below and drains up to a channel of tracks; return the
+    channel's top."""
     gate = NETS[devices[0]][1]
     finger_w, length, _ = SIZES[devices[0]]
     assert all(NETS[d][1:] == (gate, "VSS") and SIZES[d][:2] == (finger_w, length)
                for d in devices)
     unit = pcell("nmos", w=um(finger_w), l=um(length), ng=1)
+    tie = pcell("ptap1", w="0.78u", l=um(length + 0.68))
     activ_top = length + 0.68
     y0 = y + 0.6
     drain_nets = ordered(NETS[d][0] for d in devices)
     track = {net: y0 + activ_top + 0.8 + k * TRACK_PITCH
              for k, net in enumerate(drain_nets + [gate])}
 
+    def tie_at(x_tie):
+        place(tie, x_tie, y0)
+        rect(METAL1, x_tie + 0.14, y - 0.2, x_tie + 0.64, y0 + 1.0)
+
+    tie_at(ARRAY_X - 1.6)
     x = ARRAY_X
     for device in devices:
         x_start = x
@@ -219,36 +226,36 @@ def draw_upright_units(y, devices):
                                          db.DTrans(db.DTrans.R90, db.DVector(snap(x + finger_w), snap(y0)))))
             x += finger_w + UNIT_GAP
         x_stop = x - UNIT_GAP
+
+        # drains
         drain = NETS[device][0]
         rect(METAL1, x_start, y0 + activ_top - 0.23, x_stop, y0 + activ_top - 0.07)
         x_mid = (x_start + x_stop) / 2
         rect(METAL1, x_mid - 0.08, y0 + activ_top - 0.23, x_mid + 0.08, track[drain] + 0.105)
         via(x_mid, track[drain], "Metal1", "Metal2")
         on_track(drain, x_mid, track[drain])
-        x += GROUP_GAP - UNIT_GAP
-    x_end = x - GROUP_GAP
 
-    # one gate over all units, contacted beyond the last
-    rect(GATPOLY, ARRAY_X - 0.18, y0 + 0.34, x_end + 0.7, y0 + 0.34 + length)
-    x_contact = x_end + 0.53
-    y_contact = y0 + 0.34 + length / 2
-    via(x_contact, y_contact, "GatPoly", "Metal1")
-    rect(METAL1, x_contact - 0.08, y_contact - 0.08, x_contact + 0.08, track[gate] + 0.105)
-    via(x_contact, track[gate], "Metal1", "Metal2")
-    on_track(gate, x_contact, track[gate])
+        # the group's gate, contacted beyond its last unit
+        rect(GATPOLY, x_start - 0.18, y0 + 0.34, x_stop + 0.7, y0 + 0.34 + length)
+        x_contact = x_stop + 0.53
+        y_contact = y0 + 0.34 + length / 2
+        via(x_contact, y_contact, "GatPoly", "Metal1")
+        rect(METAL1, x_contact - 0.08, y_contact - 0.08, x_contact + 0.08, track[gate] + 0.105)
+        via(x_contact, track[gate], "Metal1", "Metal2")
+        on_track(gate, x_contact, track[gate])
 
-    # sources onto the tie strip below, ties on both sides for LU.b
-    rect(METAL1, ARRAY_X, y - 0.2, x_end, y0 + 0.23)
-    for x_tie in (ARRAY_X - 1.6, x_end + 1.5):
-        place(pcell("ptap1", w="0.78u", l=um(activ_top)), x_tie, y0)
-        rect(METAL1, x_tie + 0.14, y - 0.2, x_tie + 0.64, y0 + 1.0)
+        tie_at(x_stop + 1.5)
+        x = x_stop + 1.5 + 0.78 + 0.82
+    x_end = x - 0.82
+
+    rect(METAL1, ARRAY_X - 1.6, y - 0.2, x_end, y0 + 0.23)  # sources
     return max(track.values()) + 0.15
 
 
 def array_width(devices):
     units = sum(SIZES[d][2] for d in devices)
     return ARRAY_X + units * (SIZES[devices[0]][0] + UNIT_GAP) \
-        + (len(devices) - 1) * (GROUP_GAP - UNIT_GAP) + 1.5 + 0.78
+        + len(devices) * (1.5 + 0.78 + 0.82 - UNIT_GAP) - 0.82
 
 
 def row_length(groups):
