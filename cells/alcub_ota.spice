@@ -29,15 +29,15 @@ xm9 mirror mirror VSS VSS sg13_lv_nmos w=2u l=2u ad=0.58p as=0.58p pd=4.58u ps=4
 xm10 OUT mirror VSS VSS sg13_lv_nmos w=2u l=2u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=8  $ r = 4 by size, 5.3 at OUT = 0.6 V from DIBL, Gm3 about 55 uS
 
 * slew-rate enhancer
-* M12 copies M8 against one unit. Only once M8 falls below 50 nA, an eighth of its rest
+* M12 copies M8 against two units. Only once M8 falls below 100 nA, a quarter of its rest
 * current, does the difference flow in the diode M15, and M14 repeats it 100 times. The
 * diode keeps the boost node low-impedance, so the pull-up follows v2 without delay and
-* stops at 5 uA.
+* stops at 10 uA.
 xm12 boost v2 VDD VDD sg13_lv_pmos w=3.9u l=1u ad=1.13p as=1.13p pd=8.38u ps=8.38u m=2  $ copy of M8
-xm13 boostc VBN VSS VSS sg13_lv_nmos w=1u l=48u ad=0.29p as=0.29p pd=2.58u ps=2.58u      $ one unit, the threshold
-xm13c boost VBNC boostc VSS sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u   $ cascode, holds the unit at VBN
+xm13 boostc VBN VSS VSS sg13_lv_nmos w=1u l=48u ad=0.29p as=0.29p pd=2.58u ps=2.58u m=2  $ two units, the threshold
+xm13c boost VBNC boostc VSS sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u m=2 $ cascode, holds the units at VBN
 xm15 boost boost VDD VDD sg13_lv_pmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u    $ diode, idle while M12 wins
-xm14 OUT boost VDD VDD sg13_lv_pmos w=5u l=0.5u ad=1.45p as=1.45p pd=10.6u ps=10.6u m=20 $ 100 x M15, at most 5 uA into 100 pF
+xm14 OUT boost VDD VDD sg13_lv_pmos w=5u l=0.5u ad=1.45p as=1.45p pd=10.6u ps=10.6u m=20 $ 100 x M15, at most 10 uA into 100 pF
 
 * compensation
 xc1 TB OUT cap_cmim w=49u l=49u       $ CC1 3.6 pF (sizing.py, eq. 29)
