@@ -11,7 +11,7 @@ rvcm vcm_source vcm 1k
 vvin vin_source 0 {vin}
 rvin vin_source vin 1k
 
-.nodeset v(vout)={vin}
+.nodeset v(vout)={vin} v(xdut.inp)={vin} v(xdut.inn)={vin}
 
 * thermal voltage from the deck's temperature
 bthermal thermal 0 v={8.617333e-5 * (temper + 273.15)}
@@ -35,7 +35,7 @@ edrain_dac drain_dac 0 xdut.xdac.tail 0 1
 
 xrep_tail drain_tail gate_n 0 0 sg13_lv_nmos w=1u l=48u ad=0.29p as=0.29p pd=2.58u ps=2.58u m=8
 xrep_sink2 drain_sink2 gate_n 0 0 sg13_lv_nmos w=1u l=48u ad=0.29p as=0.29p pd=2.58u ps=2.58u m=20
-xrep_boost drain_boost gate_n 0 0 sg13_lv_nmos w=1u l=48u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xrep_boost drain_boost gate_n 0 0 sg13_lv_nmos w=1u l=48u ad=0.29p as=0.29p pd=2.58u ps=2.58u m=2
 xrep_fold drain_fold gate_n 0 0 sg13_lv_nmos w=1u l=48u ad=0.29p as=0.29p pd=2.58u ps=2.58u m=2
 xrep_vbpc drain_vbpc gate_n 0 0 sg13_lv_nmos w=1u l=48u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xrep_vbnc drain_vbnc gate_p vdd vdd sg13_lv_pmos w=2u l=2u ad=0.58p as=0.58p pd=4.58u ps=4.58u
@@ -79,7 +79,7 @@ print vds_vbd_source vds_vbd_cascode vds_vbt_source vds_vbt_cascode vds_dac_tail
 * bias currents against their ratios of IREF
 let err_tail = 100 * (-i(edrain_tail) / (0.8 * iref_a) - 1)
 let err_sink2 = 100 * (-i(edrain_sink2) / (2 * iref_a) - 1)
-let err_boost = 100 * (-i(edrain_boost) / (0.1 * iref_a) - 1)
+let err_boost = 100 * (-i(edrain_boost) / (0.2 * iref_a) - 1)
 let err_fold = 100 * (-i(edrain_fold) / (0.2 * iref_a) - 1)
 let err_vbpc = 100 * (-i(edrain_vbpc) / (0.1 * iref_a) - 1)
 let err_vbnc = 100 * (i(edrain_vbnc) / (0.1 * iref_a) - 1)

@@ -15,9 +15,10 @@ lbreak vout vcm 1g
 cinject inject vcm 1
 vinject inject 0 0 ac 1
 
-* At ss_cold the operating point fails without a start near the buffer's level, and
-* the transient fallback then holds VCM at 0 V on the 1 F capacitor.
-.nodeset v(vcm)={vin} v(vout)={vin}
+* The operating point fails without a start at the buffer's level on both amplifier
+* inputs and the output, and the transient fallback then holds VCM at 0 V on the 1 F
+* capacitor.
+.nodeset v(vcm)={vin} v(vout)={vin} v(xdut.inp)={vin} v(xdut.inn)={vin}
 
 vvin vin_source 0 {vin}
 rvin vin_source vin 1k

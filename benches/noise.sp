@@ -11,7 +11,7 @@ vvin vin_source 0 0.75 ac 1
 rvin vin_source vin 1k
 
 * start the operating point at the buffer's level
-.nodeset v(vout)=0.75
+.nodeset v(vout)=0.75 v(xdut.inp)=0.75 v(xdut.inn)=0.75
 
 .control
 noise v(vout) vvin dec 10 1k 100k

@@ -12,7 +12,7 @@ rvcm vcm_source vcm 1k
 
 * The ss_cold operating point fails without a hint and the transient fallback can leave
 * the loop unsettled.
-.nodeset v(vout)=0.75
+.nodeset v(vout)=0.75 v(xalcub.inp)=0.75 v(xalcub.inn)=0.75
 
 .control
 save v(vout)
