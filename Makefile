@@ -3,7 +3,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check test signoff top clean layout layout-png
+.PHONY: all check test signoff top clean layout layout-png crossings
 
 all: build/deps build/gmid/stamp build/alcub_cal_cosim.so layout
 
@@ -36,6 +36,14 @@ top: all
 
 test: all
 	$(PYTHON) -m pytest -q tests
+
+# each block's shortest bench and the top bench at the corner crossings, outside CI
+CROSSING_CORNERS := ss_cold_high,ff_hot_low,ss_cold_bcs,ff_hot_wcs
+CROSSING_BENCHES := loop settle small_step trim det power bias top
+crossings: all
+	@status=0; signoff sim crossings/alcub_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+		--samples 0 -j 2 --out build/crossings > build/crossings.log 2>&1 || status=1; \
+	cat build/crossings.log; exit $$status
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \

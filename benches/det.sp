@@ -24,7 +24,10 @@ xdet vdd 0 out az deten vbd dout alcub_det
 
 .control
 save v(dout) v(vdd)
-tran 0.2u 1100u
+* The stages resolve about 1 us after AZ falls, and stage3 and DOUT then swing the supply in
+* about 0.1 us. With the default largest step (0.2 us) one step spanned that edge, and at ss
+* -40 C ngspice could then converge at no step size. The step is held to half the edge.
+tran 0.2u 1100u 0 0.05u
 meas tran dout_up find v(dout) at=529u
 meas tran dout_down find v(dout) at=1039u
 meas tran dout_off find v(dout) at=1099u

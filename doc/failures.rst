@@ -122,6 +122,27 @@ the offset by only 0.57 mV at tt and the trim range at ss_cold fell to 12.8 mV, 
 specification's 12 mV. The VBT leg went from 90 nA to 100 nA (xm5 in alcub_bias 3.6 um to
 4 um wide), which gives 0.62 mV a code at tt and 14.1 mV of range at ss_cold (trim bench).
 
+Detector (alcub_det)
+--------------------
+
+Detector bench stopped at ss with bcs passives
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss, 1.08 V, -40 C with bcs passives (crossing ss_cold_bcs) the det bench stopped with
+"Timestep too small; time = 0.000271097 ... trouble with node iref", 1.1 us after the first
+AZ falling edge, and printed no sign_ok. With wcs passives it passed. The named node is only
+the first one in ngspice's list that had not converged. Once AZ opens, the three stages
+resolve from their trip point and stage3 and DOUT swing the supply in about 0.1 us. The
+bench's output step of 0.2 us was also the solver's largest step, so one step spanned that
+edge, and from the point after it ngspice converged at no step size. The passives only
+decide whether the edge lands badly. In runs of the first-cut deck with the supply moved in
+0.1 mV steps it stopped in 5 of 30 with bcs passives and in 1 of 30 with wcs, and with the
+temperature moved in 0.013 C steps in 3 of 30 with bcs, always 0.9 to 1.2 us after an AZ
+falling edge. A 2 fF load on DOUT or 10 fF on IREF only moved the failure elsewhere (1 and
+2 of 30). The bench now holds the largest step to 0.05 us, half the edge. All 60 perturbed
+bcs runs then finished, and the three corners and four crossings read sign_ok = 1 (`signoff
+sim crossings/alcub_crossings.toml det`, schematic).
+
 Calibration logic (alcub_cal)
 -----------------------------
 
@@ -173,3 +194,16 @@ source resistance. measure.py took any 10 mV move of VIN as the first step and a
 offset over the railed output. A move now has to exceed 50 mV, and the flat stretch stops 1 us
 before the input's edge so that the lagging output is left out (0.29 mV from the same file).
 Two pytest cases cover the kick and the lag.
+
+Settling read from a ring that never settles
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+measure.py took the last exit from the band as the settling time even when the output
+entered the band only on the last rows of the window. A 1 MHz ring 1.3 band wide read about
+199 us with exit status 0. It also interpolated the band crossing linearly in the error,
+which reads an exponential 0.12 us late on 1 us rows, and it accepted numbers cut short
+("6.000e-01" among ten-digit values, a missing exponent digit, an unterminated last row).
+The output must now stay in the band for 20 us before the window ends, the crossing is
+interpolated on the log of the error, and every field must have the file's own wrdata form.
+On the settle bench at tt the figure moved from 6.627 to 6.626 us (rise) and from 4.232 to
+4.222 us (fall).
