@@ -22,6 +22,32 @@ Self-cascode for VBNC
 A self-cascode stack for VBNC gave only 30-70 mV of drain level in weak inversion. Reaching
 0.2 V would need a W/L ratio near 2000. Two diodes in series replaced it.
 
+NMOS DIBL in the bias copies
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bias bench on the first cut (schematic) found the VBPC leg 28% high at tt and 62% high at
+ff_hot, and the NMOS sinks of the amplifier 11-31 mV beyond 4.4 kT/q at ff_hot, where VBN was
+98 mV and VBNC 0.25 V. The kit's NMOS gains 60% of current between 0.2 and 0.9 V of drain as a
+1/2 um unit, so a copy is only as good as the match of its drain to the reference diode's.
+The VBN unit is now 1/48 um (its Vgs at ff_hot rises to 0.23 V), VBNC is a replica of the
+reference stack so that every cascoded copy sits at VBN, and the VBPC leg's sink got a cascode
+from IREF. The largest error is now 6.0% (amplifier tail, ff_hot, VIN = 0.9 V) and the smallest
+amplifier margin 65 mV (bias bench, ff_hot).
+
+A cascode for the VBPC leg that cannot saturate at ss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The PMOS stack that makes VBPC leaves 0.20 V at ss_cold, below the level of the new cascode's
+source, so that cascode runs in triode there (bias bench, ss_cold). Dropping it would put the
+sink at VBPC, which gave +7.7% at ff_hot against 0.0% with the cascode. The cascode stays, and
+at ss_cold its sink sees 0.20 V, 115 mV beyond 4.4 kT/q, and runs 3% low.
+
+One wide finger against a two-finger diode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The VBT leg's source as one 3.6 um finger carried 4-7% less than 1.8 times the VBP diode's two
+2 um fingers (bias bench, all corners). It is now two 1.8 um fingers, within 1.7%.
+
 Amplifier (alcub_ota)
 ---------------------
 
@@ -95,6 +121,43 @@ lies wholly beyond 20 um of a tie, and each unit's Activ ends next to the strip 
 LU.b measure (layout/rules.py) checks every point and read 20.56 um at the middle of the array. A ptap1 now follows each group of units, and the worst
 distance is 14.0 um.
 
+Small steps overshoot with and without the enhancer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The small_step bench on the first cut read 13-22% overshoot at tt and 43-46% at ss_cold on
+rising 10 mV steps. Taking the enhancer's pull-up out still left 17-26%, so the enhancer was
+not the whole cause. A 10 mV step at this bandwidth asks the output for about 1.3 uA into
+100 pF, more than the 1.1 uA that M10 carried at rest, so the step cut M8 off and the mirror
+came back late. Longer M9/M10 (4/4 um) made it 22-33%, and a 50 nA keep-alive current into the
+mirror 26-44%. Doubling the output stage (M8, M9, M10, M11 and the M12 copy) brought it to
+0.1-0.4%, raised the phase margin from 67 to 77 deg and cost about 1.2 uA (power bench, tt).
+
+Enhancer ringing at ss, 1.32 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a cascoded sink against the M8 copy, the boost node had no low-impedance path and swung
+from 1.19 to about 0.7 V on a 10 mV step at tt. At ss, 1.32 V, -40 C the rising 0.3 V step
+rang near 1 MHz and settled in 10.0 us (settle bench). The doubled output stage alone still gave 9.6 us
+there. A diode (M15) now sits on the boost node and M14 mirrors it 100 times, so the pull-up
+follows v2 without delay and stops at 100 times the threshold current. The same step settles
+in 6.1 us at that crossing.
+
+Enhancer threshold too low for large steps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With one unit (50 nA) as the threshold, the diode-limited enhancer acted too late on a rising
+0.3 V step, v2 wound up to VDD during slewing, and the output overshot 42 mV at tt and 43 mV
+at ff, 1.08 V (settle bench). Two units (trip below a quarter of M8's rest current, up to
+10 uA) gave 18 mV at tt and 22 mV at ff, 1.08 V, with 10 mV steps still below 1.1%.
+
+Tail cascode out of headroom
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss_cold with VIN = 0.6 V the tail node sits at 0.29 V, and the first cut's cascode kept
+17 mV of Vds there (bias bench). No VBNC can hold a sink and a cascode each 50 mV beyond
+4.4 kT/q in 0.29 V, so the tail is now a single 1/48 um sink, whose DIBL keeps it within 6% of
+0.8 IREF over 0.29-0.68 V of drain.
+
 Trim DAC (alcub_trimdac)
 ------------------------
 
@@ -121,6 +184,16 @@ The first-cut amplifier's Gm1 came out at about 4.6 uS instead of 3.6 uS, so one
 the offset by only 0.57 mV at tt and the trim range at ss_cold fell to 12.8 mV, close to the
 specification's 12 mV. The VBT leg went from 90 nA to 100 nA (xm5 in alcub_bias 3.6 um to
 4 um wide), which gives 0.62 mV a code at tt and 14.1 mV of range at ss_cold (trim bench).
+
+DAC tail at the splitter's level
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 1/2 um tail sat at the drain level that the splitter gave it, about 4.2 kT/q, so it ran
+near triode and its current against the VBT diode moved from -12% to +12% of the intended 90 nA
+over the corners (bias bench, first cut). The tail and the VBT diode are now 1/32 um, the
+splitter's W/L is 1000 times the tail's, and the tail keeps 73-145 mV beyond 4.4 kT/q and
+copies the diode within 4%. The VBT leg went back to 90 nA, which gives 0.62 mV a code at tt
+and 15.3 mV of range at ss_cold (trim bench).
 
 Detector (alcub_det)
 --------------------
@@ -207,3 +280,12 @@ The output must now stay in the band for 20 us before the window ends, the cross
 interpolated on the log of the error, and every field must have the file's own wrdata form.
 On the settle bench at tt the figure moved from 6.627 to 6.626 us (rise) and from 4.232 to
 4.222 us (fall).
+
+Loop bench fell back to a transient operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After the enhancer went to two units, the loop bench at ss_cold with VIN = 0.9 V printed
+25.7 mV of pair Vds, because gmin and source stepping failed and ngspice took a transient
+point (run.log). The first cut failed the same way in buffer mode at every corner without a
+nodeset. Every bench with op, .ac or .noise now starts at the buffer's level on both amplifier
+inputs and the output, and no log at the three corners shows the fallback.
