@@ -115,11 +115,11 @@ Metal2 patch, and the capacitor straps use 2 x 2 stacks.
 Substrate ties of the long units (layout)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The 29 upright 1/48 um units (M5, M7, M13) first had substrate ties only at the two sides of
+The upright 1/48 um units (M5, M7, M13) first had substrate ties only at the two sides of
 their 40 um wide array. The kit's DRC passed, because its LU.b flags only an N+ Activ shape that
 lies wholly beyond 20 um of a tie, and each unit's Activ ends next to the strip below. The own
-LU.b measure (layout/rules.py) checks every point and read 20.56 um at the middle of the array. A ptap1 now follows each group of units, and the worst
-distance is 14.0 um.
+LU.b measure (layout/rules.py) checks every point and read 20.56 um at the middle of the array.
+A ptap1 now follows each group of units, and the worst distance is 14.0 um.
 
 Small steps overshoot with and without the enhancer
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
