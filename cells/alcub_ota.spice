@@ -40,6 +40,9 @@ xm15 boost boost VDD VDD sg13_lv_pmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=
 xm14 OUT boost VDD VDD sg13_lv_pmos w=5u l=0.5u ad=1.45p as=1.45p pd=10.6u ps=10.6u m=20 $ 100 x M15, at most 10 uA into 100 pF
 
 * compensation
-xc1 TB OUT cap_cmim w=49u l=49u       $ CC1 3.6 pF (sizing.py, eq. 29)
+* CC1 is above the 3.6 pF of eq. 29 because Gm1 came out at 4.6 uS. With 3.6 pF a rising
+* 10 mV step at ss, -40 C with bcs caps (f_u near 290 kHz) asked M10 for its whole rest
+* current, the third stage cut off and the output overshot 12-15%.
+xc1 TB OUT cap_cmim w=58u l=58u       $ CC1 5.0 pF, GBW 145 kHz at tt with Gm1 4.6 uS
 xc2 TB v2 cap_cmim w=11.5u l=11.5u    $ CC2 0.2 pF, down from 0.3 pF for least settling time
 .ends

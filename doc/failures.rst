@@ -158,6 +158,43 @@ At ss_cold with VIN = 0.6 V the tail node sits at 0.29 V, and the first cut's ca
 4.4 kT/q in 0.29 V, so the tail is now a single 1/48 um sink, whose DIBL keeps it within 6% of
 0.8 IREF over 0.29-0.68 V of drain.
 
+Small steps overshoot at ss, -40 C with bcs capacitors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the crossing ss_cold_bcs (ss, 1.08 V, -40 C, bcs passives) the rising 10 mV steps overshot
+9.3% about 0.6 V and 11.6% about 0.9 V on the schematic, and 12.5% and 14.5% with the
+extracted core (small_step bench, `signoff sim crossings/alcub_crossings.toml small_step`).
+Falling steps stayed below 1.7%. The same bench at ss_cold, where only the capacitors differ,
+read 0.7%.
+
+The cause is the third stage running out of current. A rising step of the output is pulled
+up mostly by M10 letting go, because CC1 holds TB and the feed-forward device M11 gains
+only 80 nA (TB moved by about 1 mV). At the start of the step the output needs
+C_L x dV x 2 pi f_u = 100 pF x 10 mV x 2 pi x 285 kHz = 1.8 uA, as much as M10's rest
+current there (1.78 uA).
+M10 fell to 0.38 uA and M8 to 67 nA, 19% of its rest current, while v2 wound up by 44 mV. In
+weak inversion gm follows the current, so the third stage lost four fifths of its gm and the
+inner loop its damping. On the way back v2 swung 7 mV below its rest level, M10 ran at
+2.2 uA and the output rang at about 1 MHz. The crossing is the worst case because Gm1 has
+its highest gm/ID at -40 C and the bcs CC1 is 10% smaller, so f_u reaches 280-292 kHz
+(loop bench), while M10's rest current is a ratio of M11 to M6 and does not follow f_u. At
+ss_cold the same step took M8 down to 26% of its rest current, and the response stayed
+clean, so the overshoot sets in sharply. The enhancer plays no part. Its boost node fell
+only to 0.98 V and M14 never conducted, and with M14 shrunk to one 0.15 um finger the
+overshoot was 12.3%.
+
+A third stage at 1.5 times its current (M11 at 24 fingers, with M8, M9, M10, M12 and the M13
+units scaled to match) gave 1.9% on the schematic. It drew 1.1 uA more at ss_cold_bcs and
+would add half again to the gate tunnelling of M11 that loads v1 at ff_hot, so it was not
+kept. We grew CC1 instead, which brings f_u back towards the sized value that a Gm1 of
+4.6 uS instead of 3.6 uS had overrun. On the schematic at ss_cold_bcs a side of 52 um read
+3.6% (with an 8% dip after the peak), 54 um 0.58%, 56 um 0.11% and 58 um 0.005%. With the
+extracted core 56 um read 1.39% and 58 um 0.65%. CC1 is now 58 x 58 um (5.0 pF). Extracted,
+the worst overshoot over the three corners and four crossings is 0.65%, the phase margin is
+81-84 deg and f_u 113-203 kHz. The price is settling time. On the extracted core the 0.3 V
+step now settles in 11.5 us at tt and 11.9 us at worst (ss_cold_high), where the crossings
+read at most 7.8 us before.
+
 Trim DAC (alcub_trimdac)
 ------------------------
 

@@ -30,7 +30,7 @@ SIZES = {
     "m14": (5.0, 0.5, 20),
     "m15": (1.0, 0.5, 1),
 }
-CAPS = {"c1": 49.0, "c2": 11.5}  # cmim side (um)
+CAPS = {"c1": 58.0, "c2": 11.5}  # cmim side (um)
 
 # drain, gate, source
 NETS = {
