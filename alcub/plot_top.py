@@ -40,7 +40,7 @@ def main(source, target):
     bottom.set_xlabel("time (ms)")
     bottom.legend(loc="upper right", fontsize=8)
 
-    figure.suptitle("ALCUB self-trim and 0.3 V steps into 100 pF (schematic, tt)", fontsize=10)
+    figure.suptitle("ALCUB self-trim and 0.3 V steps into 100 pF (tt, extracted core)", fontsize=10)
     figure.tight_layout()
     figure.savefig(target, dpi=80)
 
