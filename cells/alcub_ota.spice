@@ -30,9 +30,10 @@ xm10 OUT mirror VSS VSS sg13_lv_nmos w=2u l=2u ad=0.58p as=0.58p pd=4.58u ps=4.5
 
 * slew-rate enhancer
 * M12 copies M8 against two units. Only once M8 falls below 100 nA, a quarter of its rest
-* current, does the difference flow in the diode M15, and M14 repeats it 100 times. The
-* diode keeps the boost node low-impedance, so the pull-up follows v2 without delay and
-* stops at 10 uA.
+* current, does the difference flow in the diode M15, and M14 repeats it 100 times, up to
+* 10 uA. The boost node starts from VDD and falls through M14's gate capacitance on that
+* difference alone, so M14 turns on about 0.75 us after M8 cuts off and lets go only once v2
+* has come back from VDD. Rising steps of 30-200 mV overshoot by that (see doc/failures.rst).
 xm12 boost v2 VDD VDD sg13_lv_pmos w=3.9u l=1u ad=1.13p as=1.13p pd=8.38u ps=8.38u m=2  $ copy of M8
 xm13 boostc VBN VSS VSS sg13_lv_nmos w=1u l=48u ad=0.29p as=0.29p pd=2.58u ps=2.58u m=2  $ two units, the threshold
 xm13c boost VBNC boostc VSS sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u m=2 $ cascode, holds the units at VBN

@@ -195,6 +195,75 @@ the worst overshoot over the three corners and four crossings is 0.65%, the phas
 step now settles in 11.5 us at tt and 11.9 us at worst (ss_cold_high), where the crossings
 read at most 7.8 us before.
 
+Mid-size rising steps overshoot (enhancer lag and v2 wind-up)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The step_sweep bench (30, 100 and 200 mV up from 0.6 V and down from 0.9 V, and back) found
+rising steps overshooting far beyond 10% with CC1 at 5.0 pF. On the extracted core the worst
+step read 23% at tt, 61% at ss_cold and 77% at ss_cold_bcs (each 30 mV into
+0.9 V), and 5.6% at ff_hot. On the schematic ss_cold read 37%. Falling steps stayed below
+0.1% everywhere (`signoff sim signoff/alcub.toml step_sweep`, and the crossings file for
+ss_cold_bcs).
+
+Two effects add up. A rising step larger than about 10 mV cuts M8 off, and v2 winds up to VDD.
+It comes back only after TB has reversed, that is once the output is already at its final
+value, so M10 stays off and the pull-up keeps running for the recovery time. With M14 reduced
+to one 0.15 um finger (no enhancer) a 100 mV step still overshot 23% at tt and 24% at ss_cold
+on the schematic. The enhancer then makes it worse. Its boost node starts from VDD and falls
+through M14's 50 um2 of gate on at most 100 nA, so M14 turns on about 0.75 us after M8 cuts
+off. On a 30 mV step at ss_cold that is when the output has nearly arrived, and M14 then
+delivers 6-8 uA for about 0.25 us (18 mV). M14 stops only once v2 has come down from VDD,
+M8 surges, and the cycle repeats two or three times. The pull-up does not follow v2 without
+delay, as the netlist comment claimed.
+
+Attempts, on the schematic with the step_sweep edges (worst rising step):
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - tt
+     - ss_cold
+     - ss_cold_bcs
+   * - none
+     - 23%
+     - 37%
+     -
+   * - M14 at 5 fingers (2.5 uA)
+     - 11%
+     - 16%
+     -
+   * - M14 and M15 at 0.13 um (fast boost node, 10 uA)
+     - 19%
+     - 48%
+     -
+   * - stage 2 at 2 uA (M6 m=20, M7 and M7c 40 units)
+     - 0.6%
+     - 13%
+     - 32%
+   * - stage 2 at 2 uA, M14 and M15 at 0.13 um
+     -
+     - 3.3%
+     - 16%
+   * - stage 2 at 3 uA, M14 and M15 at 0.13 um, M14 14 fingers (7 uA)
+     - 0.0%
+     -
+     - 4.4%
+   * - stage 2 at 3 uA, M14 and M15 at 0.3 um, M14 14 fingers (7 uA)
+     -
+     -
+     - 4.7%
+
+A faster stage 2 pulls v2 back from VDD sooner, and the short enhancer devices cut the lag of
+the boost node. M14 and M15 at 0.13 um break M1.b (Metal1 space, 60 places) in the drawn row
+at the gate contacts, 0.2 um still does, and 0.3 um passes DRC. The last variant, drawn and
+extracted, read 0.5% at ss_cold but 16.8% at ss_cold_bcs. Removing the extracted coupling
+capacitance of the boost node alone brought that to 9.7%. The boost track couples about
+10 fF each to v2 and to the mirror node in the shared PMOS row, and a boost trunk moved next
+to VDD left 16.5%. This variant is not taken into the netlist. Its loop, gain, power and top
+runs are still to be made, and the boost track needs to be drawn away from v2 and the mirror
+node.
+
 Trim DAC (alcub_trimdac)
 ------------------------
 
