@@ -75,3 +75,115 @@ test or run of this project that covers it. No limit of the specification was ea
      - DAC bits are one device each (2^k units) in simulation, and the top deck's maximum
        step is 1 us. One top run must stay within 3 min of CPU.
      - The top run prints its CPU time into its log. The README records the CI time.
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed on the schematic, by its netlists, its waveforms and runs of every
+block's bench at the three corners and at four corner crossings. Every binding row was met, and
+the faults below were found. Their runs and figures before and after are in doc/crossings.rst
+and doc/failures.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R8
+     - The slew-rate enhancer tripped on 10 mV steps, which overshot 14.7% at tt and 52.5% at
+       ss_cold. At ss, 1.32 V, -40 C the 0.3 V step rang at about 1 MHz and took 10 us.
+     - high
+     - The enhancer compares a copy of M8 with two bias units, so it acts only once M8 falls
+       below a quarter of its rest current, and a diode on the boost node limits its pull-up
+       to 10 uA. The output stage runs at twice its sized current, and CC1 went from 3.6 to
+       5.0 pF after the small step still overshot 14.5% at ss, -40 C with bcs capacitors.
+     - Own row ``small_step_overshoot`` (benches/small_step.sp, at most 10% of a 10 mV step)
+       at every corner, the fourth corner ss_cold_bcs included. Settle and small_step at the
+       four crossings (``make crossings``).
+   * - R9
+     - The settling measure read a ring that never settles as 189 us with exit status 0, read
+       1 us rows about 0.1 us late, and took truncated numbers.
+     - medium
+     - The output must stay in the band for 20 us before the window ends, the band exit is
+       interpolated on the log of the error, and every field must have the file's wrdata form.
+     - tests/test_measure.py: ringing that never stays in the band, dwell too short and long
+       enough, exit between coarse rows, truncated and cut numbers, unterminated last row.
+   * - R10
+     - Once alcub_ota has its layout key, a patch to its netlist reaches no simulation and only
+       fails LVS.
+     - medium
+     - The circuit fault is aimed at a block that stays schematic, and the drawn core's fault at
+       its layout script.
+     - Fault ``det_zero_polarity`` (zeroing gates with inverted controls, caught by
+       ``det_sign``) in signoff/alcub.toml, fault ``pair_gate_swap`` (one input finger on the
+       wrong input, caught by LVS) in signoff/alcub_ota.toml.
+   * - R11
+     - The tail cascode ran in triode at ss_cold, the NMOS sinks kept 16-36 mV beyond vdss at
+       ff_hot, the DAC tail moved I_LSB by -11% to +14%, and the VBPC leg ran up to 66% high.
+     - high
+     - One 1/48 um NMOS unit for VBN, because this kit's NMOS keeps a large DIBL. VBNC is a
+       replica of the reference stack, so every cascoded copy sits at VBN. The tail has no
+       cascode (its drain is 0.29 V at ss_cold with VIN = 0.6 V). The DAC tail is 1/32 um.
+     - Own rows ``headroom`` (at least 50 mV beyond 4.4 kT/q) and ``bias_error`` (at most 10%)
+       of benches/bias.sp at every corner, VIN 0.6 and 0.9 V. Device table in
+       doc/crossings.rst.
+   * - R12
+     - The det bench stopped with "Timestep too small" at ss, 1.08 V, -40 C with bcs passives.
+     - medium
+     - The solver's largest step spanned the detector's 0.1 us decision edge. The bench now
+       holds it to 0.05 us.
+     - ``det_sign`` at every corner, the fourth corner ss_cold_bcs included.
+   * - R13
+     - In buffer mode the operating point converged only with a nodeset, and ngspice silently
+       took a transient point.
+     - low
+     - Every bench with ``op``, ``.ac`` or ``.noise`` starts both amplifier inputs and the
+       output at the buffer's level.
+     - Logs of loop, trim, noise and bias at the three corners show no fallback.
+
+Review of the amplifier and bias change
+---------------------------------------
+
+The change made for R8 and R11 (tail without a cascode, 1/48 um NMOS units, the replica VBNC
+leg, the output stage at twice its current and the new enhancer) was reviewed from the
+specification and the change alone, with schematic runs of the buffer at eight corners
+(operating points, trim codes, loop gain, steps, start-up at ss_cold and recovery from an
+overload). Mismatch, noise, the calibration loop and the extracted core were not part of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - Rising steps of 30 to 200 mV overshoot. At ss_cold a 0.60 to 0.63 V step cuts M8 off,
+       v2 winds up to VDD, and the enhancer's pull-up turns on about 0.8 us late, so OUT peaks
+       62% above its final value (57% at 50 mV, 34% at 100 mV). The 10 mV and 0.3 V steps
+       stay inside their rows.
+     - medium
+     - Open, see signoff/pending and the notes on the enhancer in doc/failures.rst.
+     - Own row ``step_overshoot`` (benches/step_sweep.sp, at most 10% of 30, 100 and 200 mV
+       steps) at every corner.
+   * - R15
+     - The estimated wire capacitors were removed from cells/alcub_ota.spice, while the
+       specification simulates schematics with estimated wire loads.
+     - low
+     - None. Every bench simulates the drawn core's extraction, and the netlist serves LVS,
+       where an ideal element fails.
+     - The layout key of alcub_ota in signoff/alcub.toml, and the LVS of
+       signoff/alcub_ota.toml.
+
+The review found these sound, from its own runs: the tail current (399-433 nA over eight
+corners, 4.8% over the input range at ss_cold), the trim range (at least 15.0 mV each way)
+and step (0.48-0.76 mV), phase margin 76-80 deg and DC gain at least 86.1 dB with CC1 at
+3.6 pF, power 6.0 uW at tt, the enhancer off at rest at every corner (M8 at least 2.8 times
+its threshold), the bias settling within 17.4 us of power-up at ss_cold, and recovery from an
+output overload within 6.8 us.
