@@ -395,3 +395,18 @@ After the enhancer went to two units, the loop bench at ss_cold with VIN = 0.9 V
 point (run.log). The first cut failed the same way in buffer mode at every corner without a
 nodeset. Every bench with op, .ac or .noise now starts at the buffer's level on both amplifier
 inputs and the output, and no log at the three corners shows the fallback.
+
+Whole-circuit run stopped at a clock edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With CC1 at 3.6 pF and the extracted core, one of the 24 mismatch runs of the top bench
+(ss_cold, sample 5) stopped with "Timestep too small; time = 0.00255004, timestep = 1.25e-18:
+cause unrecorded", 37 ns after a rising clock edge, while the logic's outputs ramped. The
+output sat at the low rail from the phase B before, and no node moved faster than the 20 ns
+logic edges. The step that failed was about two rounding units of the time value, so we read
+it as a breakpoint that landed next to the current time rather than a node that did not
+converge, but the cause was not found. The same deck finished with a largest step of 0.5 us,
+with 50 ns logic edges, and with the supply moved by 0.1-0.5 mV in five runs. Once CC1 went to
+5.0 pF all 24 mismatch runs and the four corners finished with the deck unchanged
+(``signoff run signoff/alcub.toml``), so the deck keeps its 1 us largest step, and a repeat
+would show in the offset_trimmed row as a run with no value.
