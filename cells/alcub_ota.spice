@@ -12,9 +12,9 @@ xm4 TB TA VDD VDD sg13_lv_pmos w=8u l=2u ad=2.32p as=2.32p pd=16.6u ps=16.6u m=2
 xm5 tail VBN VSS VSS sg13_lv_nmos w=1u l=48u ad=0.29p as=0.29p pd=2.58u ps=2.58u m=8    $ 8 units, 400 nA
 
 * stage 2
-xm6 v2 TB VDD VDD sg13_lv_pmos w=8u l=2u ad=2.32p as=2.32p pd=16.6u ps=16.6u m=10        $ ten load fingers, 1 uA, Gm2 26 uS (sizing.py)
-xm7 sink2 VBN VSS VSS sg13_lv_nmos w=1u l=48u ad=0.29p as=0.29p pd=2.58u ps=2.58u m=20   $ 20 units, 1 uA
-xm7c v2 VBNC sink2 VSS sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u m=20   $ holds sink2 at VBN, the reference's own Vds
+xm6 v2 TB VDD VDD sg13_lv_pmos w=8u l=2u ad=2.32p as=2.32p pd=16.6u ps=16.6u m=30        $ 30 load fingers, 3 uA, so v2 turns back quickly after a step
+xm7 sink2 VBN VSS VSS sg13_lv_nmos w=1u l=48u ad=0.29p as=0.29p pd=2.58u ps=2.58u m=60   $ 60 units, 3 uA
+xm7c v2 VBNC sink2 VSS sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u m=60   $ holds sink2 at VBN, the reference's own Vds
 
 * feed-forward
 * Short fingers because the gate-drain tunnelling of M11, times the gain from v1 to OUT,
@@ -30,15 +30,15 @@ xm10 OUT mirror VSS VSS sg13_lv_nmos w=2u l=2u ad=0.58p as=0.58p pd=4.58u ps=4.5
 
 * slew-rate enhancer
 * M12 copies M8 against two units. Only once M8 falls below 100 nA, a quarter of its rest
-* current, does the difference flow in the diode M15, and M14 repeats it 100 times, up to
-* 10 uA. The boost node starts from VDD and falls through M14's gate capacitance on that
-* difference alone, so M14 turns on about 0.75 us after M8 cuts off and lets go only once v2
-* has come back from VDD. Rising steps of 30-200 mV overshoot by that (see doc/failures.rst).
+* current, does the difference flow in the diode M15, and M14 repeats it 70 times, up to
+* 7 uA. The boost node falls through M14's gate capacitance on that difference alone, so
+* M14 has 5/0.3 um fingers (21 um2 of gate) to shorten its lag. The boost node must be
+* drawn away from v2 and the mirror node, because 10 fF from each turned M14 on late.
 xm12 boost v2 VDD VDD sg13_lv_pmos w=3.9u l=1u ad=1.13p as=1.13p pd=8.38u ps=8.38u m=2  $ copy of M8
 xm13 boostc VBN VSS VSS sg13_lv_nmos w=1u l=48u ad=0.29p as=0.29p pd=2.58u ps=2.58u m=2  $ two units, the threshold
 xm13c boost VBNC boostc VSS sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u m=2 $ cascode, holds the units at VBN
-xm15 boost boost VDD VDD sg13_lv_pmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u    $ diode, idle while M12 wins
-xm14 OUT boost VDD VDD sg13_lv_pmos w=5u l=0.5u ad=1.45p as=1.45p pd=10.6u ps=10.6u m=20 $ 100 x M15, at most 10 uA into 100 pF
+xm15 boost boost VDD VDD sg13_lv_pmos w=1u l=0.3u ad=0.29p as=0.29p pd=2.58u ps=2.58u    $ diode, idle while M12 wins
+xm14 OUT boost VDD VDD sg13_lv_pmos w=5u l=0.3u ad=1.45p as=1.45p pd=10.6u ps=10.6u m=14 $ 70 x M15, at most 7 uA into 100 pF
 
 * compensation
 * CC1 is above the 3.6 pF of eq. 29 because Gm1 came out at 4.6 uS. With 3.6 pF a rising
@@ -46,4 +46,16 @@ xm14 OUT boost VDD VDD sg13_lv_pmos w=5u l=0.5u ad=1.45p as=1.45p pd=10.6u ps=10
 * current, the third stage cut off and the output overshot 12-15%.
 xc1 TB OUT cap_cmim w=58u l=58u       $ CC1 5.0 pF, GBW 145 kHz at tt with Gm1 4.6 uS
 xc2 TB v2 cap_cmim w=11.5u l=11.5u    $ CC2 0.2 pF, down from 0.3 pF for least settling time
+
+* v2 clamp
+* A rising step of 30-200 mV takes v2 towards VDD and cuts M8 off. Unclamped, v2 came back only
+* after TB had reversed, with the output already at its final value, and M11 and the enhancer
+* kept pulling up. MC holds v2 within about 180 mV of its rest level, so it turns back
+* soon after TB does. MA runs at M8's current density, so the replica node follows v2's rest
+* level over the corners, and MREF at 12 times MC's density sets MC to 4-5 nA at rest.
+xma replica replica VDD VDD sg13_lv_pmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u       $ 50 nA at M8's current density
+xmref clamp clamp replica VDD sg13_lv_pmos w=8u l=0.5u ad=2.32p as=2.32p pd=16.6u ps=16.6u m=3 $ 48 squares, sets the clamp level
+xmcs clampc VBN VSS VSS sg13_lv_nmos w=1u l=48u ad=0.29p as=0.29p pd=2.58u ps=2.58u           $ one unit, 50 nA
+xmcsc clamp VBNC clampc VSS sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u        $ cascode, holds the unit at VBN
+xmc VSS clamp v2 VDD sg13_lv_pmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u             $ sinks M6's excess, 4 squares
 .ends

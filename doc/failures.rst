@@ -264,6 +264,34 @@ to VDD left 16.5%. This variant is not taken into the netlist. Its loop, gain, p
 runs are still to be made, and the boost track needs to be drawn away from v2 and the mirror
 node.
 
+v2 clamp against the wind-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With stage 2 at 3 uA and the short enhancer devices the schematic still read 9.1% at
+ss_cold_bcs (rising 100 mV step into 0.9 V, `signoff sim signoff/alcub.toml step_sweep
+--schematic`). v2 ran up to 1.047 V of the 1.08 V supply and M8 was cut off. TB crossed its
+rest level with the output still 27 mV short, but v2 needed another 0.45 us to come down, and
+the enhancer's M14 held its full 7 uA until then.
+
+A clamp now holds v2 near its rest level. MC (PMOS, source on v2, drain on VSS) has its gate
+on a replica stack of its own. MA runs at M8's current density, so its drain follows v2's rest
+level over the corners (within 3 to 13 mV of VBP, which the bias cell sets the same way), and
+MREF at 12 times MC's density puts MC at 4-5 nA at rest (schematic, tt, ff_hot, ss_cold_bcs).
+A 50 nA unit at VBN feeds the stack, and no port or loop is added. On a rising 100 mV step v2
+now stops about 170 mV above its rest level (0.84 V at ss_cold_bcs, extracted), and v2 turns
+back right after TB does. Without the enhancer and with stage 2 at 1 uA, the same clamp gave
+19-23% on the schematic at tt, ss_cold and ss_cold_bcs, because TB itself still ran 28 mV low
+while the feed-forward device M11 did the slewing. Stage 2 at 3 uA is kept.
+
+On the schematic the worst rising step then read 0.41% at ss_cold_bcs. Drawn with the boost
+node out of the shared row (M12 with M6 and M11, M15 with M14, the boost trunk between the VSS
+and VDD trunks), the extracted core read 5.7% at ss_cold_bcs and below 0.001% at tt, ss_cold,
+ff_hot, ss_cold_high, ff_hot_low and ff_hot_wcs. The 60 stage-2 sink units first left 32
+places beyond LU.b (layout/rules.py), so the unit array now has a tie after every 20 units.
+The price is power, 8.5 uW at tt instead of 6.0 uW. The 0.3 V step now settles in 6.3 us at
+tt and 7.6 us at worst (ff_hot_wcs), the phase margin is 79-83 deg and the DC gain at least
+88.9 dB (ff_hot), all extracted.
+
 Trim DAC (alcub_trimdac)
 ------------------------
 

@@ -17,9 +17,9 @@ SIZES = {
     "m3": (8.0, 2.0, 2),
     "m4": (8.0, 2.0, 2),
     "m5": (1.0, 48.0, 8),
-    "m6": (8.0, 2.0, 10),
-    "m7": (1.0, 48.0, 20),
-    "m7c": (1.0, 1.0, 20),
+    "m6": (8.0, 2.0, 30),
+    "m7": (1.0, 48.0, 60),
+    "m7c": (1.0, 1.0, 60),
     "m8": (3.9, 1.0, 2),
     "m9": (2.0, 2.0, 2),
     "m10": (2.0, 2.0, 8),
@@ -27,8 +27,13 @@ SIZES = {
     "m12": (3.9, 1.0, 2),
     "m13": (1.0, 48.0, 2),
     "m13c": (1.0, 1.0, 2),
-    "m14": (5.0, 0.5, 20),
-    "m15": (1.0, 0.5, 1),
+    "m14": (5.0, 0.3, 14),
+    "m15": (1.0, 0.3, 1),
+    "mc": (2.0, 0.5, 1),
+    "ma": (1.0, 1.0, 1),
+    "mref": (8.0, 0.5, 3),
+    "mcs": (1.0, 48.0, 1),
+    "mcsc": (1.0, 1.0, 1),
 }
 CAPS = {"c1": 58.0, "c2": 11.5}  # cmim side (um)
 
@@ -47,6 +52,11 @@ NETS = {
     "m13c": ("boost", "VBNC", "boostc"),
     "m14": ("OUT", "boost", "VDD"),
     "m15": ("boost", "boost", "VDD"),
+    "mc": ("VSS", "clamp", "v2"),
+    "ma": ("replica", "replica", "VDD"),
+    "mref": ("clamp", "clamp", "replica"),
+    "mcs": ("clampc", "VBN", "VSS"),
+    "mcsc": ("clamp", "VBNC", "clampc"),
 }
 
 PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "TA", "TB", "VBN", "VBNC", "VBP", "VBPC"]
@@ -59,6 +69,7 @@ GROUP_GAP = 1.0      # Activ gap between device groups in a row
 DUMMY_GAP = 0.24
 UNIT_GAP = 0.3       # Activ gap between upright units
 ARRAY_X = 2.0
+MAX_GROUP = 20
 TIE_GAP = 0.8        # from a tie strip to the nearest track
 
 layout = db.Layout()
@@ -197,6 +208,17 @@ def draw_row(y, groups):
     return max(gate_track.values()) + 0.15
 
 
+def groups_of_units(devices):
+    # A tie follows every 20 units at most, which keeps each N+ area within LU.b.
+    groups = []
+    for device in devices:
+        left = SIZES[device][2]
+        while left > 0:
+            groups.append((device, min(left, MAX_GROUP)))
+            left -= MAX_GROUP
+    return groups
+
+
 def draw_upright_units(y, devices):
     """Long-channel units turned upright side by side, a substrate tie after each group,
     sources down to the tie strip below and drains up to a channel of tracks; return the
@@ -219,9 +241,9 @@ def draw_upright_units(y, devices):
 
     tie_at(ARRAY_X - 1.6)
     x = ARRAY_X
-    for device in devices:
+    for device, count in groups_of_units(devices):
         x_start = x
-        for _ in range(SIZES[device][2]):
+        for _ in range(count):
             top.insert(db.DCellInstArray(unit.cell_index(),
                                          db.DTrans(db.DTrans.R90, db.DVector(snap(x + finger_w), snap(y0)))))
             x += finger_w + UNIT_GAP
@@ -255,7 +277,7 @@ def draw_upright_units(y, devices):
 def array_width(devices):
     units = sum(SIZES[d][2] for d in devices)
     return ARRAY_X + units * (SIZES[devices[0]][0] + UNIT_GAP) \
-        + len(devices) * (1.5 + 0.78 + 0.82 - UNIT_GAP) - 0.82
+        + len(groups_of_units(devices)) * (1.5 + 0.78 + 0.82 - UNIT_GAP) - 0.82
 
 
 def row_length(groups):
@@ -278,16 +300,18 @@ def tie_strip(kind, y, length):
 
 
 # rows
-units = ["m5", "m7", "m13"]
+units = ["m5", "m7", "m13", "mcs"]
 nmos_rows = [
-    [standard("m7c", "nmos"), standard("m13c", "nmos")],
+    [standard("m7c", "nmos"), standard("m13c", "nmos"), standard("mcsc", "nmos")],
     [standard("m9", "nmos"), standard("m10", "nmos")],
     pair(),
 ]
+# The boost node's tracks keep away from v2 and the mirror node. With M12 and M15 beside M8,
+# 10 fF from each turned M14 on late after a rising step.
 pmos_rows = [
-    [loads(), standard("m8", "pmos"), standard("m12", "pmos"), standard("m15", "pmos")],
-    [standard("m6", "pmos"), standard("m11", "pmos")],
-    [standard("m14", "pmos")],
+    [loads(), standard("m8", "pmos"), standard("mc", "pmos"), standard("ma", "pmos"), standard("mref", "pmos")],
+    [standard("m6", "pmos"), standard("m11", "pmos"), standard("m12", "pmos")],
+    [standard("m14", "pmos"), standard("m15", "pmos")],
 ]
 width = snap(max([row_length(r) for r in nmos_rows + pmos_rows] + [array_width(units)]))
 
@@ -311,9 +335,10 @@ rows_top = well_top
 
 # trunks
 # One vertical Metal3 trunk for each net, right of the rows. The capacitor nets come
-# last, nearest the capacitors, at a wider pitch for their tall via stacks.
-order = ["VSS", "VDD", "VBN", "VBNC", "VBP", "VBPC", "INP", "INN", "tail",
-         "sink2", "boostc", "boost", "mirror", "TA", "v2", "OUT", "TB"]
+# last, nearest the capacitors, at a wider pitch for their tall via stacks. The boost trunk
+# runs between the two supply trunks as a shield.
+order = ["VSS", "boost", "VDD", "VBN", "VBNC", "VBP", "VBPC", "INP", "INN", "tail",
+         "sink2", "boostc", "clampc", "replica", "clamp", "mirror", "TA", "v2", "OUT", "TB"]
 trunk_x = {}
 x = width + 1.5
 for net in order:
