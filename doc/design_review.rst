@@ -169,7 +169,10 @@ overload). Mismatch, noise, the calibration loop and the extracted core were not
        62% above its final value (57% at 50 mV, 34% at 100 mV). The 10 mV and 0.3 V steps
        stay inside their rows.
      - medium
-     - Open, see signoff/pending and the notes on the enhancer in doc/failures.rst.
+     - A clamp holds v2 within about 180 mV of its rest level, at a level that a replica of
+       M8's current density sets, so M8 never cuts off for long. Stage 2 runs at 3 uA, and
+       the enhancer's pull-up has 0.3 um fingers and its boost node is drawn away from v2 and
+       the mirror node. The worst rising step overshoots 5.7% (ss_cold_bcs, extracted).
      - Own row ``step_overshoot`` (benches/step_sweep.sp, at most 10% of 30, 100 and 200 mV
        steps) at every corner.
    * - R15
