@@ -26,6 +26,7 @@ egate_t gate_t 0 xdut.vbt 0 1
 edrain_tail drain_tail 0 xdut.xota.tail 0 1
 edrain_sink2 drain_sink2 0 xdut.xota.sink2 0 1
 edrain_boost drain_boost 0 xdut.xota.boostc 0 1
+edrain_clamp drain_clamp 0 xdut.xota.clamp 0 1
 edrain_fold drain_fold 0 xdut.xbias.p_fold 0 1
 edrain_vbpc drain_vbpc 0 xdut.xbias.pc_fold 0 1
 edrain_vbnc drain_vbnc 0 xdut.vbnc 0 1
@@ -34,8 +35,9 @@ edrain_vbt drain_vbt 0 xdut.xbias.t_top 0 1
 edrain_dac drain_dac 0 xdut.xdac.tail 0 1
 
 xrep_tail drain_tail gate_n 0 0 sg13_lv_nmos w=1u l=48u ad=0.29p as=0.29p pd=2.58u ps=2.58u m=8
-xrep_sink2 drain_sink2 gate_n 0 0 sg13_lv_nmos w=1u l=48u ad=0.29p as=0.29p pd=2.58u ps=2.58u m=20
+xrep_sink2 drain_sink2 gate_n 0 0 sg13_lv_nmos w=1u l=48u ad=0.29p as=0.29p pd=2.58u ps=2.58u m=60
 xrep_boost drain_boost gate_n 0 0 sg13_lv_nmos w=1u l=48u ad=0.29p as=0.29p pd=2.58u ps=2.58u m=2
+xrep_clamp drain_clamp gate_n 0 0 sg13_lv_nmos w=1u l=48u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xrep_fold drain_fold gate_n 0 0 sg13_lv_nmos w=1u l=48u ad=0.29p as=0.29p pd=2.58u ps=2.58u m=2
 xrep_vbpc drain_vbpc gate_n 0 0 sg13_lv_nmos w=1u l=48u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xrep_vbnc drain_vbnc gate_p vdd vdd sg13_lv_pmos w=2u l=2u ad=0.58p as=0.58p pd=4.58u ps=4.58u
@@ -57,9 +59,10 @@ let vds_sink2 = v(xdut.xota.sink2)
 let vds_sink2_cascode = v(xdut.xota.v2) - v(xdut.xota.sink2)
 let vds_boost = v(xdut.xota.boostc)
 let vds_boost_cascode = v(xdut.xota.boost) - v(xdut.xota.boostc)
-let lowest = min(min(min(vds_load, vds_tail), min(vds_sink2, vds_sink2_cascode)), min(vds_boost, vds_boost_cascode))
+let vds_clamp = v(xdut.xota.clamp)
+let lowest = min(min(min(vds_load, vds_tail), min(vds_sink2, vds_sink2_cascode)), min(min(vds_boost, vds_boost_cascode), vds_clamp))
 let headroom_mv = 1000 * (lowest - vdss)
-print vdss vds_load vds_tail vds_sink2 vds_sink2_cascode vds_boost vds_boost_cascode
+print vdss vds_load vds_tail vds_sink2 vds_sink2_cascode vds_boost vds_boost_cascode vds_clamp
 
 * headroom of the bias copies and the trim DAC's tail, reported
 let vds_reference = v(xdut.vbn)
@@ -78,16 +81,17 @@ print vds_vbd_source vds_vbd_cascode vds_vbt_source vds_vbt_cascode vds_dac_tail
 
 * bias currents against their ratios of IREF
 let err_tail = 100 * (-i(edrain_tail) / (0.8 * iref_a) - 1)
-let err_sink2 = 100 * (-i(edrain_sink2) / (2 * iref_a) - 1)
+let err_sink2 = 100 * (-i(edrain_sink2) / (6 * iref_a) - 1)
 let err_boost = 100 * (-i(edrain_boost) / (0.2 * iref_a) - 1)
+let err_clamp = 100 * (-i(edrain_clamp) / (0.1 * iref_a) - 1)
 let err_fold = 100 * (-i(edrain_fold) / (0.2 * iref_a) - 1)
 let err_vbpc = 100 * (-i(edrain_vbpc) / (0.1 * iref_a) - 1)
 let err_vbnc = 100 * (i(edrain_vbnc) / (0.1 * iref_a) - 1)
 let err_vbd = 100 * (i(edrain_vbd) / (0.1 * iref_a) - 1)
 let err_vbt = 100 * (i(edrain_vbt) / (0.18 * iref_a) - 1)
 let err_dac = 100 * (-i(edrain_dac) / (0.18 * iref_a) - 1)
-print err_tail err_sink2 err_boost err_fold err_vbpc err_vbnc err_vbd err_vbt err_dac
-let ota_err = max(max(abs(err_tail), abs(err_sink2)), abs(err_boost))
+print err_tail err_sink2 err_boost err_clamp err_fold err_vbpc err_vbnc err_vbd err_vbt err_dac
+let ota_err = max(max(abs(err_tail), abs(err_sink2)), max(abs(err_boost), abs(err_clamp)))
 let leg_err = max(max(max(abs(err_fold), abs(err_vbpc)), max(abs(err_vbnc), abs(err_vbd))), abs(err_vbt))
 let bias_err_pct = max(max(ota_err, leg_err), abs(err_dac))
 print headroom_mv bias_err_pct

@@ -55,7 +55,9 @@ xc2 TB v2 cap_cmim w=11.5u l=11.5u    $ CC2 0.2 pF, down from 0.3 pF for least s
 * level over the corners, and MREF at 12 times MC's density sets MC to 4-5 nA at rest.
 xma replica replica VDD VDD sg13_lv_pmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u       $ 50 nA at M8's current density
 xmref clamp clamp replica VDD sg13_lv_pmos w=8u l=0.5u ad=2.32p as=2.32p pd=16.6u ps=16.6u m=3 $ 48 squares, sets the clamp level
-xmcs clampc VBN VSS VSS sg13_lv_nmos w=1u l=48u ad=0.29p as=0.29p pd=2.58u ps=2.58u           $ one unit, 50 nA
-xmcsc clamp VBNC clampc VSS sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u        $ cascode, holds the unit at VBN
+* The clamp node sits two PMOS Vsg below VDD, 0.26 V at ss_cold, which leaves no room for a
+* cascode. The long unit alone keeps its current within 9% of 50 nA up to 0.96 V at ff_hot,
+* and 9% moves the clamp level by only 3 mV.
+xmcs clamp VBN VSS VSS sg13_lv_nmos w=1u l=48u ad=0.29p as=0.29p pd=2.58u ps=2.58u            $ one unit, 50 nA
 xmc VSS clamp v2 VDD sg13_lv_pmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u             $ sinks M6's excess, 4 squares
 .ends

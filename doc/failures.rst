@@ -292,6 +292,16 @@ The price is power, 8.5 uW at tt instead of 6.0 uW. The 0.3 V step now settles i
 tt and 7.6 us at worst (ff_hot_wcs), the phase margin is 79-83 deg and the DC gain at least
 88.9 dB (ff_hot), all extracted.
 
+Clamp sink's cascode in triode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The v2 clamp's replica stack first had a cascoded 1/48 um unit below it. Its node sits two
+PMOS Vsg below VDD, 0.26 V at ss_cold, so the cascode had 3 mV of Vds and the headroom row
+read -85 mV there (bias bench, extracted core, VIN 0.6 and 0.9 V). The cascode is gone. The
+unit alone carries 8.3% more than its 50 nA at ff_hot, where the node sits near 0.96 V, and
+that moves the clamp level by about 3 mV. Headroom is now 64 mV at worst (ff_hot) and the
+bias error 8.3% (ff_hot, the clamp unit).
+
 Trim DAC (alcub_trimdac)
 ------------------------
 

@@ -33,7 +33,6 @@ SIZES = {
     "ma": (1.0, 1.0, 1),
     "mref": (8.0, 0.5, 3),
     "mcs": (1.0, 48.0, 1),
-    "mcsc": (1.0, 1.0, 1),
 }
 CAPS = {"c1": 58.0, "c2": 11.5}  # cmim side (um)
 
@@ -55,8 +54,7 @@ NETS = {
     "mc": ("VSS", "clamp", "v2"),
     "ma": ("replica", "replica", "VDD"),
     "mref": ("clamp", "clamp", "replica"),
-    "mcs": ("clampc", "VBN", "VSS"),
-    "mcsc": ("clamp", "VBNC", "clampc"),
+    "mcs": ("clamp", "VBN", "VSS"),
 }
 
 PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "TA", "TB", "VBN", "VBNC", "VBP", "VBPC"]
@@ -302,7 +300,7 @@ def tie_strip(kind, y, length):
 # rows
 units = ["m5", "m7", "m13", "mcs"]
 nmos_rows = [
-    [standard("m7c", "nmos"), standard("m13c", "nmos"), standard("mcsc", "nmos")],
+    [standard("m7c", "nmos"), standard("m13c", "nmos")],
     [standard("m9", "nmos"), standard("m10", "nmos")],
     pair(),
 ]
@@ -338,7 +336,7 @@ rows_top = well_top
 # last, nearest the capacitors, at a wider pitch for their tall via stacks. The boost trunk
 # runs between the two supply trunks as a shield.
 order = ["VSS", "boost", "VDD", "VBN", "VBNC", "VBP", "VBPC", "INP", "INN", "tail",
-         "sink2", "boostc", "clampc", "replica", "clamp", "mirror", "TA", "v2", "OUT", "TB"]
+         "sink2", "boostc", "replica", "clamp", "mirror", "TA", "v2", "OUT", "TB"]
 trunk_x = {}
 x = width + 1.5
 for net in order:
