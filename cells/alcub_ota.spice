@@ -52,9 +52,10 @@ xc2 TB v2 cap_cmim w=11.5u l=11.5u    $ CC2 0.2 pF, down from 0.3 pF for least s
 * after TB had reversed, with the output already at its final value, and M11 and the enhancer
 * kept pulling up. MC holds v2 within about 180 mV of its rest level, so it turns back
 * soon after TB does. MA runs at M8's current density, so the replica node follows v2's rest
-* level over the corners, and MREF at 12 times MC's density sets MC to 4-5 nA at rest.
+* level over the corners. MREF is 12 times MC's size, so at rest MC runs at MREF's current
+* density, 3.5-6.6 nA over the corners and the input range.
 xma replica replica VDD VDD sg13_lv_pmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u       $ 50 nA at M8's current density
-xmref clamp clamp replica VDD sg13_lv_pmos w=8u l=0.5u ad=2.32p as=2.32p pd=16.6u ps=16.6u m=3 $ 48 squares, sets the clamp level
+xmref clamp clamp replica VDD sg13_lv_pmos w=8u l=0.5u ad=2.32p as=2.32p pd=16.6u ps=16.6u m=3 $ 48 squares, 12 x MC, sets the clamp level
 * The clamp node sits two PMOS Vsg below VDD, 0.26 V at ss_cold, which leaves no room for a
 * cascode. The long unit alone keeps its current within 9% of 50 nA up to 0.96 V at ff_hot,
 * and 9% moves the clamp level by only 3 mV.
