@@ -190,3 +190,53 @@ and step (0.48-0.76 mV), phase margin 76-80 deg and DC gain at least 86.1 dB wit
 3.6 pF, power 6.0 uW at tt, the enhancer off at rest at every corner (M8 at least 2.8 times
 its threshold), the bias settling within 17.4 us of power-up at ss_cold, and recovery from an
 output overload within 6.8 us.
+
+Review of the v2 clamp
+----------------------
+
+The fix of R14 (the v2 clamp with its replica stack, stage 2 at 3 uA and the shorter enhancer
+devices) was reviewed the same way, from the specification and the change alone, with
+schematic runs at the four corners and the three crossings: operating points at VIN 0.6, 0.75
+and 0.9 V, loop gain, one transient of 18 steps of 10-300 mV both ways, noise at tt and
+ss_cold, and start-up at ss_cold_bcs and ff_hot. It found no case that misses a row, and three
+faults in the comments.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - The netlist said MREF runs at 12 times MC's density. At tt MREF carries 1.06 nA and MC
+       1.02 nA a square, so they share one density and MREF is 12 times MC's size.
+     - low
+     - Comment corrected.
+     - Reading of cells/alcub_ota.spice.
+   * - R17
+     - The netlist gave MC 4-5 nA at rest. Over the corners and the input range it carries
+       3.5 nA (ff, 0.6 V) to 6.6 nA (ss, 1.32 V, -40 C, 0.9 V), because v2's rest level moves
+       about 6 mV with the input.
+     - low
+     - Comment corrected.
+     - Reading of cells/alcub_ota.spice.
+   * - R18
+     - The cascode of the clamp's sink sat in triode at ss_cold (clamp node 0.264 V, 3 mV above
+       the cascode's source).
+     - low
+     - The cascode is gone. The unit alone carries 8.3% more than 50 nA at ff_hot, which moves
+       the clamp level by about 3 mV.
+     - Own rows ``headroom`` and ``bias_error`` of benches/bias.sp, which now include the
+       clamp's unit.
+
+Found sound by the same runs: rising and falling steps of 10-300 mV overshoot at most 0.33%
+at all seven corners (50-55% for 30 mV steps at ss_cold_bcs without the clamp), the 0.3 V
+step settles within 7.65 us, phase margin 78.8-83.1 deg with 14.8-16.7 dB of gain margin, DC
+gain at least 85.4 dB, noise 168.8 nV/rtHz at tt, power 8.54 uW at tt, and the clamp can only
+sink current from v2, so it cannot latch. The mismatch of the replica MA against M8 was not
+simulated (about 3.3 mV of Vsg at one sigma, from the kit's matching figure, which would put
+MC near 10 nA at three sigma), and recovery from a railed output was left to the whole-circuit
+bench, where the output rails in each phase B of the calibration.
