@@ -199,7 +199,8 @@ devices) was reviewed the same way, from the specification and the change alone,
 schematic runs at the four corners and the three crossings: operating points at VIN 0.6, 0.75
 and 0.9 V, loop gain, one transient of 18 steps of 10-300 mV both ways, noise at tt and
 ss_cold, and start-up at ss_cold_bcs and ff_hot. It found no case that misses a row, and three
-faults in the comments.
+faults in the comments. Its runs were made on the clamp with the cascode that R18 removed.
+The configuration's rows were run again after the removal.
 
 .. list-table::
    :header-rows: 1
