@@ -1,22 +1,23 @@
 Corner crossings
 ================
 
-The three corners of signoff/alcub.toml pair slow process with the lowest supply and cold,
-and fast process with the highest supply and hot, each with its own passives. The
-specification's ranges also allow the four crossings below, so each block's shortest bench
-and the top bench are run there once, outside CI. The configuration
-crossings/alcub_crossings.toml includes signoff/alcub.toml, adds these corners and holds
-every figure to the same rows. It is kept out of signoff/ because CI runs every
+signoff/alcub.toml has four corners. Next to tt, ss_cold pairs slow process with the lowest
+supply and cold, and ff_hot pairs fast process with the highest supply and hot, each with
+its own passives. The fourth, ss_cold_bcs, is ss_cold with bcs passives. The specification's
+ranges also allow the other crossings below, so each block's shortest bench and the top bench
+are run there once, outside CI. The configuration crossings/alcub_crossings.toml includes
+signoff/alcub.toml (and with it ss_cold_bcs), adds ss_cold_high, ff_hot_low and ff_hot_wcs
+and holds every figure to the same rows. It is kept out of signoff/ because CI runs every
 configuration there.
 
-============ ======= ====== ===== =============
-crossing     process supply temp  res, cap, hbt
-============ ======= ====== ===== =============
-ss_cold_high ss      1.32 V -40 C wcs
-ff_hot_low   ff      1.08 V 85 C  bcs
-ss_cold_bcs  ss      1.08 V -40 C bcs
-ff_hot_wcs   ff      1.32 V 85 C  wcs
-============ ======= ====== ===== =============
+============ ======= ====== ===== ============= ==============================
+crossing     process supply temp  res, cap, hbt defined in
+============ ======= ====== ===== ============= ==============================
+ss_cold_high ss      1.32 V -40 C wcs           crossings/alcub_crossings.toml
+ff_hot_low   ff      1.08 V 85 C  bcs           crossings/alcub_crossings.toml
+ss_cold_bcs  ss      1.08 V -40 C bcs           signoff/alcub.toml
+ff_hot_wcs   ff      1.32 V 85 C  wcs           crossings/alcub_crossings.toml
+============ ======= ====== ===== ============= ==============================
 
 Running them
 ------------
@@ -25,63 +26,78 @@ The run is one command::
 
     make crossings
 
-It calls ``signoff sim crossings/alcub_crossings.toml loop settle small_step trim det power
-bias top --corner ss_cold_high,ff_hot_low,ss_cold_bcs,ff_hot_wcs --samples 0 -j 2 --out
-build/crossings``, writes build/crossings.log and exits non-zero when a row is missed at a
-crossing. The benches cover the blocks as follows: loop (amplifier, at VIN 0.6 and 0.9 V),
-settle and small_step (buffer), trim (trim DAC), det (detector), bias (bias distribution and
-device headroom), power and top (whole circuit with the logic in d_cosim). alcub_sw has no
-bench of its own and is exercised by settle and top. The whole run took 87 s of wall time on
-two cores, and each top run 19-22 s of ngspice analysis time.
+It calls ``signoff sim crossings/alcub_crossings.toml loop settle small_step step_sweep trim
+det power bias top --corner ss_cold_high,ff_hot_low,ss_cold_bcs,ff_hot_wcs --samples 0 -j 2
+--out build/crossings``, writes build/crossings.log and exits non-zero when a row is missed
+at a crossing. Every bench simulates the amplifier core from its Magic extraction, and every
+other block stays a schematic. The same command with ``--schematic`` (and another ``--out``)
+simulates cells/alcub_ota.spice instead. The benches cover the blocks as follows: loop
+(amplifier, at VIN 0.6 and 0.9 V), settle, small_step and step_sweep (buffer), trim (trim
+DAC), det (detector), bias (bias distribution and device headroom, the clamp's sink
+included), power and top (whole circuit with the logic in d_cosim). alcub_sw has no bench of
+its own and is exercised by settle and top. On two cores the run takes about 3 minutes of
+wall time with the extracted core and 1.5 minutes on the schematic. Most of it goes to the
+top bench, whose runs take 42-52 s of ngspice analysis time extracted and 16-19 s on the
+schematic.
 
 Results
 -------
 
-The schematic figures come from the recipe of ``make crossings`` run once at commit 50b4a4e,
-with the final amplifier, bias and trim DAC and every block as a schematic. The rows marked
-extracted come from the same command with only loop, settle, small_step and top, after
-alcub_ota got its layout key (commit da58faa), so that the drawn core is simulated from its
-Magic extraction and every other block stays a schematic (``--out build/crossings_extracted``,
-100 s of wall time, top runs 30-37 s). Where a cell holds two numbers, they are for VIN at 0.6
-and 0.9 V.
+Both runs were made at commit 9cf59d1 on the final circuit (CC1 at 5.0 pF, stage 2 at 3 uA,
+the v2 clamp). The extracted lines come from ``make crossings`` itself (build/crossings.log,
+190 s of wall time including the extraction). The schematic lines come from the same
+``signoff sim`` command with ``--schematic --out build/crossings_schematic`` (86 s). Where a
+cell holds two numbers, they are for VIN at 0.6 and 0.9 V.
 
-=================================== =============== ============= =========== ============= ===========
-figure                              limit           ss_cold_high  ff_hot_low  ss_cold_bcs   ff_hot_wcs
-=================================== =============== ============= =========== ============= ===========
-top.settle_us, schematic            <= 40           6.09          4.92        4.92          5.45
-top.settle_us, extracted            <= 40           7.89          6.26        7.89          5.68
-top.offset_mv, schematic            <= 0.8          0.18          0.13        0.16          0.19
-top.offset_mv, extracted            <= 0.8          0.19          0.14        0.16          0.20
-top.offset_raw_mv, schematic        reported        0.06          0.24        0.09          0.18
-top.code, schematic and extracted                   32            32          32            32
-settle.settle_us, schematic         <= 40           6.07          4.93        4.91          5.29
-settle.settle_us, extracted         <= 40           7.79          6.27        7.79          5.70
-loop.pm_deg, schematic              >= 55           77.8 / 77.4   76.5 / 75.8 73.0 / 73.4   79.6 / 79.2
-loop.pm_deg, extracted              >= 55           78.3 / 78.0   77.1 / 76.4 73.6 / 74.1   80.0 / 79.6
-loop.gain_db, schematic             >= 80           118.4 / 117.6 90.0 / 87.1 116.9 / 115.2 86.1 / 91.4
-loop.gain_db, extracted             >= 80           119.9 / 119.3 93.5 / 90.4 118.4 / 116.7 89.7 / 94.9
-loop.ugf_khz, schematic                             229 / 237     196 / 202   279 / 290     160 / 165
-loop.ugf_khz, extracted                             229 / 237     197 / 204   280 / 292     160 / 165
-loop.vds_in_mv, schematic           >= 120 at 0.9 V 629 / 362     455 / 191   392 / 127     691 / 425
-loop.vds_in_mv, extracted           >= 120 at 0.9 V 640 / 373     463 / 199   403 / 138     699 / 433
-small_step.overshoot_pct, schematic <= 10           0.45          1.08        **11.55**     0.005
-small_step.overshoot_pct, extracted <= 10           1.91          3.18        **14.52**     0.35
-trim.range_mv                       >= 12           15.28         23.28       15.28         23.44
-trim.step_mv                                        0.490         0.746       0.490         0.751
-det.sign_ok                         1               1             1           1             1
-power.power_uw                      reported        6.08          5.76        4.88          7.16
-bias.headroom_mv                    >= 50           202 / 258     64.3 / 64.3 199 / 243     64.5 / 64.6
-bias.bias_err_pct                   <= 10           3.7 / 3.8     2.7 / 6.0   3.9 / 3.9     2.7 / 6.0
-=================================== =============== ============= =========== ============= ===========
+======================================= =============== ============= =========== ============= ===========
+figure                                  limit           ss_cold_high  ff_hot_low  ss_cold_bcs   ff_hot_wcs
+======================================= =============== ============= =========== ============= ===========
+top.settle_us, schematic                <= 40           5.99          5.93        4.95          7.30
+top.settle_us, extracted                <= 40           6.15          6.18        5.04          7.47
+top.offset_mv, schematic                <= 0.8          0.19          0.16        0.16          0.21
+top.offset_mv, extracted                <= 0.8          0.19          0.15        0.16          0.21
+top.offset_raw_mv, schematic            reported        0.06          0.22        0.09          0.16
+top.offset_raw_mv, extracted            reported        0.06          0.22        0.08          0.16
+top.code, schematic and extracted                       32            32          32            32
+settle.settle_us, schematic             <= 40           6.17          6.07        5.01          7.53
+settle.settle_us, extracted             <= 40           6.26          6.17        5.07          7.59
+loop.pm_deg, schematic                  >= 55           81.8 / 81.4   80.8 / 80.3 78.4 / 78.6   83.0 / 82.6
+loop.pm_deg, extracted                  >= 55           82.3 / 82.0   81.4 / 81.0 79.1 / 79.6   83.4 / 83.1
+loop.gain_db, schematic                 >= 80           113.3 / 111.7 88.8 / 86.0 111.8 / 109.0 85.4 / 90.2
+loop.gain_db, extracted                 >= 80           114.3 / 112.7 92.1 / 89.1 112.7 / 109.8 88.8 / 93.4
+loop.ugf_khz, schematic                                 160 / 165     136 / 139   193 / 199     111 / 115
+loop.ugf_khz, extracted                                 159 / 164     136 / 140   193 / 199     111 / 114
+loop.vds_in_mv, schematic               >= 120 at 0.9 V 629 / 362     455 / 191   392 / 127     691 / 425
+loop.vds_in_mv, extracted               >= 120 at 0.9 V 640 / 373     463 / 199   403 / 138     699 / 433
+small_step.overshoot_pct, schematic     <= 10           0             0.001       0             0.001
+small_step.overshoot_pct, extracted     <= 10           0             0.002       0             0.001
+step_sweep.overshoot_pct, schematic     <= 10           0.0001        0.0003      0.42          0.0001
+step_sweep.overshoot_pct, extracted     <= 10           0.0003        0.0003      5.43          0.0003
+trim.range_mv, schematic                >= 12           15.28         23.26       15.28         23.42
+trim.range_mv, extracted                >= 12           15.40         23.34       15.40         23.51
+trim.step_mv, schematic                                 0.490         0.745       0.490         0.751
+trim.step_mv, extracted                                 0.494         0.748       0.494         0.754
+det.sign_ok, schematic and extracted    1               1             1           1             1
+power.power_uw, schematic and extracted reported        8.84          8.00        7.12          9.91
+bias.headroom_mv, schematic             >= 50           202 / 258     64 / 64     175 / 175     64 / 64
+bias.headroom_mv, extracted             >= 50           192 / 258     64 / 64     175 / 175     64 / 64
+bias.bias_err_pct, schematic            <= 10           3.7 / 3.8     6.0 / 6.0   3.9 / 3.9     8.3 / 8.3
+bias.bias_err_pct, extracted            <= 10           3.7 / 3.7     6.0 / 6.0   3.9 / 3.9     8.3 / 8.3
+======================================= =============== ============= =========== ============= ===========
 
-Every row is met at every crossing except small_step_overshoot at ss_cold_bcs. There a
-rising 10 mV step about 0.9 V overshoots by 11.55% on the schematic and 14.52% with the
-extracted core, and about 0.6 V by 9.34% and 12.47%. Falling steps stay below 1.7%. The loop
-bench shows 73-74 deg of phase margin at the same crossing, so the overshoot does not come
-from a small phase margin. The bcs passives make CC1 and CC2 10% smaller, and the UGF is
-highest there (280-292 kHz). The case stays in as a row of crossings/alcub_crossings.toml, and it is
-listed as not met. The power limit of the specification holds at 1.2 V and 27 C only, so the
-power figures above are reported.
+Every row is met at every crossing. The closest margins are at the fast crossings, where the
+first-stage load M4 keeps 64 mV beyond 4.4 kT/q (row 50 mV) and the clamp's sink MCS carries
+8.3% more than its ratio at ff_hot_wcs (row 10%). The step sweep overshoots only at
+ss_cold_bcs, and only on rising steps. With the extracted core the worst is 5.43% for the
+100 mV step back up to 0.9 V, and the 30 mV steps reach 3.15% (to 0.63 V) and 4.86% (to
+0.9 V). The schematic shows 0.42% for the same 100 mV step and nothing measurable elsewhere.
+No 10 mV step overshoots measurably at any crossing.
+
+ss_cold_bcs became a corner of signoff/alcub.toml because small_step_overshoot missed its row
+there with CC1 at 3.6 pF (11.55% on the schematic at commit 50b4a4e, 14.52% with the
+extracted core at commit da58faa). The power limit of the specification holds at 1.2 V and
+27 C only, so the power figures above are reported. Neither run covers the noise bench or the
+mismatch samples of top (``--samples 0``).
 
 First cut
 ---------
@@ -126,43 +142,50 @@ therefore uses one 1/48 um NMOS unit for VBN, the reference diode included, and 
 cascoded copy's drain at VBN itself (VBNC is a replica of the reference stack). The
 amplifier's tail has no cascode, because at ss_cold with VIN = 0.6 V its drain sits at
 0.29 V, which cannot hold two devices 50 mV beyond saturation. It follows the input over
-0.29-0.68 V, and the long unit keeps its current within 6% of its ratio there. The PMOS of
-this kit changes its current by less than 2% between 0.1 and 1.1 V of drain.
+0.29-0.68 V, and the long unit keeps its current within 6% of its ratio there. The clamp's
+sink MCS has no cascode either (see below). The PMOS of this kit changes its current by less
+than 2% between 0.1 and 1.1 V of drain.
 
 The table gives Vds and the margin beyond 4.4 kT/q, both in mV, in buffer mode at code
-100000 with VIN at 0.6 and 0.9 V. It comes from the schematic, ``signoff sim
-signoff/alcub.toml bias --corner CORNER --schematic`` at tt, ss_cold and ff_hot, and the
-values are node voltages. The row headroom (figure bias.headroom_mv) takes the smallest
-margin of the six amplifier devices.
+100000 with VIN at 0.6 and 0.9 V. It comes from the schematic at commit 9cf59d1, ``signoff
+sim signoff/alcub.toml bias --corner tt,ss_cold,ff_hot,ss_cold_bcs --schematic -j 2``, and
+the values are node voltages. ss_cold_bcs has no columns because every Vds and current error
+there equals the ss_cold one. The two corners share the MOS models, supply and temperature,
+and only the passives differ. The row headroom (figure bias.headroom_mv) takes the smallest
+margin of the seven amplifier devices, which is MCS at ss_cold and M4 at ff_hot.
 
 ================== ========= ======================= ========= ========= =========== =========== ========== ==========
 device             cell      role                    tt 0.6    tt 0.9    ss_cold 0.6 ss_cold 0.9 ff_hot 0.6 ff_hot 0.9
 ================== ========= ======================= ========= ========= =========== =========== ========== ==========
-M4                 amplifier first-stage load output 301 / 187 301 / 187 395 / 307   395 / 307   200 / 65   200 / 65
+M4                 amplifier first-stage load output 301 / 187 301 / 187 395 / 307   395 / 307   200 / 64   200 / 64
 M5                 amplifier tail, no cascode        354 / 240 619 / 505 288 / 199   552 / 464   419 / 283  684 / 548
-M7                 amplifier stage-2 sink            298 / 184 298 / 184 339 / 251   339 / 251   257 / 121  257 / 121
-M7c                amplifier stage-2 cascode         573 / 459 579 / 465 325 / 237   331 / 243   826 / 691  833 / 698
-M13                amplifier enhancer sink           305 / 191 304 / 191 349 / 260   348 / 260   261 / 125  261 / 125
-M13c               amplifier enhancer cascode        886 / 772 884 / 770 722 / 634   720 / 632   1049 / 913 1047 / 912
-xmr_mirror         bias      reference diode (VBN)   285 / 172 285 / 172 340 / 251   340 / 251   232 / 96   232 / 96
-xm1_sink           bias      VBP leg sink            297 / 183 297 / 183 339 / 251   339 / 251   255 / 119  255 / 119
+M7                 amplifier stage-2 sink, 60 units  298 / 184 298 / 184 339 / 251   339 / 251   257 / 121  257 / 121
+M7c                amplifier stage-2 cascode         573 / 459 579 / 465 325 / 237   331 / 243   827 / 691  834 / 698
+M13                amplifier enhancer sink           304 / 191 304 / 191 348 / 260   348 / 260   261 / 125  261 / 125
+M13c               amplifier enhancer cascode        886 / 772 884 / 770 722 / 634   720 / 632   1049 / 914 1048 / 912
+MCS                amplifier clamp sink, no cascode  601 / 487 601 / 487 264 / 175   264 / 175   953 / 817  953 / 817
+xmr_mirror         bias      reference diode (VBN)   285 / 172 285 / 172 340 / 251   340 / 251   231 / 96   231 / 96
+xm1_sink           bias      VBP leg sink            297 / 183 297 / 183 339 / 251   339 / 251   254 / 119  254 / 119
 xm1_sink_cascode   bias      VBP leg cascode         582 / 468 582 / 468 328 / 240   328 / 240   842 / 706  842 / 706
 xm2_sink           bias      VBPC leg sink           286 / 172 286 / 172 204 / 115   204 / 115   249 / 113  249 / 113
 xm2_sink_cascode   bias      VBPC leg cascode        234 / 120 234 / 120 1 / -87     1 / -87     604 / 468  604 / 468
 xm3_source         bias      VBNC leg source         687 / 573 687 / 573 403 / 314   403 / 314   965 / 829  965 / 829
-xm4_source         bias      VBD leg source          322 / 208 322 / 208 411 / 322   411 / 322   225 / 89   225 / 89
-xm4_source_cascode bias      VBD leg cascode         687 / 573 687 / 573 378 / 290   378 / 290   997 / 861  997 / 861
-xm5_source         bias      VBT leg source          322 / 208 322 / 208 410 / 322   410 / 322   225 / 89   225 / 89
-xm5_source_cascode bias      VBT leg cascode         573 / 459 573 / 459 311 / 222   311 / 222   842 / 706  842 / 706
+xm4_source         bias      VBD leg source          322 / 208 322 / 208 410 / 322   410 / 322   225 / 89   225 / 89
+xm4_source_cascode bias      VBD leg cascode         687 / 573 687 / 573 378 / 290   378 / 290   998 / 862  998 / 862
+xm5_source         bias      VBT leg source          322 / 208 322 / 208 410 / 322   410 / 322   224 / 89   224 / 89
+xm5_source_cascode bias      VBT leg cascode         573 / 459 573 / 459 311 / 222   311 / 222   842 / 707  842 / 707
 xtail              trim DAC  tail                    224 / 111 224 / 111 162 / 73    162 / 73    281 / 145  281 / 145
 ================== ========= ======================= ========= ========= =========== =========== ========== ==========
 
-Two entries need a word. The VBPC leg's cascode runs in triode at ss_cold, because the PMOS
+Three entries need a word. The VBPC leg's cascode runs in triode at ss_cold, because the PMOS
 stack that makes VBPC leaves only 0.20 V there, below the cascode's source level. Its sink
 then sees those 0.20 V, still 115 mV beyond saturation, and carries 3% less than its ratio.
 At tt and ff_hot the cascode holds the sink at VBN against 0.5-0.85 V of VBPC, where a plain
 sink would carry up to 8% more. The trim DAC's tail gets its drain level from the splitter
-above it, whose W/L is 1000 times the tail's, so it sits about 7 kT/q above ground.
+above it, whose W/L is 1000 times the tail's, so it sits about 7 kT/q above ground. The
+clamp node sits two PMOS Vsg below VDD, which leaves MCS 0.26 V at ss_cold and no room for a
+cascode. Without one its drain moves from 0.26 V at ss_cold to 0.95 V at ff_hot, and its
+current goes from 1.6% below to 8.3% above its 50 nA, the largest error in the table.
 
 The copies' currents against their ratios of IREF, in percent, come from the same runs. The
 bench repeats each copy with its gate, source and drain forced to the measured node voltages
@@ -172,15 +195,16 @@ row bias_error (figure bias.bias_err_pct) takes the largest magnitude.
 ======================== ====== ====== =========== =========== ========== ==========
 copy                     tt 0.6 tt 0.9 ss_cold 0.6 ss_cold 0.9 ff_hot 0.6 ff_hot 0.9
 ======================== ====== ====== =========== =========== ========== ==========
-amplifier tail, 0.8 IREF 1.2    5.1    -1.1        3.7         2.7        6.0
-stage-2 sink, 2 IREF     0.2    0.2    0.0         0.0         0.1        0.1
-enhancer sink, 0.2 IREF  0.3    0.3    0.2         0.2         0.2        0.2
-VBP leg, 0.2 IREF        0.1    0.1    0.0         0.0         0.1        0.1
-VBPC leg, 0.1 IREF       -0.1   -0.1   -3.0        -3.0        0.0        0.0
-VBNC leg, 0.1 IREF       1.4    1.4    -0.1        -0.1        2.1        2.1
-VBD leg, 0.1 IREF        0.1    0.1    0.0         0.0         0.1        0.1
-VBT leg, 0.18 IREF       1.3    1.3    0.8         0.8         1.7        1.7
-trim DAC tail, 0.18 IREF -0.4   -0.4   -3.9        -3.9        2.4        2.4
+amplifier tail, 0.8 IREF 1.1    5.0    -1.1        3.7         2.4        5.7
+stage-2 sink, 6 IREF     0.1    0.1    0.0         0.0         -0.2       -0.2
+enhancer sink, 0.2 IREF  0.2    0.2    0.1         0.1         -0.1       -0.1
+clamp sink, 0.1 IREF     4.8    4.8    -1.6        -1.6        8.3        8.3
+VBP leg, 0.2 IREF        0.1    0.1    0.0         0.0         -0.3       -0.3
+VBPC leg, 0.1 IREF       -0.2   -0.2   -3.0        -3.0        -0.4       -0.4
+VBNC leg, 0.1 IREF       1.3    1.3    -0.1        -0.1        1.7        1.7
+VBD leg, 0.1 IREF        0.1    0.1    -0.1        -0.1        -0.3       -0.3
+VBT leg, 0.18 IREF       1.2    1.2    0.8         0.8         1.4        1.4
+trim DAC tail, 0.18 IREF -0.5   -0.5   -3.9        -3.9        2.1        2.1
 ======================== ====== ====== =========== =========== ========== ==========
 
 The first cut, measured with this bench adapted to its node names on the schematic (its tail
@@ -193,11 +217,11 @@ carry.
 figure                  tt 0.6 tt 0.9 ss_cold 0.6 ss_cold 0.9 ff_hot 0.6 ff_hot 0.9
 ======================= ====== ====== =========== =========== ========== ==========
 headroom_mv, first cut  27     108    -72         171         11         19
-headroom_mv, now        184    184    199         243         65         65
+headroom_mv, now        184    184    175         175         64         64
 bias_err_pct, first cut 27.9   27.9   20.9        20.9        61.9       61.9
-bias_err_pct, now       1.4    5.1    3.9         3.9         2.7        6.0
+bias_err_pct, now       4.8    5.0    3.9         3.9         8.3        8.3
 ======================= ====== ====== =========== =========== ========== ==========
 
 The first cut's bias_err_pct counts its DAC tail against the VBT leg's 100 nA, so it reads
-20.9% at ss_cold where the tail was 12% below its intended 90 nA. Nothing here comes from an
-extracted layout.
+20.9% at ss_cold where the tail was 12% below its intended 90 nA. Nothing in this section
+comes from an extracted layout.
