@@ -40,6 +40,11 @@ let pm_deg = 180 + phase_ugf
 let ugf_khz = ugf / 1e3
 print pm_deg ugf_khz
 
+* Bode data
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat magnitude phase
+
 * gain margin
 * Where the phase never reaches -180 deg, the gain at the top of the sweep stands in.
 let beyond = phase le -180

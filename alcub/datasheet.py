@@ -1,0 +1,840 @@
+"""ALCUB datasheet from the reports and run folders that `signoff run` leaves."""
+
+import argparse
+import csv
+import fnmatch
+import hashlib
+import json
+import math
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+VERDICTS = ("PASS", "OPEN", "PARTIAL", "FAIL", "ERROR")
+SIZES = ("area_um2", "width_um", "height_um")
+PLOT_CORNERS = ("tt", "ss_cold", "ff_hot")
+LAYOUT_PNG = "alcub_ota_layout.png"
+
+# Command benches run no deck, so their cells.spice says nothing about the netlist.
+COMMAND_SOURCES = {
+    "model": "model",
+    "yield": "model",
+    "logic": "logic simulation (Icarus)",
+    "flow": "stock flow",
+    "rules": "drawn geometry",
+}
+
+# pins, in netlist order
+TOP_PINS = [
+    (["VDD"], "supply", "Supply, 1.08 to 1.32 V"),
+    (["VSS"], "supply", "Ground"),
+    (["VIN"], "input", "Buffer input, 0.6 to 0.9 V"),
+    (["VCM"], "input", "Common-mode level used while calibrating (0.75 V in the testbenches)"),
+    (["VOUT"], "output", "Buffer output, 100 pF load"),
+    (["IREF"], "input", "Reference current, 0.5 uA into the pin"),
+    (["CAL"], "input", "High while calibrating, when INP takes VCM and the half cell sits on TB"),
+    (["AZ"], "input", "High while the detector auto-zeroes"),
+    (["PHB"], "input", "High in the decision phase, when INN takes VCM instead of VOUT"),
+    (["DETEN"], "input", "High enables the detector, low parks it and holds DOUT low"),
+    (["T5", "T4", "T3", "T2", "T1", "T0"], "input", "Trim code, MSB first"),
+    (["DOUT"], "output", "Detector decision, high when VOUT rose during PHB"),
+]
+
+LOGIC_PORTS = [
+    (["clk"], "input", "Calibration clock, 2 kHz"),
+    (["rst_n"], "input", "Asynchronous reset, active low, held across two rising clock edges"),
+    (["det"], "input", "From DOUT"),
+    (["trim"], "output", "To T5..T0 (6 bits)"),
+    (["cal", "az", "phb", "det_en"], "output", "To CAL, AZ, PHB and DETEN"),
+    (["done"], "output", "High once the code is frozen"),
+]
+
+CONDITIONS = [
+    ("Supply (VDD)", "1.08 to 1.32 V, 1.2 V typical"),
+    ("Temperature", "-40 to 85 C"),
+    ("Input range (VIN)", "0.6 to 0.9 V"),
+    ("Load on VOUT", "100 pF"),
+    ("Reference current (IREF)", "0.5 uA into the pin"),
+    ("Calibration clock (clk)", "2 kHz"),
+    ("Reset (rst_n)", "low across two rising clock edges, then released"),
+    ("Calibration time", "7 clock edges after reset (3.5 ms)"),
+]
+
+
+class DatasheetError(Exception):
+    pass
+
+
+@dataclass
+class Row:
+    name: str
+    figure: str = ""
+    min: float = None
+    max: float = None
+    unit: str = ""
+    about: str = ""
+    stretch: bool = False
+    corners: list = field(default_factory=list)
+    samples: int = 0
+    at: dict = field(default_factory=dict)
+
+    @property
+    def bench(self):
+        return self.figure.rpartition(".")[0]
+
+    @property
+    def quantity(self):
+        return self.figure.rpartition(".")[2]
+
+    @property
+    def limited(self):
+        return self.min is not None or self.max is not None
+
+    def margin(self, value):
+        bounds = [(1, self.min), (-1, self.max)]
+        return min([sign * (value - bar) for sign, bar in bounds if bar is not None], default=0)
+
+
+@dataclass
+class Config:
+    path: Path
+    name: str
+    corners: list
+    rows: list
+    benches: dict
+
+    def row_corners(self, row):
+        names = [corner["name"] for corner in self.corners]
+        if row.corners:
+            return list(row.corners)
+        if row.samples:
+            typical = [corner["name"] for corner in self.corners if corner.get("process") == "tt"
+                       and all(corner.get(part, "typ") == "typ" for part in ("res", "cap", "hbt"))]
+            return typical[:1]
+        return names
+
+
+# configuration
+
+def load_config(path, root=ROOT):
+    path = Path(path)
+    merged = {}
+
+    def merge(file):
+        try:
+            with open(file, "rb") as handle:
+                data = tomllib.load(handle)
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise DatasheetError(f"cannot read {file}: {error}")
+        includes = data.pop("include", [])
+        for include in [includes] if isinstance(includes, str) else includes:
+            merge(root / include)
+        for key, value in data.items():
+            if isinstance(value, list):
+                merged.setdefault(key, []).extend(value)
+            elif isinstance(value, dict):
+                merged.setdefault(key, {}).update(value)
+            else:
+                merged[key] = value
+
+    merge(path)
+    known = set(Row.__dataclass_fields__)
+    rows = []
+    for entry in merged.get("spec", []):
+        rows.append(Row(**{key: value for key, value in entry.items() if key in known}))
+    benches = {entry["name"]: entry for entry in merged.get("bench", [])}
+    if not merged.get("corner"):
+        raise DatasheetError(f"{path} has no [[corner]]")
+    return Config(path, merged.get("name", path.stem), merged["corner"], rows, benches)
+
+
+def read_pending(path):
+    """[(key, reason)] from lines 'KEY  reason'."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error.strerror}")
+    entries = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        parts = line.split(None, 1)
+        if len(parts) < 2:
+            raise DatasheetError(f"{path}:{number}: {parts[0]!r} has no reason")
+        entries.append((parts[0], parts[1].strip()))
+    return entries
+
+
+def pending_reason(pending, config_name, row_name):
+    """The reason of the entry NAME:spec:ROW (patterns allowed), or of the project's own key ROW."""
+    for key, reason in pending:
+        parts = key.split(":")
+        if key == row_name:
+            return reason
+        if (len(parts) == 3 and parts[1] == "spec" and fnmatch.fnmatchcase(config_name, parts[0])
+                and fnmatch.fnmatchcase(row_name, parts[2])):
+            return reason
+    return None
+
+
+# results
+
+def corner_of(text, corners):
+    """The corner that a 'where' entry or a run folder name starts with."""
+    found = [name for name in corners if text == name or text.startswith(name + " ")
+             or text.startswith(name + "_")]
+    return max(found, key=len) if found else None
+
+
+def read_values(path, config):
+    """{row: [(corner, where, value)]} from spec/values.csv, in file order."""
+    try:
+        with open(path, newline="") as handle:
+            lines = list(csv.reader(handle))
+    except (OSError, UnicodeDecodeError) as error:
+        raise DatasheetError(f"cannot read {path}: {getattr(error, 'strerror', None) or error}")
+    if not lines or lines[0] != VALUES_HEADER:
+        raise DatasheetError(f"{path}: header is not {','.join(VALUES_HEADER)}")
+
+    rows = {row.name: row for row in config.rows}
+    corners = [corner["name"] for corner in config.corners]
+    values = {}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(VALUES_HEADER):
+            raise DatasheetError(f"{path}:{number}: {len(fields)} fields, need {len(VALUES_HEADER)}")
+        name, where, text, unit, _ = fields
+        row = rows.get(name)
+        if row is None:
+            raise DatasheetError(f"{path}:{number}: row {name!r} is not in {config.path}")
+        corner = corner_of(where, corners)
+        if corner is None or corner not in config.row_corners(row):
+            raise DatasheetError(f"{path}:{number}: {where!r} is no corner of row {name}")
+        try:
+            value = float(text)
+        except ValueError:
+            raise DatasheetError(f"{path}:{number}: value {text!r} is not a number")
+        if not math.isfinite(value):
+            raise DatasheetError(f"{path}:{number}: value {text!r} is not finite")
+        if unit != row.unit:
+            raise DatasheetError(f"{path}:{number}: unit {unit!r}, the row says {row.unit!r}")
+        values.setdefault(name, []).append((corner, where, value))
+    return values
+
+
+def worst(row, entries):
+    """The entry with the least margin, the first of equals (as signoff picks it)."""
+    return min(entries, key=lambda entry: row.margin(entry[2]))
+
+
+def per_corner(entries):
+    """{corner: [entries]} in file order."""
+    found = {}
+    for entry in entries:
+        found.setdefault(entry[0], []).append(entry)
+    return found
+
+
+def read_table(path):
+    """{row text: {column: text}} from spec/table.md."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error.strerror}")
+    if len(lines) < 2 or split_markdown(lines[0]) != TABLE_HEADER:
+        raise DatasheetError(f"{path}: header is not {' | '.join(TABLE_HEADER)}")
+    table = {}
+    for number, line in enumerate(lines[2:], start=3):
+        cells = split_markdown(line)
+        if len(cells) != len(TABLE_HEADER):
+            raise DatasheetError(f"{path}:{number}: {len(cells)} columns, need {len(TABLE_HEADER)}")
+        if cells[0] in table:
+            raise DatasheetError(f"{path}:{number}: row {cells[0]!r} twice")
+        table[cells[0]] = dict(zip(TABLE_HEADER, cells))
+    return table
+
+
+def split_markdown(line):
+    line = line.strip()
+    if not (line.startswith("|") and line.endswith("|")):
+        return []
+    cells = re.split(r"(?<!\\)\|", line[1:-1])
+    return [cell.strip().replace("\\|", "|") for cell in cells]
+
+
+def status_word(text):
+    for word in ("not measured", "measured", "met", "missed"):
+        if text.startswith(word):
+            return word
+    raise DatasheetError(f"unknown status {text!r} in table.md")
+
+
+def check_against_table(row, entries, table, path):
+    """The worst, least and greatest of values.csv must read as table.md prints them."""
+    line = table.get(row.about or row.name)
+    if line is None:
+        raise DatasheetError(f"{path} has no line for row {row.name}")
+    numbers = [value for _, _, value in entries]
+    if not numbers:
+        if line["Worst"]:
+            raise DatasheetError(f"{path}: row {row.name} has a value that values.csv lacks")
+        return status_word(line["Status"])
+    expected = {"Worst": worst(row, entries)[2], "Least": min(numbers), "Greatest": max(numbers)}
+    for column, value in expected.items():
+        if line[column] != f"{value:.5g}":
+            raise DatasheetError(f"{path}: row {row.name}, {column} {line[column]} but values.csv "
+                                 f"gives {value:.5g}")
+    return status_word(line["Status"])
+
+
+def read_report(path, name):
+    try:
+        report = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise DatasheetError(f"cannot read {path}: {getattr(error, 'strerror', None) or error}")
+    if not isinstance(report, dict) or report.get("verdict") not in VERDICTS:
+        raise DatasheetError(f"{path} has no verdict")
+    if report.get("name") != name:
+        raise DatasheetError(f"{path} is the report of {report.get('name')!r}, not {name!r}")
+    if not isinstance(report.get("figures"), dict):
+        raise DatasheetError(f"{path} has no figures")
+    return report
+
+
+def check_against_report(row, entries, report, path):
+    figures = report["figures"]
+    key = next((key for key in (f"spec.{row.name}", f"spec.{row.name}.schematic") if key in figures), None)
+    if not entries:
+        return
+    expected = worst(row, entries)[2]
+    if key is None or not math.isclose(figures[key], expected, rel_tol=1e-9, abs_tol=1e-15):
+        raise DatasheetError(f"{path}: figure of row {row.name} is {figures.get(key)}, values.csv "
+                             f"gives {expected}: they come from different runs")
+
+
+# sources
+
+CELL_HEADER = re.compile(r"\* (\S+?)(?:, extracted by (.+))?")
+
+
+def netlist_cells(text):
+    """{cell: extractor or None} from the line that heads each cell in a bench's cells.spice."""
+    lines = text.splitlines()
+    if not lines or not lines[0].startswith("* The cells of bench "):
+        raise DatasheetError("cells.spice does not start with '* The cells of bench'")
+    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
+    cells = {}
+    for line in lines[1:]:
+        match = CELL_HEADER.fullmatch(line.strip())
+        if match and match.group(1).lower() in defined:
+            cells[match.group(1)] = match.group(2)
+    return cells
+
+
+def source_label(cells_text, deck_text=""):
+    """Extracted cells and what stays schematic, from cells.spice and the deck's own subcircuits."""
+    cells = netlist_cells(cells_text)
+    extracted = [f"{name} ({tool})" for name, tool in cells.items() if tool]
+    schematic = [name for name, tool in cells.items() if not tool]
+    schematic += [name for name in re.findall(r"(?im)^\.subckt\s+(\S+)", deck_text)
+                  if name.lower() not in {cell.lower() for cell in cells}]
+    if not extracted:
+        return "schematic"
+    if schematic:
+        return f"extracted {', '.join(extracted)}, rest schematic"
+    return f"extracted {', '.join(extracted)}"
+
+
+def run_folders(spec_folder, bench, corners, all_corners):
+    folder = Path(spec_folder) / bench
+    if not folder.is_dir():
+        return []
+    return sorted(path for path in folder.iterdir()
+                  if path.is_dir() and corner_of(path.name, all_corners) in corners)
+
+
+def folder_source(folder):
+    try:
+        cells = (folder / "cells.spice").read_text()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {folder / 'cells.spice'}: {error.strerror}")
+    deck = folder / "run.sp"
+    try:
+        return source_label(cells, deck.read_text() if deck.exists() else "")
+    except DatasheetError as error:
+        raise DatasheetError(f"{folder}: {error}")
+
+
+def row_source(config, row, spec_folder):
+    """What the row's figure was simulated on, or None when its bench does not exist."""
+    if row.quantity in SIZES and row.bench not in config.benches:
+        return "drawn geometry"
+    bench = config.benches.get(row.bench)
+    if bench is None:
+        return None
+    if "command" in bench:
+        if row.bench not in COMMAND_SOURCES:
+            raise DatasheetError(f"command bench {row.bench} of {config.path} has no known source")
+        return COMMAND_SOURCES[row.bench]
+    all_corners = [corner["name"] for corner in config.corners]
+    folders = run_folders(spec_folder, row.bench, config.row_corners(row), all_corners)
+    if not folders:
+        return None
+    labels = sorted({folder_source(folder) for folder in folders})
+    if len(labels) > 1:
+        raise DatasheetError(f"runs of bench {row.bench} differ in their netlists: {', '.join(labels)}")
+    return labels[0]
+
+
+# checkout
+
+def git_commit(root):
+    try:
+        done = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"],
+                              capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise DatasheetError(f"cannot read the commit of {root}: {error}")
+    return done.stdout.strip()
+
+
+def changed_inputs(report, root):
+    """The files that the run read and that differ from the checkout now."""
+    changed = []
+    for name, digest in sorted(report.get("inputs", {}).items()):
+        path = root / name
+        if not path.is_file() or hashlib.sha256(path.read_bytes()).hexdigest() != digest:
+            changed.append(name)
+    return changed
+
+
+def netlist_ports(path, cell):
+    text = Path(path).read_text()
+    match = re.search(rf"(?im)^\.subckt\s+{cell}\s+(.*)$", text)
+    if not match:
+        raise DatasheetError(f"{path} has no .subckt {cell}")
+    return match.group(1).split()
+
+
+def module_ports(path, module):
+    text = re.sub(r"//.*", "", Path(path).read_text())
+    match = re.search(rf"\bmodule\s+{module}\s*\((.*?)\);", text, re.S)
+    if not match:
+        raise DatasheetError(f"{path} has no module {module}")
+    return re.findall(r"\b(?:input|output|inout)\s+(?:logic\s*)?(?:\[[^\]]*\]\s*)?(\w+)", match.group(1))
+
+
+def check_pins(table, names, where):
+    listed = [name.lower() for names_of_row, _, _ in table for name in names_of_row]
+    if listed != [name.lower() for name in names]:
+        raise DatasheetError(f"the pin table lists {' '.join(listed)}, {where} has {' '.join(names)}")
+
+
+# formatting
+
+def number(value):
+    if value == 0:
+        return "0"
+    if value == int(value) and abs(value) < 1e6:
+        return str(int(value))
+    if abs(value) < 1e-3:
+        return f"{value:.1e}"
+    if abs(value) >= 1e4:
+        return f"{value:.0f}"
+    return f"{value:.4g}"
+
+
+def limit_text(row):
+    parts = []
+    if row.min is not None:
+        parts.append(f">= {number(row.min)}")
+    if row.max is not None:
+        parts.append(f"<= {number(row.max)}")
+    return ", ".join(parts) or "none"
+
+
+def corner_text(row, entries):
+    if row.limited:
+        return number(worst(row, entries)[2])
+    numbers = [value for _, _, value in entries]
+    if min(numbers) == max(numbers):
+        return number(numbers[0])
+    return f"{number(min(numbers))} to {number(max(numbers))}"
+
+
+def list_table(header, lines, widths=None):
+    out = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        out.append("   :widths: " + " ".join(str(width) for width in widths))
+    out.append("")
+    for line in [header] + lines:
+        for index, cell in enumerate(line):
+            # A lone % would read as a section line, so it is escaped.
+            if cell == "%":
+                cell = "\\%"
+            out.append((("   * - " if index == 0 else "     - ") + cell).rstrip())
+    return out + [""]
+
+
+def relative(path, root):
+    path = Path(path).resolve()
+    try:
+        return str(path.relative_to(root))
+    except ValueError:
+        return str(path)
+
+
+# collected run
+
+@dataclass
+class Result:
+    row: Row
+    cells: dict
+    source: str
+    status: str
+    reason: str = None
+
+
+@dataclass
+class Run:
+    config: Config
+    folder: Path
+    report: dict
+    values: dict
+    results: list
+
+
+def read_run(config, signoff, pending, root=ROOT):
+    folder = Path(signoff) / config.name
+    report = read_report(folder / "report.json", config.name)
+    spec = folder / "spec"
+    values = read_values(spec / "values.csv", config)
+    table = read_table(spec / "table.md")
+    results = []
+    for row in config.rows:
+        entries = values.get(row.name, [])
+        word = check_against_table(row, entries, table, spec / "table.md")
+        check_against_report(row, entries, report, folder / "report.json")
+        reason = pending_reason(pending, config.name, row.name)
+        corners = config.row_corners(row)
+        if not entries:
+            if reason is None:
+                raise DatasheetError(f"row {row.name} of {config.path} has no value and no entry "
+                                     f"in signoff/pending")
+            cells = {corner: "pending" for corner in corners}
+            results.append(Result(row, cells, "not run", "pending", reason))
+            continue
+        source = row_source(config, row, spec)
+        if source is None:
+            raise DatasheetError(f"row {row.name} has values but no run folder of bench {row.bench}")
+        found = per_corner(entries)
+        if missing := [corner for corner in corners if corner not in found]:
+            raise DatasheetError(f"row {row.name} has no value at {', '.join(missing)}")
+        cells = {corner: corner_text(row, found[corner]) for corner in corners}
+        status = {"met": "met", "missed": "missed", "measured": "reported"}[word]
+        if reason is not None:
+            status += ", pending"
+        results.append(Result(row, cells, source, status, reason))
+    return Run(config, folder, report, values, results)
+
+
+def find_configs(root):
+    return sorted(path for path in (root / "signoff").glob("*.toml") if not path.name.endswith(".limits.toml"))
+
+
+# curves
+
+def bench_folder(run, bench, name):
+    if bench not in run.config.benches:
+        raise DatasheetError(f"{run.config.path} has no bench {bench}")
+    folder = run.folder / "spec" / bench / name
+    if not folder.is_dir():
+        raise DatasheetError(f"missing run folder {folder}")
+    return folder
+
+
+def value_at(run, row_name, where):
+    for _, place, value in run.values.get(row_name, []):
+        if place == where:
+            return value
+    raise DatasheetError(f"row {row_name} has no value at {where}")
+
+
+def model_plots_pending(run):
+    """The pending reason that leaves the yield bench's plots out, or None when they are due."""
+    if "yield" in run.config.benches:
+        return None
+    reasons = [result.reason for result in run.results if result.row.bench == "yield" and result.reason]
+    if not reasons:
+        raise DatasheetError(f"{run.config.path} has no bench yield and no pending entry for its rows")
+    return reasons[0]
+
+
+def curves(runs, out, root):
+    from alcub import datasheet_plots as plots
+
+    whole = runs[0]
+    made = []
+    corner_list = f"{', '.join(PLOT_CORNERS[:-1])} and {PLOT_CORNERS[-1]}"
+
+    # step response
+    folders = [(corner, bench_folder(whole, "settle", corner)) for corner in PLOT_CORNERS]
+    settle = plots.step_response([(corner, folder / "settle.dat") for corner, folder in folders],
+                                 out / "step_response.png")
+    for corner, figure in settle.items():
+        expected = value_at(whole, "settle", corner)
+        if f"{figure:.4g}" != f"{expected:.4g}":
+            raise DatasheetError(f"settle.dat at {corner} gives {figure:.4g} us, the run's settle row "
+                                 f"{expected:.4g} us")
+    source = folder_source(folders[0][1])
+    made.append(("step_response.png", "Step response",
+                 "Steps from 0.6 to 0.9 V and back into 100 pF in buffer mode at code 100000, at "
+                 f"{corner_list}. The curves are settle.dat of bench settle in the run of "
+                 f"{relative(whole.config.path, root)} above ({relative(whole.folder / 'spec' / 'settle', root)}, "
+                 f"{source}). The right panel shows the remaining error in percent of the step, and "
+                 "the dotted line is the 1% band."))
+
+    # loop gain
+    inputs = list(next(row for row in whole.config.rows if row.name == "phase_margin").at["vin"])
+    traces = []
+    for corner in PLOT_CORNERS:
+        for vin in inputs:
+            folder = bench_folder(whole, "loop", f"{corner}_vin_{vin}")
+            traces.append((corner, vin, folder / "loop.dat"))
+    loop = plots.loop_gain(traces, out / "loop_gain.png")
+    for (corner, vin), (gain, margin) in loop.items():
+        where = f"{corner} vin={vin}"
+        if abs(gain - value_at(whole, "dc_gain", where)) > 0.01:
+            raise DatasheetError(f"loop.dat at {where} starts at {gain:.2f} dB, the run's dc_gain row "
+                                 f"is {value_at(whole, 'dc_gain', where):.2f} dB")
+        if abs(margin - value_at(whole, "phase_margin", where)) > 0.1:
+            raise DatasheetError(f"loop.dat at {where} gives {margin:.2f} deg of phase margin, the "
+                                 f"run's phase_margin row {value_at(whole, 'phase_margin', where):.2f}")
+    source = folder_source(bench_folder(whole, "loop", f"tt_vin_{inputs[0]}"))
+    made.append(("loop_gain.png", "Loop gain",
+                 "Loop gain and phase at unity gain into 100 pF with the loop broken at the "
+                 f"amplifier's inverting input, at {corner_list}. The curves are loop.dat of bench "
+                 f"loop in the run of {relative(whole.config.path, root)} above "
+                 f"({relative(whole.folder / 'spec' / 'loop', root)}, {source}). Solid lines are at "
+                 f"VIN = {inputs[0]} V and dashed ones at VIN = {inputs[-1]} V."))
+
+    # calibration from the model
+    reason = model_plots_pending(whole)
+    if reason is not None:
+        return made, ("The code walk and the residual histogram of the model are left out, because "
+                      f"the yield bench is still open in signoff/pending ({reason}).")
+    yield_rows = [row for row in whole.config.rows if row.bench == "yield"]
+    folder = bench_folder(whole, "yield", "tt")
+    plots.code_walk(folder / "code_walk.csv", out / "code_walk.png")
+    count, share = plots.residuals(folder / "residuals.csv", out / "residuals.png")
+    for row in yield_rows:
+        if row.quantity == "within_pct" and abs(share - value_at(whole, row.name, "tt")) > 100 / count + 0.05:
+            raise DatasheetError(f"residuals.csv has {share:.2f}% within 0.8 mV, the run's {row.name} "
+                                 f"row {value_at(whole, row.name, 'tt'):.2f}%")
+    run_text = (f"bench yield at tt in the run of {relative(whole.config.path, root)} above "
+                f"({relative(folder, root)}, model)")
+    made.append(("code_walk.png", "Calibration code walk",
+                 "The trim code after each decision of the search and the offset that remains, for "
+                 f"one typical sample of the model. The data are code_walk.csv of {run_text}."))
+    made.append(("residuals.png", "Residual offset",
+                 f"Residual offset after self-trim of {count} samples of the model, with the 0.8 mV "
+                 f"limit dotted. The data are residuals.csv of {run_text}."))
+    return made, ""
+
+
+# document
+
+def render(runs, pending, figures, missing_plots, commit, signoff, root):
+    whole = runs[0]
+    lines = [
+        f".. Generated by alcub/datasheet.py (make datasheet) from {relative(signoff, root)}. "
+        "Edit the generator, not this file.",
+        "",
+        "ALCUB datasheet",
+        "===============",
+        "",
+    ]
+    tt = next(corner for corner in whole.config.corners if corner["name"] == "tt")
+    power = value_at(whole, "power", "tt")
+    lines += paragraph(
+        "ALCUB is a micropower unity-gain buffer on IHP SG13G2 (sg13_lv MOS, cap_cmim) for "
+        "loop-powered sensor transmitters. It drives 100 pF and settles a 0.3 V step between 0.6 and "
+        "0.9 V to 1% within 40 us, from 1.08 to 1.32 V and -40 to 85 C. The design target is about "
+        f"8 uA of supply current, and the run below draws {power / tt['vdd']:.1f} uA at "
+        f"{number(tt['vdd'])} V and {number(tt['temp'])} C with bias and IREF included. After reset "
+        "the part trims its own input offset with a 6-bit successive-approximation search, one bit a "
+        "clock cycle.")
+    lines += paragraph(
+        "The amplifier is a three-stage OTA with reverse nested Miller compensation and a feed-forward "
+        "stage (alcub_ota). A cascoded bias cell feeds it from IREF, a 6-bit current-steering DAC "
+        "trims the first-stage load, transmission gates set the calibration phases, and an auto-zeroed "
+        "inverter detector reads the sign of the offset. The search itself is the SystemVerilog "
+        "module alcub_cal.")
+
+    # pins
+    lines += heading("Pins", "-")
+    lines += paragraph("The top cell ``alcub`` (cells/alcub.spice) has these pins, in netlist order.")
+    lines += list_table(["Pin", "Direction", "Function"],
+                        [[" ".join(names) if len(names) == 1 else f"{names[0]}..{names[-1]}", direction, text]
+                         for names, direction, text in TOP_PINS], [14, 12, 74])
+    lines += paragraph("The calibration logic ``alcub_cal`` (rtl/alcub_cal.sv) drives the calibration pins.")
+    lines += list_table(["Port", "Direction", "Function"],
+                        [[", ".join(names), direction, text] for names, direction, text in LOGIC_PORTS],
+                        [24, 12, 64])
+
+    # conditions
+    lines += heading("Operating conditions", "-")
+    lines += list_table(["Condition", "Value"], [list(item) for item in CONDITIONS], [40, 60])
+    lines += paragraph(
+        "While the clock is high the buffer is closed at unity gain on VCM and the detector auto-zeroes. "
+        "While it is low both amplifier inputs sit on VCM, the open-loop output integrates the offset, "
+        "and at the next rising edge the logic keeps the bit when DOUT is high. After bit 0 the code "
+        "is frozen, the detector is parked and done is asserted.")
+
+    # results
+    lines += heading("Results", "-")
+    lines += paragraph(
+        f"Every row of the sign-off configurations is listed below with its worst value at each "
+        f"corner, over the VIN points and mismatch samples that the row asks for. A row that gives "
+        f"no limit is reported as its range, and a dash marks a corner where the row is not run. "
+        f"The datasheet was generated at commit {commit}.")
+    lines += paragraph(
+        "The source column says what each bench simulated, as the netlist in its run folders shows "
+        "it. For example, \"extracted alcub_ota (Magic), rest schematic\" means that the drawn core "
+        "is its Magic extraction and every other block its SPICE schematic. Benches that run a "
+        "command instead of a deck are named by what they run (the model, a logic simulation, the "
+        "stock flow or the drawn geometry). A row is met or missed against its limit, reported when "
+        "it has none, and pending when signoff/pending lists it.")
+    lines += list_table(["Corner", "Process", "Supply", "Temperature", "Passives (res, cap, hbt)"],
+                        [[corner["name"], corner.get("process", ""), f"{number(corner['vdd'])} V",
+                          f"{number(corner['temp'])} C",
+                          ", ".join(corner.get(part, "typ") for part in ("res", "cap", "hbt"))]
+                         for corner in whole.config.corners], [18, 14, 14, 18, 36])
+    for run in runs:
+        lines += results_section(run, root)
+
+    # curves
+    lines += heading("Curves", "-")
+    for name, title, caption in figures:
+        lines += [f".. figure:: {name}", f"   :alt: {title}", ""]
+        lines += ["   " + text for text in paragraph(caption)[:-1]] + [""]
+    if missing_plots:
+        lines += paragraph(missing_plots)
+
+    # drawn core
+    core = next((run for run in runs if "alcub_ota.area_um2" in run.report["figures"]), None)
+    if core is None:
+        raise DatasheetError("no report holds the figure alcub_ota.area_um2")
+    area = core.report["figures"]["alcub_ota.area_um2"]
+    lines += heading("Drawn core", "-")
+    wiring = core.report["figures"].get("alcub_ota.wiring_fF")
+    lines += paragraph(
+        f"The amplifier core alcub_ota, with CC1, CC2 and the common-centroid input pair, is drawn "
+        f"from the kit's PCells by layout/alcub_ota.py. Its area is {area:,.0f} um2 "
+        f"(alcub_ota.area_um2 in {relative(core.folder / 'report.json', root)})"
+        + (f", and Magic extracts {wiring:,.0f} fF of wiring capacitance from it." if wiring is not None else ".")
+        + " The other blocks are schematics.")
+    lines += [f".. figure:: {LAYOUT_PNG}", "   :alt: alcub_ota layout", ""]
+    lines += ["   The drawn core as made by layout/alcub_ota.py (``make layout-png``).", ""]
+
+    # open items
+    lines += heading("Open items", "-")
+    lines += paragraph("signoff/pending lists what is not met or not built yet, with its reason.")
+    lines += list_table(["Entry", "Reason"], [[f"``{key}``", reason] for key, reason in pending], [34, 66])
+    return "\n".join(lines).rstrip() + "\n"
+
+
+def results_section(run, root):
+    config = run.config
+    corners = [corner["name"] for corner in config.corners]
+    report = relative(run.folder / "report.json", root)
+    lines = heading(f"{relative(config.path, root)}", "~")
+    text = (f"These figures come from ``signoff run {relative(config.path, root)}``, whose report "
+            f"({report}) ends in SIGNOFF {run.report['verdict']}.")
+    changed = changed_inputs(run.report, root)
+    count = len(run.report.get("inputs", {}))
+    if not changed:
+        text += f" The {count} files that the run read match this checkout."
+    else:
+        verb = "differs" if len(changed) == 1 else "differ"
+        text += (f" Of the {count} files that the run read, {len(changed)} {verb} from this checkout "
+                 f"({', '.join(changed)}).")
+    lines += paragraph(text)
+    body = []
+    for result in run.results:
+        row = result.row
+        name = f"``{row.name}``" + (" (stretch)" if row.stretch else "")
+        body.append([name, row.about, limit_text(row), row.unit]
+                    + [result.cells.get(corner, "–") for corner in corners]
+                    + [result.source, result.status])
+    widths = [14, 26, 7, 6] + [6] * len(corners) + [14, 7]
+    lines += list_table(["Row", "What it is", "Limit", "Unit", *corners, "Source", "Status"], body, widths)
+    return lines
+
+
+def heading(text, mark):
+    return [text, mark * len(text), ""]
+
+
+def paragraph(text):
+    return [text, ""]
+
+
+# entry
+
+def generate(signoff, out, root=ROOT):
+    signoff, out = Path(signoff), Path(out)
+    pending = read_pending(root / "signoff" / "pending")
+    configs = [load_config(path, root) for path in find_configs(root)]
+    if not configs or configs[0].name != "alcub":
+        raise DatasheetError("signoff/alcub.toml must be the first configuration")
+    runs = [read_run(config, signoff, pending, root) for config in configs]
+
+    check_pins(TOP_PINS, netlist_ports(root / "cells" / "alcub.spice", "alcub"), "cells/alcub.spice")
+    check_pins(LOGIC_PORTS, module_ports(root / "rtl" / "alcub_cal.sv", "alcub_cal"), "rtl/alcub_cal.sv")
+
+    layout = root / "doc" / LAYOUT_PNG
+    if not layout.is_file():
+        raise DatasheetError(f"missing {layout}")
+    commit = git_commit(root)
+
+    # Everything is made in a scratch folder first, so that a failure leaves the old datasheet whole.
+    out.mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory(dir=out) as scratch:
+        scratch = Path(scratch)
+        figures, missing_plots = curves(runs, scratch, root)
+        text = render(runs, pending, figures, missing_plots, commit, signoff, root)
+        for name, _, _ in figures:
+            shutil.move(scratch / name, out / name)
+    if out.resolve() != layout.parent.resolve():
+        shutil.copyfile(layout, out / LAYOUT_PNG)
+    (out / "datasheet.rst").write_text(text)
+    return out / "datasheet.rst"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m alcub.datasheet")
+    parser.add_argument("--signoff", default=str(ROOT / "build" / "signoff"),
+                        help="folder with one sub-folder a configuration, as signoff run leaves it")
+    parser.add_argument("--out", default=str(ROOT / "doc"), help="folder for datasheet.rst and its plots")
+    args = parser.parse_args(argv)
+    from alcub.datasheet_plots import PlotError
+
+    try:
+        path = generate(args.signoff, args.out)
+    except (DatasheetError, PlotError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    print(f"datasheet: wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,296 @@
+import json
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from alcub import datasheet, datasheet_plots
+from alcub.datasheet import DatasheetError
+from alcub.datasheet_plots import PlotError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+CONFIG = CASES / "datasheet_config.toml"
+
+
+@pytest.fixture
+def config():
+    return datasheet.load_config(CONFIG, ROOT)
+
+
+def write_values(path, lines):
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def case_lines():
+    return (CASES / "datasheet_values.csv").read_text().splitlines()
+
+
+def signoff_tree(tmp_path, values=None):
+    """A folder as signoff run leaves it for the case configuration."""
+    folder = tmp_path / "signoff" / "case"
+    spec = folder / "spec"
+    spec.mkdir(parents=True)
+    shutil.copy(CASES / "datasheet_report.json", folder / "report.json")
+    shutil.copy(CASES / "datasheet_table.md", spec / "table.md")
+    write_values(spec / "values.csv", values if values is not None else case_lines())
+    runs = {"loop": ["tt_vin_0.6", "tt_vin_0.9", "ss_cold_vin_0.6", "ff_hot_vin_0.9"],
+            "bias": ["tt_vin_0.6", "ss_cold_vin_0.9", "ff_hot_vin_0.6"],
+            "top": ["tt_sample_1", "ss_cold_sample_2"]}
+    for bench, names in runs.items():
+        for name in names:
+            (spec / bench / name).mkdir(parents=True)
+            shutil.copy(CASES / "datasheet_cells_extracted.spice", spec / bench / name / "cells.spice")
+    return tmp_path / "signoff"
+
+
+# configuration
+
+def test_config_merges_include(config):
+    assert config.name == "case"
+    assert [corner["name"] for corner in config.corners] == ["tt", "ss_cold", "ff_hot"]
+    assert [row.name for row in config.rows] == ["phase_margin", "bias_error", "offset_untrimmed",
+                                                 "model_settle", "model_yield", "latchup_tie_distance"]
+    rows = {row.name: row for row in config.rows}
+    assert config.row_corners(rows["offset_untrimmed"]) == ["tt", "ss_cold"]
+    assert config.row_corners(rows["phase_margin"]) == ["tt", "ss_cold", "ff_hot"]
+
+
+# values.csv
+
+def corner_values(config, path):
+    values = datasheet.read_values(path, config)
+    rows = {row.name: row for row in config.rows}
+    found = {}
+    for name, entries in values.items():
+        for corner, group in datasheet.per_corner(entries).items():
+            found[(name, corner)] = datasheet.corner_text(rows[name], group)
+    return found
+
+
+def test_known_rows(config, tmp_path):
+    found = corner_values(config, CASES / "datasheet_values.csv")
+    assert found[("phase_margin", "tt")] == "70"
+    assert found[("phase_margin", "ss_cold")] == "60"
+    assert found[("phase_margin", "ff_hot")] == "72"
+    assert found[("bias_error", "tt")] == "8"
+    assert found[("bias_error", "ss_cold")] == "9"
+    assert found[("bias_error", "ff_hot")] == "5"
+    assert found[("offset_untrimmed", "tt")] == "-0.5 to 1.2"
+    assert found[("latchup_tie_distance", "tt")] == "0"
+
+
+def test_worst_in_both_orders(config, tmp_path):
+    lines = case_lines()
+    reversed_path = write_values(tmp_path / "values.csv", [lines[0]] + lines[1:][::-1])
+    assert corner_values(config, reversed_path) == corner_values(config, CASES / "datasheet_values.csv")
+
+
+def test_worst_of_a_max_and_a_min_row(config):
+    rows = {row.name: row for row in config.rows}
+    low, high = ("tt", "a", 3.0), ("tt", "b", 7.0)
+    for order in ([low, high], [high, low]):
+        assert datasheet.worst(rows["bias_error"], order) == high
+        assert datasheet.worst(rows["phase_margin"], order) == low
+
+
+@pytest.mark.parametrize("line, words", [
+    ("phase_margin,tt vin=0.6,abc,deg,schematic", "not a number"),
+    ("phase_margin,tt vin=0.6,nan,deg,schematic", "not finite"),
+    ("phase_margin,tt vin=0.6,80.0,dB,schematic", "unit"),
+    ("phase_margin,typical vin=0.6,80.0,deg,schematic", "no corner"),
+    ("offset_untrimmed,ff_hot sample 1,0.2,mV,schematic", "no corner"),
+    ("gain,tt,80.0,dB,schematic", "not in"),
+    ("phase_margin,tt vin=0.6,80.0", "fields"),
+])
+def test_garbled_values_fail(config, tmp_path, line, words):
+    path = write_values(tmp_path / "values.csv", case_lines() + [line])
+    with pytest.raises(DatasheetError, match=words):
+        datasheet.read_values(path, config)
+
+
+def test_values_header_and_missing_file(config, tmp_path):
+    with pytest.raises(DatasheetError, match="cannot read"):
+        datasheet.read_values(tmp_path / "values.csv", config)
+    path = write_values(tmp_path / "values.csv", ["row,where,value,unit"] + case_lines()[1:])
+    with pytest.raises(DatasheetError, match="header"):
+        datasheet.read_values(path, config)
+
+
+# sources
+
+def test_source_extracted_and_schematic():
+    text = (CASES / "datasheet_cells_extracted.spice").read_text()
+    assert datasheet.netlist_cells(text) == {"alcub_ota": "Magic", "alcub_bias": None, "alcub_sw": None}
+    assert datasheet.source_label(text) == "extracted alcub_ota (Magic), rest schematic"
+
+
+def test_source_schematic_only():
+    text = (CASES / "datasheet_cells_schematic.spice").read_text()
+    assert datasheet.source_label(text) == "schematic"
+
+
+def test_source_counts_the_deck_own_cells():
+    text = (CASES / "datasheet_cells_extracted_only.spice").read_text()
+    deck = (CASES / "datasheet_deck_own_cells.sp").read_text()
+    assert datasheet.source_label(text) == "extracted alcub_ota (Magic)"
+    assert datasheet.source_label(text, deck) == "extracted alcub_ota (Magic), rest schematic"
+
+
+def test_source_needs_the_cells_header():
+    text = (CASES / "datasheet_cells_extracted.spice").read_text().split("\n", 1)[1]
+    with pytest.raises(DatasheetError, match="cells of bench"):
+        datasheet.source_label(text)
+
+
+def test_command_benches_by_name(config, tmp_path):
+    rows = {row.name: row for row in config.rows}
+    assert datasheet.row_source(config, rows["latchup_tie_distance"], tmp_path) == "drawn geometry"
+    config.benches["sweep"] = {"name": "sweep", "command": "python3 sweep.py"}
+    rows["latchup_tie_distance"].figure = "sweep.count"
+    with pytest.raises(DatasheetError, match="no known source"):
+        datasheet.row_source(config, rows["latchup_tie_distance"], tmp_path)
+
+
+# pending
+
+def test_pending_entries():
+    pending = datasheet.read_pending(CASES / "datasheet_pending")
+    assert pending[0] == ("model", "not built yet: the model")
+    assert len(pending) == 4
+    assert datasheet.pending_reason(pending, "case", "model_settle") == "not built yet: the model bench"
+    assert datasheet.pending_reason(pending, "case", "model_yield") == "not built yet: the yield of the model"
+    assert datasheet.pending_reason(pending, "other", "gain") == "another configuration's rows"
+    assert datasheet.pending_reason(pending, "case", "gain") is None
+
+
+def test_pending_without_reason_fails(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# open\ncase:spec:gain\n")
+    with pytest.raises(DatasheetError, match="no reason"):
+        datasheet.read_pending(path)
+
+
+# whole run
+
+def test_run_reads(config, tmp_path):
+    pending = datasheet.read_pending(CASES / "datasheet_pending")
+    run = datasheet.read_run(config, signoff_tree(tmp_path), pending, ROOT)
+    results = {result.row.name: result for result in run.results}
+    assert results["phase_margin"].cells == {"tt": "70", "ss_cold": "60", "ff_hot": "72"}
+    assert results["phase_margin"].source == "extracted alcub_ota (Magic), rest schematic"
+    assert results["phase_margin"].status == "met"
+    assert results["offset_untrimmed"].status == "reported"
+    assert results["model_settle"].status == "pending"
+    assert results["latchup_tie_distance"].source == "drawn geometry"
+    assert results["model_yield"].status == "pending"
+
+
+def test_row_without_value_or_pending_fails(config, tmp_path):
+    pending = [entry for entry in datasheet.read_pending(CASES / "datasheet_pending")
+               if entry[0] != "case:spec:model_settle"]
+    with pytest.raises(DatasheetError, match="model_settle .* no value"):
+        datasheet.read_run(config, signoff_tree(tmp_path), pending, ROOT)
+
+
+def test_missing_values_file_fails(config, tmp_path):
+    signoff = signoff_tree(tmp_path)
+    (signoff / "case" / "spec" / "values.csv").unlink()
+    with pytest.raises(DatasheetError, match="cannot read"):
+        datasheet.read_run(config, signoff, datasheet.read_pending(CASES / "datasheet_pending"), ROOT)
+
+
+def test_values_from_another_run_fail(config, tmp_path):
+    lines = [line.replace("ss_cold vin=0.6,60.0", "ss_cold vin=0.6,61.0") for line in case_lines()]
+    signoff = signoff_tree(tmp_path, lines)
+    with pytest.raises(DatasheetError, match="phase_margin"):
+        datasheet.read_run(config, signoff, datasheet.read_pending(CASES / "datasheet_pending"), ROOT)
+
+
+def test_report_without_verdict_fails(config, tmp_path):
+    signoff = signoff_tree(tmp_path)
+    report = signoff / "case" / "report.json"
+    report.write_text(json.dumps({"name": "case", "figures": {}}))
+    with pytest.raises(DatasheetError, match="verdict"):
+        datasheet.read_run(config, signoff, [], ROOT)
+    report.write_text("{\"name\": \"case\", \"verdict\": \"OP")
+    with pytest.raises(DatasheetError, match="cannot read"):
+        datasheet.read_run(config, signoff, [], ROOT)
+
+
+def test_model_plots_follow_the_yield_bench(config, tmp_path):
+    signoff = signoff_tree(tmp_path)
+    run = datasheet.read_run(config, signoff, datasheet.read_pending(CASES / "datasheet_pending"), ROOT)
+    assert datasheet.model_plots_pending(run) == "not built yet: the yield of the model"
+    run.config.benches["yield"] = {"name": "yield", "command": "python3 -m alcub.yield_bench"}
+    assert datasheet.model_plots_pending(run) is None
+    with pytest.raises(DatasheetError, match="missing run folder"):
+        datasheet.bench_folder(run, "yield", "tt")
+    del run.config.benches["yield"]
+    for result in run.results:
+        result.reason = None
+    with pytest.raises(DatasheetError, match="no bench yield"):
+        datasheet.model_plots_pending(run)
+
+
+def test_pin_table_follows_the_netlist():
+    ports = datasheet.netlist_ports(ROOT / "cells" / "alcub.spice", "alcub")
+    datasheet.check_pins(datasheet.TOP_PINS, ports, "alcub")
+    with pytest.raises(DatasheetError, match="pin table"):
+        datasheet.check_pins(datasheet.TOP_PINS, ports[:-1], "alcub")
+    ports = datasheet.module_ports(ROOT / "rtl" / "alcub_cal.sv", "alcub_cal")
+    datasheet.check_pins(datasheet.LOGIC_PORTS, ports, "alcub_cal")
+
+
+# curves
+
+def exact_margin(poles):
+    """Phase margin of 1000 / prod(1 + jf/p) from a fine solve of |H| = 1."""
+    frequency = np.logspace(0, 6, 2_000_001)
+    gain = 1000 / np.prod([np.abs(1 + 1j * frequency / pole) for pole in poles], axis=0)
+    unity = frequency[np.argmin(np.abs(gain - 1))]
+    return 180 - sum(math.degrees(math.atan(unity / pole)) for pole in poles)
+
+
+@pytest.mark.parametrize("name, poles", [("one_pole", [10]), ("two_pole", [10, 1e4])])
+def test_loop_gain_known_answers(tmp_path, name, poles):
+    path = CASES / f"datasheet_loop_{name}.dat"
+    found = datasheet_plots.loop_gain([("tt", 0.6, path)], tmp_path / "loop.png")
+    gain, margin = found[("tt", 0.6)]
+    assert gain == pytest.approx(60, abs=0.01)
+    assert margin == pytest.approx(exact_margin(poles), abs=0.1)
+    assert (tmp_path / "loop.png").stat().st_size > 1000
+
+
+def test_loop_garbled_fails(tmp_path):
+    with pytest.raises(PlotError, match="could not convert"):
+        datasheet_plots.read_loop(CASES / "datasheet_loop_garbled.dat")
+    with pytest.raises(PlotError, match="cannot read"):
+        datasheet_plots.read_loop(tmp_path / "loop.dat")
+    cut = tmp_path / "cut.dat"
+    cut.write_text((CASES / "datasheet_loop_one_pole.dat").read_text().rstrip("\n")[:-20])
+    with pytest.raises(PlotError, match="truncated"):
+        datasheet_plots.read_loop(cut)
+
+
+def test_code_walk_and_residuals(tmp_path):
+    datasheet_plots.code_walk(CASES / "datasheet_code_walk.csv", tmp_path / "walk.png")
+    count, share = datasheet_plots.residuals(CASES / "datasheet_residuals.csv", tmp_path / "residuals.png")
+    assert count == 200
+    assert share == pytest.approx(98.5)
+    for name in ("walk.png", "residuals.png"):
+        assert (tmp_path / name).stat().st_size > 1000
+
+
+def test_model_files_garbled_or_missing_fail(tmp_path):
+    with pytest.raises(PlotError, match="whole numbers"):
+        datasheet_plots.code_walk(CASES / "datasheet_code_walk_garbled.csv", tmp_path / "walk.png")
+    with pytest.raises(PlotError, match="cannot read"):
+        datasheet_plots.residuals(tmp_path / "residuals.csv", tmp_path / "residuals.png")
+    wrong = tmp_path / "residuals.csv"
+    wrong.write_text("offset_mv\n" + "0.1\n" * 20)
+    with pytest.raises(PlotError, match="header"):
+        datasheet_plots.residuals(wrong, tmp_path / "residuals.png")
