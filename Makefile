@@ -3,7 +3,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check test signoff top clean layout layout-png crossings
+.PHONY: all check test signoff top clean layout layout-png crossings datasheet
 
 all: build/deps build/gmid/stamp build/alcub_cal_cosim.so layout
 
@@ -50,6 +50,10 @@ signoff: all
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 check: test signoff
+
+# datasheet and its plots from the last signoff run (build/signoff)
+datasheet: build/deps
+	$(PYTHON) -m alcub.datasheet
 
 clean:
 	rm -rf build
