@@ -247,7 +247,13 @@ def codes(table):
 
 
 def sequence(table):
-    """Times of the first decision's high phase and of DONE, after checking the sequence."""
+    """Times of the first decision's high phase and of DONE, after checking the sequence.
+
+    DONE rises at the edge that decides bit 0, and the search takes one clock for each of the
+    six bits, so the first decision's high phase starts six rising edges before DONE's. The
+    edges between the release of RST_N and that phase belong to the reset synchroniser and the
+    wait for the first decision.
+    """
     time = column(table, "time")
     half = column(table, "vdd") / 2
     clock = column(table, "clk") - half
@@ -258,26 +264,32 @@ def sequence(table):
     released = crossing(time, reset, 0.0, time[0], True)
     if released is None:
         raise MeasureError("rst_n never rises")
-    phase_a_start = crossing(time, clock, 0.0, released, True)
-    if phase_a_start is None:
-        raise MeasureError("no clock edge after reset")
+    done_rise = crossing(time, done, 0.0, released, True)
+    if done_rise is None:
+        raise MeasureError("DONE never rises")
+
+    above = clock > 0.0
+    hits = np.nonzero(~above[:-1] & above[1:])[0]
+    rises = time[hits] + (0.0 - clock[hits]) / (clock[hits + 1] - clock[hits]) * (time[hits + 1] - time[hits])
+    rises = rises[(rises > released) & (rises <= done_rise)]
+    if len(rises) < 7:
+        raise MeasureError(f"{len(rises)} rising clock edges from the release of rst_n to DONE, "
+                           f"fewer than the wait and six decisions")
+    phase_a_start = rises[-7]
     phase_a_end = crossing(time, clock, 0.0, phase_a_start, False)
-    if phase_a_end is None:
-        raise MeasureError("first clock-high phase never ends")
+    if phase_a_end is None or phase_a_end > rises[-6]:
+        raise MeasureError("first decision's clock-high phase never ends")
 
     span = phase_a_end - phase_a_start
     middle = np.nonzero((time > phase_a_start + 0.1 * span) & (time < phase_a_end - 0.1 * span))[0]
     if middle.size == 0:
-        raise MeasureError("no points in the first clock-high phase")
+        raise MeasureError("no points in the first decision's clock-high phase")
     first = set(codes(table)[middle].tolist())
     if first != {32}:
         raise MeasureError(f"first decision began at code(s) {sorted(first)}, not 100000")
     if not cal[middle].all():
         raise MeasureError("CAL low during the first decision")
 
-    done_rise = crossing(time, done, 0.0, phase_a_start, True)
-    if done_rise is None:
-        raise MeasureError("DONE never rises")
     # DONE and CAL switch on the same clock edge, so CAL is read once its edge is over
     settled = time > done_rise + 1e-6
     if not settled.any():

@@ -9,14 +9,15 @@ rshunt vdd iref 100meg
 * common mode and input through their source resistance
 vvcm vcm_source 0 0.75
 rvcm vcm_source vcm 1k
-vvin vin_source 0 pwl(0 0.75 4250u 0.75 4250.05u 0.6 4400u 0.6 4400.05u 0.9 4550u 0.9 4550.05u 0.6)
+vvin vin_source 0 pwl(0 0.75 5250u 0.75 5250.05u 0.6 5400u 0.6 5400.05u 0.9 5550u 0.9 5550.05u 0.6)
 rvin vin_source vin 1k
 
 * clock rising at 50 us, then every 500 us
 vclk clk 0 pulse(0 {vdd} 50u 50n 50n 249.95u 500u)
 
-* reset low across the edges at 50 us and 550 us, released in the low phase
-vrst rst_n 0 pwl(0 0 800u 0 800.05u {vdd})
+* reset low across the edges at 50 us and 550 us, released half way through the high phase
+* DONE comes at 5050 us, after two synchroniser edges, the wait edge and six decisions.
+vrst rst_n 0 pwl(0 0 675u 0 675.05u {vdd})
 
 * calibration logic; inputs and outputs are one vector each, MSB first
 .model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2})
@@ -48,7 +49,7 @@ cload vout 0 100p
 set wr_singlescale
 set wr_vecnames
 save vdd vin vout vcm clk rst_n cal done t5 t4 t3 t2 t1 t0
-tran 0.1u 4700u 0 1u
+tran 0.1u 5700u 0 1u
 wrdata top.dat vdd vin vout vcm clk rst_n cal done t5 t4 t3 t2 t1 t0
 rusage time
 .endc

@@ -392,36 +392,41 @@ def test_command_line_prints_figures(tmp_path):
 
 PERIOD = 500e-6
 CLOCK_START = 50e-6
-RELEASE = 800e-6
+RELEASE = 675e-6
 VDD = 1.2
+# two synchroniser edges and the wait edge come before the first decision
+FIRST_DECISION = CLOCK_START + 4 * PERIOD
+STEPS = [(5250e-6, 0.6), (5400e-6, 0.9), (5550e-6, 0.6)]
 
 
-def top_columns(first_code=32, cal_after_done=False, offset_raw=-7e-3, offset=0.2e-3, final_code=44, kick=False, lag=0.0):
-    """A top run as the bench writes it: reset, six decisions, DONE, then the input steps."""
-    time = np.arange(0.0, 4700e-6, 0.1e-6)
+def top_columns(first_code=32, cal_after_done=False, offset_raw=-7e-3, offset=0.2e-3, final_code=44,
+                kick=False, lag=0.0, first_decision=FIRST_DECISION, reset_offset=None):
+    """A top run as the bench writes it: reset, synchroniser, six decisions, DONE, then the steps."""
+    time = np.arange(0.0, 5700e-6, 0.1e-6)
     phase = np.mod(time - CLOCK_START, PERIOD)
     clock = np.where((time >= CLOCK_START) & (phase < PERIOD / 2), VDD, 0.0)
     reset = np.where(time > RELEASE, VDD, 0.0)
 
-    first_edge = CLOCK_START + 2 * PERIOD
-    done_time = first_edge + 6 * PERIOD
+    done_time = first_decision + 6 * PERIOD
     codes = np.zeros_like(time, dtype=int)
     codes[time >= CLOCK_START] = 32
-    codes[time >= first_edge] = first_code
+    codes[time >= first_decision] = first_code
     path = [48, 40, 44, 46, 45, final_code]
     for index, code in enumerate(path):
-        codes[time >= first_edge + (index + 1) * PERIOD] = code
+        codes[time >= first_decision + (index + 1) * PERIOD] = code
     cal = np.where((time >= CLOCK_START) & (time < done_time), VDD, 0.0)
     if cal_after_done:
         cal = np.where(time >= CLOCK_START, VDD, 0.0)
     done = np.where(time >= done_time, VDD, 0.0)
 
-    edges = [(4250e-6, 0.6), (4400e-6, 0.9), (4550e-6, 0.6)]
-    vin = input_wave(time, 0.75, edges)
-    vout = exponential_response(time, 0.75, edges, [1e-6, 1.5e-6, 2e-6], offset=offset, delay=lag)
+    vin = input_wave(time, 0.75, STEPS)
+    vout = exponential_response(time, 0.75, STEPS, [1e-6, 1.5e-6, 2e-6], offset=offset, delay=lag)
     vcm = np.full_like(time, 0.75)
     during_cal = (time >= CLOCK_START) & (time < done_time)
     vout = np.where(during_cal, 0.75 + offset_raw, vout)
+    if reset_offset is not None:
+        # a different output level while the synchroniser runs, before the first decision
+        vout = np.where((time >= CLOCK_START) & (time < first_decision), 0.75 + reset_offset, vout)
     if kick:
         # output railed in the last phase B, and the input switch kicks VIN as DONE rises
         vout = np.where((time > done_time - 10e-6) & (time < done_time + 5e-6), 0.956, vout)
@@ -480,10 +485,44 @@ def test_top_kick_at_done_does_not_cut_the_flat_stretch(tmp_path, capsys):
 def test_top_flat_stretch_ends_before_a_lagging_output(tmp_path, capsys):
     columns = top_columns(lag=0.3e-6)
     time = columns["time"]
-    ramp = (time >= 4250e-6) & (time < 4251e-6)
-    columns["vin"] = np.where(ramp, 0.75 - 0.15 * (time - 4250e-6) / 1e-6, columns["vin"])
+    ramp = (time >= 5250e-6) & (time < 5251e-6)
+    columns["vin"] = np.where(ramp, 0.75 - 0.15 * (time - 5250e-6) / 1e-6, columns["vin"])
     path = write_table(tmp_path / "top.dat", columns)
     status = measure.main(["measure", "top", str(path)])
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert status == 0
     assert float(figures["offset_mv"]) == pytest.approx(0.2, abs=0.01)
+
+
+def test_top_raw_offset_from_the_first_decision_not_the_synchroniser(tmp_path, capsys):
+    status, figures = run_top(tmp_path, capsys, offset_raw=-7e-3, reset_offset=3e-3)
+    assert status == 0
+    assert float(figures["offset_raw_mv"]) == pytest.approx(-7.0, abs=0.01)
+
+
+def test_top_first_decision_found_from_done(tmp_path, capsys):
+    # one edge earlier than the bench gives: the search still starts six edges before DONE
+    status, figures = run_top(tmp_path, capsys, first_decision=FIRST_DECISION - PERIOD)
+    assert status == 0
+    assert int(figures["code"]) == 44
+    assert float(figures["offset_raw_mv"]) == pytest.approx(-7.0, abs=0.01)
+
+
+def test_top_too_few_edges_before_done(tmp_path, capsys):
+    # DONE two edges after the release leaves no room for six decisions
+    columns = top_columns()
+    time = columns["time"]
+    columns["done"] = np.where(time >= CLOCK_START + 2 * PERIOD, VDD, 0.0)
+    path = write_table(tmp_path / "top.dat", columns)
+    status = measure.main(["measure", "top", str(path)])
+    output = capsys.readouterr()
+    assert status != 0
+    assert output.out == ""
+    assert "fewer than" in output.err
+
+
+def test_top_first_decision_at_wrong_code_after_the_synchroniser(tmp_path, capsys):
+    # code 100000 during the synchroniser's edges does not hide a search that starts elsewhere
+    status, figures = run_top(tmp_path, capsys, first_code=16)
+    assert status != 0
+    assert figures == {}
