@@ -10,8 +10,8 @@ set_timing_derate -late 1.05
 
 # detector output
 # The fastest move of DOUT after a clock edge comes when CAL drops at the edge that decides
-# bit 0: DOUT falls 68 ps after DETEN at ff, 1.32 V, -40 C (flow/det_response.sp, schematic
-# detector). The logic's own clock-to-DETEN delay comes on top, so 60 ps is a lower bound.
+# bit 0: DOUT falls 68 ps after DETEN at ff and 1.32 V, at -40 C as at 85 C (flow/det_response.sp,
+# schematic detector). The logic's own clock-to-DETEN delay comes on top, so 60 ps is a lower bound.
 # The det bench reads DOUT 1 us before AZ rises, so the decision is final by then.
 set_input_delay -clock clk -min 0.06 [get_ports det]
 set_input_delay -clock clk -max [expr $clk_period - 1000.0] [get_ports det]
