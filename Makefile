@@ -3,7 +3,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check test signoff top clean layout layout-png crossings datasheet
+.PHONY: all check test signoff top clean layout layout-png crossings datasheet logic flow
 
 all: build/deps build/gmid/stamp build/alcub_cal_cosim.so layout
 
@@ -33,6 +33,13 @@ layout-png:
 top: all
 	signoff sim signoff/alcub.toml top --corner tt --samples 0 --out build/top
 	$(PYTHON) -m alcub.plot_top build/top/spec/top/tt/top.dat build/top/top.png
+
+# calibration logic's bench and reset test, and its stock flow
+logic: all
+	$(PYTHON) -m alcub.logic_bench
+
+flow: all
+	flow/run.sh
 
 test: all
 	$(PYTHON) -m pytest -q tests

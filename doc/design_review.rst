@@ -30,9 +30,9 @@ test or run of this project that covers it. No limit of the specification was ea
        applied in buffer mode lies half a step above the last code that the search
        tested, and the residual is within half a step. The top bench prints the residual as a
        magnitude (``offset_mv``).
-     - Row ``offset_trimmed`` (8 samples, 3 corners) of ``signoff run``. The logic-bench
-       case with an offset just above and just below a code boundary is not built yet
-       (the logic bench is listed in ``signoff/pending``).
+     - Row ``offset_trimmed`` (8 samples, 3 corners) of ``signoff run``, and the cases of
+       the ``logic`` bench with offsets just above and just below each code boundary (row
+       ``logic_bench``).
    * - R3
      - Parking the detector's AC-coupled input node with a device to a rail leaks up to
        1.1 nA at ff_hot, which flips decisions below 1.3 mV of offset.
@@ -57,9 +57,9 @@ test or run of this project that covers it. No limit of the specification was ea
      - RST_N is held low across two rising clock edges after VDD and IREF settle. The top
        bench prints no figure unless the first decision began at 100000 with CAL = 1 and
        DONE rose with CAL low.
-     - ``top`` bench through ``python3 -m alcub.measure top`` and its pytest cases. The
-       Icarus reset test with a release before the first edge is not built yet (listed in
-       ``signoff/pending``).
+     - ``top`` bench through ``python3 -m alcub.measure top`` and its pytest cases, and
+       the Icarus reset test of the ``logic`` bench with a release before the first edge
+       (row ``logic_reset``).
    * - R6
      - At VIN = 0.9 V and VDD = 1.08 V the input pair keeps only 75-85 mV of Vds, which
        halves the first-stage gain.
@@ -241,3 +241,70 @@ sink current from v2, so it cannot latch. The mismatch of the replica MA against
 simulated (about 3.3 mV of Vsg at one sigma, from the kit's matching figure, which would put
 MC near 10 nA at three sigma), and recovery from a railed output was left to the whole-circuit
 bench, where the output rails in each phase B of the calibration.
+
+Review of the reset synchroniser and the phase gates
+----------------------------------------------------
+
+The calibration logic gained a two-stage reset synchroniser, and AZ and PHB became clock gates
+whose enables come from registers, in place of gates that decoded the clock level. The change
+was reviewed by its own SystemVerilog reading in Icarus and Verilator, a Yosys and abc mapping
+onto the kit's cells, and OpenSTA with the stock SDC at a 500 us period and a 5% derate. Nothing
+was placed or routed for the review, and no ngspice run was made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - The order of AZ and PHB at the falling edge is set by the mapping and the load. abc maps
+       PHB to a nor2b of the clock with no inverter and AZ through an inverter, so at 5 fF PHB
+       rises 15-31 ps before AZ falls (slow to fast), and at 20 fF the order flips.
+     - medium
+     - No interlock in the logic, which synthesis would remove. The overlap is bounded by the
+       gate skew (under about 0.3 ns) and moves OUT by about 2 uV, far below what the detector
+       resolves. The claim that PHB always rises after AZ falls was dropped.
+     - The ``logic`` bench checks the zero-delay order. No gate-level simulation with delays
+       was run.
+   * - R20
+     - STA checks no gate fed by the clock. The outputs drive ports, so no clock-gating check is
+       inferred, and PHB could glitch where its enable rose with the clock (about 116 ps of
+       clock-to-Q against 42 ps of gate delay at fast, less the tree's skew). The stock 100 us
+       input delay on DOUT hid the hold path into the trim registers.
+     - medium
+     - Each enable rises only at the edge at which its gated level rises and falls only at the
+       edge at which it falls, so both inputs of the gate move the same way and the output
+       switches once. PHB is the inverted clock gated by a falling-edge enable and by CAL,
+       AZ the clock gated by an enable that only a falling edge clears. DOUT gets a minimum
+       input delay of 60 ps, below the 68 ps by which DOUT falls after DETEN at ff, 1.32 V
+       (flow/det_response.sp).
+     - The ``logic`` bench's monitor of zero-width pulses on AZ and PHB, and row
+       ``flow_hold``.
+   * - R21
+     - An Icarus reset test that starts rst_n at 0 by declaration sees no falling edge, so a
+       release at 20 us leaves CAL, DONE, trim and PHB unknown for good.
+     - medium
+     - The reset test drives rst_n high at time zero and low at 1 ns, and keeps the case
+       held low from time zero across two edges.
+     - Row ``logic_reset`` (three reset cases in Icarus).
+   * - R22
+     - In Verilator's two-state model the falling-edge register behind AZ takes its reset only
+       at the first falling edge, so AZ is low, not high, for the first 250 us of reset.
+     - low
+     - None needed, because reset is held well beyond it. Noted in the RTL.
+     - The whole-circuit bench.
+   * - R23
+     - The whole-circuit bench released rst_n in the same 50 ns as the clock's falling edge, not
+       in the low phase as its comment said.
+     - low
+     - Release at 675 us. DONE is at 5050 us, 200 us before the first step.
+     - The whole-circuit bench.
+
+Found sound by the same runs: every phase A and phase B of the six bits is whole, DONE comes
+with CAL, DET_EN and PHB low and the code frozen, a reset asserted in either phase of a search
+restarts it cleanly, and a release near an edge costs at most one more edge. The longer
+whole-circuit run simulates 5.7 ms in place of 4.7 ms.

@@ -369,7 +369,7 @@ Search walked to the wrong end
 The first whole-circuit run at tt ended on code 63 with 15 mV of offset left. A higher code
 steers more current into TA and lowers the offset, and DOUT is high when OUT rose in phase B
 (four inversions through the detector), so the logic must keep a bit when DOUT is high. The
-keep rule in alcub_cal was inverted (``keep = det``).
+keep rule in alcub_cal had the inverse, and it is now ``keep = det``.
 
 Verilator library name
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -377,8 +377,47 @@ Verilator library name
 ``ngspice vlnggen`` names its output after a ``.v`` source, so with ``.sv`` sources it wrote a
 file called ``.so``. The make rule renames it to ``build/alcub_cal_cosim.so``.
 
+AZ pulse at the edge of DONE
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first alcub_cal decoded AZ as ``cal && (clk || !searching)``. At the edge that decides
+bit 0 the clock rose before CAL fell, so AZ pulsed for a clock-to-output delay after DONE, and
+the logic bench failed one check in each of its 104 cases. AZ and PHB are now the clock gated
+by enables that move only at the edge where the gated level moves the same way (R20), and the
+bench reads 0 failures.
+
+Icarus $isunknown of a concatenation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In Icarus 13, ``$isunknown`` of a concatenation of the outputs returned 1 for fully known
+values, so the reset test counted every output as unknown. The monitor now XOR-reduces the bits
+and compares the result with x.
+
+Density rules on a lone block
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit's minimal KLayout deck reported 15 items on the routed alcub_cal, all global density
+rules. Metal fill removed the TopMetal items, but the 13 left (Activ, GatPoly, Metal1-5 over the
+chip or 800 um tiles) are met only by the chip's fill. flow/run.sh runs the deck with
+``densityRules=false``, and the README lists the waiver.
+
 Benches and measurement
 -----------------------
+
+Detector delay lost to measure rounding
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The difference of two ``when`` measures in flow/det_response.sp read 0 ps, because ngspice
+keeps a measure's result to seven digits at a time of several microseconds. A trig/targ
+measure gives the 68 ps directly.
+
+First decision found on a synchroniser edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+measure.py took the first rising edge after RST_N as the first decision. With the reset
+synchroniser that edge belongs to the synchroniser, also at code 100000 with CAL high, so the
+check of the first decision would have passed on the wrong edge. It now counts six edges back
+from DONE.
 
 Trim bench figures lost between operating points
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
