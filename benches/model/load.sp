@@ -1,0 +1,34 @@
+* ALCUB model: compensation capacitors, and the loads that the DAC, switches and detector put on TB and OUT
+
+* supply and reference
+vdd vdd 0 {vdd}
+iref vdd iref 0.5u
+rshunt vdd iref 100meg
+xbias vdd 0 iref vbn vbnc vbp vbpc vbt vbd alcub_bias
+
+* trim DAC at code 100000, CAL low, its outputs held at the amplifier's levels at VCM
+xdac vdd 0 vbt low t5 low low low low low ta tb alcub_trimdac
+vlow low 0 0
+vt5 t5 0 {vdd}
+vta ta 0 {ta_level}
+vtb tb 0 {tb_level} ac 1
+
+* switches in buffer mode and the parked detector on OUT
+xsw vdd 0 vin vcm out inp inn low low alcub_sw
+xdet vdd 0 out low low vbd dout alcub_det
+vout out 0 {out_level} ac 1
+vvin vin 0 {out_level}
+vvcm vcm 0 0.75
+
+.control
+ac lin 1 10k 10k
+let omega = 2 * pi * 10e3
+let c_cc1 = -imag(i(vcc1)) / omega
+let c_cc2 = -imag(i(vcc2)) / omega
+let c_tb_load = -imag(i(vtb)) / omega
+let g_tb_load = -real(i(vtb))
+let c_out_load = -imag(i(vout)) / omega
+let g_out_load = -real(i(vout))
+print c_cc1 c_cc2 c_tb_load g_tb_load c_out_load g_out_load
+.endc
+.end

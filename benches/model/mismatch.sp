@@ -1,0 +1,12 @@
+* ALCUB model: untrimmed offset and trim currents of one mismatch sample
+.include benches/fixture.inc
+
+xdut vdd 0 vin vcm vout iref cal az phb deten t5 t4 t3 t2 t1 t0 dout alcub
+rphb phb 0 1k
+
+vvin vin_source 0 0.75
+rvin vin_source vin 1k
+vvcm vcm_source 0 0.75
+rvcm vcm_source vcm 1k
+
+.nodeset v(vout)=0.75 v(xdut.inp)=0.75 v(xdut.inn)=0.75
