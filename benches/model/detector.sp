@@ -29,7 +29,7 @@ set wr_vecnames
 wrdata model_detector_noise.dat onoise_spectrum
 
 * sense node drift over phase B with the output still
-* The decision edge at ss -40 C resolves in about 0.1 us, so the step is held to 50 ns.
+* Once the stages resolve they swing the supply in about 0.1 us, so the step is held to 50 ns.
 save v(xdet.sense)
 tran 0.2u 350u 0 0.05u
 meas tran sense_zeroed find v(xdet.sense) at=99u
