@@ -50,7 +50,7 @@ TOP_PINS = [
 
 LOGIC_PORTS = [
     (["clk"], "input", "Calibration clock, 2 kHz"),
-    (["rst_n"], "input", "Asynchronous reset, active low, held across two rising clock edges"),
+    (["rst_n"], "input", "Reset, active low, asserted at once and released on the clock by a two-stage synchroniser"),
     (["det"], "input", "From DOUT"),
     (["trim"], "output", "To T5..T0 (6 bits)"),
     (["cal", "az", "phb", "det_en"], "output", "To CAL, AZ, PHB and DETEN"),
@@ -65,7 +65,7 @@ CONDITIONS = [
     ("Reference current (IREF)", "0.5 uA into the pin"),
     ("Calibration clock (clk)", "2 kHz"),
     ("Reset (rst_n)", "low across two rising clock edges, then released"),
-    ("Calibration time", "7 clock edges after reset (3.5 ms)"),
+    ("Calibration time", "9 rising clock edges after the release of rst_n (4.5 ms)"),
 ]
 
 

@@ -401,6 +401,36 @@ rules. Metal fill removed the TopMetal items, but the 13 left (Activ, GatPoly, M
 chip or 800 um tiles) are met only by the chip's fill. flow/run.sh runs the deck with
 ``densityRules=false``, and the README lists the waiver.
 
+Model (alcub/model.py)
+----------------------
+
+Rising step of a linear model at ff_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With only the input pair large-signal, the model put the rising 0.3 V step at 6.13 us against
+5.28 us on the transistors at ff_hot (16.1%, above the 15% of model_settle). On a rising step
+the v2 clamp and the slew enhancer drive the output, and the linear stages had neither. Giving
+M6, M8-M10 and M11 their weak-inversion law without the clamp made it worse (18.3 us), because
+v2 ran away and held TB through CC2. The clamp as an exponential device gave 8.6 us, and the
+enhancer as well gave 5.73 us (8.5%). The worst corner is now ss_cold_bcs at 9.97% (model
+bench, extracted core).
+
+Decision noise read as 114 uV
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first estimate of the detector's decision noise took the square root of ngspice's
+``onoise_total``, which is already an rms value, and integrated over 1 Hz to 1 GHz. The
+detector's spectrum is now integrated from 1/T_B upwards, below which the auto-zero cancels it,
+and the estimate is 14 uV input-referred at tt.
+
+Yield spread drawn per bit
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The yield bench first read 97.3% within 0.8 mV at tt. It drew each bit's weight on its own with
+a spread that included the common tail and Gm1 scale, so the bits came apart far more than they
+can on one die. It now draws one common scale plus each cell's own strength, with a per-unit
+spread fitted by least squares to the seeded mismatch runs, and reads 99.8%.
+
 Benches and measurement
 -----------------------
 
