@@ -19,7 +19,7 @@ START_CODE = 0b100000
 TOP_CODE = (1 << BITS) - 1
 CLOCK_HZ = 2e3
 PHASE_B_S = 0.5 / CLOCK_HZ
-# reset edge plus one edge a bit
+# the wait edge after reset, then one edge a bit
 CALIBRATION_S = (BITS + 1) / CLOCK_HZ
 DECISION_SIGMAS = 3.0
 
