@@ -7,7 +7,9 @@ own offset after reset. The amplifier is a three-stage OTA with reverse nested M
 compensation and a feed-forward stage (RNMC-FF), sized by gm/ID on ngspice tables of this kit
 from the settling time with slew included. A SystemVerilog successive-approximation search
 sets a 6-bit current-steering trim DAC on the first-stage load. In simulation the search runs
-in ngspice through d_cosim with Verilator, with every analog block as transistors.
+in ngspice through d_cosim with Verilator, with every analog block as transistors. A Python
+model of settling, offset and noise (alcub/model.py) takes its parameters from block
+simulations at each corner and follows the transistors' settling time within 10%.
 
 The amplifier core (alcub_ota with CC1, CC2 and a common-centroid input pair) is drawn from the
 kit's PCells by layout/alcub_ota.py, and every bench simulates its Magic extraction. The other
@@ -43,7 +45,7 @@ blocks are hand-written schematics, simulated with junction areas and estimated 
 | alcub_sw | cells/alcub_sw.spice | transmission gates with their own complements and break-before-make |
 | alcub_det | cells/alcub_det.spice | AC-coupled, auto-zeroed, current-starved inverter detector, off after DONE |
 | alcub (top) | cells/alcub.spice | wiring only |
-| alcub_cal | rtl/alcub_cal.sv | the search, one bit a clock, MSB first from 100000 |
+| alcub_cal | rtl/alcub_cal.sv | the search, one bit a clock, MSB first from 100000, with its reset synchroniser and phase gates |
 
 `alcub/sizing.py` carries out the design procedure of Giustolisi and Palumbo, "A gm/ID-Based
 Design Strategy for IoT and Ultra-Low-Power OTAs with Fast-Settling and Large Capacitive
@@ -77,7 +79,7 @@ The calibration logic `alcub_cal` (rtl/alcub_cal.sv) drives those pins:
 | port | direction | function |
 |---|---|---|
 | clk | input | 2 kHz bench clock |
-| rst_n | input | asynchronous reset, active low, held across two rising clock edges |
+| rst_n | input | reset, active low, asserted at once and released on the clock by a two-stage synchroniser |
 | det | input | DOUT |
 | trim[5:0] | output | T5..T0 |
 | cal, az, phb, det_en | output | CAL, AZ, PHB, DETEN |
@@ -88,18 +90,60 @@ The calibration logic `alcub_cal` (rtl/alcub_cal.sv) drives those pins:
 After reset the code is 100000 and the search decides one bit a clock cycle, MSB first. In
 each cycle the clock's high half auto-zeroes the detector around the closed buffer, and the low
 half lets the open-loop output integrate the offset. At the next rising edge the logic keeps
-the bit when DOUT is high. After bit 0 the code is frozen and the detector is turned off, so
-the calibration takes seven clock edges after reset (3.5 ms).
+the bit when DOUT is high. After bit 0 the code is frozen and the detector is turned off.
+RST_N is asserted at once and released through a two-stage synchroniser, and one wait edge
+follows, so DONE rises on the ninth rising edge after RST_N is released (4.5 ms at 2 kHz).
 
 | state | clock | CAL | AZ | PHB | DETEN | what the analog side does |
 |---|---|---|---|---|---|---|
-| reset, and until the first edge | either | 1 | 1 | 0 | 1 | unity gain on VCM, detector zeroing, code 100000 |
+| reset, synchroniser and wait edge | either | 1 | clock | 0 | 1 | unity gain on VCM, detector zeroing while the clock is high, code 100000 |
 | bit k, phase A | high | 1 | 1 | 0 | 1 | unity gain on VCM, detector zeroing around VCM + Vos |
 | bit k, phase B | low | 1 | 0 | 1 | 1 | both inputs on VCM, output integrates the offset |
 | done | either | 0 | 0 | 0 | 0 | buffer mode, half cell on TA, code frozen |
 
-In the whole-circuit bench PHB rises over 50 ns while AZ falls in 20 ns, so the detector stops
-zeroing before the inputs move.
+AZ is the clock gated by an enable and PHB the inverted clock gated by an enable and CAL. Each
+enable rises only at the edge where its gated level rises and falls only where it falls, so
+the gate's two inputs move the same way and neither output can glitch, whatever the skew. The
+order of AZ falling and PHB rising at the falling edge is left to the gates: after mapping
+onto the kit's cells they can overlap by tens of picoseconds (under about 0.3 ns), which moves
+OUT by about 2 uV, far below what the detector resolves (R19 in doc/design_review.rst). In the
+whole-circuit bench PHB rises over 50 ns while AZ falls in 20 ns.
+
+In Verilator's two-state model a reset that is low from time zero gives no falling edge, so
+every register also takes its reset at each active edge while it is low, and the bench holds
+RST_N low across the edges at 50 and 550 us and releases it at 675 us.
+
+### Logic bench, reset test and stock flow
+
+The `logic` bench (`python3 -m alcub.logic_bench`) runs rtl/alcub_cal_tb.sv in Icarus, a
+self-checking testbench of alcub_cal around a behavioural buffer and detector
+(rtl/alcub_cal_model.sv: DOUT is the sign of the offset less the applied trim, with the half
+cell). Its cases cover offsets across the trim range in both signs, just above and just below
+every code boundary, beyond the range at both ends (the code saturates at 000000 and 111111),
+a reset in the middle of a search, and the phase sequence (AZ never with PHB, no zero-width
+pulse on either, DONE only with CAL low, the code frozen and DETEN low after DONE). It prints
+the failed checks. The same command runs rtl/alcub_cal_reset_tb.sv in Icarus, four-state, with
+the reset released before the first clock edge, released after two edges, and held low from
+time zero, and prints the outputs left unknown.
+
+flow/run.sh takes alcub_cal through the kit's stock OpenROAD flow (ihp-sg13g2) into
+build/flow: synthesis with read_slang, CORNERS = slow fast with the platform's slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, a 5% derate early and late, a clock-tree
+cluster of 8, tracks on the cells' pitches, fill cells without decaps, metal fill and OR_SEED
+7. The flow closes at a 5 ns clock (flow/alcub_cal_fast.sdc), because at the 2 kHz bench clock
+(flow/alcub_cal.sdc) every slack would be about 250 us and say nothing. The fast SDC is
+tighter than the slow one on every path, with the same minimum delays. DOUT's minimum input
+delay is 60 ps, below the 68 ps by which DOUT falls after DETEN at ff and 1.32 V
+(flow/det_response.sp). The script then runs the kit's minimal KLayout rule deck on the final
+GDS and `python3 -m alcub.flow_report` prints the routing, antenna, rule-deck, slew, fanout,
+capacitance and timing violations together, and the worst setup and hold slack of the two
+corners from the flow's final timing session (flow/corner_slack.tcl).
+
+Two things the flow does not check are waived here, each with its reason. The rule deck runs
+without its global density rules (Activ, GatPoly and Metal1-5 over the chip or 800 um tiles),
+which only the chip's fill can meet on a 140 um block. STA does not check AZ and PHB as clock
+gates, because they drive ports and no clock-gating check is inferred; the enable rule above
+keeps them glitch-free. The flow's `make lvs` fails as installed and is not run.
 
 ## Drawn core
 
@@ -120,42 +164,85 @@ at unity gain into 100 pF, biased by the schematic bias cell and loaded by the s
 DAC (benches/ota_loop.sp). The project's own script layout/rules.py measures the kit's LU.b
 and wide-metal spacing rules on the same GDS.
 
+## Model
+
+alcub/model.py describes the buffer by its equations. The settling part integrates four nodes
+(TB, v2, the stage-3 mirror node and OUT): the input pair as I_tail tanh(Gm1 vd / I_tail), the
+stage devices M6, M8-M11 by the weak-inversion law I (exp(gm v / I) - 1), the v2 clamp and the
+slew enhancer, with CC1, CC2, the loads on TB and OUT and the 100 pF, and takes the time to stay
+inside 1% of the 0.3 V step in each direction. The offset part runs the sign-only search on the
+DAC's per-bit weights with the half cell, the detector's error and the loop's finite gain, and
+gives the worst residual over initial offsets across the trim range. The noise part adds the
+stages' thermal noise and the pair's and loads' flicker noise at 10 kHz, and estimates the
+detector's decision noise during phase B from `.noise`, because ngspice has no periodic noise
+analysis.
+
+Every parameter comes from block simulations at the corner, made by the bench that uses it
+(benches/model/): operating points for every gm, gds and current, an AC run for CC1, CC2 and
+the node loads, a DAC run for each bit's weight, and `.noise` runs. The drawn OTA is its
+extraction. The `model` bench (`python3 -m alcub.model_bench`) also simulates the buffer's own
+0.3 V step both ways on transistors and prints the model's error against it (the larger of the
+two directions), the model's settling time, worst residual offset and noise. The `yield` bench
+(`python3 -m alcub.yield_bench`) takes the untrimmed offset spread and the DAC's spread from 16
+seeded mismatch runs, draws 1000 fixed-seed samples of the calibration, and prints the share
+within 0.8 mV and within 0.4 mV. Its tt run leaves the residual histogram and one code walk
+for the datasheet. The model's DC gain leaves out M11's gate leakage on TB, so it reads above
+the loop bench's and is used only for the offset's 1/A term.
+
 ## Results
 
 The configuration signoff/alcub.toml has four corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
 -40 C, wcs passives), ff_hot (ff, 1.32 V, 85 C, bcs passives) and ss_cold_bcs (ss, 1.08 V,
 -40 C, bcs passives), the crossing where the smaller CC1 once made 10 mV steps overshoot.
-Every figure below comes from runs with the drawn core's extraction and the other blocks as
-schematics (the det bench holds the detector alone, a schematic). All come from one run,
-`signoff run signoff/alcub.toml` inside `make check` in a clean clone, at commit f9e17e6
-(2026-12-25, 236 s for the whole CI), and the last row from `signoff run
-signoff/alcub_ota.toml` in the same run. The offset rows are judged over 8 fixed-seed
-mismatch samples at the three corners that the specification names for them, so ss_cold_bcs
-has no sample there. The limits are those of signoff/alcub.limits.toml and
-signoff/alcub_ota.limits.toml.
+Every transistor figure below comes from runs with the drawn core's extraction and the other
+blocks as schematics (the det bench holds the detector alone, a schematic). All come from one
+run, `signoff run signoff/alcub.toml` inside `make check` in a clean clone at commit 18903a0
+(2026-12-25, 378 s for the whole CI), which ended in SIGNOFF PASS, and the phase margin of the
+drawn core alone from `signoff run signoff/alcub_ota.toml` in the same run, also SIGNOFF PASS.
+The offset rows are judged over 8 fixed-seed mismatch samples at the three corners that the
+specification names for them, so ss_cold_bcs has no sample there. The limits are those of
+signoff/alcub.limits.toml and signoff/alcub_ota.limits.toml, and doc/datasheet.rst, generated
+from the same run, gives every row.
 
-| figure | limit | tt | ss_cold | ff_hot | ss_cold_bcs | source | run |
-|---|---|---|---|---|---|---|---|
-| whole circuit after self-trim, settling of both steps (top.settle_us) | <= 40 us | 6.17 | 6.26 | 6.17 | 5.04 | extracted core, other blocks schematic | CI |
-| settling to 1%, buffer mode, 0.6 <-> 0.9 V (settle.settle_us) | <= 40 us; stretch <= 20 us at tt | 6.29 | 6.25 | 6.16 | 5.07 | extracted core, other blocks schematic | CI |
-| overshoot of 10 mV steps, % of the step (small_step.overshoot_pct) | <= 10 % | 0.001 | 0.000 | 0.001 | 0.000 | extracted core, other blocks schematic | CI |
-| overshoot of 30-200 mV steps, % of the step (step_sweep.overshoot_pct) | <= 10 % | 0.000 | 0.000 | 0.000 | 5.432 | extracted core, other blocks schematic | CI |
-| unity-gain phase margin, vin 0.6 / 0.9 V (loop.pm_deg) | >= 55 deg | 82.1 / 81.8 | 81.4 / 81.8 | 81.6 / 81.2 | 79.1 / 79.6 | extracted core, other blocks schematic | CI |
-| open-loop DC gain, vin 0.6 / 0.9 V (loop.gain_db) | >= 80 dB | 105.3 / 104.1 | 112.6 / 109.8 | 88.8 / 93.4 | 112.7 / 109.8 | extracted core, other blocks schematic | CI |
-| residual offset after self-trim, 8 mismatch samples, worst (top.offset_mv) | <= 0.8 mV | 0.28 | 0.26 | 0.41 |  | extracted core, other blocks schematic | CI |
-| offset before trim, 8 mismatch samples (top.offset_raw_mv) | reported | -1.36 to 1.46 | -1.43 to 1.43 | -1.27 to 1.51 |  | extracted core, other blocks schematic | CI |
-| power, calibration off, bias and IREF included (power.power_uw) | <= 20 uW at tt | 8.49 | 7.12 | 9.91 | 7.12 | extracted core, other blocks schematic | CI |
-| trim range, smaller excursion from mid-code (trim.range_mv) | >= 12 mV | 19.5 | 15.4 | 23.5 | 15.4 | extracted core, other blocks schematic | CI |
-| input noise at 10 kHz, `.noise` (noise.vn_nv) | <= 300 nV/rtHz at tt | 170 | 143 | 195 | 143 | extracted core, other blocks schematic | CI |
-| detector reads +/-0.2 mV of offset (det.sign_ok) | 1 | 1 | 1 | 1 | 1 | schematic (detector alone) | CI |
-| headroom beyond 4.4 kT/q, vin 0.6 / 0.9 V (bias.headroom_mv) | >= 50 mV | 184 / 184 | 175 / 175 | 64 / 64 | 175 / 175 | extracted core, other blocks schematic | CI |
-| bias current error, vin 0.6 / 0.9 V (bias.bias_err_pct) | <= 10 % | 4.8 / 4.9 | 3.9 / 3.9 | 8.3 / 8.3 | 3.9 / 3.9 | extracted core, other blocks schematic | CI |
-| phase margin of the drawn core alone, vin 0.6 / 0.9 V (ota_loop.pm_deg, signoff/alcub_ota.toml) | >= 55 deg | 82.3 / 81.9 | 82.4 / 81.9 | 81.7 / 81.3 | | extracted core, schematic bias and DAC | CI |
+| figure | limit | tt | ss_cold | ff_hot | ss_cold_bcs | source |
+|---|---|---|---|---|---|---|
+| whole circuit after self-trim, settling of both steps (top.settle_us) | <= 40 us | 6.16 | 6.26 | 6.17 | 5.04 | extracted core, other blocks schematic |
+| settling to 1%, buffer mode, 0.6 <-> 0.9 V (settle.settle_us) | <= 40 us; stretch <= 20 us at tt | 6.29 | 6.25 | 6.16 | 5.07 | extracted core, other blocks schematic |
+| overshoot of 10 mV steps, % of the step (small_step.overshoot_pct) | <= 10 % | 0.001 | 0.000 | 0.001 | 0.000 | extracted core, other blocks schematic |
+| overshoot of 30-200 mV steps, % of the step (step_sweep.overshoot_pct) | <= 10 % | 0.000 | 0.000 | 0.000 | 5.432 | extracted core, other blocks schematic |
+| unity-gain phase margin, vin 0.6 / 0.9 V (loop.pm_deg) | >= 55 deg | 82.1 / 81.8 | 81.4 / 81.8 | 81.6 / 81.2 | 79.1 / 79.6 | extracted core, other blocks schematic |
+| open-loop DC gain, vin 0.6 / 0.9 V (loop.gain_db) | >= 80 dB | 105.3 / 104.1 | 112.6 / 109.8 | 88.8 / 93.4 | 112.7 / 109.8 | extracted core, other blocks schematic |
+| residual offset after self-trim, 8 mismatch samples, worst (top.offset_mv) | <= 0.8 mV | 0.28 | 0.26 | 0.41 |  | extracted core, other blocks schematic |
+| offset before trim, 8 mismatch samples (top.offset_raw_mv) | reported | -1.36 to 1.46 | -1.43 to 1.43 | -1.27 to 1.51 |  | extracted core, other blocks schematic |
+| power, calibration off, bias and IREF included (power.power_uw) | <= 20 uW at tt | 8.49 | 7.12 | 9.91 | 7.12 | extracted core, other blocks schematic |
+| trim range, smaller excursion from mid-code (trim.range_mv) | >= 12 mV | 19.5 | 15.4 | 23.5 | 15.4 | extracted core, other blocks schematic |
+| input noise at 10 kHz, `.noise` (noise.vn_nv) | <= 300 nV/rtHz at tt | 170 | 143 | 195 | 143 | extracted core, other blocks schematic |
+| detector reads +/-0.2 mV of offset (det.sign_ok) | 1 | 1 | 1 | 1 | 1 | schematic (detector alone) |
+| headroom beyond 4.4 kT/q, vin 0.6 / 0.9 V (bias.headroom_mv) | >= 50 mV | 184 / 184 | 175 / 175 | 64 / 64 | 175 / 175 | extracted core, other blocks schematic |
+| bias current error, vin 0.6 / 0.9 V (bias.bias_err_pct) | <= 10 % | 4.8 / 4.9 | 3.9 / 3.9 | 8.3 / 8.3 | 3.9 / 3.9 | extracted core, other blocks schematic |
+| model's settling time against the transistors (model.settle_err_pct) | <= 15 % | 4.08 | 4.52 | 8.53 | 9.97 | model, fed by block runs on the extracted core |
+| model's worst residual offset over the trim range (model.offset_mv) | <= 0.8 mV | 0.354 | 0.285 | 0.422 | 0.284 | model, fed by block runs on the extracted core |
+| model samples within 0.8 mV after self-trim, of 1000 (yield.within_pct) | stretch >= 99.5 % | 99.8 | 99.9 | 99.7 | 99.9 | model, spread from 16 seeded mismatch runs |
+| model samples within 0.4 mV after self-trim, of 1000 (yield.within_04_pct) | reported | 98.4 | 98.8 | 96.2 | 98.8 | model, spread from 16 seeded mismatch runs |
+| phase margin of the drawn core alone, vin 0.6 / 0.9 V (ota_loop.pm_deg, signoff/alcub_ota.toml) | >= 55 deg | 82.3 / 81.9 | 82.4 / 81.9 | 81.7 / 81.3 | | extracted core, schematic bias and DAC |
 
-The crossings ss at 1.32 V, ff at 1.08 V and ff with wcs passives are run by `make crossings`
-outside CI, and doc/crossings.rst records them. The input noise is the `.noise` figure of the
-buffer in buffer mode. The detector's noise during calibration is not simulated, because
-ngspice has no periodic noise analysis.
+The logic and flow rows run once, with no process corner:
+
+| figure | limit | value | source |
+|---|---|---|---|
+| failed checks of the logic bench (logic.failures) | 0 | 0 | Icarus, 1658 checks |
+| outputs unknown after reset (logic.unknown_outputs) | 0 | 0 | Icarus, three reset cases |
+| routing, antenna, rule-deck and timing violations (flow.violations) | 0 | 0 | stock flow, 60 cells after synthesis (15 flip-flops) |
+| worst setup slack, slow and fast, 5% derate, 5 ns clock (flow.setup_slack_ns) | >= 0 ns | 0.330 (slow) | stock flow |
+| worst hold slack, slow and fast, 5% derate (flow.hold_slack_ns) | >= 0 ns | 0.053 (fast) | stock flow |
+
+The model's settling times are 5.33-6.54 us against 5.07-6.29 us on the transistors, and its
+input noise 138-189 nV/rtHz against 143-195 nV/rtHz from `.noise`. The detector's decision
+noise during phase B is estimated at 12.6-15.2 uV input-referred, from `.noise` at an operating
+point, because ngspice has no periodic noise analysis. The four planted faults were caught in
+the same run. The crossings ss at 1.32 V, ff at 1.08 V and ff with wcs passives are run by
+`make crossings` outside CI, and doc/crossings.rst records them (before the reset synchroniser;
+the logic does not take part in those benches except top).
 
 ![Self-trim and steps at typical](doc/top_tt.png)
 
@@ -177,16 +264,19 @@ in signoff/, and print signoff/pending:
 
 Both commands build what they need first (`make` installs the Python packages of
 requirements.txt and builds the gm/ID tables, the Verilator library of the logic and the drawn
-core's GDS). `.ci/run` calls `make check`. A CI run took 236 s on 8 cores in a clean clone
-(2026-12-25). One whole-circuit run takes 39-49 s of ngspice analysis time on one core.
+core's GDS). `.ci/run` calls `make check`. A CI run took 378 s on 8 cores in a clean clone
+(2026-12-25). One whole-circuit run takes about 63 s of ngspice analysis time on one core.
+
+Other targets: `make logic` runs the logic bench and reset test, `make flow` the stock flow,
+`make crossings` the corner crossings outside CI, and `make datasheet` writes
+doc/datasheet.rst and its plots from the last `signoff run` in build/signoff.
 
 ## Sign-off
 
 The project needs `signoff`, the project's tested sign-off command, installed on the
-machine. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. While the model,
-the logic bench and the stock flow are not built, `signoff run signoff/alcub.toml` ends in
-SIGNOFF OPEN, and signoff/pending lists every row and part that is not met or not built, with
-its reason. `signoff run signoff/alcub_ota.toml` ends in SIGNOFF PASS.
+machine. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. signoff/pending
+lists every row and part of the specification that is not met or not built, with its reason,
+and `make check` prints it; it is empty now.
 
 The benches are plain ngspice decks in benches/, and most of them include benches/fixture.inc
 (supply, reference current, 100 pF load, calibration off, trim code). The settling and offset
@@ -207,8 +297,17 @@ tests/test_measure.py.
 | det | detector alone, ramps of +/-0.2 mV of offset over phase B | sign_ok |
 | rules | layout/rules.py on build/gds/alcub_ota.gds | lu_b_violations, wide_space_violations |
 | ota_loop | drawn core alone, loop broken at INN (signoff/alcub_ota.toml) | pm_deg, gain_db, ugf_khz |
+| model | block runs for the model's parameters and one transistor step each way (command) | settle_err_pct, settle_us, offset_mv, vn_nv |
+| yield | seeded mismatch block runs, then 1000 model samples of the calibration (command) | within_pct, within_04_pct |
+| logic | Icarus testbench of alcub_cal and its reset test (command, no corners) | failures, unknown_outputs |
+| flow | flow/run.sh, the stock OpenROAD flow on alcub_cal (command, no corners) | violations, setup_slack_ns, hold_slack_ns |
 
-Two planted faults check that the sign-off catches a slip: tests/faults/det_zero_polarity.patch
-inverts the controls of the detector's zeroing gates (caught by `det_sign`), and
-tests/faults/pair_gate_swap.patch wires one input-pair finger to the wrong input in the layout
-script (caught by LVS).
+Four planted faults check that the sign-off catches a slip, each a patch that `signoff run`
+applies to a copy:
+
+| patch | slip | caught by |
+|---|---|---|
+| tests/faults/det_zero_polarity.patch | the detector's zeroing gates get inverted controls | det_sign |
+| tests/faults/dac_bit_half.patch | one DAC bit's splitter at half its weight | model_offset |
+| tests/faults/logic_inverted_det.patch | the search keeps a bit on the inverted detector output | logic_bench |
+| tests/faults/pair_gate_swap.patch | one input-pair finger wired to the wrong input in the layout script | LVS (signoff/alcub_ota.toml) |
