@@ -746,6 +746,9 @@ def render(runs, pending, figures, missing_plots, commit, signoff, root):
 
     # open items
     lines += heading("Open items", "-")
+    if not pending:
+        lines += paragraph("signoff/pending, the list of what is not met or not built yet, is empty.")
+        return "\n".join(lines).rstrip() + "\n"
     lines += paragraph("signoff/pending lists what is not met or not built yet, with its reason.")
     lines += list_table(["Entry", "Reason"], [[f"``{key}``", reason] for key, reason in pending], [34, 66])
     return "\n".join(lines).rstrip() + "\n"
