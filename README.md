@@ -196,8 +196,8 @@ The configuration signoff/alcub.toml has four corners: tt (1.2 V, 27 C), ss_cold
 -40 C, bcs passives), the crossing where the smaller CC1 once made 10 mV steps overshoot.
 Every transistor figure below comes from runs with the drawn core's extraction and the other
 blocks as schematics (the det bench holds the detector alone, a schematic). All come from one
-run, `signoff run signoff/alcub.toml` inside `make check` in a clean clone at commit 18903a0
-(2026-12-25, 378 s for the whole CI), which ended in SIGNOFF PASS, and the phase margin of the
+run, `signoff run signoff/alcub.toml` inside `make check` in a clean clone at commit 37d3a44
+(2026-12-25, 422 s for the whole CI), which ended in SIGNOFF PASS, and the phase margin of the
 drawn core alone from `signoff run signoff/alcub_ota.toml` in the same run, also SIGNOFF PASS.
 The offset rows are judged over 8 fixed-seed mismatch samples at the three corners that the
 specification names for them, so ss_cold_bcs has no sample there. The limits are those of
@@ -264,7 +264,7 @@ in signoff/, and print signoff/pending:
 
 Both commands build what they need first (`make` installs the Python packages of
 requirements.txt and builds the gm/ID tables, the Verilator library of the logic and the drawn
-core's GDS). `.ci/run` calls `make check`. A CI run took 378 s on 8 cores in a clean clone
+core's GDS). `.ci/run` calls `make check`. A CI run took 422 s on 8 cores in a clean clone
 (2026-12-25). One whole-circuit run takes about 63 s of ngspice analysis time on one core.
 
 Other targets: `make logic` runs the logic bench and reset test, `make flow` the stock flow,
