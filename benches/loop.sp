@@ -3,7 +3,7 @@
 .include benches/fixture.inc
 .param vin=0.75
 
-xdut vdd 0 vin vcm vout iref cal az phb deten t5 t4 t3 t2 t1 t0 dout alcub
+xdut vdd 0 vin vcm vout iref cal az phb deten t5 t4 t3 t2 t1 t0 dout range alcub
 rphb phb vdd 1k
 
 * loop break

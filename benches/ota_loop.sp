@@ -6,7 +6,7 @@
 .param vin=0.75
 
 xbias vdd 0 iref vbn vbnc vbp vbpc vbt vbd alcub_bias
-xota vdd 0 inp inn vout ta tb vbn vbnc vbp vbpc alcub_ota
+xota vdd 0 inp inn vout ta tb vbn vbnc vbp vbpc range alcub_ota
 xdac vdd 0 vbt cal t5 t4 t3 t2 t1 t0 ta tb alcub_trimdac
 
 * input through the source resistance of the driver

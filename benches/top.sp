@@ -42,8 +42,11 @@ rt2 t2_drive t2 1k
 rt1 t1_drive t1 1k
 rt0 t0_drive t0 1k
 
-xdut vdd 0 vin vcm vout iref cal az phb deten t5 t4 t3 t2 t1 t0 dout alcub
+xdut vdd 0 vin vcm vout iref cal az phb deten t5 t4 t3 t2 t1 t0 dout range alcub
 cload vout 0 100p
+
+* range 0, held by the host from power-up
+rrange range 0 1k
 
 .control
 set wr_singlescale

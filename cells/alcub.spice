@@ -1,8 +1,8 @@
 * ALCUB top: wiring of the five leaf cells
-.subckt alcub VDD VSS VIN VCM VOUT IREF CAL AZ PHB DETEN T5 T4 T3 T2 T1 T0 DOUT
+.subckt alcub VDD VSS VIN VCM VOUT IREF CAL AZ PHB DETEN T5 T4 T3 T2 T1 T0 DOUT RANGE
 xbias VDD VSS IREF vbn vbnc vbp vbpc vbt vbd alcub_bias
 xsw VDD VSS VIN VCM VOUT inp inn CAL PHB alcub_sw
-xota VDD VSS inp inn VOUT ta tb vbn vbnc vbp vbpc alcub_ota
+xota VDD VSS inp inn VOUT ta tb vbn vbnc vbp vbpc RANGE alcub_ota
 xdac VDD VSS vbt CAL T5 T4 T3 T2 T1 T0 ta tb alcub_trimdac
 xdet VDD VSS VOUT AZ DETEN vbd DOUT alcub_det
 

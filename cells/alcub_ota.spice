@@ -1,5 +1,5 @@
 * ALCUB amplifier: flipped three-stage RNMC-FF with slew-rate enhancer
-.subckt alcub_ota VDD VSS INP INN OUT TA TB VBN VBNC VBP VBPC
+.subckt alcub_ota VDD VSS INP INN OUT TA TB VBN VBNC VBP VBPC RANGE
 
 * stage 1
 xm1 TA INN tail VSS sg13_lv_nmos w=4u l=10u ad=1.16p as=1.16p pd=8.58u ps=8.58u          $ 40 um2 for offset, W/L 0.4 for drain headroom at 0.9 V in

@@ -57,7 +57,7 @@ NETS = {
     "mcs": ("clamp", "VBN", "VSS"),
 }
 
-PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "TA", "TB", "VBN", "VBNC", "VBP", "VBPC"]
+PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "TA", "TB", "VBN", "VBNC", "VBP", "VBPC", "RANGE"]
 
 GRID = 0.005
 TRACK = 0.3          # Metal2 track and Metal3 trunk width, below every wide-metal rule
@@ -335,7 +335,7 @@ rows_top = well_top
 # One vertical Metal3 trunk for each net, right of the rows. The capacitor nets come
 # last, nearest the capacitors, at a wider pitch for their tall via stacks. The boost trunk
 # runs between the two supply trunks as a shield.
-order = ["VSS", "boost", "VDD", "VBN", "VBNC", "VBP", "VBPC", "INP", "INN", "tail",
+order = ["VSS", "boost", "VDD", "VBN", "VBNC", "VBP", "VBPC", "RANGE", "INP", "INN", "tail",
          "sink2", "boostc", "replica", "clamp", "mirror", "TA", "v2", "OUT", "TB"]
 trunk_x = {}
 x = width + 1.5

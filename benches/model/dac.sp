@@ -1,7 +1,7 @@
 * ALCUB model: input-referred weights of the trim bits and of the half cell
 .include benches/fixture.inc
 
-xdut vdd 0 vin vcm vout iref cal az phb deten t5 t4 t3 t2 t1 t0 dout alcub
+xdut vdd 0 vin vcm vout iref cal az phb deten t5 t4 t3 t2 t1 t0 dout range alcub
 rphb phb 0 1k
 
 vvin vin_source 0 0.75
