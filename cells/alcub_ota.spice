@@ -25,8 +25,12 @@ xm11 OUT TB VDD VDD sg13_lv_pmos w=4u l=0.5u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 * The output stage runs at twice the sizing.py current. At the sized current a 10 mV
 * rising step cut M8 off, and the mirror's late return overshot 17-26% of the step.
 xm8 mirror v2 VDD VDD sg13_lv_pmos w=3.9u l=1u ad=1.13p as=1.13p pd=8.38u ps=8.38u m=2   $ gm/ID 25 at 2 x I3/r
-xm9 mirror mirror VSS VSS sg13_lv_nmos w=2u l=2u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=2 $ gm/ID 25, pole near 6 MHz
-xm10 OUT mirror VSS VSS sg13_lv_nmos w=2u l=2u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=8  $ r = 4 by size, 5.3 at OUT = 0.6 V from DIBL, Gm3 about 55 uS
+* The mirror pole must stay well above the loop that CC1 closes around stage 3 at a light
+* load, near Gm3 / (2 pi CL), 3 MHz at 3 pF. With 2/2 um fingers and the drawing's 76 fF
+* of wiring it fell to about 4 MHz, and the core oscillated below 8 pF. 1/1 um fingers keep
+* the ratio and the density with a quarter of the gate.
+xm9 mirror mirror VSS VSS sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u m=2 $ gm/ID 25, a quarter of the old gate area
+xm10 OUT mirror VSS VSS sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u m=8  $ r = 4 by size, Gm3 about 55 uS
 
 * slew-rate enhancer
 * M12 copies M8 against two units. Only once M8 falls below 100 nA, a quarter of its rest
