@@ -21,8 +21,8 @@ SIZES = {
     "m7": (1.0, 48.0, 60),
     "m7c": (1.0, 1.0, 60),
     "m8": (3.9, 1.0, 2),
-    "m9": (2.0, 2.0, 2),
-    "m10": (2.0, 2.0, 8),
+    "m9": (1.0, 1.0, 2),
+    "m10": (1.0, 1.0, 8),
     "m11": (4.0, 0.5, 16),
     "m12": (3.9, 1.0, 2),
     "m13": (1.0, 48.0, 2),
@@ -117,14 +117,17 @@ def via(x, y, bottom, top_layer, columns=1, rows=1):
                 vn_columns=columns, vn_rows=rows), x, y)
 
 
-# connection points per net, gathered while drawing and joined at the trunks
-tracks = {}       # (y, net) -> lowest x on the track
+# connection points per net, gathered while drawing and joined at the trunks or a spine
+tracks = {}       # (y, net) -> x of every connection on the track
 trunk_points = {}  # net -> y values where a track or strap meets the trunk
+
+# The mirror node's pole sits just above the light-load loop, so its tracks stay inside
+# the rows and meet on a short Metal3 spine instead of running out to a trunk.
+LOCAL = ["mirror"]
 
 
 def on_track(net, x, y):
-    key = (snap(y), net)
-    tracks[key] = min(tracks.get(key, x), x)
+    tracks.setdefault((snap(y), net), []).append(x)
 
 
 # device groups
@@ -167,9 +170,15 @@ def ordered(nets):
     return seen
 
 
+def diode_nets(group):
+    # A column on one of its own gate nets goes up to the gate track, which saves a track
+    # below the row. Below 0.6 um its via would stand too close to the gate vias (M1.b).
+    return set(group["gates"]) if group["length"] >= 0.6 else set()
+
+
 def draw_row(y, groups):
-    """Place one row of groups from y upwards; return the row's top."""
-    sd_nets = ordered(n for g in groups for n in g["columns"])
+    """Place one row of groups from y upwards, flush with the trunk side; return the row's top."""
+    sd_nets = ordered(n for g in groups for n in g["columns"] if n not in diode_nets(g))
     gate_nets = ordered(n for g in groups for n in g["gates"])
     tallest = max(g["finger_w"] for g in groups)
     y_activ = y + 0.15 + 0.8 + (len(sd_nets) - 1) * TRACK_PITCH
@@ -177,7 +186,7 @@ def draw_row(y, groups):
     gate_track = {net: y_activ + tallest + 1.0 + k * TRACK_PITCH
                   for k, net in enumerate(gate_nets)}
 
-    x = 0.0
+    x = width - row_length(groups)
     for group in groups:
         pitch = group["length"] + 0.38
         fingers = len(group["gates"])
@@ -187,8 +196,12 @@ def draw_row(y, groups):
 
         for i, net in enumerate(group["columns"]):
             xc = x + 0.15 + i * pitch
-            yt = sd_track[net]
-            rect(METAL1, xc - 0.08, yt - 0.105, xc + 0.08, y_activ + 0.1)
+            if net in diode_nets(group):
+                yt = gate_track[net]
+                rect(METAL1, xc - 0.08, y_activ + finger_w - 0.1, xc + 0.08, yt + 0.105)
+            else:
+                yt = sd_track[net]
+                rect(METAL1, xc - 0.08, yt - 0.105, xc + 0.08, y_activ + 0.1)
             via(xc, yt, "Metal1", "Metal2")
             on_track(net, xc, yt)
 
@@ -299,15 +312,17 @@ def tie_strip(kind, y, length):
 
 # rows
 units = ["m5", "m7", "m13", "mcs"]
+# The mirror row sits right under the PMOS row that holds M8, so the mirror spine runs
+# only across the tie strips between them.
 nmos_rows = [
     [standard("m7c", "nmos"), standard("m13c", "nmos")],
-    [standard("m9", "nmos"), standard("m10", "nmos")],
     pair(),
+    [standard("m9", "nmos"), standard("m10", "nmos")],
 ]
 # The boost node's tracks keep away from v2 and the mirror node. With M12 and M15 beside M8,
 # 10 fF from each turned M14 on late after a rising step.
 pmos_rows = [
-    [loads(), standard("m8", "pmos"), standard("mc", "pmos"), standard("ma", "pmos"), standard("mref", "pmos")],
+    [loads(), standard("ma", "pmos"), standard("mref", "pmos"), standard("mc", "pmos"), standard("m8", "pmos")],
     [standard("m6", "pmos"), standard("m11", "pmos"), standard("m12", "pmos")],
     [standard("m14", "pmos"), standard("m15", "pmos")],
 ]
@@ -332,11 +347,11 @@ rect(NWELL, -0.5, well_bottom, width + 0.5, well_top)
 rows_top = well_top
 
 # trunks
-# One vertical Metal3 trunk for each net, right of the rows. The capacitor nets come
-# last, nearest the capacitors, at a wider pitch for their tall via stacks. The boost trunk
-# runs between the two supply trunks as a shield.
+# One vertical Metal3 trunk for each net that is not local, right of the rows. The capacitor
+# nets come last, nearest the capacitors, at a wider pitch for their tall via stacks. The
+# boost trunk runs between the two supply trunks as a shield.
 order = ["VSS", "boost", "VDD", "VBN", "VBNC", "VBP", "VBPC", "RANGE", "INP", "INN", "tail",
-         "sink2", "boostc", "replica", "clamp", "mirror", "TA", "v2", "OUT", "TB"]
+         "sink2", "boostc", "replica", "clamp", "TA", "v2", "OUT", "TB"]
 trunk_x = {}
 x = width + 1.5
 for net in order:
@@ -344,10 +359,24 @@ for net in order:
     x += TRUNK_PITCH if net not in ("TA", "v2", "OUT") else 2.0
 trunks_right = x
 
-for (y_track, net), x_first in tracks.items():
-    rect(METAL2, x_first - 0.3, y_track - TRACK / 2, trunk_x[net] + 0.15, y_track + TRACK / 2)
+for (y_track, net), xs in tracks.items():
+    if net in LOCAL:
+        continue
+    rect(METAL2, min(xs) - 0.3, y_track - TRACK / 2, trunk_x[net] + 0.15, y_track + TRACK / 2)
     via(trunk_x[net], y_track, "Metal2", "Metal3")
     trunk_points.setdefault(net, []).append(y_track)
+
+# local spines, placed where the tracks overlap or else midway between them
+for net in LOCAL:
+    spans = {y_track: xs for (y_track, name), xs in tracks.items() if name == net}
+    low = max(min(xs) for xs in spans.values())
+    high = min(max(xs) for xs in spans.values())
+    x_spine = snap((low + high) / 2)
+    for y_track, xs in spans.items():
+        rect(METAL2, min(xs + [x_spine]) - 0.3, y_track - TRACK / 2,
+             max(xs + [x_spine]) + 0.3, y_track + TRACK / 2)
+        via(x_spine, y_track, "Metal2", "Metal3")
+    rect(METAL3, x_spine - TRACK / 2, min(spans) - 0.15, x_spine + TRACK / 2, max(spans) + 0.15)
 
 for net, y_bottom, y_top in strips:
     rect(METAL1, width - 0.5, y_bottom, trunk_x[net] + 0.3, y_top)
