@@ -154,9 +154,12 @@ build/gds/alcub_ota.gds (`make layout`; `make layout-png` renews the picture). T
 is an ABBA array of 2/10 um fingers on shared diffusion with a dummy at each end, and the PMOS
 loads are an ABBA row beside it. CC1 (58 x 58 um) and CC2 are cap_cmim with the top plate on
 TB. Substrate ties follow every NMOS row and every group of long 1/48 um units, and every
-NWell has an ntap1. The core is 192.28 x 130.66 um, 25,123 um2 by LVS (`signoff run
-signoff/alcub_ota.toml`), with 1,141 fF of extracted wiring capacitance. That is 0.5% above the
-0.025 mm2 that the plan budgeted, because stage 2 grew to three times its sized current.
+NWell has an ntap1. Each row ends flush with the Metal3 trunks on its right, so a track runs
+only from its first device to its trunk. The stage-3 mirror node has no trunk: the M9/M10 row
+sits right under the PMOS row that holds M8, and their tracks meet on a short Metal3 spine
+across the tie strips, which leaves 6.7 fF of extracted wiring on the node. The core is 192.28 x
+127.56 um, 24,527 um2 by LVS (`signoff run signoff/alcub_ota.toml`), with 878 fF of extracted
+wiring capacitance, 2% below the 0.025 mm2 that the plan budgeted.
 
 `signoff run signoff/alcub_ota.toml` checks the drawn core alone: DRC with the kit's deck, LVS
 against cells/alcub_ota.spice, Magic's extraction, and the phase margin of the extracted OTA
