@@ -157,9 +157,9 @@ TB. Substrate ties follow every NMOS row and every group of long 1/48 um units, 
 NWell has an ntap1. Each row ends flush with the Metal3 trunks on its right, so a track runs
 only from its first device to its trunk. The stage-3 mirror node has no trunk: the M9/M10 row
 sits right under the PMOS row that holds M8, and their tracks meet on a short Metal3 spine
-across the tie strips, which leaves 6.7 fF of extracted wiring on the node. The core is 192.28 x
-127.56 um, 24,527 um2 by LVS (`signoff run signoff/alcub_ota.toml`), with 878 fF of extracted
-wiring capacitance, 2% below the 0.025 mm2 that the plan budgeted.
+across the tie strips, which leaves 6.7 fF of extracted wiring on the node. The core is
+192.28 x 127.56 um and 24,527 um2 by LVS (`signoff run signoff/alcub_ota.toml`), 2% below the
+0.025 mm2 that the plan budgeted, and Magic extracts 878 fF of wiring capacitance from it.
 
 `signoff run signoff/alcub_ota.toml` checks the drawn core alone: DRC with the kit's deck, LVS
 against cells/alcub_ota.spice, Magic's extraction, and the phase margin of the extracted OTA
