@@ -65,4 +65,39 @@ xmref clamp clamp replica VDD sg13_lv_pmos w=8u l=0.5u ad=2.32p as=2.32p pd=16.6
 * and 9% moves the clamp level by only 3 mV.
 xmcs clamp VBN VSS VSS sg13_lv_nmos w=1u l=48u ad=0.29p as=0.29p pd=2.58u ps=2.58u            $ one unit, 50 nA
 xmc VSS clamp v2 VDD sg13_lv_pmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u             $ sinks M6's excess, 4 squares
+
+* range 1 (RANGE high, 220 pF to 1 nF)
+* A 10 mV step into 1 nF asks the output for C dV 2 pi f_u, 9 to 12.5 uA over the corners.
+* Stage 3 pulls up only by letting go, so a class-A stage of that rest current would cost
+* more than 20 uW. We add a slice at twice the old stage 3 and a pull-up that rises as the
+* slice lets go. M11 is not scaled, because the DC gain at ff_hot is Gm1 over the
+* gate-drain tunnelling of M11, and that conductance grows with its width.
+xinvn range_bar RANGE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+xinvp range_bar RANGE VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+
+* slice gate
+* In range 0 the slice's gates are parked at VDD, so v2 carries one off diffusion and TB
+* and the mirror node carry nothing of range 1. A PMOS alone passes v2, which sits within
+* 0.45 V of VDD at every corner.
+xsw8 v2 range_bar g8 VDD sg13_lv_pmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u         $ long, so the off device leaks little onto v2
+xpark8 g8 RANGE VDD VDD sg13_lv_pmos w=0.5u l=0.5u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+
+* slice
+* Its own mirror node keeps the extra gates and wiring off the mirror node of range 0.
+xm8e mirror1 g8 VDD VDD sg13_lv_pmos w=3.9u l=1u ad=1.13p as=1.13p pd=8.38u ps=8.38u m=4   $ twice M8
+xm9e mirror1 mirror1 VSS VSS sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u m=4 $ M9's density, so mirror1's pole sits with the mirror's
+xm10e OUT mirror1 VSS VSS sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u m=16  $ r = 4, 5.2 uA at rest (tt)
+xpark1 mirror1 range_bar VSS VSS sg13_lv_nmos w=0.5u l=0.5u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+
+* push-pull pull-up
+* M15e carries the fixed 0.9 uA less a copy of M8, and M14e repeats it 12 times, so the
+* pull-up gains about what the slice and M10 lose when v2 rises. At rest (tt) that is
+* 0.46 uA in M15e and 5.7 uA in M14e.
+xm12e pu g8 VDD VDD sg13_lv_pmos w=3.9u l=1u ad=1.13p as=1.13p pd=8.38u ps=8.38u m=2      $ copy of M8
+xm13e puc VBN pus VSS sg13_lv_nmos w=1.5u l=24u ad=0.435p as=0.435p pd=3.58u ps=3.58u m=7 $ 0.9 uA on a quarter of the units' area
+xm13ec pu VBNC puc VSS sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u m=18    $ cascode, holds the sink at VBN
+xsw13 pus RANGE VSS VSS sg13_lv_nmos w=4u l=0.5u ad=1.16p as=1.16p pd=8.58u ps=8.58u       $ below 0.5 mV at 0.9 uA
+xm15e pu pu VDD VDD sg13_lv_pmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xm14e OUT pu VDD VDD sg13_lv_pmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u m=12     $ 12 x M15e, the slice's gain from M8 to OUT
+xparkpu pu RANGE VDD VDD sg13_lv_pmos w=0.5u l=0.5u ad=0.15p as=0.15p pd=1.6u ps=1.6u
 .ends
