@@ -302,6 +302,62 @@ unit alone carries 8.3% more than its 50 nA at ff_hot, where the node sits near 
 that moves the clamp level by about 3 mV. Headroom is now 64 mV at worst (ff_hot) and the
 bias error 8.3% (ff_hot, the clamp unit).
 
+Range 1 with stage 3 scaled in proportion
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first range 1 simply multiplied stage 3 (M8, M9, M10 and M11) by three, always on. At
+1 nF and tt, with the drawing's wiring capacitance added to the schematic, a 10 mV step
+overshot 15.4% and a 1 mV step 1.8% (ring test, 5 ns time step, VIN 0.75 V), so the overshoot
+grows with the step and is not a lack of phase margin. During the 10 mV step v2 rose by
+60 mV and the mirror node fell by 59 mV, which leaves M8 and M10 at about a sixth of their
+rest current. Stage 3 pulls the output up only by letting M10 go, because CC1 holds TB
+(it moved by 0.8 mV) and M11 gains a few percent. The step asks for C dV 2 pi f_u, about
+9 uA at tt, against 6.6 uA at rest in M10. With the enhancer's M14 disabled the step
+overshot 17.0%, so the enhancer is not the cause.
+
+Four times the stage gave 5.9% at tt, but the DC gain at ff_hot, 1 nF fell to 74.2 dB at
+VIN 0.6 V and 79.6 dB at 0.9 V (76.6 and 81.9 dB at three times, loop bench at 100 points a
+decade with the wiring added). The DC gain at ff_hot is close to Gm1 over the gate-drain
+tunnelling of M11, and that conductance follows the finger's width, not its area. One-device
+runs at ff, 85 C gave 10.3 pS for a 4/0.5 um finger, 5.1 pS for 2/0.25 um and 20.8 pS for
+8/1 um. Shorter fingers carry more current for their width only at ff (61 against
+37.5 nA/um for 2/0.25 and 4/0.5 um at the load's Vsg) and less at ss, so no M11 scaled with
+stage 3 holds 80 dB. M11 now stays as it is in range 1.
+
+Range 1 with a fixed pull-up current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With M11 left alone, M8-M10 at four times and a PMOS source on OUT (66 fingers of 1/1 um on a
+local diode fed by four VBN units) carrying the extra 6.6 uA, the loop at 1 nF read 68.4 to
+73.3 deg of phase margin (tt, ss_cold, ff_hot) and 85.1 dB of DC gain at ff_hot, VIN 0.6 V.
+Small steps still overshot at 1 nF: 7.6% at tt, 8.9% at ss_cold, 10.05% at ff_hot and 20.6%
+at ss_cold_bcs (small_step bench with the wiring added, schematic). At ss_cold_bcs f_u
+reaches 199 kHz at 1 nF because the bcs CC1 is smaller, so the step asks for about 12.5 uA
+against 8.8 uA at rest. Five times the stage (11 uA at rest) still read 11.0% there. The
+four-times variant already drew 18.2 uW at tt, so a class-A stage large enough for
+ss_cold_bcs does not fit in 20 uW.
+
+Range 1 push-pull pull-up at four times
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fixed source was replaced by a pull-up that follows the slice. M15e carries a fixed
+current less a copy of M8 (M12e), and M14e repeats it, so the pull-up rises as M8 falls. With
+stage 3 at four times and 19 units of fixed current, every small step at 1 nF overshot less
+than 0.001% at the four corners and the phase margin was 77.3-80.1 deg (tt, ff_hot,
+ss_cold_bcs), but the power was 21.5 uW at tt. The pull-up doubles the stage's small-signal
+gm, so the slice went down to twice the old stage 3 with M14e at 12 times M15e. That is the
+design in the netlist, at 17.96 uW in range 1 (power bench, tt).
+
+Large rising steps in range 1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At 1 nF in range 1 the rising 0.3 V step overshoots 23.5% at ss_cold to 33.4% at ff_hot with
+the wiring added, although it settles to 1% in 11.8-14.1 us. The step_sweep bench at 1 nF
+reads 44.8% at tt on its worst step. The design without range 1 gave 27.7% (tt) and 20.7%
+(ss_cold) on the same 0.3 V step at 1 nF, and stage 3 at four times in proportion 18.6% and
+15.0%. With M14 disabled the step still overshot 29.0% at tt, so the enhancer is not the
+cause. No fix is in the netlist yet, and no row judges these steps in range 1.
+
 Trim DAC (alcub_trimdac)
 ------------------------
 
