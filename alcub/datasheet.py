@@ -38,7 +38,7 @@ TOP_PINS = [
     (["VSS"], "supply", "Ground"),
     (["VIN"], "input", "Buffer input, 0.6 to 0.9 V"),
     (["VCM"], "input", "Common-mode level used while calibrating (0.75 V in the testbenches)"),
-    (["VOUT"], "output", "Buffer output, 100 pF load"),
+    (["VOUT"], "output", "Buffer output, 2 pF to 1 nF in two load ranges"),
     (["IREF"], "input", "Reference current, 0.5 uA into the pin"),
     (["CAL"], "input", "High while calibrating, when INP takes VCM and the half cell sits on TB"),
     (["AZ"], "input", "High while the detector auto-zeroes"),
@@ -46,6 +46,7 @@ TOP_PINS = [
     (["DETEN"], "input", "High enables the detector, low parks it and holds DOUT low"),
     (["T5", "T4", "T3", "T2", "T1", "T0"], "input", "Trim code, MSB first"),
     (["DOUT"], "output", "Detector decision, high when VOUT rose during PHB"),
+    (["RANGE"], "input", "Load range, static: low for 2 to 220 pF, high for 220 pF to 1 nF"),
 ]
 
 LOGIC_PORTS = [

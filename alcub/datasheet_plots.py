@@ -40,26 +40,15 @@ def save(figure, target):
 # readers
 
 def read_loop(path):
-    """{frequency, magnitude, phase} arrays from the loop bench's wrdata file."""
+    """{frequency, gain, magnitude, phase} from the loop bench's wrdata file of the complex loop gain."""
     try:
-        with open(path) as handle:
-            text = handle.read()
-    except (OSError, UnicodeDecodeError) as error:
-        raise PlotError(f"cannot read {path}: {getattr(error, 'strerror', None) or error}")
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    if not lines or lines[0] != ["frequency", "magnitude", "phase"]:
-        raise PlotError(f"{path}: header is not 'frequency magnitude phase'")
-    if not text.endswith("\n"):
-        raise PlotError(f"{path}: last row not terminated, file truncated")
-    try:
-        data = np.array([[float(field) for field in fields] for fields in lines[1:]])
-    except ValueError as error:
+        frequency, gain = measure.loop_gain(measure.read_table(str(path), scale="frequency"))
+    except measure.MeasureError as error:
         raise PlotError(f"{path}: {error}")
-    if data.ndim != 2 or data.shape[1] != 3 or len(data) < MIN_ROWS:
-        raise PlotError(f"{path}: need at least {MIN_ROWS} rows of 3 numbers")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise PlotError(f"{path}: values not finite or frequency not rising")
-    return {"frequency": data[:, 0], "magnitude": data[:, 1], "phase": data[:, 2]}
+    if np.any(np.diff(frequency) <= 0):
+        raise PlotError(f"{path}: frequency not rising")
+    return {"frequency": frequency, "gain": gain, "magnitude": 20 * np.log10(np.abs(gain)),
+            "phase": np.degrees(np.unwrap(np.angle(gain)))}
 
 
 def read_csv(path, header):
@@ -150,17 +139,6 @@ def step_response(runs, target):
     return settle
 
 
-def unity_crossing(frequency, magnitude, phase):
-    """Frequency and phase where the magnitude first falls through 0 dB, linear in frequency."""
-    below = np.nonzero((magnitude[:-1] > 0) & (magnitude[1:] <= 0))[0]
-    if not below.size:
-        raise PlotError("the loop gain never falls through 0 dB")
-    index = below[0]
-    fraction = magnitude[index] / (magnitude[index] - magnitude[index + 1])
-    crossing = frequency[index] + fraction * (frequency[index + 1] - frequency[index])
-    return crossing, phase[index] + fraction * (phase[index + 1] - phase[index])
-
-
 def loop_gain(traces, target):
     """Plots [(corner, vin, loop.dat)] and returns {(corner, vin): (DC gain dB, phase margin deg)}."""
     figure, (magnitude_axis, phase_axis) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
@@ -168,11 +146,10 @@ def loop_gain(traces, target):
     found = {}
     for corner, vin, path in traces:
         data = read_loop(path)
-        try:
-            _, phase_at_unity = unity_crossing(data["frequency"], data["magnitude"], data["phase"])
-        except PlotError as error:
-            raise PlotError(f"{path}: {error}")
-        found[(corner, vin)] = (float(data["magnitude"][0]), 180 + float(phase_at_unity))
+        unity = measure.unity_crossings(data["frequency"], data["gain"])
+        if not unity:
+            raise PlotError(f"{path}: the loop gain never crosses 0 dB")
+        found[(corner, vin)] = (float(data["magnitude"][0]), min(margin for _, margin in unity))
         style = "-" if vin == first_vin else "--"
         label = f"{corner}, PM {found[(corner, vin)][1]:.1f} deg" if vin == first_vin else None
         magnitude_axis.semilogx(data["frequency"], data["magnitude"], style, color=COLORS[corner],

@@ -1,4 +1,4 @@
-"""Settling, offset and calibration-sequence figures from ngspice wrdata files."""
+"""Settling, offset, calibration-sequence and loop-margin figures from ngspice wrdata files."""
 
 import math
 import os
@@ -30,7 +30,7 @@ class MeasureError(Exception):
     pass
 
 
-def read_table(path):
+def read_table(path, scale="time"):
     if not os.path.isabs(path) and not os.path.exists(path) and os.environ.get("SIGNOFF_DIR"):
         path = os.path.join(os.environ["SIGNOFF_DIR"], path)
     try:
@@ -77,11 +77,11 @@ def read_table(path):
         if name in table:
             raise MeasureError(f"{path}: column {name} twice")
         table[name] = data[:, index]
-    if "time" not in table:
-        raise MeasureError(f"{path}: no time column")
-    step = np.diff(table["time"])
+    if scale not in table:
+        raise MeasureError(f"{path}: no {scale} column")
+    step = np.diff(table[scale])
     if np.any(step < 0):
-        raise MeasureError(f"{path}: time goes backwards")
+        raise MeasureError(f"{path}: {scale} goes backwards")
 
     # ngspice writes a breakpoint twice when the event-driven side acts on it; keep the later row
     keep = np.append(step > 0, True)
@@ -325,6 +325,96 @@ def top_figures(table):
     return figures, done_rise
 
 
+# ---- loop margins
+
+def loop_gain(table):
+    """Frequency and complex loop gain L from the loop bench's columns."""
+    frequency = column(table, "frequency")
+    gain = column(table, "loop_real") + 1j * column(table, "loop_imag")
+    if frequency[0] <= 0:
+        raise MeasureError("frequency not positive")
+    if np.any(gain == 0):
+        raise MeasureError("loop gain is zero at some frequency")
+    return frequency, gain
+
+
+def margin_deg(phase_deg):
+    """180 deg + phase, folded into (-180, 180], so that any wrap of the phase reads alike."""
+    return 180.0 - (180.0 - (180.0 + phase_deg)) % 360.0
+
+
+def between(frequency, index, fraction):
+    return float(frequency[index] + fraction * (frequency[index + 1] - frequency[index]))
+
+
+def unity_crossings(frequency, gain):
+    """(frequency, phase margin in deg) at every 0 dB crossing of |L|, up or down.
+
+    Between two rows 1/L is taken as linear in frequency. It is a polynomial in frequency for
+    a loop of poles alone, so a resonance between the rows keeps its peak, where linear dB
+    and phase would cut it off.
+    """
+    inverse = 1 / gain
+    above = np.abs(gain) > 1
+    found = []
+    for index in np.nonzero(above[:-1] != above[1:])[0]:
+        start, change = inverse[index], inverse[index + 1] - inverse[index]
+        # |start + t change| = 1
+        a = abs(change) ** 2
+        b = 2 * (start * change.conjugate()).real
+        c = abs(start) ** 2 - 1
+        roots = [root.real for root in np.roots([a, b, c])
+                 if abs(root.imag) < 1e-9 and -1e-9 <= root.real <= 1 + 1e-9]
+        if not roots:
+            raise MeasureError(f"no 0 dB point between {frequency[index]:.6g} and "
+                               f"{frequency[index + 1]:.6g} Hz")
+        fraction = min(max(min(roots), 0.0), 1.0)
+        point = start + fraction * change
+        found.append((between(frequency, index, fraction), margin_deg(-math.degrees(np.angle(point)))))
+    return found
+
+
+def phase_crossings(frequency, gain):
+    """(frequency, |L| in dB) wherever Im L changes sign with Re L negative.
+
+    1/L is interpolated between the rows as for the unity crossings: Im 1/L has the opposite
+    sign of Im L and Re 1/L the sign of Re L, and at its zero |L| = 1 / |Re 1/L|.
+    """
+    inverse = 1 / gain
+    upper = gain.imag >= 0
+    found = []
+    for index in np.nonzero(upper[:-1] != upper[1:])[0]:
+        start, end = inverse[index], inverse[index + 1]
+        fraction = start.imag / (start.imag - end.imag)
+        real = start.real + fraction * (end.real - start.real)
+        if real >= 0:
+            continue
+        found.append((between(frequency, index, fraction), -20 * math.log10(abs(real))))
+    return found
+
+
+def loop_figures(table):
+    """pm_deg, the least phase margin over the 0 dB crossings, and gm_db, the least gain margin.
+
+    Where L never crosses the negative real axis over the sweep, gm_db is -|L| in dB at the
+    top of the sweep (100 MHz in the loop bench). That is a lower bound of the margin as long
+    as |L| keeps falling beyond the sweep, and a note says so.
+    """
+    frequency, gain = loop_gain(table)
+    unity = unity_crossings(frequency, gain)
+    if not unity:
+        raise MeasureError("|L| never crosses 0 dB over the sweep")
+    figures = {"pm_deg": min(margin for _, margin in unity)}
+    crossings = phase_crossings(frequency, gain)
+    if crossings:
+        figures["gm_db"] = -max(magnitude for _, magnitude in crossings)
+        return figures, None
+    figures["gm_db"] = -20 * math.log10(abs(gain[-1]))
+    note = (f"L does not cross the negative real axis up to {frequency[-1]:.4g} Hz, so gm_db is "
+            f"-|L| at the top of the sweep, a lower bound")
+    return figures, note
+
+
 def emit(figures):
     for name, value in figures.items():
         if name == "code":
@@ -334,10 +424,16 @@ def emit(figures):
 
 
 def main(argv):
-    if len(argv) != 3 or argv[1] not in ("settle", "top"):
-        print("usage: python3 -m alcub.measure settle|top FILE", file=sys.stderr)
+    if len(argv) != 3 or argv[1] not in ("settle", "top", "loop"):
+        print("usage: python3 -m alcub.measure settle|top|loop FILE", file=sys.stderr)
         return 2
     try:
+        if argv[1] == "loop":
+            figures, note = loop_figures(read_table(argv[2], scale="frequency"))
+            if note:
+                print(f"note: {note}")
+            emit(figures)
+            return 0
         table = read_table(argv[2])
         if argv[1] == "settle":
             emit(settle_figures(table))

@@ -29,27 +29,20 @@ op
 let vds_in_mv = 1000 * min(v(xdut.ta) - v(xdut.xota.tail), v(xdut.tb) - v(xdut.xota.tail))
 print vds_in_mv
 
-ac dec 20 0.1 100meg
+ac dec 200 0.1 100meg
 let loop_gain = -v(vout) / v(vcm)
 let magnitude = db(loop_gain)
-let phase = 180 / pi * cph(loop_gain)
 meas ac gain_db find magnitude at=0.1
 meas ac ugf when magnitude=0 fall=1
-meas ac phase_ugf find phase when magnitude=0 fall=1
-let pm_deg = 180 + phase_ugf
 let ugf_khz = ugf / 1e3
-print pm_deg ugf_khz
+print ugf_khz
 
-* Bode data
+* complex loop gain, for the margins (alcub.measure loop) and the datasheet's Bode plot
+let loop_real = real(loop_gain)
+let loop_imag = imag(loop_gain)
 set wr_singlescale
 set wr_vecnames
-wrdata loop.dat magnitude phase
-
-* gain margin
-* Where the phase never reaches -180 deg, the gain at the top of the sweep stands in.
-let beyond = phase le -180
-let candidates = magnitude * beyond - 1000 * (1 - beyond)
-let gm_db = -max(vecmax(candidates), magnitude[length(magnitude) - 1])
-print gm_db
+wrdata loop.dat loop_real loop_imag
+rusage time
 .endc
 .end

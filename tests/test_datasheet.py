@@ -266,7 +266,7 @@ def test_loop_gain_known_answers(tmp_path, name, poles):
 
 
 def test_loop_garbled_fails(tmp_path):
-    with pytest.raises(PlotError, match="could not convert"):
+    with pytest.raises(PlotError, match="non-numeric"):
         datasheet_plots.read_loop(CASES / "datasheet_loop_garbled.dat")
     with pytest.raises(PlotError, match="cannot read"):
         datasheet_plots.read_loop(tmp_path / "loop.dat")

@@ -526,3 +526,179 @@ def test_top_first_decision_at_wrong_code_after_the_synchroniser(tmp_path, capsy
     status, figures = run_top(tmp_path, capsys, first_code=16)
     assert status != 0
     assert figures == {}
+
+
+# loop margins
+
+DENSE = 10 ** (np.arange(0, 1801) / 200 - 1)
+COARSE = 10 ** (np.arange(0, 181) / 20 - 1)
+
+
+def loop_file(tmp_path, frequency, gain, name="loop.dat"):
+    return write_table(tmp_path / name, {"frequency": frequency, "loop_real": gain.real, "loop_imag": gain.imag})
+
+
+def run_loop(path):
+    return measure.loop_figures(measure.read_table(str(path), scale="frequency"))
+
+
+def poles(frequency, gain, *corners):
+    for corner in corners:
+        gain = gain / (1 + 1j * frequency / corner)
+    return gain
+
+
+def resonance(frequency, centre, quality):
+    ratio = frequency / centre
+    return 1 / (1 - ratio ** 2 + 1j * ratio / quality)
+
+
+def from_polar(frequency, level_db, phase_deg):
+    return 10 ** (level_db / 20) * np.exp(1j * np.radians(phase_deg))
+
+
+def fine_margins(loop):
+    """Phase and gain margins of loop(frequency) from a solve on 200,000 points a decade."""
+    frequency = np.logspace(-1, 8, 1_800_001)
+    gain = loop(frequency)
+    level = 20 * np.log10(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    unity = np.nonzero(np.diff(np.sign(level)))[0]
+    beyond = np.nonzero(np.diff(np.sign(np.mod(phase + 180, 360) - 180)) > 0)[0]
+    margins = [measure.margin_deg(phase[index]) for index in unity]
+    gains = [-level[index] for index in beyond if abs(np.mod(phase[index], 360) - 180) < 10]
+    return margins, gains
+
+
+def test_margin_folds_any_wrap_of_the_phase():
+    # the same phase as atan2 gives it and as a continuous phase gives it
+    assert measure.margin_deg(-100.0) == pytest.approx(80.0)
+    assert measure.margin_deg(260.0) == pytest.approx(80.0)
+    assert measure.margin_deg(-260.0) == pytest.approx(-80.0)
+    assert measure.margin_deg(100.0) == pytest.approx(-80.0)
+    assert measure.margin_deg(-190.0) == pytest.approx(-10.0)
+    assert measure.margin_deg(170.0) == pytest.approx(-10.0)
+    assert measure.margin_deg(-550.0) == pytest.approx(-10.0)
+    assert measure.margin_deg(0.0) == pytest.approx(180.0)
+
+
+def test_one_pole_loop(tmp_path):
+    gain = poles(DENSE, 1000.0, 10.0)
+    figures, note = run_loop(loop_file(tmp_path, DENSE, gain))
+    unity = 10 * math.sqrt(1000 ** 2 - 1)
+    assert figures["pm_deg"] == pytest.approx(180 - math.degrees(math.atan(unity / 10)), abs=0.05)
+    # no crossing of the negative real axis: -|L| at 100 MHz, 1000 / 1e7
+    assert figures["gm_db"] == pytest.approx(80.0, abs=0.01)
+    assert "lower bound" in note
+
+
+def test_two_pole_loop(tmp_path):
+    first, second = 10.0, 1e4
+    gain = poles(DENSE, 1000.0, first, second)
+    figures, note = run_loop(loop_file(tmp_path, DENSE, gain))
+
+    # |L| = 1: (1 + u / p1^2)(1 + u / p2^2) = 1e6 with u = f^2
+    a, b, c = 1 / (first * second) ** 2, 1 / first ** 2 + 1 / second ** 2, 1 - 1000 ** 2
+    unity = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    margin = 180 - math.degrees(math.atan(unity / first) + math.atan(unity / second))
+    assert margin == pytest.approx(51.9, abs=0.1)
+    assert figures["pm_deg"] == pytest.approx(margin, abs=0.05)
+    top = 1000 / math.hypot(1, 1e8 / first) / math.hypot(1, 1e8 / second)
+    assert figures["gm_db"] == pytest.approx(-20 * math.log10(top), abs=0.01)
+    assert note is not None
+
+
+def test_three_pole_loop_crosses_the_axis(tmp_path):
+    # three poles at 1 kHz meet -180 deg at sqrt(3) kHz, where |L| = 4 / 8
+    gain = poles(DENSE, 4.0, 1e3, 1e3, 1e3)
+    figures, note = run_loop(loop_file(tmp_path, DENSE, gain))
+    assert figures["gm_db"] == pytest.approx(20 * math.log10(2), abs=0.02)
+    ratio = math.sqrt(4 ** (2 / 3) - 1)
+    assert figures["pm_deg"] == pytest.approx(180 - 3 * math.degrees(math.atan(ratio)), abs=0.05)
+    assert note is None
+
+
+def resonant_loop(gain, quality):
+    return lambda frequency: poles(frequency, gain, 1.0) * resonance(frequency, 4.2e6, quality)
+
+
+def test_narrow_resonance_between_coarse_points(tmp_path):
+    loop = resonant_loop(1e5, 30)
+    # on 20 points a decade the phase leaps from about -110 to -255 deg across the resonance
+    coarse = np.degrees(np.unwrap(np.angle(loop(COARSE))))
+    index = np.searchsorted(COARSE, 4.2e6)
+    assert coarse[index - 1] > -120 and coarse[index] < -240
+    margins, gains = fine_margins(loop)
+    assert len(gains) == 1 and gains[0] == pytest.approx(2.9, abs=0.1)
+
+    figures, note = run_loop(loop_file(tmp_path, DENSE, loop(DENSE)))
+    assert note is None
+    assert figures["gm_db"] == pytest.approx(gains[0], abs=0.02)
+    assert figures["pm_deg"] == pytest.approx(min(margins), abs=0.05)
+
+
+def test_resonance_above_0_db_reads_the_wrapped_crossing(tmp_path):
+    # the resonance lifts |L| above 0 dB: it falls back through 0 dB at about -237 deg, which
+    # atan2 gives as +123 deg, and both must read about -57 deg
+    loop = resonant_loop(2e5, 40)
+    margins, gains = fine_margins(loop)
+    assert len(margins) == 3 and min(margins) == pytest.approx(-56.9, abs=0.1)
+    assert gains[0] == pytest.approx(-5.6, abs=0.1)
+    figures, note = run_loop(loop_file(tmp_path, DENSE, loop(DENSE)))
+    assert figures["pm_deg"] == pytest.approx(min(margins), abs=0.05)
+    assert figures["gm_db"] == pytest.approx(gains[0], abs=0.02)
+
+
+@pytest.mark.parametrize("first, second", [(80.0, 35.0), (35.0, 80.0)])
+def test_worst_of_two_unity_crossings(tmp_path, first, second):
+    # |L| rises through 0 dB at 10 Hz and falls through it at 100 kHz
+    x = np.log10(DENSE)
+    level = 40 - 10 * (x - 3) ** 2
+    phase = (first - 180) + (second - first) * (x - 1) / 4
+    figures, _ = run_loop(loop_file(tmp_path, DENSE, from_polar(DENSE, level, phase)))
+    assert figures["pm_deg"] == pytest.approx(min(first, second), abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(-15.0, -27.0), (-27.0, -12.0)])
+def test_worst_of_two_axis_crossings(tmp_path, first, second):
+    # the phase dips to -190 deg about 10 kHz and crosses -180 deg twice
+    x = np.log10(DENSE)
+    width = 0.5 * math.sqrt(math.log(9 / 8))
+    phase = -100 - 90 * np.exp(-((x - 4) / 0.5) ** 2)
+    level = first + (second - first) * (x - (4 - width)) / (2 * width)
+    figures, note = run_loop(loop_file(tmp_path, DENSE, from_polar(DENSE, level, phase)))
+    assert note is None
+    assert figures["gm_db"] == pytest.approx(-max(first, second), abs=0.01)
+
+
+def test_loop_that_never_reaches_0_db(tmp_path):
+    gain = poles(DENSE, 0.5, 10.0)
+    with pytest.raises(measure.MeasureError, match="0 dB"):
+        run_loop(loop_file(tmp_path, DENSE, gain))
+
+
+@pytest.mark.parametrize("case", ["absent.dat", "loop_garbled.dat"])
+def test_loop_command_fails_without_a_figure(tmp_path, case):
+    path = CASES / case if case != "absent.dat" else tmp_path / case
+    result = subprocess.run([sys.executable, "-m", "alcub.measure", "loop", str(path)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+    assert "measure:" in result.stderr
+
+
+def test_loop_file_without_the_imaginary_part(tmp_path):
+    gain = poles(DENSE, 1000.0, 10.0)
+    path = write_table(tmp_path / "loop.dat", {"frequency": DENSE, "loop_real": gain.real})
+    with pytest.raises(measure.MeasureError, match="no column loop_imag"):
+        run_loop(path)
+
+
+def test_loop_command_prints_both_margins(tmp_path):
+    path = loop_file(tmp_path, DENSE, poles(DENSE, 4.0, 1e3, 1e3, 1e3))
+    result = subprocess.run([sys.executable, "-m", "alcub.measure", "loop", str(path)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert set(lines) == {"pm_deg", "gm_db"}
+    assert float(lines["gm_db"]) == pytest.approx(6.02, abs=0.02)

@@ -279,9 +279,17 @@ lists every row and part of the specification that is not met or not built, with
 and `make check` prints it; it is empty now.
 
 The benches are plain ngspice decks in benches/, and most of them include benches/fixture.inc
-(supply, reference current, 100 pF load, calibration off, trim code). The settling and offset
-figures come from `alcub/measure.py`, which runs as the benches' post step and is tested in
+(supply, reference current, the load `cload` of 100 pF, RANGE from `load_range` at 0,
+calibration off, trim code). The settling, offset and loop-margin figures come from
+`alcub/measure.py`, which runs as the benches' post step and is tested in
 tests/test_measure.py.
+
+The loop bench writes the complex loop gain L to loop.dat. The phase margin is the smallest
+over every 0 dB crossing of |L|, and the gain margin the smallest over every frequency where
+Im L changes sign with Re L negative. Between the rows of the sweep 1/L is interpolated
+linearly, so a resonance narrower than the grid keeps its peak. Where L never crosses the
+negative real axis up to 100 MHz, the gain margin is -|L| at 100 MHz, a lower bound, and the
+run's log says so.
 
 | bench | what it runs | figures |
 |---|---|---|
@@ -289,7 +297,7 @@ tests/test_measure.py.
 | settle | buffer mode at code 100000, both step directions | settle_us, settle_rise_us, settle_fall_us |
 | small_step | 10 mV steps up and down about 0.6 and 0.9 V | overshoot_pct |
 | step_sweep | 30, 100 and 200 mV steps up from 0.6 V and down from 0.9 V | overshoot_pct |
-| loop | loop broken at the OTA's inverting input, `.ac` at {vin} | gain_db, pm_deg, ugf_khz, gm_db, vds_in_mv |
+| loop | loop broken at the OTA's inverting input, `.ac` at {vin} with 200 points a decade to 100 MHz, margins from the complex loop gain by `alcub.measure loop` | gain_db, ugf_khz, vds_in_mv, pm_deg, gm_db |
 | bias | node voltages and replica currents of the bias in buffer mode at {vin} | headroom_mv, bias_err_pct |
 | power | buffer mode after calibration, transient average | power_uw |
 | trim | unity gain on VCM at codes 0, 32 and 63 | range_mv, step_mv |
