@@ -1,0 +1,28 @@
+* ALCUB ringing after a 10 mV step in buffer mode
+.include cells/alcub.spice
+.include benches/fixture.inc
+.param vin=0.6
+
+xdut vdd 0 vin vcm vout iref cal az phb deten t5 t4 t3 t2 t1 t0 dout range alcub
+rphb phb low 1k
+
+vvcm vcm_source 0 0.75
+rvcm vcm_source vcm 1k
+
+* 10 mV up at 2 us; the output has settled long before the window 20-40 us after it
+vvin vin_source 0 pwl(0 {vin} 2u {vin} 2.01u {vin + 0.01})
+rvin vin_source vin 1k
+
+.nodeset v(vout)={vin} v(xdut.inp)={vin} v(xdut.inn)={vin}
+
+.control
+save v(vout)
+* A ring near 4 MHz needs about 50 points a period, so the step is held to 5 ns.
+tran 5n 42u 0 5n
+meas tran ring_top max v(vout) from=22u to=42u
+meas tran ring_bottom min v(vout) from=22u to=42u
+let ring_mv = 1000 * (ring_top - ring_bottom)
+print ring_mv
+rusage time
+.endc
+.end

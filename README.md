@@ -298,6 +298,7 @@ run's log says so.
 | small_step | 10 mV steps up and down about 0.6 and 0.9 V | overshoot_pct |
 | step_sweep | 30, 100 and 200 mV steps up from 0.6 V and down from 0.9 V | overshoot_pct |
 | loop | loop broken at the OTA's inverting input, `.ac` at {vin} with 200 points a decade to 100 MHz, margins from the complex loop gain by `alcub.measure loop` | gain_db, ugf_khz, vds_in_mv, pm_deg, gm_db |
+| ring | 10 mV step of VIN up from {vin} in buffer mode with a 5 ns time step, VOUT's peak-to-peak 20-40 us after it | ring_mv |
 | bias | node voltages and replica currents of the bias in buffer mode at {vin} | headroom_mv, bias_err_pct |
 | power | buffer mode after calibration, transient average | power_uw |
 | trim | unity gain on VCM at codes 0, 32 and 63 | range_mv, step_mv |
