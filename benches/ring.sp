@@ -19,8 +19,10 @@ rvin vin_source vin 1k
 save v(vout)
 * A ring near 4 MHz needs about 50 points a period, so the step is held to 5 ns.
 tran 5n 42u 0 5n
-meas tran ring_top max v(vout) from=22u to=42u
-meas tran ring_bottom min v(vout) from=22u to=42u
+* from the vectors, because meas keeps only 7 digits, 0.1 uV at the output's level
+let window = time ge 22u
+let ring_top = vecmax(v(vout) - 10 * (1 - window))
+let ring_bottom = vecmin(v(vout) + 10 * (1 - window))
 let ring_mv = 1000 * (ring_top - ring_bottom)
 print ring_mv
 rusage time
