@@ -9,7 +9,6 @@ from scipy.integrate import solve_ivp
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 
-LOAD_F = 100e-12
 LOW_V = 0.6
 HIGH_V = 0.9
 BAND = 0.01
@@ -35,12 +34,12 @@ class Amplifier:
     """The RNMC-FF amplifier about one operating point, its transconductors in weak inversion.
 
     Nodes are TB (stage 1 output, v1), v2 (stage 2 output), the stage-3 mirror node and OUT.
-    Currents are in A, conductances in S, capacitances in F. tail_low and tail_high are the
-    tail currents with the higher input at the low and the high end of the signal range;
-    i2, i8, i10 and i_ff are the rest currents of M6, M8 (and M9), M10 and M11. The v2 clamp
-    MC carries i_clamp at rest with a slope gm_clamp from its source. The enhancer's copy of M8
-    is copy_ratio times M8, its threshold i_threshold, and M14 repeats the difference
-    enhancer_ratio times.
+    Currents are in A, conductances in S, capacitances in F, and cl is the load on OUT as the
+    block run measured it. tail_low and tail_high are the tail currents with the higher input
+    at the low and the high end of the signal range; i2, i8, i10 and i_ff are the rest
+    currents of M6, M8 (and M9), M10 and M11. The v2 clamp MC carries i_clamp at rest with a
+    slope gm_clamp from its source. The enhancer's copy of M8 is copy_ratio times M8, its
+    threshold i_threshold, and M14 repeats the difference enhancer_ratio times.
     """
     gm1: float
     tail_low: float
@@ -68,7 +67,7 @@ class Amplifier:
     c_v2: float
     c_mirror: float
     c_out: float
-    cl: float = LOAD_F
+    cl: float
 
     @property
     def gm3(self):

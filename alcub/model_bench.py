@@ -18,6 +18,10 @@ TEMPLATES = "benches/model"
 DEVICE_VALUES = ("ids", "gm", "gmb", "gds", "cgg", "cdd", "css", "cgsol", "cgdol", "cjd", "cjs", "sid", "sfl")
 LEVELS = (model.LOW_V, 0.75, model.HIGH_V)
 VCM_V = 0.75
+FIXTURE = "benches/fixture.inc"
+# the load of the specification's rows, and the largest load of range 1
+NOMINAL = {"cload": "100p", "load_range": 0}
+RANGE1_LARGEST = {"cload": "1n", "load_range": 1}
 NOISE_HZ = 1e4
 # nodes of the amplifier model, as named in the drawn core
 MODEL_NODES = ("TB", "v2", "mirror", "OUT")
@@ -130,6 +134,23 @@ def top_wiring(text):
     return loads
 
 
+def fixture_with(text, parameters):
+    """The bench fixture with the defaults of its .param lines replaced by parameters."""
+    lines = text.splitlines()
+    for name, value in parameters.items():
+        spice_number(str(value))
+        pattern = re.compile(rf"^\.param\s+{re.escape(name)}\s*=\s*\S+\s*$", re.I)
+        found = [index for index, line in enumerate(lines) if pattern.match(line)]
+        if len(found) != 1:
+            raise BenchError(f"the fixture sets {name} on {len(found)} .param lines of its own, not one")
+        lines[found[0]] = f".param {name}={value}"
+    return "\n".join(lines) + "\n"
+
+
+def suffix(parameters):
+    return "" if parameters == NOMINAL else "_" + "_".join(f"{name}_{value}" for name, value in parameters.items())
+
+
 # ---- decks and runs
 
 class Bench:
@@ -160,15 +181,31 @@ class Bench:
             self.top_loads = top_wiring(handle.read())
         self.seconds = 0.0
 
-    def deck(self, template, name, extra=(), header=None):
-        """Writes name.sp in the run folder: the template with the header, netlists and extra lines."""
+    def deck(self, template, name, extra=(), header=None, parameters=None, output=None):
+        """Writes name.sp in the run folder: the template with the header, netlists and extra lines.
+
+        parameters replace the fixture's defaults (cload, load_range) in a copy of it that the
+        deck includes instead. output renames the file that the template writes, as (old, new).
+        """
         with open(os.path.join(self.root, TEMPLATES, template)) as handle:
             lines = handle.read().splitlines()
+        fixture = None
+        if parameters:
+            with open(os.path.join(self.root, FIXTURE)) as handle:
+                text = fixture_with(handle.read(), parameters)
+            fixture = os.path.join(self.folder, f"{name}_fixture.inc")
+            with open(fixture, "w") as handle:
+                handle.write(text)
         body = []
         for line in lines[1:]:
             fields = line.split()
             if len(fields) == 2 and fields[0].lower() == ".include" and not os.path.isabs(fields[1]):
-                line = f".include {os.path.join(self.root, fields[1])}"
+                if fixture and os.path.normpath(fields[1]) == FIXTURE:
+                    line = f".include {fixture}"
+                else:
+                    line = f".include {os.path.join(self.root, fields[1])}"
+            if output:
+                line = line.replace(*output)
             body.append(line)
         text = [lines[0], f".include {header or self.header}", f".include {self.netlist}"]
         text += [f".include {path}" for path in self.cells]
@@ -260,8 +297,8 @@ def device_vector(device, value):
     return f"@n.xdut.xota.{device['name']}.n{device['kind']}[{value}]"
 
 
-def operating_points(bench):
-    """Every core device's operating point in buffer mode at each of LEVELS."""
+def operating_points(bench, parameters=NOMINAL):
+    """Every core device's operating point in buffer mode at each of LEVELS, with the load and range of parameters."""
     control = [".control"]
     for level in LEVELS:
         control += [f"alterparam vin={level}", "reset", "op", f"echo \"level = {level}\"",
@@ -269,21 +306,22 @@ def operating_points(bench):
         for device in bench.devices:
             control.append("print " + " ".join(device_vector(device, value) for value in DEVICE_VALUES))
     control += [".endc", ".end"]
-    text = bench.run(bench.deck("operating_point.sp", "model_op", control))
+    name = "model_op" + suffix(parameters)
+    text = bench.run(bench.deck("operating_point.sp", name, control, parameters=parameters))
 
     # one block of prints a level, in the order of LEVELS
     blocks = re.split(r"^level = (\S+)\s*$", text, flags=re.M)
     if len(blocks) != 2 * len(LEVELS) + 1:
-        raise BenchError(f"model_op: {len(blocks) // 2} operating points printed, {len(LEVELS)} expected")
+        raise BenchError(f"{name}: {len(blocks) // 2} operating points printed, {len(LEVELS)} expected")
     points = {}
     for level, (printed, block) in zip(LEVELS, zip(blocks[1::2], blocks[2::2])):
         if not math.isclose(float(printed), level):
-            raise BenchError(f"model_op: operating point {printed} where {level} was expected")
+            raise BenchError(f"{name}: operating point {printed} where {level} was expected")
         names = ["v(vout)", "v(xdut.ta)", "v(xdut.tb)"]
         names += [device_vector(device, value) for device in bench.devices for value in DEVICE_VALUES]
         values = figures(block, names)
         if abs(values["v(vout)"] - level) > 0.01:
-            raise BenchError(f"model_op: output {values['v(vout)']:.4f} V at an input of {level} V")
+            raise BenchError(f"{name}: output {values['v(vout)']:.4f} V at an input of {level} V")
         points[level] = {
             "nodes": {"vout": values["v(vout)"], "ta": values["v(xdut.ta)"], "tb": values["v(xdut.tb)"]},
             "devices": {device["name"]: {value: values[device_vector(device, value)] for value in DEVICE_VALUES}
@@ -292,18 +330,30 @@ def operating_points(bench):
     return points
 
 
-def loads(bench, point):
-    """CC1 and CC2 as drawn, and the DAC, switch and detector loads on TB and OUT."""
+LOAD_NAMES = ["c_cc1", "c_cc2", "c_tb_load", "g_tb_load", "c_out_load", "g_out_load", "c_load"]
+
+
+def load_figures(text):
+    values = figures(text, LOAD_NAMES)
+    for name in ("c_cc1", "c_cc2", "c_load"):
+        if not values[name] > 0:
+            raise BenchError(f"model_load: {name} = {values[name]:.4g} F, not positive")
+    return values
+
+
+def loads(bench, point, parameters=NOMINAL):
+    """CC1 and CC2 as drawn, the output load, and the DAC, switch and detector loads on TB and OUT."""
     sizes = compensation(bench.capacitors)
     nodes = point["nodes"]
     extra = [f".param ta_level={nodes['ta']:.6f} tb_level={nodes['tb']:.6f} out_level={nodes['vout']:.6f}",
+             f".param cload={parameters['cload']}",
              "* compensation capacitors as drawn"]
     for name, instances in sizes.items():
         for index, (width, length) in enumerate(instances):
             extra.append(f"x{name}_{index} {name} 0 cap_cmim w={width} l={length}")
         extra.append(f"v{name} {name} 0 0 ac 1")
-    text = bench.run(bench.deck("load.sp", "model_load", extra))
-    return figures(text, ["c_cc1", "c_cc2", "c_tb_load", "g_tb_load", "c_out_load", "g_out_load"])
+    text = bench.run(bench.deck("load.sp", "model_load" + suffix(parameters), extra))
+    return load_figures(text)
 
 
 def group(bench, gate, channel):
@@ -411,15 +461,41 @@ def amplifier(bench, point, tail_point, load):
         c_v2=ground["v2"],
         c_mirror=ground["mirror"],
         c_out=ground["OUT"] + load["c_out_load"] + bench.top_loads.get("vout", 0.0),
+        cl=load["c_load"],
     )
 
 
-def transistor_settling(bench):
-    bench.run(bench.deck("settle.sp", "model_settle"))
+def transistor_settling(bench, parameters=NOMINAL):
+    name = "model_settle" + suffix(parameters)
+    bench.run(bench.deck("settle.sp", name, parameters=parameters, output=("model_settle.dat", f"{name}.dat")))
     try:
-        return measure.settle_figures(measure.read_table(os.path.join(bench.folder, "model_settle.dat")))
+        return measure.settle_figures(measure.read_table(os.path.join(bench.folder, f"{name}.dat")))
     except measure.MeasureError as error:
-        raise BenchError(f"model_settle: {error}")
+        raise BenchError(f"{name}: {error}")
+
+
+def block_runs(bench, parameters):
+    """Operating points and the model's amplifier at each of LEVELS, with the load and range of parameters."""
+    points = operating_points(bench, parameters)
+    load = loads(bench, points[VCM_V], parameters)
+    return points, {level: amplifier(bench, points[level], points, load) for level in LEVELS}
+
+
+def settling(bench, amplifiers, parameters):
+    """Model and transistor settling times, each direction at the operating point it settles to."""
+    rise = model.settle(amplifiers[model.HIGH_V], model.LOW_V, model.HIGH_V)
+    fall = model.settle(amplifiers[model.LOW_V], model.HIGH_V, model.LOW_V)
+    transistors = transistor_settling(bench, parameters)
+    return {
+        "settle_err_pct": model.worst(model.error_pct(rise * 1e6, transistors["settle_rise_us"]),
+                                      model.error_pct(fall * 1e6, transistors["settle_fall_us"])),
+        "settle_us": model.worst(rise, fall) * 1e6,
+        "settle_rise_us": rise * 1e6,
+        "settle_fall_us": fall * 1e6,
+        "transistor_settle_us": transistors["settle_us"],
+        "transistor_rise_us": transistors["settle_rise_us"],
+        "transistor_fall_us": transistors["settle_fall_us"],
+    }
 
 
 DAC_NAMES = ["buffer_32", "cal_0", "cal_32", "cal_48", "cal_40", "cal_36", "cal_34", "cal_33"]
@@ -492,18 +568,10 @@ def main():
     started = time.monotonic()
     try:
         bench = Bench()
-        points = operating_points(bench)
-        load = loads(bench, points[VCM_V])
-        amplifiers = {level: amplifier(bench, points[level], points, load) for level in LEVELS}
-        high = amplifiers[model.HIGH_V]
-        low = amplifiers[model.LOW_V]
-
-        # settling: each direction at the operating point it settles to
-        model_rise = model.settle(high, model.LOW_V, model.HIGH_V)
-        model_fall = model.settle(low, model.HIGH_V, model.LOW_V)
-        transistors = transistor_settling(bench)
-        rise_error = model.error_pct(model_rise * 1e6, transistors["settle_rise_us"])
-        fall_error = model.error_pct(model_fall * 1e6, transistors["settle_fall_us"])
+        points, amplifiers = block_runs(bench, NOMINAL)
+        nominal = settling(bench, amplifiers, NOMINAL)
+        _, range1_amplifiers = block_runs(bench, RANGE1_LARGEST)
+        range1 = settling(bench, range1_amplifiers, RANGE1_LARGEST)
 
         offset = offset_model(bench, points[VCM_V], amplifiers[VCM_V])
         offset_v = model.worst_residual(offset["weights"], offset["half"], offset["error"], offset["noise"],
@@ -515,14 +583,8 @@ def main():
         return 1
 
     print("note: the decision noise is an estimate from .noise, because ngspice has no periodic noise analysis")
-    result = {
-        "settle_err_pct": model.worst(rise_error, fall_error),
-        "settle_us": model.worst(model_rise, model_fall) * 1e6,
-        "settle_rise_us": model_rise * 1e6,
-        "settle_fall_us": model_fall * 1e6,
-        "transistor_settle_us": transistors["settle_us"],
-        "transistor_rise_us": transistors["settle_rise_us"],
-        "transistor_fall_us": transistors["settle_fall_us"],
+    result = dict(nominal)
+    result.update({
         "offset_mv": offset_v * 1e3,
         "step_mv": sum(offset["weights"]) / model.TOP_CODE * 1e3,
         "half_mv": offset["half"] * 1e3,
@@ -533,9 +595,11 @@ def main():
         "gbw_khz": amplifiers[VCM_V].gbw_hz / 1e3,
         "non_dominant_khz": amplifiers[VCM_V].non_dominant_hz / 1e3,
         "dc_gain_db": 20 * math.log10(amplifiers[VCM_V].dc_gain),
-        "simulation_s": bench.seconds,
-        "wall_s": time.monotonic() - started,
-    }
+    })
+    result.update({f"range1_{name}": value for name, value in range1.items()})
+    result["range1_non_dominant_khz"] = range1_amplifiers[VCM_V].non_dominant_hz / 1e3
+    result["simulation_s"] = bench.seconds
+    result["wall_s"] = time.monotonic() - started
     for name, value in result.items():
         print(f"{name} = {value:.4g}")
     return 0

@@ -17,7 +17,7 @@ def buffer(**changes):
     values = dict(gm1=5e-6, tail_low=1e-3, tail_high=1e-3, g1=1e-12, gm2=1e-2, i2=1e-2, g2=1e-9,
                   gmf=0.0, i_ff=1.0, gm8=1e-2, i8=1e-2, gm9=1e-2, gm10=1e-2, i10=1e-2, go=1e-12,
                   gm_clamp=1e-15, i_clamp=1e-15, copy_ratio=1.0, i_threshold=0.0, enhancer_ratio=1.0,
-                  cc1=5e-12, cc2=1e-12, c_tb=1e-15, c_v2=1e-15, c_mirror=1e-15, c_out=0.0)
+                  cc1=5e-12, cc2=1e-12, c_tb=1e-15, c_v2=1e-15, c_mirror=1e-15, c_out=0.0, cl=100e-12)
     values.update(changes)
     return model.Amplifier(**values)
 
@@ -388,3 +388,54 @@ def test_dac_without_a_bit_fails():
     more = "".join(f"xsplit{bit} bit{bit} VBT tail VSS sg13_lv_nmos w=1u l=4u m={2 << bit}\n" for bit in (2, 3, 5))
     with pytest.raises(model_bench.BenchError):
         yield_bench.dac_splitters(DAC.format(more=more))
+
+
+# load and range of the block runs
+
+def test_load_sets_the_non_dominant_pair():
+    light = buffer(cl=100e-12, c_out=150e-15)
+    heavy = buffer(cl=1e-9, c_out=150e-15)
+    assert light.non_dominant_hz / heavy.non_dominant_hz == pytest.approx(math.sqrt(1.00015e-9 / 100.15e-12))
+    assert heavy.capacitance()[3, 3] == pytest.approx(1e-9 + 150e-15 + 5e-12)
+
+
+def test_amplifier_has_no_default_load():
+    values = {name: 1.0 for name in model.Amplifier.__dataclass_fields__ if name != "cl"}
+    with pytest.raises(TypeError):
+        model.Amplifier(**values)
+
+
+FIXTURE = (Path(__file__).resolve().parent.parent / "benches" / "fixture.inc").read_text()
+
+
+def test_fixture_takes_the_load_and_range():
+    text = model_bench.fixture_with(FIXTURE, model_bench.RANGE1_LARGEST)
+    changed = [(old, new) for old, new in zip(FIXTURE.splitlines(), text.splitlines()) if old != new]
+    assert changed == [(".param cload=100p", ".param cload=1n"), (".param load_range=0", ".param load_range=1")]
+    assert len(text.splitlines()) == len(FIXTURE.splitlines())
+
+
+@pytest.mark.parametrize("parameters, reason", [({"vin": "0.6"}, "sets vin on 0"),
+                                                ({"cload": "1x0p"}, "not a SPICE number")])
+def test_fixture_refuses_an_unknown_or_garbled_parameter(parameters, reason):
+    with pytest.raises(model_bench.BenchError, match=reason):
+        model_bench.fixture_with(FIXTURE, parameters)
+
+
+def test_run_names_of_the_two_loads():
+    assert model_bench.suffix(model_bench.NOMINAL) == ""
+    assert model_bench.suffix(model_bench.RANGE1_LARGEST) == "_cload_1n_load_range_1"
+
+
+def test_load_run_gives_the_load():
+    values = model_bench.load_figures((CASES / "model_load.log").read_text())
+    assert values["c_load"] == pytest.approx(1e-9)
+    assert values["c_cc1"] == pytest.approx(5.0312e-12)
+    assert values["c_out_load"] == pytest.approx(145e-15)
+
+
+@pytest.mark.parametrize("case, reason", [("model_load_missing.log", "no figure c_load"),
+                                          ("model_load_negative.log", "not positive")])
+def test_load_run_without_a_good_load_fails(case, reason):
+    with pytest.raises(model_bench.BenchError, match=reason):
+        model_bench.load_figures((CASES / case).read_text())

@@ -1,4 +1,4 @@
-* ALCUB model: compensation capacitors, and the loads that the DAC, switches and detector put on TB and OUT
+* ALCUB model: compensation capacitors, the output load, and the loads that the DAC, switches and detector put on TB and OUT
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -20,6 +20,10 @@ vout out 0 {out_level} ac 1
 vvin vin 0 {out_level}
 vvcm vcm 0 0.75
 
+* the output load {cload}, on a source of its own
+cload load 0 {cload}
+vload load 0 {out_level} ac 1
+
 .control
 ac lin 1 10k 10k
 let omega = 2 * pi * 10e3
@@ -29,6 +33,7 @@ let c_tb_load = -imag(i(vtb)) / omega
 let g_tb_load = -real(i(vtb))
 let c_out_load = -imag(i(vout)) / omega
 let g_out_load = -real(i(vout))
-print c_cc1 c_cc2 c_tb_load g_tb_load c_out_load g_out_load
+let c_load = -imag(i(vload)) / omega
+print c_cc1 c_cc2 c_tb_load g_tb_load c_out_load g_out_load c_load
 .endc
 .end

@@ -169,24 +169,27 @@ and wide-metal spacing rules on the same GDS.
 alcub/model.py describes the buffer by its equations. The settling part integrates four nodes
 (TB, v2, the stage-3 mirror node and OUT): the input pair as I_tail tanh(Gm1 vd / I_tail), the
 stage devices M6, M8-M11 by the weak-inversion law I (exp(gm v / I) - 1), the v2 clamp and the
-slew enhancer, with CC1, CC2, the loads on TB and OUT and the 100 pF, and takes the time to stay
-inside 1% of the 0.3 V step in each direction. The offset part runs the sign-only search on the
-DAC's per-bit weights with the half cell, the detector's error and the loop's finite gain, and
-gives the worst residual over initial offsets across the trim range. The noise part adds the
-stages' thermal noise and the pair's and loads' flicker noise at 10 kHz, and estimates the
-detector's decision noise during phase B from `.noise`, because ngspice has no periodic noise
-analysis.
+slew enhancer, with CC1, CC2, the loads on TB and OUT and the load capacitance, and takes the
+time to stay inside 1% of the 0.3 V step in each direction. The offset part runs the sign-only
+search on the DAC's per-bit weights with the half cell, the detector's error and the loop's
+finite gain, and gives the worst residual over initial offsets across the trim range. The
+noise part adds the stages' thermal noise and the pair's and loads' flicker noise at 10 kHz,
+and estimates the detector's decision noise during phase B from `.noise`, because ngspice has
+no periodic noise analysis.
 
 Every parameter comes from block simulations at the corner, made by the bench that uses it
-(benches/model/): operating points for every gm, gds and current, an AC run for CC1, CC2 and
-the node loads, a DAC run for each bit's weight, and `.noise` runs. The drawn OTA is its
-extraction. The `model` bench (`python3 -m alcub.model_bench`) also simulates the buffer's own
-0.3 V step both ways on transistors and prints the model's error against it (the larger of the
-two directions), the model's settling time, worst residual offset and noise. The `yield` bench
-(`python3 -m alcub.yield_bench`) takes the untrimmed offset spread and the DAC's spread from 16
-seeded mismatch runs, draws 1000 fixed-seed samples of the calibration, and prints the share
-within 0.8 mV and within 0.4 mV. Its tt run leaves the residual histogram and one code walk
-for the datasheet. The model's DC gain leaves out M11's gate leakage on TB, so it reads above
+(benches/model/): operating points for every gm, gds and current, an AC run for CC1, CC2, the
+output load and the node loads, a DAC run for each bit's weight, and `.noise` runs. The drawn
+OTA is its extraction. The `model` bench (`python3 -m alcub.model_bench`) also simulates the
+buffer's own 0.3 V step both ways on transistors and prints the model's error against it (the
+larger of the two directions), the model's settling time, worst residual offset and noise.
+It does the settling part twice, at 100 pF in range 0 (`settle_err_pct`, the binding row) and
+at 1 nF in range 1 (`range1_settle_err_pct`, reported). Each time the operating points, the
+load run and the transistor step are simulated with that load and RANGE level, which the
+bench sets in a copy of benches/fixture.inc. The `yield` bench (`python3 -m alcub.yield_bench`)
+takes the untrimmed offset spread and the DAC's spread from 16 seeded mismatch runs, draws
+1000 fixed-seed samples of the calibration, and prints the share within 0.8 mV and within
+0.4 mV. Its tt run leaves the residual histogram and one code walk for the datasheet. The model's DC gain leaves out M11's gate leakage on TB, so it reads above
 the loop bench's and is used only for the offset's 1/A term.
 
 ## Results
@@ -306,7 +309,7 @@ run's log says so.
 | det | detector alone, ramps of +/-0.2 mV of offset over phase B | sign_ok |
 | rules | layout/rules.py on build/gds/alcub_ota.gds | lu_b_violations, wide_space_violations |
 | ota_loop | drawn core alone, loop broken at INN (signoff/alcub_ota.toml) | pm_deg, gain_db, ugf_khz |
-| model | block runs for the model's parameters and one transistor step each way (command) | settle_err_pct, settle_us, offset_mv, vn_nv |
+| model | block runs for the model's parameters and one transistor step each way, at 100 pF in range 0 and 1 nF in range 1 (command) | settle_err_pct, range1_settle_err_pct, settle_us, offset_mv, vn_nv |
 | yield | seeded mismatch block runs, then 1000 model samples of the calibration (command) | within_pct, within_04_pct |
 | logic | Icarus testbench of alcub_cal and its reset test (command, no corners) | failures, unknown_outputs |
 | flow | flow/run.sh, the stock OpenROAD flow on alcub_cal (command, no corners) | violations, setup_slack_ns, hold_slack_ns |
