@@ -62,12 +62,20 @@ CONDITIONS = [
     ("Supply (VDD)", "1.08 to 1.32 V, 1.2 V typical"),
     ("Temperature", "-40 to 85 C"),
     ("Input range (VIN)", "0.6 to 0.9 V"),
-    ("Load on VOUT", "100 pF"),
+    ("Load on VOUT", "2 pF to 1 nF in two ranges set by RANGE"),
     ("Reference current (IREF)", "0.5 uA into the pin"),
     ("Calibration clock (clk)", "2 kHz"),
     ("Reset (rst_n)", "low across two rising clock edges, then released"),
     ("Calibration time", "9 rising clock edges after the release of rst_n (4.5 ms)"),
 ]
+
+
+# range, loads, RANGE level, the row of its power at tt, the rows of its margins
+LOAD_RANGES = [
+    ("0", "2 pF to 220 pF", "low", "power", "range0_phase_margin", "range0_gain_margin"),
+    ("1", "220 pF to 1 nF", "high", "range1_power", "range1_phase_margin", "range1_gain_margin"),
+]
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 class DatasheetError(Exception):
@@ -550,6 +558,60 @@ def find_configs(root):
     return sorted(path for path in (root / "signoff").glob("*.toml") if not path.name.endswith(".limits.toml"))
 
 
+# load ranges
+
+def where_parameters(where, corners):
+    """{name: text} of the parameters in a values.csv 'where' entry, after its corner."""
+    corner = corner_of(where, corners)
+    if corner is None:
+        raise DatasheetError(f"{where!r} starts with no corner")
+    found = {}
+    for field in where[len(corner):].split():
+        name, equals, value = field.partition("=")
+        if not equals or not name or not value:
+            raise DatasheetError(f"{where!r}: {field!r} is not name=value")
+        found[name] = value
+    return found
+
+
+def capacitance(text):
+    match = re.fullmatch(r"(\d+(?:\.\d*)?(?:e[-+]?\d+)?)([fpnum]?)", text.strip().lower())
+    if not match:
+        raise DatasheetError(f"load {text!r} is not a capacitance")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def margin_curve(row, entries, corner, corners):
+    """[(load in F, worst value over the other points)] of a row at corner, by rising load."""
+    loads = {}
+    for entry in entries:
+        if entry[0] != corner:
+            continue
+        parameters = where_parameters(entry[1], corners)
+        if "cload" not in parameters:
+            raise DatasheetError(f"row {row.name}: {entry[1]!r} names no cload")
+        loads.setdefault(capacitance(parameters["cload"]), []).append(entry)
+    if not loads:
+        raise DatasheetError(f"row {row.name} has no value at {corner}")
+    return [(load, worst(row, group)[2]) for load, group in sorted(loads.items())]
+
+
+def range_table(run):
+    """[range, loads, RANGE, supply current at tt] for each load range."""
+    tt = next(corner for corner in run.config.corners if corner["name"] == "tt")
+    rows = {row.name: row for row in run.config.rows}
+    lines = []
+    for name, loads, level, power_row, _, _ in LOAD_RANGES:
+        if power_row not in rows:
+            raise DatasheetError(f"{run.config.path} has no row {power_row}")
+        entries = per_corner(run.values.get(power_row, [])).get("tt")
+        current = "pending"
+        if entries:
+            current = f"{worst(rows[power_row], entries)[2] / tt['vdd']:.2f} uA"
+        lines.append([name, loads, level, current])
+    return lines
+
+
 # curves
 
 def bench_folder(run, bench, name):
@@ -626,6 +688,29 @@ def curves(runs, out, root):
                  f"({relative(whole.folder / 'spec' / 'loop', root)}, {source}). Solid lines are at "
                  f"VIN = {inputs[0]} V and dashed ones at VIN = {inputs[-1]} V."))
 
+    # margins against the load
+    corners = [corner["name"] for corner in whole.config.corners]
+    rows = {row.name: row for row in whole.config.rows}
+    curves_found = {}
+    for name, _, _, _, phase_row, gain_row in LOAD_RANGES:
+        for row_name in (phase_row, gain_row):
+            if row_name not in rows:
+                raise DatasheetError(f"{whole.config.path} has no row {row_name}")
+        for corner in PLOT_CORNERS:
+            curves_found[(corner, name)] = {
+                quantity: margin_curve(rows[row_name], whole.values.get(row_name, []), corner, corners)
+                for quantity, row_name in (("phase", phase_row), ("gain", gain_row))}
+    plots.margins_against_load(curves_found, out / "margins.png")
+    source = row_source(whole.config, rows[LOAD_RANGES[0][4]], whole.folder / "spec")
+    made.append(("margins.png", "Margins against the load",
+                 "Phase and gain margin of the loop gain against the load in range 0 (solid) and "
+                 f"range 1 (dashed) at {corner_list}, the worse of VIN = 0.6 V and 0.9 V at each "
+                 "load. The points are the margin rows of both ranges in spec/values.csv of the run "
+                 f"of {relative(whole.config.path, root)} above "
+                 f"({source}), and the dotted lines are their limits. Where the loop gain never "
+                 "crosses the negative real axis up to 100 MHz, the gain margin is -|L| at 100 MHz, "
+                 "a lower bound."))
+
     # calibration from the model
     reason = model_plots_pending(whole)
     if reason is not None:
@@ -666,8 +751,8 @@ def render(runs, pending, figures, missing_plots, commit, signoff, root):
     power = value_at(whole, "power", "tt")
     lines += paragraph(
         "ALCUB is a micropower unity-gain buffer on IHP SG13G2 (sg13_lv MOS, cap_cmim) for "
-        "loop-powered sensor transmitters. It drives 100 pF and settles a 0.3 V step between 0.6 and "
-        "0.9 V to 1% within 40 us, from 1.08 to 1.32 V and -40 to 85 C. The design target is about "
+        "loop-powered sensor transmitters. It drives 2 pF to 1 nF in two load ranges and settles a "
+        "0.3 V step between 0.6 and 0.9 V to 1% within 40 us, from 1.08 to 1.32 V and -40 to 85 C. The design target is about "
         f"8 uA of supply current, and the run below draws {power / tt['vdd']:.1f} uA at "
         f"{number(tt['vdd'])} V and {number(tt['temp'])} C with bias and IREF included. After reset "
         "the part trims its own input offset with a 6-bit successive-approximation search, one bit a "
@@ -694,6 +779,13 @@ def render(runs, pending, figures, missing_plots, commit, signoff, root):
     lines += heading("Operating conditions", "-")
     lines += list_table(["Condition", "Value"], [list(item) for item in CONDITIONS], [40, 60])
     lines += paragraph(
+        "RANGE is a static level that the host sets for the load it drives. Each range must be "
+        "stable from its smallest to its largest load, and the supply current below is the power "
+        f"row of the range at tt divided by {number(tt['vdd'])} V, bias and IREF included, from the "
+        "run in the results.")
+    lines += list_table(["Range", "Loads", "RANGE", "Supply current at tt"], range_table(whole),
+                        [12, 30, 14, 44])
+    lines += paragraph(
         "While the clock is high the buffer is closed at unity gain on VCM and the detector auto-zeroes. "
         "While it is low both amplifier inputs sit on VCM, the open-loop output integrates the offset, "
         "and at the next rising edge the logic keeps the bit when DOUT is high. After bit 0 the code "
@@ -703,7 +795,7 @@ def render(runs, pending, figures, missing_plots, commit, signoff, root):
     lines += heading("Results", "-")
     lines += paragraph(
         f"Every row of the sign-off configurations is listed below with its worst value at each "
-        f"corner, over the VIN points and mismatch samples that the row asks for. A row that gives "
+        f"corner, over the VIN points, loads and mismatch samples that the row asks for. A row that gives "
         f"no limit is reported as its range, and a dash marks a corner where the row is not run. "
         f"The datasheet was generated at commit {commit}.")
     lines += paragraph(

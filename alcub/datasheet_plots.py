@@ -1,4 +1,4 @@
-"""Plots of the datasheet: step response, loop gain, code walk and residual offset."""
+"""Plots of the datasheet: step response, loop gain, margins against the load, code walk and residual offset."""
 
 import csv
 import io
@@ -17,6 +17,8 @@ SIZE = (8, 5)
 DPI = 80
 COLORS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
 OFFSET_LIMIT_MV = 0.8
+PHASE_LIMIT_DEG = 55
+GAIN_LIMIT_DB = 10
 BAND_PCT = 1.0
 MIN_ROWS = 10
 
@@ -167,6 +169,39 @@ def loop_gain(traces, target):
     figure.suptitle("Loop gain, unity-gain buffer into 100 pF", fontsize=10)
     save(figure, target)
     return found
+
+
+def margins_against_load(curves, target):
+    """Plots {(corner, range): {"phase": [(load F, deg)], "gain": [(load F, dB)]}} against the load."""
+    if not curves:
+        raise PlotError("no margins to plot")
+    figure, (phase_axis, gain_axis) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
+    ranges = sorted({load_range for _, load_range in curves})
+    for (corner, load_range), found in curves.items():
+        if corner not in COLORS:
+            raise PlotError(f"no colour for corner {corner}")
+        style = "-" if load_range == ranges[0] else "--"
+        for axis, quantity in ((phase_axis, "phase"), (gain_axis, "gain")):
+            points = np.array(found.get(quantity, []), dtype=float).reshape(-1, 2)
+            if len(points) == 0:
+                raise PlotError(f"no {quantity} margin at {corner} in range {load_range}")
+            if not np.all(np.isfinite(points)) or np.any(points[:, 0] <= 0) or np.any(np.diff(points[:, 0]) <= 0):
+                raise PlotError(f"{quantity} margin at {corner} in range {load_range}: loads must be "
+                                "positive and rising, values finite")
+            label = corner if quantity == "phase" and load_range == ranges[0] else None
+            axis.semilogx(points[:, 0] * 1e12, points[:, 1], style, marker="o", ms=3,
+                          color=COLORS[corner], lw=1, label=label)
+
+    phase_axis.axhline(PHASE_LIMIT_DEG, color="gray", ls=":")
+    phase_axis.set_ylabel("phase margin (deg)")
+    phase_axis.legend(fontsize=7, loc="lower right")
+    phase_axis.grid(alpha=0.3, which="both")
+    gain_axis.axhline(GAIN_LIMIT_DB, color="gray", ls=":")
+    gain_axis.set_ylabel("gain margin (dB)")
+    gain_axis.set_xlabel("load (pF)")
+    gain_axis.grid(alpha=0.3, which="both")
+    figure.suptitle("Loop margins against the load, range 0 solid, range 1 dashed", fontsize=10)
+    save(figure, target)
 
 
 def code_walk(path, target):

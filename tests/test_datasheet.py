@@ -294,3 +294,98 @@ def test_model_files_garbled_or_missing_fail(tmp_path):
     wrong.write_text("offset_mv\n" + "0.1\n" * 20)
     with pytest.raises(PlotError, match="header"):
         datasheet_plots.residuals(wrong, tmp_path / "residuals.png")
+
+
+# load ranges
+
+CORNERS = ["tt", "ss_cold", "ff_hot", "ss_cold_bcs"]
+
+
+def test_where_parameters():
+    assert datasheet.where_parameters("tt cload=2p load_range=0 vin=0.6", CORNERS) == {
+        "cload": "2p", "load_range": "0", "vin": "0.6"}
+    assert datasheet.where_parameters("ss_cold_bcs cload=1n", CORNERS) == {"cload": "1n"}
+    assert datasheet.where_parameters("ff_hot", CORNERS) == {}
+
+
+@pytest.mark.parametrize("where, words", [("tt cload2p", "not name=value"), ("tt cload=", "not name=value"),
+                                          ("typical cload=2p", "no corner")])
+def test_garbled_where_fails(where, words):
+    with pytest.raises(DatasheetError, match=words):
+        datasheet.where_parameters(where, CORNERS)
+
+
+@pytest.mark.parametrize("text, value", [("2p", 2e-12), ("220p", 220e-12), ("1n", 1e-9), ("0.5n", 0.5e-9)])
+def test_capacitance(text, value):
+    assert datasheet.capacitance(text) == pytest.approx(value)
+
+
+def test_garbled_capacitance_fails():
+    with pytest.raises(DatasheetError, match="not a capacitance"):
+        datasheet.capacitance("2x")
+
+
+def margin_row():
+    return datasheet.Row(name="range0_phase_margin", figure="loop.pm_deg", min=55, unit="deg")
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_margin_curve_takes_the_worse_input_at_each_load(reverse):
+    entries = [("tt", "tt cload=220p load_range=0 vin=0.6", 75.0),
+               ("tt", "tt cload=220p load_range=0 vin=0.9", 74.0),
+               ("tt", "tt cload=2p load_range=0 vin=0.6", -168.0),
+               ("tt", "tt cload=2p load_range=0 vin=0.9", 87.0),
+               ("ss_cold", "ss_cold cload=2p load_range=0 vin=0.6", 20.0)]
+    if reverse:
+        entries = entries[::-1]
+    assert datasheet.margin_curve(margin_row(), entries, "tt", CORNERS) == [(2e-12, -168.0), (220e-12, 74.0)]
+    assert datasheet.margin_curve(margin_row(), entries, "ss_cold", CORNERS) == [(2e-12, 20.0)]
+
+
+def test_margin_curve_without_loads_fails():
+    with pytest.raises(DatasheetError, match="no value at ff_hot"):
+        datasheet.margin_curve(margin_row(), [("tt", "tt cload=2p vin=0.6", 80.0)], "ff_hot", CORNERS)
+    with pytest.raises(DatasheetError, match="names no cload"):
+        datasheet.margin_curve(margin_row(), [("tt", "tt vin=0.6", 80.0)], "tt", CORNERS)
+
+
+def range_run(values):
+    rows = [datasheet.Row(name="power", figure="power.power_uw", max=20, unit="uW"),
+            datasheet.Row(name="range1_power", figure="power.power_uw", max=20, unit="uW")]
+    corners = [{"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27}]
+    config = datasheet.Config(Path("case.toml"), "case", corners, rows, {})
+    return datasheet.Run(config, Path("."), {}, values, [])
+
+
+def test_range_table_gives_the_supply_current():
+    run = range_run({"power": [("tt", "tt", 8.4)], "range1_power": [("tt", "tt cload=1n load_range=1", 10.2)]})
+    assert datasheet.range_table(run) == [["0", "2 pF to 220 pF", "low", "7.00 uA"],
+                                          ["1", "220 pF to 1 nF", "high", "8.50 uA"]]
+    run = range_run({"power": [("tt", "tt", 8.4)]})
+    assert datasheet.range_table(run)[1][3] == "pending"
+
+
+def test_range_table_without_the_power_row_fails():
+    run = range_run({})
+    run.config.rows = run.config.rows[:1]
+    with pytest.raises(DatasheetError, match="no row range1_power"):
+        datasheet.range_table(run)
+
+
+def test_margins_against_load_plot(tmp_path):
+    curves = {("tt", "0"): {"phase": [(2e-12, 80.0), (220e-12, 70.0)], "gain": [(2e-12, 20.0), (220e-12, 12.0)]},
+              ("tt", "1"): {"phase": [(220e-12, 65.0), (1e-9, 56.0)], "gain": [(220e-12, 13.0), (1e-9, 11.0)]}}
+    datasheet_plots.margins_against_load(curves, tmp_path / "margins.png")
+    assert (tmp_path / "margins.png").stat().st_size > 1000
+
+
+@pytest.mark.parametrize("curves, words", [
+    ({}, "no margins"),
+    ({("tt", "0"): {"phase": [(2e-12, 80.0)]}}, "no gain margin"),
+    ({("tt", "0"): {"phase": [(220e-12, 80.0), (2e-12, 70.0)], "gain": [(2e-12, 20.0)]}}, "rising"),
+    ({("tt", "0"): {"phase": [(2e-12, math.nan)], "gain": [(2e-12, 20.0)]}}, "finite"),
+    ({("ss_cold_bcs", "0"): {"phase": [(2e-12, 80.0)], "gain": [(2e-12, 20.0)]}}, "no colour"),
+])
+def test_margins_against_load_refuses_bad_curves(tmp_path, curves, words):
+    with pytest.raises(PlotError, match=words):
+        datasheet_plots.margins_against_load(curves, tmp_path / "margins.png")

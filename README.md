@@ -65,7 +65,7 @@ The top cell `alcub` (cells/alcub.spice) wires the five leaf cells. Its pins, in
 | VDD, VSS | supply | 1.08-1.32 V |
 | VIN | input | buffer input, 0.6-0.9 V |
 | VCM | input | common-mode level used during calibration (0.75 V in the benches) |
-| VOUT | output | buffer output, 100 pF load |
+| VOUT | output | buffer output, 2 pF-1 nF in two load ranges |
 | IREF | input | reference current, 0.5 uA into the pin |
 | CAL | input | high while calibrating: INP takes VCM, the half cell sits on TB |
 | AZ | input | high while the detector auto-zeroes |
@@ -73,6 +73,7 @@ The top cell `alcub` (cells/alcub.spice) wires the five leaf cells. Its pins, in
 | DETEN | input | high enables the detector, low parks it and holds DOUT low |
 | T5..T0 | input | trim code, MSB first |
 | DOUT | output | detector decision, high when VOUT rose during PHB |
+| RANGE | input | load range, static: low for 2-220 pF, high for 220 pF-1 nF |
 
 The calibration logic `alcub_cal` (rtl/alcub_cal.sv) drives those pins:
 
@@ -163,6 +164,40 @@ against cells/alcub_ota.spice, Magic's extraction, and the phase margin of the e
 at unity gain into 100 pF, biased by the schematic bias cell and loaded by the schematic trim
 DAC (benches/ota_loop.sp). The project's own script layout/rules.py measures the kit's LU.b
 and wide-metal spacing rules on the same GDS.
+
+## Load ranges
+
+RANGE is a static level set by the host. Low selects range 0, from no load (2 pF, the
+output's own wiring) to 220 pF, and high selects range 1, from 220 pF to 1 nF. Every 100 pF row
+above belongs to range 0. RANGE reaches the amplifier (alcub_ota) but drives no device yet, so
+range 1 is still the range-0 circuit.
+
+The benches take the load and the range as the parameters `cload` and `load_range` of
+benches/fixture.inc, and a row's `at` sets them (`at = {cload = ["220p", "1n"], load_range = 1}`).
+These rows must hold at every corner on the extracted core:
+
+| rows | figure | limit | points |
+|---|---|---|---|
+| range0_phase_margin, range0_gain_margin | loop.pm_deg, loop.gm_db | >= 55 deg, >= 10 dB | 2, 5, 7, 10, 100 and 220 pF in range 0, VIN 0.6 and 0.9 V |
+| range1_phase_margin, range1_gain_margin | loop.pm_deg, loop.gm_db | >= 55 deg, >= 10 dB | 220 pF and 1 nF in range 1, VIN 0.6 and 0.9 V |
+| range0_ring, range1_ring | ring.ring_mv | <= 0.01 mV | 2, 5 and 7 pF in range 0, 1 nF in range 1, VIN 0.6 and 0.9 V |
+| range0_settle, range1_settle | settle.settle_us | <= 40 us | both ends of each range |
+| range0_small_step, range1_small_step | small_step.overshoot_pct | <= 10 % | both ends of each range |
+| range1_power | power.power_uw | <= 20 uW, tt | 1 nF in range 1 |
+
+The ring bench backs the gain margin at the light loads, because no margin of L can show an
+amplifier that is unstable with its loop broken. The present drawing is such a case: at 2 pF
+the loop gain has a resonance near 4.6 MHz whose phase turns counter-clockwise, the mark of a
+right-half-plane pole pair, so L never crosses the negative real axis and the gain margin reads
+54-62 dB while a 10 mV step leaves 38-42 mV of ringing (`signoff sim signoff/alcub.toml loop
+ring --corner tt` at commit b6fc843, extracted core, other blocks schematic). The small-step
+bench's 0.2 us time step damps the same oscillation, so it reads no overshoot at 2 pF.
+
+The rows not met yet stand in signoff/pending with their figures: the light-load oscillation
+of the drawn core, the 1 nF phase margin and overshoot of range 1, which has no devices of its
+own yet, and the small-step overshoot at 220 pF at ss_cold_bcs. Over the four corners the
+load-range rows add about 1,500 s of ngspice time (one bench at a time at each corner, from
+the run logs), 900 s of it in the 32 ring runs.
 
 ## Model
 
@@ -279,7 +314,7 @@ doc/datasheet.rst and its plots from the last `signoff run` in build/signoff.
 The project needs `signoff`, the project's tested sign-off command, installed on the
 machine. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. signoff/pending
 lists every row and part of the specification that is not met or not built, with its reason,
-and `make check` prints it; it is empty now.
+and `make check` prints it. It now holds the load-range rows that are not met yet.
 
 The benches are plain ngspice decks in benches/, and most of them include benches/fixture.inc
 (supply, reference current, the load `cload` of 100 pF, RANGE from `load_range` at 0,
