@@ -1,4 +1,4 @@
-"""Plots of the datasheet: step response, loop gain, code walk and residual offset."""
+"""Plots of the datasheet: step response, loop gain, margins against the load, code walk and residual offset."""
 
 import csv
 import io
@@ -17,6 +17,8 @@ SIZE = (8, 5)
 DPI = 80
 COLORS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
 OFFSET_LIMIT_MV = 0.8
+PHASE_LIMIT_DEG = 55
+GAIN_LIMIT_DB = 10
 BAND_PCT = 1.0
 MIN_ROWS = 10
 
@@ -40,26 +42,15 @@ def save(figure, target):
 # readers
 
 def read_loop(path):
-    """{frequency, magnitude, phase} arrays from the loop bench's wrdata file."""
+    """{frequency, gain, magnitude, phase} from the loop bench's wrdata file of the complex loop gain."""
     try:
-        with open(path) as handle:
-            text = handle.read()
-    except (OSError, UnicodeDecodeError) as error:
-        raise PlotError(f"cannot read {path}: {getattr(error, 'strerror', None) or error}")
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    if not lines or lines[0] != ["frequency", "magnitude", "phase"]:
-        raise PlotError(f"{path}: header is not 'frequency magnitude phase'")
-    if not text.endswith("\n"):
-        raise PlotError(f"{path}: last row not terminated, file truncated")
-    try:
-        data = np.array([[float(field) for field in fields] for fields in lines[1:]])
-    except ValueError as error:
+        frequency, gain = measure.loop_gain(measure.read_table(str(path), scale="frequency"))
+    except measure.MeasureError as error:
         raise PlotError(f"{path}: {error}")
-    if data.ndim != 2 or data.shape[1] != 3 or len(data) < MIN_ROWS:
-        raise PlotError(f"{path}: need at least {MIN_ROWS} rows of 3 numbers")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise PlotError(f"{path}: values not finite or frequency not rising")
-    return {"frequency": data[:, 0], "magnitude": data[:, 1], "phase": data[:, 2]}
+    if np.any(np.diff(frequency) <= 0):
+        raise PlotError(f"{path}: frequency not rising")
+    return {"frequency": frequency, "gain": gain, "magnitude": 20 * np.log10(np.abs(gain)),
+            "phase": np.degrees(np.unwrap(np.angle(gain)))}
 
 
 def read_csv(path, header):
@@ -150,17 +141,6 @@ def step_response(runs, target):
     return settle
 
 
-def unity_crossing(frequency, magnitude, phase):
-    """Frequency and phase where the magnitude first falls through 0 dB, linear in frequency."""
-    below = np.nonzero((magnitude[:-1] > 0) & (magnitude[1:] <= 0))[0]
-    if not below.size:
-        raise PlotError("the loop gain never falls through 0 dB")
-    index = below[0]
-    fraction = magnitude[index] / (magnitude[index] - magnitude[index + 1])
-    crossing = frequency[index] + fraction * (frequency[index + 1] - frequency[index])
-    return crossing, phase[index] + fraction * (phase[index + 1] - phase[index])
-
-
 def loop_gain(traces, target):
     """Plots [(corner, vin, loop.dat)] and returns {(corner, vin): (DC gain dB, phase margin deg)}."""
     figure, (magnitude_axis, phase_axis) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
@@ -168,11 +148,10 @@ def loop_gain(traces, target):
     found = {}
     for corner, vin, path in traces:
         data = read_loop(path)
-        try:
-            _, phase_at_unity = unity_crossing(data["frequency"], data["magnitude"], data["phase"])
-        except PlotError as error:
-            raise PlotError(f"{path}: {error}")
-        found[(corner, vin)] = (float(data["magnitude"][0]), 180 + float(phase_at_unity))
+        unity = measure.unity_crossings(data["frequency"], data["gain"])
+        if not unity:
+            raise PlotError(f"{path}: the loop gain never crosses 0 dB")
+        found[(corner, vin)] = (float(data["magnitude"][0]), min(margin for _, margin in unity))
         style = "-" if vin == first_vin else "--"
         label = f"{corner}, PM {found[(corner, vin)][1]:.1f} deg" if vin == first_vin else None
         magnitude_axis.semilogx(data["frequency"], data["magnitude"], style, color=COLORS[corner],
@@ -190,6 +169,39 @@ def loop_gain(traces, target):
     figure.suptitle("Loop gain, unity-gain buffer into 100 pF", fontsize=10)
     save(figure, target)
     return found
+
+
+def margins_against_load(curves, target):
+    """Plots {(corner, range): {"phase": [(load F, deg)], "gain": [(load F, dB)]}} against the load."""
+    if not curves:
+        raise PlotError("no margins to plot")
+    figure, (phase_axis, gain_axis) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
+    ranges = sorted({load_range for _, load_range in curves})
+    for (corner, load_range), found in curves.items():
+        if corner not in COLORS:
+            raise PlotError(f"no colour for corner {corner}")
+        style = "-" if load_range == ranges[0] else "--"
+        for axis, quantity in ((phase_axis, "phase"), (gain_axis, "gain")):
+            points = np.array(found.get(quantity, []), dtype=float).reshape(-1, 2)
+            if len(points) == 0:
+                raise PlotError(f"no {quantity} margin at {corner} in range {load_range}")
+            if not np.all(np.isfinite(points)) or np.any(points[:, 0] <= 0) or np.any(np.diff(points[:, 0]) <= 0):
+                raise PlotError(f"{quantity} margin at {corner} in range {load_range}: loads must be "
+                                "positive and rising, values finite")
+            label = corner if quantity == "phase" and load_range == ranges[0] else None
+            axis.semilogx(points[:, 0] * 1e12, points[:, 1], style, marker="o", ms=3,
+                          color=COLORS[corner], lw=1, label=label)
+
+    phase_axis.axhline(PHASE_LIMIT_DEG, color="gray", ls=":")
+    phase_axis.set_ylabel("phase margin (deg)")
+    phase_axis.legend(fontsize=7, loc="lower right")
+    phase_axis.grid(alpha=0.3, which="both")
+    gain_axis.axhline(GAIN_LIMIT_DB, color="gray", ls=":")
+    gain_axis.set_ylabel("gain margin (dB)")
+    gain_axis.set_xlabel("load (pF)")
+    gain_axis.grid(alpha=0.3, which="both")
+    figure.suptitle("Loop margins against the load, range 0 solid, range 1 dashed", fontsize=10)
+    save(figure, target)
 
 
 def code_walk(path, target):

@@ -65,7 +65,7 @@ The top cell `alcub` (cells/alcub.spice) wires the five leaf cells. Its pins, in
 | VDD, VSS | supply | 1.08-1.32 V |
 | VIN | input | buffer input, 0.6-0.9 V |
 | VCM | input | common-mode level used during calibration (0.75 V in the benches) |
-| VOUT | output | buffer output, 100 pF load |
+| VOUT | output | buffer output, 2 pF-1 nF in two load ranges |
 | IREF | input | reference current, 0.5 uA into the pin |
 | CAL | input | high while calibrating: INP takes VCM, the half cell sits on TB |
 | AZ | input | high while the detector auto-zeroes |
@@ -73,6 +73,7 @@ The top cell `alcub` (cells/alcub.spice) wires the five leaf cells. Its pins, in
 | DETEN | input | high enables the detector, low parks it and holds DOUT low |
 | T5..T0 | input | trim code, MSB first |
 | DOUT | output | detector decision, high when VOUT rose during PHB |
+| RANGE | input | load range, static: low for 2-220 pF, high for 220 pF-1 nF |
 
 The calibration logic `alcub_cal` (rtl/alcub_cal.sv) drives those pins:
 
@@ -167,29 +168,66 @@ at unity gain into 100 pF, biased by the schematic bias cell and loaded by the s
 DAC (benches/ota_loop.sp). The project's own script layout/rules.py measures the kit's LU.b
 and wide-metal spacing rules on the same GDS.
 
+## Load ranges
+
+RANGE is a static level set by the host. Low selects range 0, from no load (2 pF, the
+output's own wiring) to 220 pF, and high selects range 1, from 220 pF to 1 nF. Every 100 pF row
+above belongs to range 0. RANGE reaches the amplifier (alcub_ota) but drives no device yet, so
+range 1 is still the range-0 circuit.
+
+The benches take the load and the range as the parameters `cload` and `load_range` of
+benches/fixture.inc, and a row's `at` sets them (`at = {cload = ["220p", "1n"], load_range = 1}`).
+These rows must hold at every corner on the extracted core:
+
+| rows | figure | limit | points |
+|---|---|---|---|
+| range0_phase_margin, range0_gain_margin | loop.pm_deg, loop.gm_db | >= 55 deg, >= 10 dB | 2, 5, 7, 10, 100 and 220 pF in range 0, VIN 0.6 and 0.9 V |
+| range1_phase_margin, range1_gain_margin | loop.pm_deg, loop.gm_db | >= 55 deg, >= 10 dB | 220 pF and 1 nF in range 1, VIN 0.6 and 0.9 V |
+| range0_ring, range1_ring | ring.ring_mv | <= 0.01 mV | 2, 5 and 7 pF in range 0, 1 nF in range 1, VIN 0.6 and 0.9 V |
+| range0_settle, range1_settle | settle.settle_us | <= 40 us | both ends of each range |
+| range0_small_step, range1_small_step | small_step.overshoot_pct | <= 10 % | both ends of each range |
+| range1_power | power.power_uw | <= 20 uW, tt | 1 nF in range 1 |
+
+The ring bench backs the gain margin at the light loads, because no margin of L can show an
+amplifier that is unstable with its loop broken. The present drawing is such a case: at 2 pF
+the loop gain has a resonance near 4.6 MHz whose phase turns counter-clockwise, the mark of a
+right-half-plane pole pair, so L never crosses the negative real axis and the gain margin reads
+54-62 dB while a 10 mV step leaves 38-42 mV of ringing (`signoff sim signoff/alcub.toml loop
+ring --corner tt` at commit b6fc843, extracted core, other blocks schematic). The small-step
+bench's 0.2 us time step damps the same oscillation, so it reads no overshoot at 2 pF.
+
+The rows not met yet stand in signoff/pending with their figures: the light-load oscillation
+of the drawn core, the 1 nF phase margin and overshoot of range 1, which has no devices of its
+own yet, and the small-step overshoot at 220 pF at ss_cold_bcs. Over the four corners the
+load-range rows add about 1,500 s of ngspice time (one bench at a time at each corner, from
+the run logs), 900 s of it in the 32 ring runs.
+
 ## Model
 
 alcub/model.py describes the buffer by its equations. The settling part integrates four nodes
 (TB, v2, the stage-3 mirror node and OUT): the input pair as I_tail tanh(Gm1 vd / I_tail), the
 stage devices M6, M8-M11 by the weak-inversion law I (exp(gm v / I) - 1), the v2 clamp and the
-slew enhancer, with CC1, CC2, the loads on TB and OUT and the 100 pF, and takes the time to stay
-inside 1% of the 0.3 V step in each direction. The offset part runs the sign-only search on the
-DAC's per-bit weights with the half cell, the detector's error and the loop's finite gain, and
-gives the worst residual over initial offsets across the trim range. The noise part adds the
-stages' thermal noise and the pair's and loads' flicker noise at 10 kHz, and estimates the
-detector's decision noise during phase B from `.noise`, because ngspice has no periodic noise
-analysis.
+slew enhancer, with CC1, CC2, the loads on TB and OUT and the load capacitance, and takes the
+time to stay inside 1% of the 0.3 V step in each direction. The offset part runs the sign-only
+search on the DAC's per-bit weights with the half cell, the detector's error and the loop's
+finite gain, and gives the worst residual over initial offsets across the trim range. The
+noise part adds the stages' thermal noise and the pair's and loads' flicker noise at 10 kHz,
+and estimates the detector's decision noise during phase B from `.noise`, because ngspice has
+no periodic noise analysis.
 
 Every parameter comes from block simulations at the corner, made by the bench that uses it
-(benches/model/): operating points for every gm, gds and current, an AC run for CC1, CC2 and
-the node loads, a DAC run for each bit's weight, and `.noise` runs. The drawn OTA is its
-extraction. The `model` bench (`python3 -m alcub.model_bench`) also simulates the buffer's own
-0.3 V step both ways on transistors and prints the model's error against it (the larger of the
-two directions), the model's settling time, worst residual offset and noise. The `yield` bench
-(`python3 -m alcub.yield_bench`) takes the untrimmed offset spread and the DAC's spread from 16
-seeded mismatch runs, draws 1000 fixed-seed samples of the calibration, and prints the share
-within 0.8 mV and within 0.4 mV. Its tt run leaves the residual histogram and one code walk
-for the datasheet. The model's DC gain leaves out M11's gate leakage on TB, so it reads above
+(benches/model/): operating points for every gm, gds and current, an AC run for CC1, CC2, the
+output load and the node loads, a DAC run for each bit's weight, and `.noise` runs. The drawn
+OTA is its extraction. The `model` bench (`python3 -m alcub.model_bench`) also simulates the
+buffer's own 0.3 V step both ways on transistors and prints the model's error against it (the
+larger of the two directions), the model's settling time, worst residual offset and noise.
+It does the settling part twice, at 100 pF in range 0 (`settle_err_pct`, the binding row) and
+at 1 nF in range 1 (`range1_settle_err_pct`, reported). Each time the operating points, the
+load run and the transistor step are simulated with that load and RANGE level, which the
+bench sets in a copy of benches/fixture.inc. The `yield` bench (`python3 -m alcub.yield_bench`)
+takes the untrimmed offset spread and the DAC's spread from 16 seeded mismatch runs, draws
+1000 fixed-seed samples of the calibration, and prints the share within 0.8 mV and within
+0.4 mV. Its tt run leaves the residual histogram and one code walk for the datasheet. The model's DC gain leaves out M11's gate leakage on TB, so it reads above
 the loop bench's and is used only for the offset's 1/A term.
 
 ## Results
@@ -279,12 +317,20 @@ doc/datasheet.rst and its plots from the last `signoff run` in build/signoff.
 The project needs `signoff`, the project's tested sign-off command, installed on the
 machine. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. signoff/pending
 lists every row and part of the specification that is not met or not built, with its reason,
-and `make check` prints it; it is empty now.
+and `make check` prints it. It now holds the load-range rows that are not met yet.
 
 The benches are plain ngspice decks in benches/, and most of them include benches/fixture.inc
-(supply, reference current, 100 pF load, calibration off, trim code). The settling and offset
-figures come from `alcub/measure.py`, which runs as the benches' post step and is tested in
+(supply, reference current, the load `cload` of 100 pF, RANGE from `load_range` at 0,
+calibration off, trim code). The settling, offset and loop-margin figures come from
+`alcub/measure.py`, which runs as the benches' post step and is tested in
 tests/test_measure.py.
+
+The loop bench writes the complex loop gain L to loop.dat. The phase margin is the smallest
+over every 0 dB crossing of |L|, and the gain margin the smallest over every frequency where
+Im L changes sign with Re L negative. Between the rows of the sweep 1/L is interpolated
+linearly, so a resonance narrower than the grid keeps its peak. Where L never crosses the
+negative real axis up to 100 MHz, the gain margin is -|L| at 100 MHz, a lower bound, and the
+run's log says so.
 
 | bench | what it runs | figures |
 |---|---|---|
@@ -292,7 +338,8 @@ tests/test_measure.py.
 | settle | buffer mode at code 100000, both step directions | settle_us, settle_rise_us, settle_fall_us |
 | small_step | 10 mV steps up and down about 0.6 and 0.9 V | overshoot_pct |
 | step_sweep | 30, 100 and 200 mV steps up from 0.6 V and down from 0.9 V | overshoot_pct |
-| loop | loop broken at the OTA's inverting input, `.ac` at {vin} | gain_db, pm_deg, ugf_khz, gm_db, vds_in_mv |
+| loop | loop broken at the OTA's inverting input, `.ac` at {vin} with 200 points a decade to 100 MHz, margins from the complex loop gain by `alcub.measure loop` | gain_db, ugf_khz, vds_in_mv, pm_deg, gm_db |
+| ring | 10 mV step of VIN up from {vin} in buffer mode with a 5 ns time step, VOUT's peak-to-peak 20-40 us after it | ring_mv |
 | bias | node voltages and replica currents of the bias in buffer mode at {vin} | headroom_mv, bias_err_pct |
 | power | buffer mode after calibration, transient average | power_uw |
 | trim | unity gain on VCM at codes 0, 32 and 63 | range_mv, step_mv |
@@ -300,7 +347,7 @@ tests/test_measure.py.
 | det | detector alone, ramps of +/-0.2 mV of offset over phase B | sign_ok |
 | rules | layout/rules.py on build/gds/alcub_ota.gds | lu_b_violations, wide_space_violations |
 | ota_loop | drawn core alone, loop broken at INN (signoff/alcub_ota.toml) | pm_deg, gain_db, ugf_khz |
-| model | block runs for the model's parameters and one transistor step each way (command) | settle_err_pct, settle_us, offset_mv, vn_nv |
+| model | block runs for the model's parameters and one transistor step each way, at 100 pF in range 0 and 1 nF in range 1 (command) | settle_err_pct, range1_settle_err_pct, settle_us, offset_mv, vn_nv |
 | yield | seeded mismatch block runs, then 1000 model samples of the calibration (command) | within_pct, within_04_pct |
 | logic | Icarus testbench of alcub_cal and its reset test (command, no corners) | failures, unknown_outputs |
 | flow | flow/run.sh, the stock OpenROAD flow on alcub_cal (command, no corners) | violations, setup_slack_ns, hold_slack_ns |
