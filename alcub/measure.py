@@ -327,6 +327,10 @@ def top_figures(table):
 
 # ---- loop margins
 
+# a right-half-plane pole pair turns the phase up by about 180 deg over its peak
+RISING_PEAK_DEG = 90.0
+
+
 def loop_gain(table):
     """Frequency and complex loop gain L from the loop bench's columns."""
     frequency = column(table, "frequency")
@@ -393,6 +397,28 @@ def phase_crossings(frequency, gain):
     return found
 
 
+def rising_resonances(frequency, gain):
+    """(frequency, phase rise in deg) at each peak of |L| where the phase rises by more than
+    RISING_PEAK_DEG over the octave centred on it.
+
+    A pole pair of the left half plane turns the phase down through its peak, one of the right
+    half plane turns it up. The second is an inner loop that oscillates with the outer loop
+    broken, and its Nyquist curve then need not cross the negative real axis at all.
+    """
+    level = np.abs(gain)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    found = []
+    for index in range(1, len(frequency) - 1):
+        if not level[index - 1] < level[index] >= level[index + 1]:
+            continue
+        low = np.searchsorted(frequency, frequency[index] / math.sqrt(2))
+        high = np.searchsorted(frequency, frequency[index] * math.sqrt(2), side="right") - 1
+        rise = phase[high] - phase[low]
+        if rise > RISING_PEAK_DEG:
+            found.append((float(frequency[index]), float(rise)))
+    return found
+
+
 def loop_figures(table):
     """pm_deg, the least phase margin over the 0 dB crossings, and gm_db, the least gain margin.
 
@@ -401,6 +427,17 @@ def loop_figures(table):
     as |L| keeps falling beyond the sweep, and a note says so.
     """
     frequency, gain = loop_gain(table)
+
+    # a buffer's loop starts positive and above 0 dB, else it is inverted or open
+    if gain[0].real <= 0 or abs(gain[0]) <= 1:
+        raise MeasureError(f"loop gain {gain[0].real:.4g}{gain[0].imag:+.4g}j at "
+                           f"{frequency[0]:.4g} Hz: the loop is inverted or open")
+    rising = rising_resonances(frequency, gain)
+    if rising:
+        where, rise = rising[0]
+        raise MeasureError(f"the phase rises by {rise:.1f} deg through the peak of |L| at "
+                           f"{where:.4g} Hz: an inner loop is unstable, so no margin holds")
+
     unity = unity_crossings(frequency, gain)
     if not unity:
         raise MeasureError("|L| never crosses 0 dB over the sweep")

@@ -19,18 +19,20 @@ xm7c v2 VBNC sink2 VSS sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58
 * feed-forward
 * Short fingers because the gate-drain tunnelling of M11, times the gain from v1 to OUT,
 * loads v1. With 8u/1u fingers it held the DC gain near 88 dB at ff_hot.
-xm11 OUT TB VDD VDD sg13_lv_pmos w=4u l=0.5u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=16    $ Gmf = Gm3, 2.2 uA at the load Vsg
+xm11 OUT TB VDD VDD sg13_lv_pmos w=4u l=0.5u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=20    $ Gmf = Gm3, 2.75 uA at the load Vsg
 
 * stage 3
-* The output stage runs at twice the sizing.py current. At the sized current a 10 mV
-* rising step cut M8 off, and the mirror's late return overshot 17-26% of the step.
+* The output stage runs at 2.5 times the sizing.py current. At the sized current a 10 mV
+* rising step cut M8 off, and the mirror's late return overshot 17-26% of the step. At twice
+* it, 220 pF at ss_cold_bcs still asked M10 for more than its rest current on a 10 mV step
+* and overshot 11.8%.
 xm8 mirror v2 VDD VDD sg13_lv_pmos w=3.9u l=1u ad=1.13p as=1.13p pd=8.38u ps=8.38u m=2   $ gm/ID 25 at 2 x I3/r
 * The mirror pole must stay well above the loop that CC1 closes around stage 3 at a light
 * load, near Gm3 / (2 pi CL), 3 MHz at 3 pF. With 2/2 um fingers and the drawing's 76 fF
 * of wiring it fell to about 4 MHz, and the core oscillated below 8 pF. 1/1 um fingers keep
 * the ratio and the density with a quarter of the gate.
 xm9 mirror mirror VSS VSS sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u m=2 $ gm/ID 25, a quarter of the old gate area
-xm10 OUT mirror VSS VSS sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u m=8  $ r = 4 by size, Gm3 about 55 uS
+xm10 OUT mirror VSS VSS sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u m=10 $ r = 5 by size, 2.75 uA at rest as M11
 
 * slew-rate enhancer
 * M12 copies M8 against two units. Only once M8 falls below 100 nA, a quarter of its rest

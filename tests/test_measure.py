@@ -651,10 +651,11 @@ def test_resonance_above_0_db_reads_the_wrapped_crossing(tmp_path):
 
 @pytest.mark.parametrize("first, second", [(80.0, 35.0), (35.0, 80.0)])
 def test_worst_of_two_unity_crossings(tmp_path, first, second):
-    # |L| rises through 0 dB at 10 Hz and falls through it at 100 kHz
+    # |L| falls through 0 dB at 3.2 Hz, rises at 3.2 kHz and falls again at 3.2 MHz, where the
+    # phase leaves the margins first, their mean and second
     x = np.log10(DENSE)
-    level = 40 - 10 * (x - 3) ** 2
-    phase = (first - 180) + (second - first) * (x - 1) / 4
+    level = 30 * np.cos(np.pi * (x + 1) / 3)
+    phase = np.interp(x, [-1, -0.5, 0.5, 6.5], [0, 0, first - 180, second - 180])
     figures, _ = run_loop(loop_file(tmp_path, DENSE, from_polar(DENSE, level, phase)))
     assert figures["pm_deg"] == pytest.approx(min(first, second), abs=0.01)
 
@@ -664,8 +665,9 @@ def test_worst_of_two_axis_crossings(tmp_path, first, second):
     # the phase dips to -190 deg about 10 kHz and crosses -180 deg twice
     x = np.log10(DENSE)
     width = 0.5 * math.sqrt(math.log(9 / 8))
-    phase = -100 - 90 * np.exp(-((x - 4) / 0.5) ** 2)
-    level = first + (second - first) * (x - (4 - width)) / (2 * width)
+    phase = np.interp(x, [-1, 1], [0, -100]) - 90 * np.exp(-((x - 4) / 0.5) ** 2)
+    line = lambda at: first + (second - first) * (at - (4 - width)) / (2 * width)
+    level = np.interp(x, [-1, 2, 3, 5, 8], [40, -5, line(3), line(5), line(5) - 20])
     figures, note = run_loop(loop_file(tmp_path, DENSE, from_polar(DENSE, level, phase)))
     assert note is None
     assert figures["gm_db"] == pytest.approx(-max(first, second), abs=0.01)
@@ -673,8 +675,51 @@ def test_worst_of_two_axis_crossings(tmp_path, first, second):
 
 def test_loop_that_never_reaches_0_db(tmp_path):
     gain = poles(DENSE, 0.5, 10.0)
-    with pytest.raises(measure.MeasureError, match="0 dB"):
+    with pytest.raises(measure.MeasureError, match="open"):
         run_loop(loop_file(tmp_path, DENSE, gain))
+
+
+def test_loop_with_its_sign_swapped(tmp_path):
+    gain = -poles(DENSE, 1000.0, 10.0)
+    with pytest.raises(measure.MeasureError, match="inverted"):
+        run_loop(loop_file(tmp_path, DENSE, gain))
+
+
+def right_half_plane_pair(frequency, centre, quality):
+    ratio = frequency / centre
+    return 1 / (1 - ratio ** 2 - 1j * ratio / quality)
+
+
+@pytest.mark.parametrize("quality", [5.0, 50.0])
+def test_inner_loop_with_right_half_plane_poles(tmp_path, quality):
+    # the mirror image of resonant_loop's pair: same |L|, the phase turns up through the peak
+    gain = poles(DENSE, 2e4, 1.0) * right_half_plane_pair(DENSE, 4.2e6, quality)
+    with pytest.raises(measure.MeasureError, match="inner loop is unstable"):
+        run_loop(loop_file(tmp_path, DENSE, gain))
+    # the left-half-plane pair of the same Q reads a margin
+    figures, _ = run_loop(loop_file(tmp_path, DENSE, poles(DENSE, 2e4, 1.0) * resonance(DENSE, 4.2e6, quality),
+                                    name="mirror.dat"))
+    assert figures["pm_deg"] == pytest.approx(90.0, abs=1.0)
+
+
+def test_drawn_core_that_oscillates_at_3_pf():
+    # the loop bench's sweep of the first drawn core at 3 pF, tt, which rang at 36 mV p-p
+    with pytest.raises(measure.MeasureError, match="inner loop is unstable"):
+        run_loop(CASES / "loop_drawn_core_3pf.dat")
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.2, 0.45, 0.7, 0.95])
+def test_sharp_resonance_on_a_coarser_grid(tmp_path, offset):
+    # Q = 50 pair at 4.2 MHz whose peak leaves 3.0 dB of gain margin, on 100 points a decade
+    # shifted by a share of a step so that the peak falls anywhere between two rows
+    frequency = 10 ** ((np.arange(0, 901) + offset) / 100 - 1)
+    gain_at_1_hz = 10 ** (-3.0 / 20) * 4.2e6 / 50
+    loop = lambda f: poles(f, gain_at_1_hz, 1.0) * resonance(f, 4.2e6, 50.0)
+    gain = loop(frequency)
+    margins, gains = fine_margins(loop)
+    assert len(gains) == 1 and gains[0] == pytest.approx(3.0, abs=0.05)
+    figures, _ = run_loop(loop_file(tmp_path, frequency, gain))
+    assert figures["gm_db"] == pytest.approx(3.0, abs=0.3)
 
 
 @pytest.mark.parametrize("case", ["absent.dat", "loop_garbled.dat"])
