@@ -308,3 +308,130 @@ Found sound by the same runs: every phase A and phase B of the six bits is whole
 with CAL, DET_EN and PHB low and the code frozen, a reset asserted in either phase of a search
 restarts it cleanly, and a release near an edge costs at most one more edge. The longer
 whole-circuit run simulates 5.7 ms in place of 4.7 ms.
+
+Review of the load ranges
+-------------------------
+
+The signed-off design was run at loads from 2 pF to 1 nF on its extracted core, and three faults
+of the part in use were found (D3, D4, D7). The change that answers them (the stage-3 mirror in
+1/1 um fingers with its node drawn short, and a static RANGE pin whose range 1 raises Gm3 for
+220 pF to 1 nF) was then reviewed from the specification and the change alone, with about 100
+schematic runs of the whole buffer at tt, ss_cold, ff_hot and ss_cold_bcs, with the drawing's
+wiring capacitance added and with its extraction, and with synthetic loops for the margin
+reader. Mismatch, calibration, noise and a new drawing were not part of it. R24 to R33 are its
+findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D3
+     - With 3, 5 or 7 pF on the output the drawn core oscillated near 3-4 MHz after a 10 mV
+       step (33/24/11 mV p-p at tt, 47/34/20 mV at ff_hot). The schematic rang below 0.1 uV,
+       and the drawing's 76 fF on the stage-3 mirror node alone made it oscillate.
+     - high
+     - M9 and M10 in 1/1 um fingers (a quarter of the gate), and the mirror node drawn as a
+       short local net (6.7 fF extracted). The ring at 3-10 pF is at most 0.1 uV at every
+       corner on the new drawing.
+     - Rows ``range0_ring`` (2, 5, 7 pF), ``range0_phase_margin`` and ``range0_gain_margin``
+       (2, 5, 7, 10, 100, 220 pF), every corner, extracted core. doc/failures.rst has the runs.
+   * - D4
+     - At 1 nF the phase margin was 45-46 deg.
+     - medium
+     - Range 1 (RANGE high) adds a stage-3 slice and a push-pull pull-up (R24, R28, R29).
+     - Rows ``range1_phase_margin``, ``range1_gain_margin``, ``range1_settle``,
+       ``range1_small_step``, ``range1_ring`` and ``range1_power``, extracted core.
+   * - D7
+     - The loop bench's gain margin missed a narrow resonance: at 20 points a decade its phase
+       test never fired, and it read 56-64 dB at 3-5 pF while the part oscillated.
+     - medium
+     - The loop bench sweeps 200 points a decade to 100 MHz and writes the complex loop gain.
+       ``alcub.measure loop`` takes the gain margin wherever Im L changes sign with Re L
+       negative, with 1/L interpolated between rows, and the phase margin at each 0 dB
+       crossing, the smallest of each. The denser sweep alone does not see D3 (R26).
+     - pytest cases of alcub/measure.py (one and two poles, a narrow resonance, both wraps,
+       both orders of two crossings, missing and garbled files).
+   * - R24
+     - Extra range-1 fingers switched at their sources leave their gates on TB and the mirror
+       node in range 0. At ff_hot, 100 pF, stage 3 at three times, the DC gain fell to
+       79.2 dB at VIN 0.75 V and 76.5 dB at 0.6 V (85.1-87.5 dB without them), because the
+       off M11 fingers still load TB with their gate tunnelling.
+     - high
+     - M11 is not scaled in range 1, and the range-1 slice has its own mirror node (mirror1)
+       and its gates behind a PMOS switch from v2, parked at VDD in range 0. TB and the
+       mirror node carry nothing of range 1.
+     - Row ``dc_gain`` (VIN 0.6 and 0.9 V, every corner, extracted core with range 1 drawn).
+   * - R25
+     - The same source-switched fingers left M10's extra gates on the mirror node: range 0 at
+       ss_cold_bcs, 2 pF read 9.3 dB of gain margin at VIN 0.75 V and 6.1 dB at 0.9 V.
+     - high
+     - As R24: the slice's mirror node is its own.
+     - Row ``range0_gain_margin`` at ss_cold_bcs and both input levels.
+   * - R26
+     - The complex-gain reader could not see D3. On the first drawn core at 3 pF the phase
+       turns up from -125 to +37 deg through a peak at 4.22 MHz (-6 dB): a right-half-plane
+       pole pair of the inner loops, which stay closed when INN is broken. L never crosses
+       the negative real axis, so the reader gave 87.6 deg and no gain margin while the part
+       rang at 36 mV.
+     - high
+     - The reader refuses a loop whose phase rises by more than 90 deg over the octave around
+       a peak of |L|, so the row gets no figure and fails. The ring bench backs the margins at
+       the light loads.
+     - pytest cases with a right-half-plane pair (Q 5 and 50) and the first drawn core's 3 pF
+       sweep (tests/cases/loop_drawn_core_3pf.dat), which must fail; row ``range0_ring``.
+   * - R27
+     - A gain margin interpolated on dB and phase reads a sharp resonance optimistically: a
+       Q 50 pair with 3.0 dB of margin read 3.3-10.3 dB at 100 points a decade.
+     - medium
+     - 1/L is interpolated between rows, which is linear in frequency near a pole pair.
+     - pytest case: the Q 50 pair on a grid shifted five ways reads 3.0 +/- 0.3 dB.
+   * - R28
+     - Stage 3 at three times in range 1 overshot 15.6% (tt) and 19.0% (ss_cold) on 10 mV steps
+       into 1 nF, because the step asks about 9-12.5 uA of pull-up against 6.6 uA at rest, and
+       stage 3 pulls up only by letting M10 go.
+     - medium
+     - Range 1's slice is twice the old stage 3, and a pull-up (M15e, M14e) carries a fixed
+       0.9 uA less a copy of M8, so it rises as the slice lets go. 17.96-18.64 uW at tt.
+     - Rows ``range1_small_step`` and ``range1_power``.
+   * - R29
+     - Range-1 DC gain at ff_hot fell below 80 dB with M11 scaled (79.3 dB at VIN 0.75 V,
+       76.6 dB at 0.6 V), and no row judged it.
+     - medium
+     - M11 is not scaled (R24). The DC gain in range 1 at 1 nF is read by the row below.
+     - Row ``range1_dc_gain`` (VIN 0.6 and 0.9 V, every corner).
+   * - R30
+     - The plan's figures were taken at VIN 0.75 V and three corners. The DC gain is worst at
+       VIN 0.6 V and the gain margin at 0.9 V and ss_cold_bcs.
+     - medium
+     - Every margin and ring row runs at VIN 0.6 and 0.9 V and at all four corners.
+     - The range rows of signoff/alcub.toml.
+   * - R31
+     - The mirror node's wiring is a hard limit: 13.6 / 9.9 / 3.4 dB of gain margin at 25 /
+       50 / 76 fF (ss_cold_bcs, 2 pF, VIN 0.9 V).
+     - medium
+     - The mirror node is drawn as a short local net (6.7 fF), and range 1 adds nothing to it.
+     - Row ``range0_gain_margin`` at ss_cold_bcs, extracted core.
+   * - R32
+     - The plan read its DC gain at 1 Hz (101.4 dB against 106.2 dB from 0.1 Hz).
+     - low
+     - The loop bench reads the DC gain at 0.1 Hz.
+     - Row ``dc_gain``.
+   * - R33
+     - The margin reader accepted a loop with its sign swapped (93.6 deg) and a loop that never
+       reaches 0 dB read a 152 dB gain margin.
+     - medium
+     - The reader fails unless Re L is positive and |L| above 1 at the sweep's start, and
+       unless |L| crosses 0 dB.
+     - pytest cases of a swapped sign and of a loop that starts below 0 dB.
+
+The review found these sound, from its own runs: wiring capacitors to ground stand in fairly
+for the extraction's couplings (17.57 against 17.46 dB at 3 pF, tt), the open pin (0.1 pF)
+keeps 17.5-19.5 dB of gain margin, range 0 at 220 pF keeps 68.7 deg at ss_cold_bcs, the
+switches drop at most 0.6 mV at rest and 6.7 mV during a 1 nF step, the off switches' leakage
+moves the offset by 23 uV at ff_hot, the ring at 1 nF dies out (0.1 uV at tt), and a 5 ns gear
+step damps a 4 MHz ring by only 0.3% a period, so the ring bench cannot hide an oscillation.

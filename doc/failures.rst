@@ -302,6 +302,84 @@ unit alone carries 8.3% more than its 50 nA at ff_hot, where the node sits near 
 that moves the clamp level by about 3 mV. Headroom is now 64 mV at worst (ff_hot) and the
 bias error 8.3% (ff_hot, the clamp unit).
 
+Light-load oscillation of the drawn core (layout)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 3-7 pF on the output the drawn core never settled after a 10 mV step and kept
+oscillating. We ran a ring deck (the whole circuit in buffer mode, a 10 mV step at 10 us,
+VOUT peak to peak from 30 to 50 us) with `signoff sim signoff/alcub.toml`, which simulates the
+extracted core. On the drawing of bab993b it read 35.8, 27.2 and 18.2 mV at 3, 5 and 7 pF and
+0.04 mV at 10 pF (tt). The schematic of the same commit read 0 mV at 3 pF (``--schematic``).
+
+The cause is the stage-3 mirror pole. It must stay well above the loop that CC1 closes around
+stage 3 at a light load, near Gm3 / (2 pi C_L), about 3 MHz at 3 pF. M9 and M10 had 2/2 um
+fingers, so the mirror node already carried a large gate, and the drawing added 76 fF of
+wiring to it, because the node ran on Metal2 tracks across two rows out to a Metal3 trunk of
+its own. The 76 fF alone, added to the mirror node of the schematic, gave 27.2 mV at 3 pF (tt).
+
+The fix is in both places. In cells/alcub_ota.spice M9 and M10 are 1/1 um fingers (two and
+eight), which keeps the mirror ratio and the current density with a quarter of the gate on the
+node. In layout/alcub_ota.py the M9/M10 row sits right under the PMOS row that holds M8, M9's
+drain columns go up to the gate track, and the node's two tracks meet on a Metal3 spine of
+about 6 um across the tie strips instead of a trunk. Every row now ends flush with the trunks,
+which shortens the other nodes' tracks as well. The boost node keeps 0.63 fF of coupling to v2
+and less than 0.01 fF to the mirror node. Extracted wiring capacitance against the drawing of
+bab993b (`signoff run signoff/alcub_ota.toml`, and the old drawing extracted against its own
+schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - bab993b (fF)
+     - now (fF)
+   * - mirror
+     - 76.2
+     - 6.7
+   * - v2
+     - 142.2
+     - 84.1
+   * - OUT
+     - 116.4
+     - 72.1
+   * - TB
+     - 159.7
+     - 128.0
+   * - TA
+     - 75.5
+     - 28.9
+   * - boost
+     - 50.5
+     - 19.8
+   * - every net
+     - 1,143.5
+     - 877.5
+
+The area by LVS went from 25,228 to 24,527 um2. The ring deck on the new extracted core reads
+at most 0.0001 mV at 3, 5, 7 and 10 pF at tt, ff_hot, ss_cold and ss_cold_bcs. The new fingers
+alone, drawn in the old placement with 71.7 fF of wiring on the node, already read at most
+0.0002 mV at tt, ff_hot and ss_cold_bcs, and the schematic with the new fingers and 76 fF added
+read 0.0001 mV at 3 pF (tt). So the circuit change alone removes the oscillation, and the short
+node takes 65 fF off the node on top of it.
+
+At 100 pF the extracted core changed little (`signoff sim signoff/alcub.toml loop settle
+small_step --corner tt,ff_hot`). The phase margin went from 81.2-82.1 to 81.0-81.8 deg, the
+DC gain from 88.8-105.3 to 88.6-104.7 dB (the shorter M10 has less output resistance), the
+0.3 V step settles in 6.12-6.25 us instead of 6.16-6.26 us, and the 10 mV steps overshoot at
+most 0.002% as before. The loop bench's gain margin rose from 14.3-15.1 to 17.0-18.5 dB. The
+drawn core's own row, ota_phase_margin, reads 81.1-82.2 deg.
+
+Small steps into 220 pF at ss_cold_bcs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the output stage at twice the sized current (M11 16 fingers, M10 8), 10 mV rising steps
+into 220 pF in range 0 overshot 11.8% at ss_cold_bcs (4.9% at ss_cold, 2.5% at tt, 3.4% at
+ff_hot; small_step bench, schematic). The bcs CC1 lifts f_u near 200 kHz there, so the step
+asks C dV 2 pi f_u, about 2.8 uA, of a stage that pulls up only by letting M10 go. At
+2.5 times the current (M11 20 fingers, M10 10, r = 5, M8 unchanged) the same case reads 7.0%,
+and at three times 2.0%. We kept 2.5 times, which costs 0.64 uW in range 0 (9.11 uW at tt)
+and 1.4 dB of DC gain at ff_hot, VIN 0.6 V (83.4 dB), and leaves range 1 at 18.64 uW at tt.
+
 Range 1 with stage 3 scaled in proportion
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -574,69 +652,15 @@ with 50 ns logic edges, and with the supply moved by 0.1-0.5 mV in five runs. On
 (``signoff run signoff/alcub.toml``), so the deck keeps its 1 us largest step, and a repeat
 would show in the offset_trimmed row as a run with no value.
 
-Light-load oscillation of the drawn core (layout)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Margin reader blind to an unstable inner loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With 3-7 pF on the output the drawn core never settled after a 10 mV step and kept
-oscillating. We ran a ring deck (the whole circuit in buffer mode, a 10 mV step at 10 us,
-VOUT peak to peak from 30 to 50 us) with `signoff sim signoff/alcub.toml`, which simulates the
-extracted core. On the drawing of bab993b it read 35.8, 27.2 and 18.2 mV at 3, 5 and 7 pF and
-0.04 mV at 10 pF (tt). The schematic of the same commit read 0 mV at 3 pF (``--schematic``).
-
-The cause is the stage-3 mirror pole. It must stay well above the loop that CC1 closes around
-stage 3 at a light load, near Gm3 / (2 pi C_L), about 3 MHz at 3 pF. M9 and M10 had 2/2 um
-fingers, so the mirror node already carried a large gate, and the drawing added 76 fF of
-wiring to it, because the node ran on Metal2 tracks across two rows out to a Metal3 trunk of
-its own. The 76 fF alone, added to the mirror node of the schematic, gave 27.2 mV at 3 pF (tt).
-
-The fix is in both places. In cells/alcub_ota.spice M9 and M10 are 1/1 um fingers (two and
-eight), which keeps the mirror ratio and the current density with a quarter of the gate on the
-node. In layout/alcub_ota.py the M9/M10 row sits right under the PMOS row that holds M8, M9's
-drain columns go up to the gate track, and the node's two tracks meet on a Metal3 spine of
-about 6 um across the tie strips instead of a trunk. Every row now ends flush with the trunks,
-which shortens the other nodes' tracks as well. The boost node keeps 0.63 fF of coupling to v2
-and less than 0.01 fF to the mirror node. Extracted wiring capacitance against the drawing of
-bab993b (`signoff run signoff/alcub_ota.toml`, and the old drawing extracted against its own
-schematic):
-
-.. list-table::
-   :header-rows: 1
-
-   * - node
-     - bab993b (fF)
-     - now (fF)
-   * - mirror
-     - 76.2
-     - 6.7
-   * - v2
-     - 142.2
-     - 84.1
-   * - OUT
-     - 116.4
-     - 72.1
-   * - TB
-     - 159.7
-     - 128.0
-   * - TA
-     - 75.5
-     - 28.9
-   * - boost
-     - 50.5
-     - 19.8
-   * - every net
-     - 1,143.5
-     - 877.5
-
-The area by LVS went from 25,228 to 24,527 um2. The ring deck on the new extracted core reads
-at most 0.0001 mV at 3, 5, 7 and 10 pF at tt, ff_hot, ss_cold and ss_cold_bcs. The new fingers
-alone, drawn in the old placement with 71.7 fF of wiring on the node, already read at most
-0.0002 mV at tt, ff_hot and ss_cold_bcs, and the schematic with the new fingers and 76 fF added
-read 0.0001 mV at 3 pF (tt). So the circuit change alone removes the oscillation, and the short
-node takes 65 fF off the node on top of it.
-
-At 100 pF the extracted core changed little (`signoff sim signoff/alcub.toml loop settle
-small_step --corner tt,ff_hot`). The phase margin went from 81.2-82.1 to 81.0-81.8 deg, the
-DC gain from 88.8-105.3 to 88.6-104.7 dB (the shorter M10 has less output resistance), the
-0.3 V step settles in 6.12-6.25 us instead of 6.16-6.26 us, and the 10 mV steps overshoot at
-most 0.002% as before. The loop bench's gain margin rose from 14.3-15.1 to 17.0-18.5 dB. The
-drawn core's own row, ota_phase_margin, reads 81.1-82.2 deg.
+The first margin reader took the gain margin wherever Im L changes sign with Re L negative.
+On the first drawn core at 3 pF (tt) it read 87.6 deg and found no such crossing at 200 points
+a decade, while the part rang at 36 mV p-p. Through the peak of |L| at 4.22 MHz (-6 dB) the
+phase turned up by 161 deg, the mark of a right-half-plane pole pair: the loops that CC1 and
+the feed-forward device close around stage 3 stay closed when INN is broken, so the loop gain
+of an oscillating part can look stable. The reader now fails on a phase that rises by more
+than 90 deg over the octave around a peak of |L|, and on a loop that starts inverted or below
+0 dB. That sweep is kept as a test case that must fail, and the ring rows back the margins at
+the light loads.
