@@ -424,7 +424,8 @@ stage 3 at four times and 19 units of fixed current, every small step at 1 nF ov
 than 0.001% at the four corners and the phase margin was 77.3-80.1 deg (tt, ff_hot,
 ss_cold_bcs), but the power was 21.5 uW at tt. The pull-up doubles the stage's small-signal
 gm, so the slice went down to twice the old stage 3 with M14e at 12 times M15e. That is the
-design in the netlist, at 17.96 uW in range 1 (power bench, tt).
+design in the netlist. It drew 17.96 uW in range 1 (power bench, tt) with the output stage
+at twice the sized current, and 18.64 uW once it went to 2.5 times.
 
 Large rising steps in range 1
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
