@@ -46,7 +46,7 @@ test: all
 
 # each block's shortest bench and the top bench at the corner crossings, outside CI
 CROSSING_CORNERS := ss_cold_high,ff_hot_low,ss_cold_bcs,ff_hot_wcs
-CROSSING_BENCHES := loop settle small_step step_sweep trim det power bias top
+CROSSING_BENCHES := loop ring settle small_step step_sweep trim det power bias top
 crossings: all
 	@status=0; signoff sim crossings/alcub_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 		--samples 0 -j 2 --out build/crossings > build/crossings.log 2>&1 || status=1; \
