@@ -33,6 +33,21 @@ SIZES = {
     "ma": (1.0, 1.0, 1),
     "mref": (8.0, 0.5, 3),
     "mcs": (1.0, 48.0, 1),
+    "invn": (0.5, 0.13, 1),
+    "invp": (1.0, 0.13, 1),
+    "sw8": (2.0, 0.5, 1),
+    "park8": (0.5, 0.5, 1),
+    "m8e": (3.9, 1.0, 4),
+    "m9e": (1.0, 1.0, 4),
+    "m10e": (1.0, 1.0, 16),
+    "park1": (0.5, 0.5, 1),
+    "m12e": (3.9, 1.0, 2),
+    "m13e": (1.5, 24.0, 7),
+    "m13ec": (1.0, 1.0, 18),
+    "sw13": (4.0, 0.5, 1),
+    "m15e": (1.0, 0.5, 1),
+    "m14e": (1.0, 0.5, 12),
+    "parkpu": (0.5, 0.5, 1),
 }
 CAPS = {"c1": 58.0, "c2": 11.5}  # cmim side (um)
 
@@ -55,6 +70,21 @@ NETS = {
     "ma": ("replica", "replica", "VDD"),
     "mref": ("clamp", "clamp", "replica"),
     "mcs": ("clamp", "VBN", "VSS"),
+    "invn": ("range_bar", "RANGE", "VSS"),
+    "invp": ("range_bar", "RANGE", "VDD"),
+    "sw8": ("g8", "range_bar", "v2"),   # v2 on the outer column, nearest the trunks
+    "park8": ("g8", "RANGE", "VDD"),
+    "m8e": ("mirror1", "g8", "VDD"),
+    "m9e": ("mirror1", "mirror1", "VSS"),
+    "m10e": ("OUT", "mirror1", "VSS"),
+    "park1": ("mirror1", "range_bar", "VSS"),
+    "m12e": ("pu", "g8", "VDD"),
+    "m13e": ("puc", "VBN", "pus"),
+    "m13ec": ("pu", "VBNC", "puc"),
+    "sw13": ("pus", "RANGE", "VSS"),
+    "m15e": ("pu", "pu", "VDD"),
+    "m14e": ("OUT", "pu", "VDD"),
+    "parkpu": ("pu", "RANGE", "VDD"),
 }
 
 PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "TA", "TB", "VBN", "VBNC", "VBP", "VBPC", "RANGE"]
@@ -80,7 +110,7 @@ def layer(number, datatype=0):
 
 
 ACTIV, GATPOLY, METAL1, METAL2, METAL3 = layer(1), layer(5), layer(8), layer(10), layer(30)
-METAL5, TOPMETAL1, NWELL = layer(67), layer(126), layer(31)
+METAL4, METAL5, TOPMETAL1, NWELL = layer(50), layer(67), layer(126), layer(31)
 
 
 def snap(value):
@@ -132,12 +162,15 @@ def on_track(net, x, y):
 
 # device groups
 
-def standard(device, kind):
+def standard(device, kind, up=None):
     finger_w, length, fingers = SIZES[device]
     drain, gate, source = NETS[device]
     columns = [source if i % 2 == 0 else drain for i in range(fingers + 1)]
-    return dict(kind=kind, finger_w=finger_w, length=length,
-                columns=columns, gates=[gate] * fingers)
+    group = dict(kind=kind, finger_w=finger_w, length=length,
+                 columns=columns, gates=[gate] * fingers)
+    if up is not None:
+        group["up"] = set(up)
+    return group
 
 
 def pair():
@@ -176,17 +209,30 @@ def diode_nets(group):
     return set(group["gates"]) if group["length"] >= 0.6 else set()
 
 
-def draw_row(y, groups):
-    """Place one row of groups from y upwards, flush with the trunk side; return the row's top."""
-    sd_nets = ordered(n for g in groups for n in g["columns"] if n not in diode_nets(g))
-    gate_nets = ordered(n for g in groups for n in g["gates"])
+def up_nets(group):
+    return group.get("up", diode_nets(group))
+
+
+def outer_last(nets, outer):
+    return [n for n in nets if n not in outer] + [n for n in nets if n in outer]
+
+
+def draw_row(y, groups, x_left=None, record=None, outer=(), extra_sd=(), tracks_out=None):
+    """Place one row of groups from y upwards, flush with the trunk side or from x_left;
+    return the row's top."""
+    record = record or on_track
+    sd_nets = ordered([n for g in groups for n in g["columns"] if n not in up_nets(g)] + list(extra_sd))
+    gate_nets = ordered(n for g in groups for n in g["gates"] + sorted(up_nets(g) - set(g["gates"])))
+    sd_nets, gate_nets = outer_last(sd_nets, outer), outer_last(gate_nets, outer)
     tallest = max(g["finger_w"] for g in groups)
     y_activ = y + 0.15 + 0.8 + (len(sd_nets) - 1) * TRACK_PITCH
     sd_track = {net: y_activ - 0.8 - k * TRACK_PITCH for k, net in enumerate(sd_nets)}
     gate_track = {net: y_activ + tallest + 1.0 + k * TRACK_PITCH
                   for k, net in enumerate(gate_nets)}
+    if tracks_out is not None:
+        tracks_out.update(sd=sd_track, gate=gate_track)
 
-    x = width - row_length(groups)
+    x = width - row_length(groups) if x_left is None else x_left
     for group in groups:
         pitch = group["length"] + 0.38
         fingers = len(group["gates"])
@@ -194,25 +240,38 @@ def draw_row(y, groups):
         place(pcell(group["kind"], w=um(finger_w * fingers), l=um(group["length"]), ng=fingers),
               x, y_activ)
 
+        # Short gates get their contact higher, clear of the column metal (M1.b).
+        lift = 0.1 if group["length"] < 0.3 else 0.0
+        yp = y_activ + finger_w + 0.23 + lift
+        gate_x = [x + 0.34 + group["length"] / 2 + j * pitch for j in range(fingers)]
+
         for i, net in enumerate(group["columns"]):
             xc = x + 0.15 + i * pitch
-            if net in diode_nets(group):
+            if net in up_nets(group):
                 yt = gate_track[net]
                 rect(METAL1, xc - 0.08, y_activ + finger_w - 0.1, xc + 0.08, yt + 0.105)
+                if net in group["gates"] and group["length"] < 0.6:
+                    # short diode: join the column to its gate on Metal1, no via of its own
+                    xg = min((gate_x[j] for j in range(fingers) if group["gates"][j] == net),
+                             key=lambda g: abs(g - xc))
+                    rect(METAL1, min(xc, xg) - 0.08, yt - 0.105, max(xc, xg) + 0.08, yt + 0.105)
+                    continue
             else:
                 yt = sd_track[net]
                 rect(METAL1, xc - 0.08, yt - 0.105, xc + 0.08, y_activ + 0.1)
             via(xc, yt, "Metal1", "Metal2")
-            on_track(net, xc, yt)
+            record(net, xc, yt)
 
         for j, net in enumerate(group["gates"]):
-            xg = x + 0.34 + group["length"] / 2 + j * pitch
-            yp = y_activ + finger_w + 0.23
+            xg = gate_x[j]
             yt = gate_track[net]
+            if lift:
+                rect(GATPOLY, xg - group["length"] / 2, y_activ + finger_w + 0.1,
+                     xg + group["length"] / 2, yp)
             via(xg, yp, "GatPoly", "Metal1")
             rect(METAL1, xg - 0.08, yp - 0.08, xg + 0.08, yt + 0.105)
             via(xg, yt, "Metal1", "Metal2")
-            on_track(net, xg, yt)
+            record(net, xg, yt)
 
         x += fingers * pitch + 0.3 + group.get("gap", GROUP_GAP)
 
@@ -299,14 +358,15 @@ def row_length(groups):
 strips = []  # (net, y bottom, y top) of each tie strip's Metal1
 
 
-def tie_strip(kind, y, length):
+def tie_strip(kind, y, length, x=0.0, into=None):
     """A ptap1 or ntap1 strip under the rows, its Metal1 run out to the supply trunk."""
+    into = strips if into is None else into
     if kind == "ptap1":
-        place(pcell("ptap1", w=um(length), l="0.78u"), 0.0, y)
-        strips.append(("VSS", y + 0.09, y + 0.69))
+        place(pcell("ptap1", w=um(length), l="0.78u"), x, y)
+        into.append(("VSS", y + 0.09, y + 0.69))
         return y + 0.78
-    place(pcell("ntap1", w=um(length), l="1u"), 0.0, y)
-    strips.append(("VDD", y + 0.03, y + 0.97))
+    place(pcell("ntap1", w=um(length), l="1u"), x, y)
+    into.append(("VDD", y + 0.03, y + 0.97))
     return y + 1.0
 
 
@@ -366,17 +426,28 @@ for (y_track, net), xs in tracks.items():
     via(trunk_x[net], y_track, "Metal2", "Metal3")
     trunk_points.setdefault(net, []).append(y_track)
 
-# local spines, placed where the tracks overlap or else midway between them
-for net in LOCAL:
-    spans = {y_track: xs for (y_track, name), xs in tracks.items() if name == net}
-    low = max(min(xs) for xs in spans.values())
-    high = min(max(xs) for xs in spans.values())
-    x_spine = snap((low + high) / 2)
+
+def local_net(net, track_points, x_spine=None):
+    """Join a local net's tracks on a short Metal3 spine, placed where the tracks overlap,
+    else midway between them, unless x_spine is given. A net on one track needs none."""
+    spans = {y_track: xs for (y_track, name), xs in track_points.items() if name == net}
+    if len(spans) == 1 and x_spine is None:
+        (y_track, xs), = spans.items()
+        rect(METAL2, min(xs) - 0.3, y_track - TRACK / 2, max(xs) + 0.3, y_track + TRACK / 2)
+        return
+    if x_spine is None:
+        low = max(min(xs) for xs in spans.values())
+        high = min(max(xs) for xs in spans.values())
+        x_spine = snap((low + high) / 2)
     for y_track, xs in spans.items():
         rect(METAL2, min(xs + [x_spine]) - 0.3, y_track - TRACK / 2,
              max(xs + [x_spine]) + 0.3, y_track + TRACK / 2)
         via(x_spine, y_track, "Metal2", "Metal3")
     rect(METAL3, x_spine - TRACK / 2, min(spans) - 0.15, x_spine + TRACK / 2, max(spans) + 0.15)
+
+
+for net in LOCAL:
+    local_net(net, tracks)
 
 for net, y_bottom, y_top in strips:
     rect(METAL1, width - 0.5, y_bottom, trunk_x[net] + 0.3, y_top)
@@ -409,6 +480,145 @@ bottom_plate_strap("OUT", c1_y + 10.0)
 top_plate_strap("TB", c1_y + c1 / 2, x_cap + 0.6 + 0.56)
 bottom_plate_strap("v2", c2_y + 1.5)
 top_plate_strap("TB", c2_y + c2 - 3.0, x_cap + 0.6 + 0.56)
+
+# range 1 slice
+# The slice stands on its own above CC2, right of the trunks, where the bounding box was
+# empty. Its nets stay inside it, so nothing of range 1 runs beside v2, TB, the mirror node
+# or boost. Each link to a trunk climbs to Metal4 at the slice's left edge, because Metal2
+# there is taken by the rows' tracks.
+x_block = trunks_right + 1.0
+x_edge = x_block + 0.5       # Metal2-to-Metal4 vias of the links
+x_ground = x_block + 1.15    # VSS bus
+x_bar = x_block + 2.0        # range_bar spine, left of every device
+x_slice = x_block + 3.0
+slice_tracks = {}
+slice_strips = []
+SLICE_LOCAL = ["mirror1", "g8", "pu", "range_bar", "puc", "pus"]
+
+
+def on_slice_track(net, x, y):
+    slice_tracks.setdefault((snap(y), net), []).append(x)
+
+
+def link(net, y, bottom="Metal2"):
+    """From the slice's left edge to the net's trunk on Metal4."""
+    via(x_edge, y, bottom, "Metal4")
+    area_layers = [METAL3] if bottom == "Metal2" else [METAL2, METAL3]
+    for area_layer in area_layers:  # the stack's own pads are below the least area
+        rect(area_layer, x_edge - 0.6, y - 0.15, x_edge + 0.15, y + 0.15)
+    rect(METAL4, trunk_x[net] - 0.15, y - 0.15, x_edge + 0.15, y + 0.15)
+    via(trunk_x[net], y, "Metal3", "Metal4")
+    trunk_points.setdefault(net, []).append(y)
+
+
+slice_rows = [
+    [standard("invn", "nmos"), standard("park1", "nmos", up=["mirror1"]),
+     standard("m9e", "nmos"), standard("m10e", "nmos")],
+    [standard("sw8", "pmos", up=["g8"]), standard("invp", "pmos"), standard("park8", "pmos", up=["g8"]),
+     standard("m8e", "pmos"), standard("m12e", "pmos", up=["pu"]), standard("m15e", "pmos", up=["pu"]),
+     standard("m14e", "pmos"), standard("parkpu", "pmos", up=["pu"])],
+    [standard("m13ec", "nmos"), standard("sw13", "nmos")],
+]
+slice_end = x_slice + max(row_length(r) for r in slice_rows)
+strip_length = slice_end - x_block
+
+
+def slice_row(y, groups, **options):
+    return draw_row(y, groups, x_left=x_slice, record=on_slice_track, **options)
+
+
+# slice rows
+# mirror1 runs between the lower NMOS row and M8e, and pu between the PMOS row and M13ec
+# above it, each on the tracks that face the other row. M13e's gate takes VBN from the
+# lowest track, which keeps the VBN trunk short.
+y = tie_strip("ptap1", c2_y + c2 + 1.2, strip_length, x_block, slice_strips)
+mirror_row = {}
+y = slice_row(y + TIE_GAP, slice_rows[0], outer=["mirror1", "VBN"], extra_sd=["VBN"],
+              tracks_out=mirror_row)
+y = tie_strip("ptap1", y + TIE_GAP, strip_length, x_block, slice_strips)
+slice_well_bottom = y + 1.5
+y = tie_strip("ntap1", slice_well_bottom + 0.5, strip_length, x_block, slice_strips)
+y = slice_row(y + TIE_GAP, slice_rows[1], outer=["mirror1", "pu"])
+y = tie_strip("ntap1", y + TIE_GAP, strip_length, x_block, slice_strips)
+slice_well_top = y + 0.5
+rect(NWELL, x_block - 0.5, slice_well_bottom, slice_end + 0.5, slice_well_top)
+y = tie_strip("ptap1", slice_well_top + 1.5, strip_length, x_block, slice_strips)
+y_sink_row = y + TIE_GAP
+sink_row = {}
+y = slice_row(y_sink_row, slice_rows[2], outer=["pu"], tracks_out=sink_row)
+tie_strip("ptap1", y + TIE_GAP, strip_length, x_block, slice_strips)
+
+# M13e: long units upright beside the rows, drains up to puc, sources on a strap that a
+# Metal3 spine lifts to pus
+finger_w, length, count = SIZES["m13e"]
+unit = pcell("nmos", w=um(finger_w), l=um(length), ng=1)
+tie = pcell("ptap1", w="0.78u", l=um(length + 0.68))
+activ_top = length + 0.68
+y0 = y_sink_row - 0.3 - activ_top
+track = sink_row["sd"]
+x_start = slice_end + 3.0
+x_stop = x_start + count * (finger_w + UNIT_GAP) - UNIT_GAP
+for k in range(count):
+    top.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(
+        db.DTrans.R90, db.DVector(snap(x_start + k * (finger_w + UNIT_GAP) + finger_w), snap(y0)))))
+for x_tie in (x_start - 1.6, x_stop + 1.5):
+    place(tie, x_tie, y0)
+    rect(METAL1, x_tie + 0.31, y0 + activ_top - 0.5, x_tie + 0.47, track["VSS"] + 0.105)
+    via(x_tie + 0.39, track["VSS"], "Metal1", "Metal2")
+    on_slice_track("VSS", x_tie + 0.39, track["VSS"])
+
+x_mid = snap((x_start + x_stop) / 2)
+rect(METAL1, x_start, y0 + activ_top - 0.23, x_stop, y0 + activ_top - 0.07)
+rect(METAL1, x_mid - 0.08, y0 + activ_top - 0.23, x_mid + 0.08, track["puc"] + 0.105)
+via(x_mid, track["puc"], "Metal1", "Metal2")
+on_slice_track("puc", x_mid, track["puc"])
+
+rect(METAL1, x_start, y0 - 0.4, x_stop, y0 + 0.23)
+x_pus = snap(x_mid + finger_w + UNIT_GAP)
+via(x_pus, y0 - 0.1, "Metal1", "Metal3")
+rect(METAL2, x_pus - 0.15, y0 - 0.4, x_pus + 0.15, y0 + 0.2)
+rect(METAL3, x_pus - 0.15, y0 - 0.25, x_pus + 0.15, track["pus"] + 0.15)
+via(x_pus, track["pus"], "Metal2", "Metal3")
+on_slice_track("pus", x_pus, track["pus"])
+
+rect(GATPOLY, x_start - 0.18, y0 + 0.34, x_stop + 0.7, y0 + 0.34 + length)
+x_contact = x_stop + 0.53
+y_contact = y0 + 0.34 + 0.15
+y_vbn = mirror_row["sd"]["VBN"]
+via(x_contact, y_contact, "GatPoly", "Metal1")
+rect(METAL1, x_contact - 0.08, y_vbn - 0.105, x_contact + 0.08, y_contact + 0.08)
+via(x_contact, y_vbn, "Metal1", "Metal2")
+on_slice_track("VBN", x_contact, y_vbn)
+
+# slice wiring
+# Every VSS connection meets on one bus, linked at the lowest strip below the top of the
+# VSS trunk. Linked one by one, they stretched that trunk 30 um up beside boost.
+ground = []
+for (y_track, net), xs in slice_tracks.items():
+    if net in SLICE_LOCAL:
+        continue
+    if net == "VSS":
+        rect(METAL2, x_ground - 0.15, y_track - TRACK / 2, max(xs) + 0.3, y_track + TRACK / 2)
+        via(x_ground, y_track, "Metal2", "Metal3")
+        ground.append(y_track)
+        continue
+    rect(METAL2, x_edge - 0.15, y_track - TRACK / 2, max(xs) + 0.3, y_track + TRACK / 2)
+    link(net, y_track)
+for net in SLICE_LOCAL:
+    local_net(net, slice_tracks, x_bar if net == "range_bar" else None)
+for net, y_bottom, y_top in slice_strips:
+    y_strip = (y_bottom + y_top) / 2
+    if net == "VSS":
+        via(x_ground, y_strip, "Metal1", "Metal3")
+        rect(METAL2, x_ground - 0.3, y_strip - 0.15, x_ground + 0.45, y_strip + 0.15)
+        ground.append(y_strip)
+    else:
+        link(net, y_strip, "Metal1")
+rect(METAL3, x_ground - TRACK / 2, min(ground) - 0.15, x_ground + TRACK / 2, max(ground) + 0.15)
+via(x_ground, min(ground), "Metal3", "Metal4")
+rect(METAL4, trunk_x["VSS"] - 0.15, min(ground) - 0.15, x_ground + 0.15, min(ground) + 0.15)
+via(trunk_x["VSS"], min(ground), "Metal3", "Metal4")
+trunk_points["VSS"].append(min(ground))
 
 # trunks and port labels
 # A port that nothing inside uses still gets a labelled piece of trunk.
