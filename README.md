@@ -157,9 +157,32 @@ TB. Substrate ties follow every NMOS row and every group of long 1/48 um units, 
 NWell has an ntap1. Each row ends flush with the Metal3 trunks on its right, so a track runs
 only from its first device to its trunk. The stage-3 mirror node has no trunk: the M9/M10 row
 sits right under the PMOS row that holds M8, and their tracks meet on a short Metal3 spine
-across the tie strips, which leaves 6.7 fF of extracted wiring on the node. The core is
-192.28 x 127.56 um and 24,527 um2 by LVS (`signoff run signoff/alcub_ota.toml`), 2% below the
-0.025 mm2 that the plan budgeted, and Magic extracts 878 fF of wiring capacitance from it.
+across the tie strips, which leaves 6.7 fF of extracted wiring on the node.
+
+The range-1 devices (the RANGE inverter, the slice gate, the stage-3 slice and the push-pull
+pull-up) form a slice of their own above CC2, right of the trunks, in what was empty space
+inside the bounding box. It has three rows: the slice's NMOS mirror, a PMOS row in its own
+NWell, and the pull-up's sink with M13e's seven 1.5/24 um units upright beside it. Its nets
+mirror1, g8, pu and range_bar stay inside the slice, and the slice reaches the trunks on
+Metal4 at its left edge. Of range 1, v2 carries only xsw8's diffusion and about 9 um of wire
+to it, and TB and the mirror node carry nothing. The table gives the wiring capacitance that
+Magic extracts from the drawing (`signoff run signoff/alcub_ota.toml`).
+
+| node | wiring (fF) |
+|---|---|
+| mirror | 6.7 |
+| mirror1 | 14.4 |
+| g8 | 9.4 |
+| pu | 16.9 |
+| v2 | 87.3 |
+| OUT | 89.2 |
+| TB | 128.7 |
+| TA | 29.3 |
+| boost | 19.9 |
+| every net | 1,024.9 |
+
+The core is still 192.28 x 127.56 um and 24,527 um2 by LVS, 2% below the 0.025 mm2 that the
+plan budgeted.
 
 `signoff run signoff/alcub_ota.toml` checks the drawn core alone: DRC with the kit's deck, LVS
 against cells/alcub_ota.spice, Magic's extraction, and the phase margin of the extracted OTA
