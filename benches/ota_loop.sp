@@ -27,15 +27,19 @@ vinject inject 0 0 ac 1
 .control
 save v(vout) v(inn)
 op
-ac dec 20 0.1 100meg
+ac dec 200 0.1 100meg
 let loop_gain = -v(vout) / v(inn)
 let magnitude = db(loop_gain)
-let phase = 180 / pi * cph(loop_gain)
 meas ac gain_db find magnitude at=0.1
 meas ac ugf when magnitude=0 fall=1
-meas ac phase_ugf find phase when magnitude=0 fall=1
-let pm_deg = 180 + phase_ugf
 let ugf_khz = ugf / 1e3
-print pm_deg ugf_khz
+print ugf_khz
+
+* complex loop gain, for the margins (alcub.measure loop)
+let loop_real = real(loop_gain)
+let loop_imag = imag(loop_gain)
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat loop_real loop_imag
 .endc
 .end
