@@ -336,7 +336,7 @@ findings.
        and the drawing's 76 fF on the stage-3 mirror node alone made it oscillate.
      - high
      - M9 and M10 in 1/1 um fingers (a quarter of the gate), and the mirror node drawn as a
-       short local net (6.7 fF extracted). The ring at 3-10 pF is at most 0.1 uV at every
+       short local net (7.6 fF extracted). The ring at 2-7 pF is at most 0.14 uV at every
        corner on the new drawing.
      - Rows ``range0_ring`` (2, 5, 7 pF), ``range0_phase_margin`` and ``range0_gain_margin``
        (2, 5, 7, 10, 100, 220 pF), every corner, extracted core. doc/failures.rst has the runs.
@@ -414,7 +414,7 @@ findings.
      - The mirror node's wiring is a hard limit: 13.6 / 9.9 / 3.4 dB of gain margin at 25 /
        50 / 76 fF (ss_cold_bcs, 2 pF, VIN 0.9 V).
      - medium
-     - The mirror node is drawn as a short local net (6.7 fF), and range 1 adds nothing to it.
+     - The mirror node is drawn as a short local net (7.6 fF), and range 1 adds nothing to it.
      - Row ``range0_gain_margin`` at ss_cold_bcs, extracted core.
    * - R32
      - The plan read its DC gain at 1 Hz (101.4 dB against 106.2 dB from 0.1 Hz).

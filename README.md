@@ -2,14 +2,15 @@
 
 ALCUB is a micropower unity-gain buffer IP on IHP SG13G2 (sg13_lv MOS, cap_cmim) for
 loop-powered sensor transmitters. It drives 100 pF, settles 0.3 V steps between 0.6 and 0.9 V
-to 1% well inside 40 us on about 7 uA, runs from 1.08 to 1.32 V over -40 to 85 C, and trims its
-own offset after reset. The amplifier is a three-stage OTA with reverse nested Miller
+to 1% well inside 40 us on about 7.6 uA, runs from 1.08 to 1.32 V over -40 to 85 C, and trims its
+own offset after reset. A static pin, RANGE, selects one of two load ranges, so that the
+amplifier is stable from no load (2 pF) to 1 nF. The amplifier is a three-stage OTA with reverse nested Miller
 compensation and a feed-forward stage (RNMC-FF), sized by gm/ID on ngspice tables of this kit
 from the settling time with slew included. A SystemVerilog successive-approximation search
 sets a 6-bit current-steering trim DAC on the first-stage load. In simulation the search runs
 in ngspice through d_cosim with Verilator, with every analog block as transistors. A Python
 model of settling, offset and noise (alcub/model.py) takes its parameters from block
-simulations at each corner and follows the transistors' settling time within 10%.
+simulations at each corner and follows the transistors' settling time within 8%.
 
 The amplifier core (alcub_ota with CC1, CC2 and a common-centroid input pair) is drawn from the
 kit's PCells by layout/alcub_ota.py, and every bench simulates its Magic extraction. The other
@@ -158,7 +159,7 @@ TB. Substrate ties follow every NMOS row and every group of long 1/48 um units, 
 NWell has an ntap1. Each row ends flush with the Metal3 trunks on its right, so a track runs
 only from its first device to its trunk. The stage-3 mirror node has no trunk: the M9/M10 row
 sits right under the PMOS row that holds M8, and their tracks meet on a short Metal3 spine
-across the tie strips, which leaves 6.7 fF of extracted wiring on the node.
+across the tie strips, which leaves 7.6 fF of extracted wiring on the node.
 
 The range-1 devices (the RANGE inverter, the slice gate, the stage-3 slice and the push-pull
 pull-up) form a slice of their own above CC2, right of the trunks, in what was empty space
@@ -167,20 +168,21 @@ NWell, and the pull-up's sink with M13e's seven 1.5/24 um units upright beside i
 mirror1, g8, pu and range_bar stay inside the slice, and the slice reaches the trunks on
 Metal4 at its left edge. Of range 1, v2 carries only xsw8's diffusion and about 9 um of wire
 to it, and TB and the mirror node carry nothing. The table gives the wiring capacitance that
-Magic extracts from the drawing (`signoff run signoff/alcub_ota.toml`).
+Magic extracts from the drawing (`signoff run signoff/alcub_ota.toml` in the clean-clone CI run
+of commit 16a4fa9).
 
 | node | wiring (fF) |
 |---|---|
-| mirror | 6.7 |
+| mirror | 7.6 |
 | mirror1 | 14.4 |
 | g8 | 9.4 |
 | pu | 16.9 |
-| v2 | 87.3 |
-| OUT | 89.2 |
-| TB | 128.7 |
-| TA | 29.3 |
+| v2 | 88.2 |
+| OUT | 92.1 |
+| TB | 131.4 |
+| TA | 29.2 |
 | boost | 19.9 |
-| every net | 1,024.9 |
+| every net | 1,031.2 |
 
 The core is still 192.28 x 127.56 um and 24,527 um2 by LVS, 2% below the 0.025 mm2 that the
 plan budgeted.
@@ -195,35 +197,67 @@ and wide-metal spacing rules on the same GDS.
 
 RANGE is a static level set by the host. Low selects range 0, from no load (2 pF, the
 output's own wiring) to 220 pF, and high selects range 1, from 220 pF to 1 nF. Every 100 pF row
-above belongs to range 0. RANGE reaches the amplifier (alcub_ota) but drives no device yet, so
-range 1 is still the range-0 circuit.
+above belongs to range 0.
+
+| range | loads | RANGE | supply current at tt (power bench, calibration off) |
+|---|---|---|---|
+| 0 | 2-220 pF | low | 7.59 uA (9.11 uW) |
+| 1 | 220 pF-1 nF | high | 15.5 uA (18.64 uW) |
+
+In range 0 the amplifier is the three-stage core of the first specification with two changes
+for light loads. CC1 closes a loop around stage 3 whose crossover sits near Gm3 / (2 pi CL),
+about 3 MHz at 3 pF, and the stage-3 mirror pole must stay well above it. The mirror devices
+are therefore 1/1 um fingers, and the mirror node is drawn short (7.6 fF of wiring, against
+76 fF on the first drawing, which oscillated below 8 pF). The output stage runs at 2.5 times
+the sized current (M11 20 fingers, M10 10), so that a 10 mV step into 220 pF at ss_cold_bcs
+does not ask M10 for more than its rest current.
+
+Range 1 leaves TB and the mirror node alone and adds a stage-3 slice with its own mirror node
+(M8e, M9e, M10e, twice the old stage 3) and a push-pull pull-up. M15e carries a fixed 0.9 uA
+from VBN units less a copy of M8 (M12e), and M14e repeats it twelve times, so the pull-up
+rises as the slice lets go. A 10 mV step into 1 nF asks the output for about 9-12.5 uA, which
+a class-A stage would only give at more than 20 uW. The slice's gates take v2 through a PMOS
+switch and are parked at VDD in range 0, the pull-up's sink has an NMOS switch at VSS, and an
+inverter inside the amplifier makes RANGE's complement. No switch is in series with a
+compensation capacitor, where it would act as a nulling resistor. M11 is not scaled, because
+at ff_hot the DC gain is about Gm1 over the gate-drain tunnelling of M11, which grows with its
+width.
 
 The benches take the load and the range as the parameters `cload` and `load_range` of
 benches/fixture.inc, and a row's `at` sets them (`at = {cload = ["220p", "1n"], load_range = 1}`).
-These rows must hold at every corner on the extracted core:
+These rows hold at every corner on the extracted core, with the other blocks as schematics.
+The table gives the worst value at each corner over the row's points, from `signoff run
+signoff/alcub.toml` inside `make check` in a clean clone at commit 16a4fa9 (SIGNOFF PASS):
 
-| rows | figure | limit | points |
-|---|---|---|---|
-| range0_phase_margin, range0_gain_margin | loop.pm_deg, loop.gm_db | >= 55 deg, >= 10 dB | 2, 5, 7, 10, 100 and 220 pF in range 0, VIN 0.6 and 0.9 V |
-| range1_phase_margin, range1_gain_margin | loop.pm_deg, loop.gm_db | >= 55 deg, >= 10 dB | 220 pF and 1 nF in range 1, VIN 0.6 and 0.9 V |
-| range0_ring, range1_ring | ring.ring_mv | <= 0.01 mV | 2, 5 and 7 pF in range 0, 1 nF in range 1, VIN 0.6 and 0.9 V |
-| range0_settle, range1_settle | settle.settle_us | <= 40 us | both ends of each range |
-| range0_small_step, range1_small_step | small_step.overshoot_pct | <= 10 % | both ends of each range |
-| range1_power | power.power_uw | <= 20 uW, tt | 1 nF in range 1 |
+| row | limit | points | tt | ss_cold | ff_hot | ss_cold_bcs |
+|---|---|---|---|---|---|---|
+| range0_phase_margin | >= 55 deg | 2-220 pF, VIN 0.6 / 0.9 V | 76.8 | 76.8 | 75.4 | 73.1 |
+| range0_gain_margin | >= 10 dB | 2-220 pF, VIN 0.6 / 0.9 V | 16.6 | 16.6 | 16.2 | 15.3 |
+| range0_ring | <= 0.01 mV | 2, 5, 7 pF, VIN 0.6 / 0.9 V | 0.00013 | 0.00009 | 0.00014 | 0.00009 |
+| range0_settle | <= 40 us | 2 and 220 pF | 8.39 | 8.09 | 8.73 | 7.43 |
+| range0_small_step | <= 10 % | 2 and 220 pF | 0.00 | 0.00 | 0.00 | 5.74 |
+| range1_phase_margin | >= 55 deg | 220 pF and 1 nF, VIN 0.6 / 0.9 V | 78.2 | 78.8 | 76.9 | 75.5 |
+| range1_gain_margin | >= 10 dB | 220 pF and 1 nF, VIN 0.6 / 0.9 V | 13.7 | 14.0 | 13.4 | 13.0 |
+| range1_dc_gain | >= 80 dB | 220 pF and 1 nF, VIN 0.6 / 0.9 V | 104.1 | 111.6 | 87.6 | 111.7 |
+| range1_ring | <= 0.01 mV | 1 nF, VIN 0.6 / 0.9 V | 0.00016 | 0.00006 | 0.00022 | 0.00008 |
+| range1_settle | <= 40 us | 220 pF and 1 nF | 12.99 | 12.41 | 13.28 | 11.12 |
+| range1_small_step | <= 10 % | 220 pF and 1 nF | 0.00 | 0.00 | 0.00 | 1.02 |
+| range1_power | <= 20 uW at tt | 1 nF | 18.64 |  |  |  |
+| range0_step_overshoot | reported | 220 pF | 15.5 | 15.5 | 18.6 | 25.4 |
+| range1_step_overshoot | reported | 220 pF and 1 nF | 42.4 | 41.7 | 43.1 | 46.7 |
+| model_settle_range1 | reported | 1 nF | 6.6 | 7.6 | 5.6 | 10.8 |
 
-The ring bench backs the gain margin at the light loads, because no margin of L can show an
-amplifier that is unstable with its loop broken. The present drawing is such a case: at 2 pF
-the loop gain has a resonance near 4.6 MHz whose phase turns counter-clockwise, the mark of a
-right-half-plane pole pair, so L never crosses the negative real axis and the gain margin reads
-54-62 dB while a 10 mV step leaves 38-42 mV of ringing (`signoff sim signoff/alcub.toml loop
-ring --corner tt` at commit b6fc843, extracted core, other blocks schematic). The small-step
-bench's 0.2 us time step damps the same oscillation, so it reads no overshoot at 2 pF.
+The ring bench backs the gain margin at the light loads, because an amplifier whose inner
+loops oscillate with the outer loop broken can show a healthy margin. The first drawing was
+such a case: at 3 pF its loop gain had a peak at 4.2 MHz through which the phase turned up by
+161 deg (a right-half-plane pole pair), L never crossed the negative real axis, and a 10 mV
+step left 36 mV of ringing. `alcub.measure loop` refuses such a loop, so its rows get no figure.
 
-The rows not met yet stand in signoff/pending with their figures: the light-load oscillation
-of the drawn core, the 1 nF phase margin and overshoot of range 1, which has no devices of its
-own yet, and the small-step overshoot at 220 pF at ss_cold_bcs. Over the four corners the
-load-range rows add about 1,500 s of ngspice time (one bench at a time at each corner, from
-the run logs), 900 s of it in the 32 ring runs.
+Large steps into the largest loads overshoot more than small ones, and no row binds them
+(reported rows range0_step_overshoot and range1_step_overshoot, step_sweep bench). Rising steps
+of 30-200 mV into 220 pF in range 0 overshoot up to 25.4% (ss_cold_bcs), and into 1 nF in range 1 up to
+46.7% (ss_cold_bcs), while every 0.3 V step still settles to 1% well inside 40 us. The cause is not found
+yet; runs with the enhancer disabled rule it out (doc/failures.rst).
 
 ## Model
 
@@ -247,7 +281,9 @@ larger of the two directions), the model's settling time, worst residual offset 
 It does the settling part twice, at 100 pF in range 0 (`settle_err_pct`, the binding row) and
 at 1 nF in range 1 (`range1_settle_err_pct`, reported). Each time the operating points, the
 load run and the transistor step are simulated with that load and RANGE level, which the
-bench sets in a copy of benches/fixture.inc. The `yield` bench (`python3 -m alcub.yield_bench`)
+bench sets in a copy of benches/fixture.inc. The model has no devices of range 1: in range 1 its stage 3 is
+the range-0 stage with the range-1 devices' capacitance, so its 1 nF figure is reported and
+gates nothing. The `yield` bench (`python3 -m alcub.yield_bench`)
 takes the untrimmed offset spread and the DAC's spread from 16 seeded mismatch runs, draws
 1000 fixed-seed samples of the calibration, and prints the share within 0.8 mV and within
 0.4 mV. Its tt run leaves the residual histogram and one code walk for the datasheet. The model's DC gain leaves out M11's gate leakage on TB, so it reads above
@@ -260,8 +296,8 @@ The configuration signoff/alcub.toml has four corners: tt (1.2 V, 27 C), ss_cold
 -40 C, bcs passives), the crossing where the smaller CC1 once made 10 mV steps overshoot.
 Every transistor figure below comes from runs with the drawn core's extraction and the other
 blocks as schematics (the det bench holds the detector alone, a schematic). All come from one
-run, `signoff run signoff/alcub.toml` inside `make check` in a clean clone at commit 37d3a44
-(2026-12-25, 422 s for the whole CI), which ended in SIGNOFF PASS, and the phase margin of the
+run, `signoff run signoff/alcub.toml` inside `make check` in a clean clone at commit 16a4fa9
+(2026-12-25, 719 s for the whole CI), which ended in SIGNOFF PASS, and the phase margin of the
 drawn core alone from `signoff run signoff/alcub_ota.toml` in the same run, also SIGNOFF PASS.
 The offset rows are judged over 8 fixed-seed mismatch samples at the three corners that the
 specification names for them, so ss_cold_bcs has no sample there. The limits are those of
@@ -270,25 +306,25 @@ from the same run, gives every row.
 
 | figure | limit | tt | ss_cold | ff_hot | ss_cold_bcs | source |
 |---|---|---|---|---|---|---|
-| whole circuit after self-trim, settling of both steps (top.settle_us) | <= 40 us | 6.16 | 6.26 | 6.17 | 5.04 | extracted core, other blocks schematic |
-| settling to 1%, buffer mode, 0.6 <-> 0.9 V (settle.settle_us) | <= 40 us; stretch <= 20 us at tt | 6.29 | 6.25 | 6.16 | 5.07 | extracted core, other blocks schematic |
-| overshoot of 10 mV steps, % of the step (small_step.overshoot_pct) | <= 10 % | 0.001 | 0.000 | 0.001 | 0.000 | extracted core, other blocks schematic |
-| overshoot of 30-200 mV steps, % of the step (step_sweep.overshoot_pct) | <= 10 % | 0.000 | 0.000 | 0.000 | 5.432 | extracted core, other blocks schematic |
-| unity-gain phase margin, vin 0.6 / 0.9 V (loop.pm_deg) | >= 55 deg | 82.1 / 81.8 | 81.4 / 81.8 | 81.6 / 81.2 | 79.1 / 79.6 | extracted core, other blocks schematic |
-| open-loop DC gain, vin 0.6 / 0.9 V (loop.gain_db) | >= 80 dB | 105.3 / 104.1 | 112.6 / 109.8 | 88.8 / 93.4 | 112.7 / 109.8 | extracted core, other blocks schematic |
-| residual offset after self-trim, 8 mismatch samples, worst (top.offset_mv) | <= 0.8 mV | 0.28 | 0.26 | 0.41 |  | extracted core, other blocks schematic |
-| offset before trim, 8 mismatch samples (top.offset_raw_mv) | reported | -1.36 to 1.46 | -1.43 to 1.43 | -1.27 to 1.51 |  | extracted core, other blocks schematic |
-| power, calibration off, bias and IREF included (power.power_uw) | <= 20 uW at tt | 8.49 | 7.12 | 9.91 | 7.12 | extracted core, other blocks schematic |
+| whole circuit after self-trim, settling of both steps (top.settle_us) | <= 40 us | 6.21 | 6.19 | 6.13 | 5.11 | extracted core, other blocks schematic |
+| settling to 1%, buffer mode, 0.6 <-> 0.9 V (settle.settle_us) | <= 40 us; stretch <= 20 us at tt | 6.29 | 6.27 | 6.19 | 5.10 | extracted core, other blocks schematic |
+| overshoot of 10 mV steps, % of the step (small_step.overshoot_pct) | <= 10 % | 0.001 | 0.001 | 0.001 | 0.001 | extracted core, other blocks schematic |
+| overshoot of 30-200 mV steps, % of the step (step_sweep.overshoot_pct) | <= 10 % | 0.001 | 0.000 | 0.001 | 0.001 | extracted core, other blocks schematic |
+| unity-gain phase margin, vin 0.6 / 0.9 V (loop.pm_deg) | >= 55 deg | 83.1 / 82.9 | 82.5 / 82.9 | 82.5 / 82.1 | 80.5 / 81.0 | extracted core, other blocks schematic |
+| open-loop DC gain, vin 0.6 / 0.9 V (loop.gain_db) | >= 80 dB | 103.7 / 102.4 | 111.4 / 108.6 | 86.9 / 91.5 | 111.4 / 108.6 | extracted core, other blocks schematic |
+| residual offset after self-trim, 8 mismatch samples, worst (top.offset_mv) | <= 0.8 mV | 0.24 | 0.29 | 0.32 |  | extracted core, other blocks schematic |
+| offset before trim, 8 mismatch samples (top.offset_raw_mv) | reported | -2.02 to 2.97 | -2.06 to 2.94 | -1.98 to 3.02 |  | extracted core, other blocks schematic |
+| power, calibration off, bias and IREF included (power.power_uw) | <= 20 uW at tt | 9.11 | 7.59 | 10.70 | 7.59 | extracted core, other blocks schematic |
 | trim range, smaller excursion from mid-code (trim.range_mv) | >= 12 mV | 19.5 | 15.4 | 23.5 | 15.4 | extracted core, other blocks schematic |
 | input noise at 10 kHz, `.noise` (noise.vn_nv) | <= 300 nV/rtHz at tt | 170 | 143 | 195 | 143 | extracted core, other blocks schematic |
 | detector reads +/-0.2 mV of offset (det.sign_ok) | 1 | 1 | 1 | 1 | 1 | schematic (detector alone) |
-| headroom beyond 4.4 kT/q, vin 0.6 / 0.9 V (bias.headroom_mv) | >= 50 mV | 184 / 184 | 175 / 175 | 64 / 64 | 175 / 175 | extracted core, other blocks schematic |
+| headroom beyond 4.4 kT/q, vin 0.6 / 0.9 V (bias.headroom_mv) | >= 50 mV | 184 / 184 | 175 / 175 | 64 / 65 | 175 / 175 | extracted core, other blocks schematic |
 | bias current error, vin 0.6 / 0.9 V (bias.bias_err_pct) | <= 10 % | 4.8 / 4.9 | 3.9 / 3.9 | 8.3 / 8.3 | 3.9 / 3.9 | extracted core, other blocks schematic |
-| model's settling time against the transistors (model.settle_err_pct) | <= 15 % | 4.08 | 4.52 | 8.53 | 9.97 | model, fed by block runs on the extracted core |
+| model's settling time against the transistors (model.settle_err_pct) | <= 15 % | 4.58 | 4.58 | 5.20 | 7.52 | model, fed by block runs on the extracted core |
 | model's worst residual offset over the trim range (model.offset_mv) | <= 0.8 mV | 0.354 | 0.285 | 0.422 | 0.284 | model, fed by block runs on the extracted core |
-| model samples within 0.8 mV after self-trim, of 1000 (yield.within_pct) | stretch >= 99.5 % | 99.8 | 99.9 | 99.7 | 99.9 | model, spread from 16 seeded mismatch runs |
-| model samples within 0.4 mV after self-trim, of 1000 (yield.within_04_pct) | reported | 98.4 | 98.8 | 96.2 | 98.8 | model, spread from 16 seeded mismatch runs |
-| phase margin of the drawn core alone, vin 0.6 / 0.9 V (ota_loop.pm_deg, signoff/alcub_ota.toml) | >= 55 deg | 82.3 / 81.9 | 82.4 / 81.9 | 81.7 / 81.3 | | extracted core, schematic bias and DAC |
+| model samples within 0.8 mV after self-trim, of 1000 (yield.within_pct) | stretch >= 99.5 % | 99.9 | 100.0 | 99.7 | 100.0 | model, spread from 16 seeded mismatch runs |
+| model samples within 0.4 mV after self-trim, of 1000 (yield.within_04_pct) | reported | 98.8 | 99.2 | 96.7 | 99.2 | model, spread from 16 seeded mismatch runs |
+| phase margin of the drawn core alone, vin 0.6 / 0.9 V (ota_loop.pm_deg, signoff/alcub_ota.toml) | >= 55 deg | 83.3 / 83.0 | 83.4 / 83.0 | 82.6 / 82.2 |  | extracted core, schematic bias and DAC |
 
 The logic and flow rows run once, with no process corner:
 
@@ -300,7 +336,7 @@ The logic and flow rows run once, with no process corner:
 | worst setup slack, slow and fast, 5% derate, 5 ns clock (flow.setup_slack_ns) | >= 0 ns | 0.330 (slow) | stock flow |
 | worst hold slack, slow and fast, 5% derate (flow.hold_slack_ns) | >= 0 ns | 0.053 (fast) | stock flow |
 
-The model's settling times are 5.33-6.54 us against 5.07-6.29 us on the transistors, and its
+The model's settling times are 5.36-6.58 us against 5.10-6.29 us on the transistors, and its
 input noise 138-189 nV/rtHz against 143-195 nV/rtHz from `.noise`. The detector's decision
 noise during phase B is estimated at 12.6-15.2 uV input-referred, from `.noise` at an operating
 point, because ngspice has no periodic noise analysis. The four planted faults were caught in
@@ -328,7 +364,7 @@ in signoff/, and print signoff/pending:
 
 Both commands build what they need first (`make` installs the Python packages of
 requirements.txt and builds the gm/ID tables, the Verilator library of the logic and the drawn
-core's GDS). `.ci/run` calls `make check`. A CI run took 422 s on 8 cores in a clean clone
+core's GDS). `.ci/run` calls `make check`. A CI run took 719 s on 8 cores in a clean clone
 (2026-12-25). One whole-circuit run takes about 63 s of ngspice analysis time on one core.
 
 Other targets: `make logic` runs the logic bench and reset test, `make flow` the stock flow,
@@ -340,7 +376,7 @@ doc/datasheet.rst and its plots from the last `signoff run` in build/signoff.
 The project needs `signoff`, the project's tested sign-off command, installed on the
 machine. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. signoff/pending
 lists every row and part of the specification that is not met or not built, with its reason,
-and `make check` prints it. It now holds the load-range rows that are not met yet.
+and `make check` prints it. It is empty now.
 
 The benches are plain ngspice decks in benches/, and most of them include benches/fixture.inc
 (supply, reference current, the load `cload` of 100 pF, RANGE from `load_range` at 0,
@@ -354,6 +390,9 @@ Im L changes sign with Re L negative. Between the rows of the sweep 1/L is inter
 linearly, so a resonance narrower than the grid keeps its peak. Where L never crosses the
 negative real axis up to 100 MHz, the gain margin is -|L| at 100 MHz, a lower bound, and the
 run's log says so.
+The reader gives no figure for a loop that starts inverted or below 0 dB, and none for a
+loop whose phase rises by more than 90 deg over the octave around a peak of |L|, the mark of
+an inner loop that oscillates with the outer loop broken (see Load ranges).
 
 | bench | what it runs | figures |
 |---|---|---|
