@@ -225,3 +225,34 @@ bias_err_pct, now       4.8    5.0    3.9         3.9         8.3        8.3
 The first cut's bias_err_pct counts its DAC tail against the VBT leg's 100 nA, so it reads
 20.9% at ss_cold where the tail was 12% below its intended 90 nA. Nothing in this section
 comes from an extracted layout.
+
+Load ranges
+-----------
+
+The load-range rows were run at the crossings once as well, at commit b939252 on the final
+circuit with range 1 drawn, by the command above with ``ring`` among the benches and
+``-j 7`` (build/crossings.log, 331 s of wall time). Every bench simulated the extracted core,
+with the other blocks as schematics. The table gives the worst value at each crossing over
+the row's loads and input levels. Every row holds at every crossing. range1_power is bound at
+tt alone (18.64 uW in the CI run), and at the crossings it is only recorded, 21.61 uW at
+ff_hot_wcs. The two step-overshoot rows are reported and bind nothing.
+
+======================== ========= ============= =========== ============ ===========
+row                      limit     ss_cold_high  ff_hot_low  ss_cold_bcs  ff_hot_wcs
+======================== ========= ============= =========== ============ ===========
+range0_phase_margin      >= 55     77.2          74.9        73.1         78.6
+range0_gain_margin       >= 10     17.2          16.1        15.3         17.3
+range0_ring              <= 0.01   0.00008       0.00011     0.00009      0.00014
+range0_settle            <= 40     7.76          8.93        7.43         9.28
+range0_small_step        <= 10     0.00          0.00        5.74         0.00
+range1_phase_margin      >= 55     79.5          76.2        75.5         79.9
+range1_gain_margin       >= 10     14.0          13.5        13.0         14.4
+range1_dc_gain           >= 80     115.2         88.0        111.7        87.6
+range1_ring              <= 0.01   0.00011       0.00021     0.00008      0.00021
+range1_settle            <= 40     12.08         13.54       11.12        14.83
+range1_small_step        <= 10     0.00          0.00        1.02         0.00
+range1_power             tt only   19.52         17.34       15.56        21.61
+range0_step_overshoot    reported  13.1          19.2        25.4         11.1
+range1_step_overshoot    reported  41.0          43.4        46.7         34.9
+top.settle_us (function) <= 40     6.12          6.09        5.11         7.56
+======================== ========= ============= =========== ============ ===========
