@@ -341,8 +341,8 @@ input noise 138-189 nV/rtHz against 143-195 nV/rtHz from `.noise`. The detector'
 noise during phase B is estimated at 12.6-15.2 uV input-referred, from `.noise` at an operating
 point, because ngspice has no periodic noise analysis. The four planted faults were caught in
 the same run. The crossings ss at 1.32 V, ff at 1.08 V and ff with wcs passives are run by
-`make crossings` outside CI, and doc/crossings.rst records them (before the reset synchroniser;
-the logic does not take part in those benches except top).
+`make crossings` outside CI, and doc/crossings.rst records them (the first-specification rows
+before the reset synchroniser, and the load-range rows on the final circuit, every one met).
 
 ![Self-trim and steps at typical](doc/top_tt.png)
 
