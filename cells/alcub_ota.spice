@@ -46,6 +46,16 @@ xm13c boost VBNC boostc VSS sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps
 xm15 boost boost VDD VDD sg13_lv_pmos w=1u l=0.3u ad=0.29p as=0.29p pd=2.58u ps=2.58u    $ diode, idle while M12 wins
 xm14 OUT boost VDD VDD sg13_lv_pmos w=5u l=0.3u ad=1.45p as=1.45p pd=10.6u ps=10.6u m=14 $ 70 x M15, at most 7 uA into 100 pF
 
+* anti-windup
+* While the pull-ups are fully on, the output slews at their current and not at the first
+* stage's I_tail/CC1 (80 mV/us), so the first stage went on integrating the error on TB. TB
+* then had to climb back through its rest level before M8 conducted again, and the pull-ups
+* held on past the final value: 42% on a 70 mV step into 1 nF. MAW feeds M15's current back
+* into TB three times over, so TB stops falling once the enhancer is on and the pull-ups let go
+* as soon as the error turns. Its gate rests at VDD, so it costs no current at rest. It leaks
+* 1.5 nA into TB at ff_hot (0.3 mV before trim).
+xmaw TB boost VDD VDD sg13_lv_pmos w=3u l=0.3u ad=0.87p as=0.87p pd=6.58u ps=6.58u $ 3 x M15, at most 300 nA against the 400 nA tail; 4x slowed the 1 nF settling to 19 us, 2x left 5% at ff_hot
+
 * compensation
 * CC1 is above the 3.6 pF of eq. 29 because Gm1 came out at 4.6 uS. With 3.6 pF a rising
 * 10 mV step at ss, -40 C with bcs caps (f_u near 290 kHz) asked M10 for its whole rest
