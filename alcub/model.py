@@ -39,7 +39,8 @@ class Amplifier:
     at the low and the high end of the signal range; i2, i8, i10 and i_ff are the rest
     currents of M6, M8 (and M9), M10 and M11. The v2 clamp MC carries i_clamp at rest with a
     slope gm_clamp from its source. The enhancer's copy of M8 is copy_ratio times M8, its
-    threshold i_threshold, and M14 repeats the difference enhancer_ratio times.
+    threshold i_threshold, and M14 repeats the difference enhancer_ratio times. MAW feeds
+    the same difference windup_ratio times back into TB.
     """
     gm1: float
     tail_low: float
@@ -61,6 +62,7 @@ class Amplifier:
     copy_ratio: float
     i_threshold: float
     enhancer_ratio: float
+    windup_ratio: float
     cc1: float
     cc2: float
     c_tb: float
@@ -107,36 +109,43 @@ class Amplifier:
     def currents(self, state, vd, tail):
         """Currents into the nodes, C dx/dt, for deviations x from the operating point.
 
-        v1: (C_tb + CC1 + CC2) dv1 - CC2 dv2 - CC1 dvo = -i1(vd) - g1 v1
+        v1: (C_tb + CC1 + CC2) dv1 - CC2 dv2 - CC1 dvo = -i1(vd) - g1 v1 + i_aw(v2)
         v2: (C_v2 + CC2) dv2 - CC2 dv1                 = i6(-v1) - g2 v2 - i_MC(v2)
         vm: C_mirror dvm                               = i8(-v2) - i9(vm)
         vo: (CL + C_out + CC1) dvo - CC1 dv1           = i11(-v1) - i10(vm) - go vo + i14(v2)
         """
         v1, v2, vm, vo = state
         return np.array([
-            -pair_current(vd, self.gm1, tail) - self.g1 * v1,
+            -pair_current(vd, self.gm1, tail) - self.g1 * v1 + self.windup_ratio * self.excess(v2),
             transconductor(-v1, self.gm2, self.i2) - self.g2 * v2 - transconductor(v2, self.gm_clamp, self.i_clamp),
             transconductor(-v2, self.gm8, self.i8) - transconductor(vm, self.gm9, self.i8),
             (transconductor(-v1, self.gmf, self.i_ff) - transconductor(vm, self.gm10, self.i10) - self.go * vo
              + self.enhancer(v2)),
         ])
 
-    def enhancer(self, v2):
-        """i14 = R (I_threshold - copy of M8) once M8's copy falls below the threshold, else 0."""
+    def excess(self, v2):
+        """i15 = I_threshold - copy of M8 once M8's copy falls below the threshold, else 0."""
         copy = self.copy_ratio * (self.i8 + transconductor(-v2, self.gm8, self.i8))
-        return self.enhancer_ratio * max(0.0, self.i_threshold - copy)
+        return max(0.0, self.i_threshold - copy)
 
-    def enhancer_slope(self, v2):
+    def excess_slope(self, v2):
         copy = self.copy_ratio * (self.i8 + transconductor(-v2, self.gm8, self.i8))
         if copy >= self.i_threshold:
             return 0.0
-        return self.enhancer_ratio * self.copy_ratio * transconductor_slope(-v2, self.gm8, self.i8)
+        return self.copy_ratio * transconductor_slope(-v2, self.gm8, self.i8)
+
+    def enhancer(self, v2):
+        """i14 = R i15, M14 repeating the diode M15."""
+        return self.enhancer_ratio * self.excess(v2)
+
+    def enhancer_slope(self, v2):
+        return self.enhancer_ratio * self.excess_slope(v2)
 
     def slopes(self, state, vd, tail):
         """d currents / d state."""
         v1, v2, vm, _ = state
         return np.array([
-            [-self.g1, 0.0, 0.0, pair_slope(vd, self.gm1, tail)],
+            [-self.g1, self.windup_ratio * self.excess_slope(v2), 0.0, pair_slope(vd, self.gm1, tail)],
             [-transconductor_slope(-v1, self.gm2, self.i2),
              -self.g2 - transconductor_slope(v2, self.gm_clamp, self.i_clamp), 0.0, 0.0],
             [0.0, -transconductor_slope(-v2, self.gm8, self.i8), -transconductor_slope(vm, self.gm9, self.i8), 0.0],

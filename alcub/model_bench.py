@@ -426,6 +426,7 @@ def amplifier(bench, point, tail_point, load):
     copy = group(bench, "v2", ("boost", "VDD"))
     threshold = group(bench, "VBN", ("boostc", "VSS"))
     diode = group(bench, "boost", ("boost", "VDD"))
+    anti_windup = group(bench, "boost", ("TB", "VDD"))
 
     ground, coupling = node_capacitances(bench, point)
     gds_cascode = total(point, cascode, "gds")
@@ -455,6 +456,7 @@ def amplifier(bench, point, tail_point, load):
         copy_ratio=size(copy) / size(m8),
         i_threshold=total(point, threshold, "ids"),
         enhancer_ratio=size(enhancer) / size(diode),
+        windup_ratio=size(anti_windup) / size(diode),
         cc1=load["c_cc1"] + coupling["cc1"],
         cc2=load["c_cc2"] + coupling["cc2"],
         c_tb=ground["TB"] + load["c_tb_load"] + bench.top_loads.get("tb", 0.0),

@@ -16,7 +16,7 @@ def buffer(**changes):
     """A single-pole buffer: fast, strong stages 2 and 3 behind Gm1 = 5 uS into CC1 = 5 pF."""
     values = dict(gm1=5e-6, tail_low=1e-3, tail_high=1e-3, g1=1e-12, gm2=1e-2, i2=1e-2, g2=1e-9,
                   gmf=0.0, i_ff=1.0, gm8=1e-2, i8=1e-2, gm9=1e-2, gm10=1e-2, i10=1e-2, go=1e-12,
-                  gm_clamp=1e-15, i_clamp=1e-15, copy_ratio=1.0, i_threshold=0.0, enhancer_ratio=1.0,
+                  gm_clamp=1e-15, i_clamp=1e-15, copy_ratio=1.0, i_threshold=0.0, enhancer_ratio=1.0, windup_ratio=0.0,
                   cc1=5e-12, cc2=1e-12, c_tb=1e-15, c_v2=1e-15, c_mirror=1e-15, c_out=0.0, cl=100e-12)
     values.update(changes)
     return model.Amplifier(**values)
@@ -397,6 +397,27 @@ def test_load_sets_the_non_dominant_pair():
     heavy = buffer(cl=1e-9, c_out=150e-15)
     assert light.non_dominant_hz / heavy.non_dominant_hz == pytest.approx(math.sqrt(1.00015e-9 / 100.15e-12))
     assert heavy.capacitance()[3, 3] == pytest.approx(1e-9 + 150e-15 + 5e-12)
+
+
+def test_anti_windup_feeds_the_diode_current_into_tb():
+    # v2 far above rest cuts M8's copy off, so the whole threshold flows in M15
+    amplifier = buffer(i8=1e-6, gm8=1e-6 / 0.035, i_threshold=100e-9, enhancer_ratio=70.0, windup_ratio=3.0)
+    off = amplifier.currents(np.array([0.0, 0.0, 0.0, 0.0]), 0.0, 1e-3)
+    cut = amplifier.currents(np.array([0.0, 1.0, 0.0, 0.0]), 0.0, 1e-3)
+    assert off[0] == pytest.approx(0.0, abs=1e-15)
+    assert cut[0] == pytest.approx(300e-9, rel=1e-3)
+    assert cut[3] - off[3] == pytest.approx(7e-6, rel=1e-3)
+
+
+def test_anti_windup_slope_matches_its_current():
+    amplifier = buffer(i8=100e-9, gm8=100e-9 / 0.035, copy_ratio=1.0, i_threshold=50e-9,
+                       enhancer_ratio=70.0, windup_ratio=3.0)
+    state = np.array([0.0, 0.05, 0.0, 0.0])
+    step = 1e-6
+    numeric = (amplifier.currents(state + [0.0, step, 0.0, 0.0], 0.0, 1e-3)[0]
+               - amplifier.currents(state - [0.0, step, 0.0, 0.0], 0.0, 1e-3)[0]) / (2 * step)
+    assert amplifier.slopes(state, 0.0, 1e-3)[0, 1] == pytest.approx(numeric, rel=1e-4)
+    assert numeric > 0
 
 
 def test_amplifier_has_no_default_load():
