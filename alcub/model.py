@@ -41,6 +41,11 @@ class Amplifier:
     slope gm_clamp from its source. The enhancer's copy of M8 is copy_ratio times M8, its
     threshold i_threshold, and M14 repeats the difference enhancer_ratio times. MAW feeds
     the same difference windup_ratio times back into TB.
+
+    In range 1 the slice's M8e, M9e and M10e count with M8, M9 and M10, since its mirror runs
+    at the same density and follows the mirror node. Its push-pull pull-up M14e repeats
+    pull_ratio times what its diode carries, the fixed i_pull_fixed less pull_copy_ratio times
+    M8's current. In range 0 pull_ratio is zero.
     """
     gm1: float
     tail_low: float
@@ -63,6 +68,9 @@ class Amplifier:
     i_threshold: float
     enhancer_ratio: float
     windup_ratio: float
+    pull_ratio: float
+    pull_copy_ratio: float
+    i_pull_fixed: float
     cc1: float
     cc2: float
     c_tb: float
@@ -112,7 +120,7 @@ class Amplifier:
         v1: (C_tb + CC1 + CC2) dv1 - CC2 dv2 - CC1 dvo = -i1(vd) - g1 v1 + i_aw(v2)
         v2: (C_v2 + CC2) dv2 - CC2 dv1                 = i6(-v1) - g2 v2 - i_MC(v2)
         vm: C_mirror dvm                               = i8(-v2) - i9(vm)
-        vo: (CL + C_out + CC1) dvo - CC1 dv1           = i11(-v1) - i10(vm) - go vo + i14(v2)
+        vo: (CL + C_out + CC1) dvo - CC1 dv1           = i11(-v1) - i10(vm) - go vo + i14(v2) + i14e(v2)
         """
         v1, v2, vm, vo = state
         return np.array([
@@ -120,7 +128,7 @@ class Amplifier:
             transconductor(-v1, self.gm2, self.i2) - self.g2 * v2 - transconductor(v2, self.gm_clamp, self.i_clamp),
             transconductor(-v2, self.gm8, self.i8) - transconductor(vm, self.gm9, self.i8),
             (transconductor(-v1, self.gmf, self.i_ff) - transconductor(vm, self.gm10, self.i10) - self.go * vo
-             + self.enhancer(v2)),
+             + self.enhancer(v2) + self.pull_up(v2)),
         ])
 
     def excess(self, v2):
@@ -141,6 +149,19 @@ class Amplifier:
     def enhancer_slope(self, v2):
         return self.enhancer_ratio * self.excess_slope(v2)
 
+    def pull_level(self, v2):
+        copy = self.pull_copy_ratio * (self.i8 + transconductor(-v2, self.gm8, self.i8))
+        return max(0.0, self.i_pull_fixed - copy)
+
+    def pull_up(self, v2):
+        """i14e = R_e (I_fixed - copy of M8), as its change from rest."""
+        return self.pull_ratio * (self.pull_level(v2) - self.pull_level(0.0))
+
+    def pull_up_slope(self, v2):
+        if self.pull_level(v2) <= 0.0:
+            return 0.0
+        return self.pull_ratio * self.pull_copy_ratio * transconductor_slope(-v2, self.gm8, self.i8)
+
     def slopes(self, state, vd, tail):
         """d currents / d state."""
         v1, v2, vm, _ = state
@@ -149,7 +170,7 @@ class Amplifier:
             [-transconductor_slope(-v1, self.gm2, self.i2),
              -self.g2 - transconductor_slope(v2, self.gm_clamp, self.i_clamp), 0.0, 0.0],
             [0.0, -transconductor_slope(-v2, self.gm8, self.i8), -transconductor_slope(vm, self.gm9, self.i8), 0.0],
-            [-transconductor_slope(-v1, self.gmf, self.i_ff), self.enhancer_slope(v2),
+            [-transconductor_slope(-v1, self.gmf, self.i_ff), self.enhancer_slope(v2) + self.pull_up_slope(v2),
              -transconductor_slope(vm, self.gm10, self.i10), -self.go],
         ])
 

@@ -25,6 +25,9 @@ RANGE1_LARGEST = {"cload": "1n", "load_range": 1}
 NOISE_HZ = 1e4
 # nodes of the amplifier model, as named in the drawn core
 MODEL_NODES = ("TB", "v2", "mirror", "OUT")
+# In range 1 the slice's gate node follows v2 through its switch and its mirror node follows
+# the mirror node, so their capacitances count there.
+RANGE1_NODES = {"g8": "v2", "mirror1": "mirror"}
 FIGURE = re.compile(r"^\s*([@A-Za-z_][\w.@\[\]()]*)\s*=\s*(\S+)\s*$")
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 ERROR_LINES = re.compile(r"^\s*(error|fatal)|simulation interrupted|doanalyses|timestep too small"
@@ -374,7 +377,7 @@ def total(point, devices, value):
     return sum(abs(point["devices"][device["name"]][value]) for device in devices)
 
 
-def node_capacitances(bench, point):
+def node_capacitances(bench, point, aliases=None):
     """Capacitance of each model node to AC ground, and the couplings TB-OUT and TB-v2.
 
     Each device adds its intrinsic self-capacitance (cgg, cdd, css) and junctions to its
@@ -383,8 +386,10 @@ def node_capacitances(bench, point):
     """
     ground = {node: 0.0 for node in MODEL_NODES}
     coupling = {"cc1": 0.0, "cc2": 0.0}
+    aliases = aliases or {}
 
     def add(first, second, value):
+        first, second = aliases.get(first, first), aliases.get(second, second)
         ends = {first, second}
         if ends == {"TB", "OUT"}:
             coupling["cc1"] += value
@@ -397,7 +402,8 @@ def node_capacitances(bench, point):
 
     for device in bench.devices:
         values = point["devices"][device["name"]]
-        gate, drain, source = device["gate"], device["drain"], device["source"]
+        gate, drain, source = (aliases.get(device[terminal], device[terminal])
+                               for terminal in ("gate", "drain", "source"))
         for node, value in ((gate, values["cgg"]), (drain, values["cdd"] + values["cjd"]),
                             (source, values["css"] + values["cjs"])):
             if node in ground:
@@ -409,8 +415,8 @@ def node_capacitances(bench, point):
     return ground, coupling
 
 
-def amplifier(bench, point, tail_point, load):
-    """The model's amplifier at one operating point."""
+def amplifier(bench, point, tail_point, load, load_range=0):
+    """The model's amplifier at one operating point, in range 0 or range 1."""
     pair = group(bench, "INP", ("TB", "tail"))
     tail = group(bench, "VBN", ("tail", "VSS"))
     load_out = group(bench, "TA", ("TB", "VDD"))
@@ -427,8 +433,21 @@ def amplifier(bench, point, tail_point, load):
     threshold = group(bench, "VBN", ("boostc", "VSS"))
     diode = group(bench, "boost", ("boost", "VDD"))
     anti_windup = group(bench, "boost", ("TB", "VDD"))
+    pull_ratio = pull_copy_ratio = i_pull_fixed = 0.0
+    pull_up = []
+    aliases = None
+    if load_range:
+        m8 = m8 + group(bench, "g8", ("mirror1", "VDD"))
+        m9 = m9 + group(bench, "mirror1", ("mirror1", "VSS"))
+        m10 = m10 + group(bench, "mirror1", ("OUT", "VSS"))
+        pull_diode = group(bench, "pu", ("pu", "VDD"))
+        pull_up = group(bench, "pu", ("OUT", "VDD"))
+        pull_ratio = size(pull_up) / size(pull_diode)
+        pull_copy_ratio = size(group(bench, "g8", ("pu", "VDD"))) / size(m8)
+        i_pull_fixed = total(point, group(bench, "VBN", ("puc", "pus")), "ids")
+        aliases = RANGE1_NODES
 
-    ground, coupling = node_capacitances(bench, point)
+    ground, coupling = node_capacitances(bench, point, aliases)
     gds_cascode = total(point, cascode, "gds")
     gds_sink = total(point, sink, "gds")
     return model.Amplifier(
@@ -449,7 +468,7 @@ def amplifier(bench, point, tail_point, load):
         gm10=total(point, m10, "gm"),
         i10=total(point, m10, "ids"),
         go=(total(point, m10, "gds") + total(point, feed_forward, "gds") + total(point, enhancer, "gds")
-            + load["g_out_load"]),
+            + total(point, pull_up, "gds") + load["g_out_load"]),
         # the clamp's source sits on v2, so its body effect adds to its gate's
         gm_clamp=sum(total(point, clamp, value) for value in ("gm", "gmb", "gds")),
         i_clamp=total(point, clamp, "ids"),
@@ -457,6 +476,9 @@ def amplifier(bench, point, tail_point, load):
         i_threshold=total(point, threshold, "ids"),
         enhancer_ratio=size(enhancer) / size(diode),
         windup_ratio=size(anti_windup) / size(diode),
+        pull_ratio=pull_ratio,
+        pull_copy_ratio=pull_copy_ratio,
+        i_pull_fixed=i_pull_fixed,
         cc1=load["c_cc1"] + coupling["cc1"],
         cc2=load["c_cc2"] + coupling["cc2"],
         c_tb=ground["TB"] + load["c_tb_load"] + bench.top_loads.get("tb", 0.0),
@@ -480,7 +502,8 @@ def block_runs(bench, parameters):
     """Operating points and the model's amplifier at each of LEVELS, with the load and range of parameters."""
     points = operating_points(bench, parameters)
     load = loads(bench, points[VCM_V], parameters)
-    return points, {level: amplifier(bench, points[level], points, load) for level in LEVELS}
+    load_range = int(float(parameters.get("load_range", 0)))
+    return points, {level: amplifier(bench, points[level], points, load, load_range) for level in LEVELS}
 
 
 def settling(bench, amplifiers, parameters):

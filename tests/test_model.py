@@ -17,6 +17,7 @@ def buffer(**changes):
     values = dict(gm1=5e-6, tail_low=1e-3, tail_high=1e-3, g1=1e-12, gm2=1e-2, i2=1e-2, g2=1e-9,
                   gmf=0.0, i_ff=1.0, gm8=1e-2, i8=1e-2, gm9=1e-2, gm10=1e-2, i10=1e-2, go=1e-12,
                   gm_clamp=1e-15, i_clamp=1e-15, copy_ratio=1.0, i_threshold=0.0, enhancer_ratio=1.0, windup_ratio=0.0,
+                  pull_ratio=0.0, pull_copy_ratio=0.0, i_pull_fixed=0.0,
                   cc1=5e-12, cc2=1e-12, c_tb=1e-15, c_v2=1e-15, c_mirror=1e-15, c_out=0.0, cl=100e-12)
     values.update(changes)
     return model.Amplifier(**values)
@@ -418,6 +419,18 @@ def test_anti_windup_slope_matches_its_current():
                - amplifier.currents(state - [0.0, step, 0.0, 0.0], 0.0, 1e-3)[0]) / (2 * step)
     assert amplifier.slopes(state, 0.0, 1e-3)[0, 1] == pytest.approx(numeric, rel=1e-4)
     assert numeric > 0
+
+
+def test_push_pull_rises_as_m8_lets_go():
+    # 0.9 uA fixed less a third of M8's 1.2 uA leaves 0.5 uA at rest, 0.9 uA once M8 is cut off
+    amplifier = buffer(i8=1.2e-6, gm8=1.2e-6 / 0.035, pull_ratio=12.0, pull_copy_ratio=1 / 3,
+                       i_pull_fixed=0.9e-6)
+    assert amplifier.pull_up(0.0) == pytest.approx(0.0)
+    assert amplifier.pull_up(1.0) == pytest.approx(12 * 0.4e-6, rel=1e-3)
+    # M8 at four times its rest current turns the diode off: the pull-up falls by its whole rest
+    assert amplifier.pull_up(-0.035 * math.log(4)) == pytest.approx(-12 * 0.5e-6, rel=1e-3)
+    assert amplifier.pull_up_slope(0.0) == pytest.approx(12 / 3 * 1.2e-6 / 0.035, rel=1e-6)
+    assert amplifier.pull_up_slope(-0.1) == 0.0
 
 
 def test_amplifier_has_no_default_load():
