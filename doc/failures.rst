@@ -437,6 +437,59 @@ reads 44.8% at tt on its worst step. The design without range 1 gave 27.7% (tt) 
 15.0%. With M14 disabled the step still overshot 29.0% at tt, so the enhancer is not the
 cause. No fix is in the netlist yet, and no row judges these steps in range 1.
 
+Large steps into large loads (first-stage wind-up)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Rising steps of 30-200 mV overshot 41.7-46.7% into 1 nF in range 1 and 15.5-25.4% into 220 pF
+in range 0 (step_sweep, extracted core, every corner of the landed design), but less than
+0.001% at 100 pF in range 0 and at 220 pF in range 1. The dividing line is the output's
+pull-up current against the first stage's Miller slew rate, I_tail / CC1 = 400 nA / 5 pF =
+80 mV/us. Into 100 pF the enhancer and M11 pull up at about 97 mV/us, and into 220 pF in range
+1 the slice's pull-up adds enough, so the output follows TB and TB barely moves. Into 1 nF the
+pull-ups give only 22 mV/us. The output then slews at their current while the input pair keeps
+pulling TB down. On a 70 mV step at tt TB fell 24 mV (0.899 to 0.875 V) in the 0.7 us that the
+boost node took to fall, and then stayed there, because the current through CC1 balanced the
+pair's. With TB low, v2 sat at its clamp, M8 was cut off, and M14 and M14e stayed fully on
+until TB had climbed back through its rest level. That took 0.8 us after VOUT passed VIN, and
+the output peaked 25 mV high. This is integrator wind-up: the first stage integrates an error
+that the saturated output stage cannot act on.
+
+Attempts, schematic, worst of the 12 edges of the step sweep:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - result
+   * - none
+     - 42.7% (tt, 1 nF, range 1), 26.3% (ss_cold_bcs, 220 pF, range 0)
+   * - M14 at four times the fingers
+     - 42.8% and 22.9% at tt, because its gate load slowed the boost node as much as the
+       current grew
+   * - M15 at 0.15/1 um, so M14 repeats it about 1500 times
+     - 0% at tt, but 26.8% at ss_cold_bcs, 220 pF, and 18.7% at 1 nF. The enhancer is all or
+       nothing, and on a 30 mV step it dumped 50 uA for 0.2 us.
+   * - a second enhancer sensing TA (the error) instead of v2
+     - 41% at tt, 1 nF. During the slew the error stays at the 15-20 mV that balances the
+       current through CC1, so it never crossed the threshold.
+   * - MAW at four times M15 with M15 at 0.15/0.3 um
+     - over 100%, the TB-v2-boost loop oscillated
+   * - MAW at twice M15
+     - at most 5.4% (ff_hot, 1 nF)
+   * - MAW at four times M15
+     - at most 1.4%, but the 200 mV step into 1 nF took 19.2 us at ss_cold
+   * - MAW at three times M15 (the design)
+     - at most 0.5% at 2, 100, 220 pF in range 0 and 100, 220 pF and 1 nF in range 1, every
+       corner, slowest step settled in 16.8 us (ss_cold, 1 nF)
+
+The fix is the anti-windup device MAW: a PMOS from VDD into TB whose gate sits on the boost
+node, at three times M15's size. When the pull-ups saturate, the boost node falls and MAW feeds
+up to 300 nA into TB, so TB stops falling at the level where the pull-ups just saturate. As
+soon as the output reaches VIN the pair's current turns, v2 comes off its clamp and M8 conducts
+again. At rest the boost node sits at VDD and MAW carries only its leakage, 1.5 nA at ff_hot.
+The anti-windup slows the rising 0.3 V step into 100 pF from 6.0 to 8.0 us at tt, because M11
+now sees less of TB's swing.
+
 Trim DAC (alcub_trimdac)
 ------------------------
 
