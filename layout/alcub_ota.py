@@ -29,6 +29,7 @@ SIZES = {
     "m13c": (1.0, 1.0, 2),
     "m14": (5.0, 0.3, 14),
     "m15": (1.0, 0.3, 1),
+    "maw": (3.0, 0.3, 1),
     "mc": (2.0, 0.5, 1),
     "ma": (1.0, 1.0, 1),
     "mref": (8.0, 0.5, 3),
@@ -66,6 +67,7 @@ NETS = {
     "m13c": ("boost", "VBNC", "boostc"),
     "m14": ("OUT", "boost", "VDD"),
     "m15": ("boost", "boost", "VDD"),
+    "maw": ("TB", "boost", "VDD"),
     "mc": ("VSS", "clamp", "v2"),
     "ma": ("replica", "replica", "VDD"),
     "mref": ("clamp", "clamp", "replica"),
@@ -149,6 +151,7 @@ def via(x, y, bottom, top_layer, columns=1, rows=1):
 
 # connection points per net, gathered while drawing and joined at the trunks or a spine
 tracks = {}       # (y, net) -> x of every connection on the track
+drops = []        # (net, x, y) of columns that go down to a track of the row below
 trunk_points = {}  # net -> y values where a track or strap meets the trunk
 
 # The mirror node's pole sits just above the light-load loop, so its tracks stay inside
@@ -162,7 +165,7 @@ def on_track(net, x, y):
 
 # device groups
 
-def standard(device, kind, up=None):
+def standard(device, kind, up=None, down=None):
     finger_w, length, fingers = SIZES[device]
     drain, gate, source = NETS[device]
     columns = [source if i % 2 == 0 else drain for i in range(fingers + 1)]
@@ -170,6 +173,8 @@ def standard(device, kind, up=None):
                  columns=columns, gates=[gate] * fingers)
     if up is not None:
         group["up"] = set(up)
+    if down is not None:
+        group["down"] = set(down)
     return group
 
 
@@ -213,6 +218,10 @@ def up_nets(group):
     return group.get("up", diode_nets(group))
 
 
+def down_nets(group):
+    return group.get("down", set())
+
+
 def outer_last(nets, outer):
     return [n for n in nets if n not in outer] + [n for n in nets if n in outer]
 
@@ -221,7 +230,8 @@ def draw_row(y, groups, x_left=None, record=None, outer=(), extra_sd=(), tracks_
     """Place one row of groups from y upwards, flush with the trunk side or from x_left;
     return the row's top."""
     record = record or on_track
-    sd_nets = ordered([n for g in groups for n in g["columns"] if n not in up_nets(g)] + list(extra_sd))
+    sd_nets = ordered([n for g in groups for n in g["columns"]
+                       if n not in up_nets(g) | down_nets(g)] + list(extra_sd))
     gate_nets = ordered(n for g in groups for n in g["gates"] + sorted(up_nets(g) - set(g["gates"])))
     sd_nets, gate_nets = outer_last(sd_nets, outer), outer_last(gate_nets, outer)
     tallest = max(g["finger_w"] for g in groups)
@@ -256,6 +266,13 @@ def draw_row(y, groups, x_left=None, record=None, outer=(), extra_sd=(), tracks_
                              key=lambda g: abs(g - xc))
                     rect(METAL1, min(xc, xg) - 0.08, yt - 0.105, max(xc, xg) + 0.08, yt + 0.105)
                     continue
+            elif net in down_nets(group):
+                yv = y_activ - 0.25
+                rect(METAL1, xc - 0.08, yv - 0.105, xc + 0.08, y_activ + 0.1)
+                via(xc, yv, "Metal1", "Metal3")
+                rect(METAL2, xc - 0.15, yv - 0.1, xc + 0.15, yv + 0.45)  # M2.d area
+                drops.append((net, xc, yv))
+                continue
             else:
                 yt = sd_track[net]
                 rect(METAL1, xc - 0.08, yt - 0.105, xc + 0.08, y_activ + 0.1)
@@ -276,6 +293,14 @@ def draw_row(y, groups, x_left=None, record=None, outer=(), extra_sd=(), tracks_
         x += fingers * pitch + 0.3 + group.get("gap", GROUP_GAP)
 
     return max(gate_track.values()) + 0.15
+
+
+def drop(net, x, y_top):
+    """Take a column down on Metal3 from y_top to the nearest track of its net below."""
+    y_track = max(y for (y, name) in tracks if name == net and y < y_top)
+    rect(METAL3, x - TRACK / 2, y_track - 0.15, x + TRACK / 2, y_top + 0.1)
+    via(x, y_track, "Metal2", "Metal3")
+    on_track(net, x, y_track)
 
 
 def groups_of_units(devices):
@@ -380,11 +405,13 @@ nmos_rows = [
     [standard("m9", "nmos"), standard("m10", "nmos")],
 ]
 # The boost node's tracks keep away from v2 and the mirror node. With M12 and M15 beside M8,
-# 10 fF from each turned M14 on late after a rising step.
+# 10 fF from each turned M14 on late after a rising step. MAW shares the boost gate track left
+# of M14, and its drain drops on Metal3 straight onto the TB gate track of M11 below, so TB gets
+# no track of its own beside OUT.
 pmos_rows = [
     [loads(), standard("ma", "pmos"), standard("mref", "pmos"), standard("mc", "pmos"), standard("m8", "pmos")],
     [standard("m6", "pmos"), standard("m11", "pmos"), standard("m12", "pmos")],
-    [standard("m14", "pmos"), standard("m15", "pmos")],
+    [standard("maw", "pmos", down=["TB"]), standard("m14", "pmos"), standard("m15", "pmos")],
 ]
 width = snap(max([row_length(r) for r in nmos_rows + pmos_rows] + [array_width(units)]))
 
@@ -405,6 +432,8 @@ for groups in pmos_rows:
 well_top = y + 0.5
 rect(NWELL, -0.5, well_bottom, width + 0.5, well_top)
 rows_top = well_top
+for net, x, y in drops:
+    drop(net, x, y)
 
 # trunks
 # One vertical Metal3 trunk for each net that is not local, right of the rows. The capacitor
