@@ -159,7 +159,9 @@ TB. Substrate ties follow every NMOS row and every group of long 1/48 um units, 
 NWell has an ntap1. Each row ends flush with the Metal3 trunks on its right, so a track runs
 only from its first device to its trunk. The stage-3 mirror node has no trunk: the M9/M10 row
 sits right under the PMOS row that holds M8, and their tracks meet on a short Metal3 spine
-across the tie strips, which leaves 7.6 fF of extracted wiring on the node.
+across the tie strips, which leaves 7.6 fF of extracted wiring on the node. The anti-windup
+device MAW sits left of M14 on the boost gate track, and its drain drops on a short Metal3 line
+onto M11's TB gate track in the row below, so TB runs beside no OUT track.
 
 The range-1 devices (the RANGE inverter, the slice gate, the stage-3 slice and the push-pull
 pull-up) form a slice of their own above CC2, right of the trunks, in what was empty space
