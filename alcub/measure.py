@@ -6,6 +6,7 @@ import re
 import sys
 
 import numpy as np
+from scipy import special
 
 LIMIT_US = 40.0
 BAND = 0.01
@@ -327,8 +328,30 @@ def top_figures(table):
 
 # ---- loop margins
 
-# a right-half-plane pole pair turns the phase up by about 180 deg over its peak
-RISING_PEAK_DEG = 90.0
+# Bode's gain-phase relation splits any loop gain into L = L_min B: L_min has no pole or zero in
+# the right half plane and |L_min| = |L| on the jw axis, so its phase follows from |L| alone, and
+# B is an all-pass. Right-half-plane zeros and delay make B a stable all-pass, whose phase only
+# falls with frequency (its group delay is positive). A right-half-plane pole p of L puts
+# (s + conj(p)) / (s - p) into B, whose phase rises by 180 deg from well below |p| to well above
+# it, 360 deg for a pair: an inner loop that oscillates with the outer loop broken. So the
+# excess phase, arg L - arg L_min, never rises in a loop gain without such poles, and a rise of
+# more than half of one real pole's 180 deg marks one. The margin left covers the error of the
+# integral (under 5 deg on every loop of the design at its margin points) and a zero of the
+# right half plane near the pole that hides part of its rise.
+EXCESS_RISE_DEG = 90.0
+# |L| is extended beyond the sweep with its slope at each end. At the low end, where the slope
+# only flattens towards DC, that makes the excess fall, never rise. At the top, a change of
+# 20 dB/dec in the slope just beyond the sweep moves the phase by up to 45 deg at the top row,
+# but only by 11.7 deg half a decade below it, so the excess is judged up to there.
+EXCESS_TOP_SPAN = math.sqrt(10.0)
+# the slope at each end is taken over this share of a decade
+END_SLOPE_DECADES = 0.1
+# A row interval whose |L| at its middle, from 1/L, departs from a straight line in ln f by more
+# than this (0.01 dB) holds a peak or a notch, and is halved for the integral, at most
+# SUBROW_DEPTH times. On a stretch of poles alone 1/L is a polynomial in f, and the two agree to
+# 3e-5 at 200 rows a decade.
+SUBROW_NEPER = 1e-3
+SUBROW_DEPTH = 12
 
 
 def loop_gain(table):
@@ -397,47 +420,124 @@ def phase_crossings(frequency, gain):
     return found
 
 
-def rising_resonances(frequency, gain):
-    """(frequency, phase rise in deg) at each peak of |L| where the phase rises by more than
-    RISING_PEAK_DEG over the octave centred on it.
+def bode_kernel_integral(x):
+    """The integral from 0 to x of ln coth(|v| / 2) dv, odd in x.
 
-    A pole pair of the left half plane turns the phase down through its peak, one of the right
-    half plane turns it up. The second is an inner loop that oscillates with the outer loop
-    broken, and its Nyquist curve then need not cross the negative real axis at all.
+    ln coth(v / 2) = 2 (e^-v + e^-3v / 3 + e^-5v / 5 + ...), so for x >= 0 the integral is
+    pi^2 / 4 - 2 chi2(e^-x), with Legendre's chi2(z) = (Li2(z) - Li2(-z)) / 2 and
+    Li2(z) = spence(1 - z).
     """
-    level = np.abs(gain)
-    phase = np.degrees(np.unwrap(np.angle(gain)))
-    found = []
-    for index in range(1, len(frequency) - 1):
-        if not level[index - 1] < level[index] >= level[index + 1]:
-            continue
-        low = np.searchsorted(frequency, frequency[index] / math.sqrt(2))
-        high = np.searchsorted(frequency, frequency[index] * math.sqrt(2), side="right") - 1
-        rise = phase[high] - phase[low]
-        if rise > RISING_PEAK_DEG:
-            found.append((float(frequency[index]), float(rise)))
-    return found
+    x = np.asarray(x, dtype=float)
+    z = np.exp(-np.abs(x))
+    chi2 = 0.5 * (special.spence(1 - z) - special.spence(1 + z))
+    return np.sign(x) * (math.pi ** 2 / 4 - 2 * chi2)
+
+
+def end_slope(u, level, top):
+    """Slope of ln|L| against ln f over END_SLOPE_DECADES at the top or the bottom of the sweep."""
+    span = END_SLOPE_DECADES * math.log(10)
+    if top:
+        index = min(np.searchsorted(u, u[-1] - span), len(u) - 2)
+        return (level[-1] - level[index]) / (u[-1] - u[index])
+    index = max(np.searchsorted(u, u[0] + span, side="right") - 1, 1)
+    return (level[index] - level[0]) / (u[index] - u[0])
+
+
+def fine_level(frequency, gain):
+    """ln f and ln|L| on the rows and on the points that subrows adds between them."""
+    u = np.log(frequency)
+    level = np.log(np.abs(gain))
+    inverse = 1 / gain
+    points = [(u[0], level[0])]
+    for index in range(len(u) - 1):
+        points += subrows(frequency[index], frequency[index + 1], inverse[index], inverse[index + 1], 0)
+        points.append((u[index + 1], level[index + 1]))
+    fine = np.array(points)
+    return fine[:, 0], fine[:, 1]
+
+
+def subrows(low, high, inverse_low, inverse_high, depth):
+    """Points (ln f, ln|L|) inside a row interval where |L| is not a straight line in ln f.
+
+    Between the rows 1/L is taken as linear in frequency, as for the margins, so that the peak of
+    a sharp resonance between two rows is in the integral: a straight line in ln f across it
+    would leave out most of its area and turn the minimum phase down beside it. The interval is
+    halved until |L| at its middle lies within SUBROW_NEPER of the straight line.
+    """
+    middle = (low + high) / 2
+    inverse_middle = (inverse_low + inverse_high) / 2
+    level_low, level_high = -math.log(abs(inverse_low)), -math.log(abs(inverse_high))
+    share = math.log(middle / low) / math.log(high / low)
+    level_middle = -math.log(abs(inverse_middle))
+    if depth >= SUBROW_DEPTH or abs(level_middle - (level_low + share * (level_high - level_low))) <= SUBROW_NEPER:
+        return []
+    return (subrows(low, middle, inverse_low, inverse_middle, depth + 1) + [(math.log(middle), level_middle)]
+            + subrows(middle, high, inverse_middle, inverse_high, depth + 1))
+
+
+def minimum_phase_deg(frequency, gain):
+    """The phase that |L| allows a loop gain with no pole or zero in the right half plane, on
+    the rows.
+
+    Bode: phase(u0) = 1/pi * integral of d ln|L| / du * ln coth(|u - u0| / 2) du over u = ln f.
+    ln|L| is taken as linear in u between the points of fine_level, so each interval adds its
+    slope times the kernel's integral over it, and beyond the sweep the slope at each end holds.
+    """
+    u, level = fine_level(frequency, gain)
+    slopes = np.diff(level) / np.diff(u)
+    low, high = end_slope(u, level, top=False), end_slope(u, level, top=True)
+    quarter = math.pi ** 2 / 4
+    centres = np.log(frequency)
+    phase = np.empty_like(centres)
+    for index, centre in enumerate(centres):
+        kernel = bode_kernel_integral(u - centre)
+        phase[index] = (np.dot(slopes, np.diff(kernel)) + low * (kernel[0] + quarter)
+                        + high * (quarter - kernel[-1])) / math.pi
+    return np.degrees(phase)
+
+
+def excess_phase_rise(frequency, gain):
+    """(rise in deg, from Hz, to Hz): the largest rise of arg L - arg L_min with frequency, up to
+    the top of the sweep over EXCESS_TOP_SPAN."""
+    excess = np.degrees(np.unwrap(np.angle(gain))) - minimum_phase_deg(frequency, gain)
+    judged = np.nonzero(frequency <= frequency[-1] / EXCESS_TOP_SPAN)[0]
+    if judged.size < 2:
+        raise MeasureError(f"sweep up to {frequency[-1]:.4g} Hz is too short to judge its phase")
+    excess = excess[judged]
+    lowest = np.minimum.accumulate(excess)
+    top = int(np.argmax(excess - lowest))
+    bottom = int(np.argmin(excess[:top + 1]))
+    return float(excess[top] - excess[bottom]), float(frequency[bottom]), float(frequency[top])
 
 
 def loop_figures(table):
+    """pm_deg and gm_db of the loop bench's table, after checking that the loop is one to judge."""
+    frequency, gain = loop_gain(table)
+    check_loop(frequency, gain)
+    return loop_margins(frequency, gain)
+
+
+def check_loop(frequency, gain):
+    """Raise MeasureError for a loop that no margin describes: inverted, open, or with a pole in
+    the right half plane."""
+    # a buffer's loop starts positive and above 0 dB, else it is inverted or open
+    if gain[0].real <= 0 or abs(gain[0]) <= 1:
+        raise MeasureError(f"loop gain {gain[0].real:.4g}{gain[0].imag:+.4g}j at "
+                           f"{frequency[0]:.4g} Hz: the loop is inverted or open")
+    rise, start, end = excess_phase_rise(frequency, gain)
+    if rise > EXCESS_RISE_DEG:
+        raise MeasureError(f"the phase rises {rise:.1f} deg above the minimum phase of |L| from "
+                           f"{start:.4g} to {end:.4g} Hz, a pole in the right half plane: an inner "
+                           f"loop is unstable, so no margin holds")
+
+
+def loop_margins(frequency, gain):
     """pm_deg, the least phase margin over the 0 dB crossings, and gm_db, the least gain margin.
 
     Where L never crosses the negative real axis over the sweep, gm_db is -|L| in dB at the
     top of the sweep (100 MHz in the loop bench). That is a lower bound of the margin as long
     as |L| keeps falling beyond the sweep, and a note says so.
     """
-    frequency, gain = loop_gain(table)
-
-    # a buffer's loop starts positive and above 0 dB, else it is inverted or open
-    if gain[0].real <= 0 or abs(gain[0]) <= 1:
-        raise MeasureError(f"loop gain {gain[0].real:.4g}{gain[0].imag:+.4g}j at "
-                           f"{frequency[0]:.4g} Hz: the loop is inverted or open")
-    rising = rising_resonances(frequency, gain)
-    if rising:
-        where, rise = rising[0]
-        raise MeasureError(f"the phase rises by {rise:.1f} deg through the peak of |L| at "
-                           f"{where:.4g} Hz: an inner loop is unstable, so no margin holds")
-
     unity = unity_crossings(frequency, gain)
     if not unity:
         raise MeasureError("|L| never crosses 0 dB over the sweep")

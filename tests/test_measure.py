@@ -542,6 +542,11 @@ def run_loop(path):
     return measure.loop_figures(measure.read_table(str(path), scale="frequency"))
 
 
+def run_margins(path):
+    """The margins alone, without the check that the loop is a physical one to judge."""
+    return measure.loop_margins(*measure.loop_gain(measure.read_table(str(path), scale="frequency")))
+
+
 def poles(frequency, gain, *corners):
     for corner in corners:
         gain = gain / (1 + 1j * frequency / corner)
@@ -652,12 +657,17 @@ def test_resonance_above_0_db_reads_the_wrapped_crossing(tmp_path):
 @pytest.mark.parametrize("first, second", [(80.0, 35.0), (35.0, 80.0)])
 def test_worst_of_two_unity_crossings(tmp_path, first, second):
     # |L| falls through 0 dB at 3.2 Hz, rises at 3.2 kHz and falls again at 3.2 MHz, where the
-    # phase leaves the margins first, their mean and second
+    # phase leaves the margins first, their mean and second. Level and phase are drawn by hand,
+    # so they break Bode's gain-phase relation and the whole reader refuses the loop: only the
+    # margins are judged here.
     x = np.log10(DENSE)
     level = 30 * np.cos(np.pi * (x + 1) / 3)
     phase = np.interp(x, [-1, -0.5, 0.5, 6.5], [0, 0, first - 180, second - 180])
-    figures, _ = run_loop(loop_file(tmp_path, DENSE, from_polar(DENSE, level, phase)))
+    path = loop_file(tmp_path, DENSE, from_polar(DENSE, level, phase))
+    figures, _ = run_margins(path)
     assert figures["pm_deg"] == pytest.approx(min(first, second), abs=0.01)
+    with pytest.raises(measure.MeasureError, match="minimum phase"):
+        run_loop(path)
 
 
 @pytest.mark.parametrize("first, second", [(-15.0, -27.0), (-27.0, -12.0)])
@@ -668,7 +678,8 @@ def test_worst_of_two_axis_crossings(tmp_path, first, second):
     phase = np.interp(x, [-1, 1], [0, -100]) - 90 * np.exp(-((x - 4) / 0.5) ** 2)
     line = lambda at: first + (second - first) * (at - (4 - width)) / (2 * width)
     level = np.interp(x, [-1, 2, 3, 5, 8], [40, -5, line(3), line(5), line(5) - 20])
-    figures, note = run_loop(loop_file(tmp_path, DENSE, from_polar(DENSE, level, phase)))
+    # drawn by hand, as above: the margins alone
+    figures, note = run_margins(loop_file(tmp_path, DENSE, from_polar(DENSE, level, phase)))
     assert note is None
     assert figures["gm_db"] == pytest.approx(-max(first, second), abs=0.01)
 
@@ -706,6 +717,83 @@ def test_drawn_core_that_oscillates_at_3_pf():
     # the loop bench's sweep of the first drawn core at 3 pF, tt, which rang at 36 mV p-p
     with pytest.raises(measure.MeasureError, match="inner loop is unstable"):
         run_loop(CASES / "loop_drawn_core_3pf.dat")
+
+
+def test_range1_at_2_pf_that_rings_is_refused():
+    # the loop bench at ss_cold_bcs, 2 pF, RANGE high, VIN 0.6 V: a peak-free phase rise of
+    # about 100 deg between 8 and 30 MHz read 87.0 deg and 79.5 dB while the part rang 192 mV
+    # p-p; against the minimum phase of |L| the rise is 187 deg, from 7.2 to 28.5 MHz
+    with pytest.raises(measure.MeasureError, match="inner loop is unstable"):
+        run_loop(CASES / "loop_range1_2pf_ss_cold_bcs.dat")
+    frequency, gain = measure.loop_gain(measure.read_table(str(CASES / "loop_range1_2pf_ss_cold_bcs.dat"),
+                                                           scale="frequency"))
+    rise, start, end = measure.excess_phase_rise(frequency, gain)
+    assert rise == pytest.approx(186.7, abs=1.0)
+    assert 6e6 < start < 8e6 and 2.5e7 < end < 3.2e7
+
+
+@pytest.mark.parametrize("case, margin, gain_margin", [
+    # range 0 at 2 pF, tt, VIN 0.6 V: a peak of |L| at 6.3 MHz and right-half-plane zeros that
+    # leave the phase 330 deg below the minimum phase at 100 MHz
+    ("loop_range0_2pf_tt.dat", 87.85, 19.51),
+    # range 1 at 100 pF, ss_cold_bcs, VIN 0.9 V: the least gain margin of the rows
+    ("loop_range1_100pf_ss_cold_bcs.dat", 86.70, 10.82),
+])
+def test_stable_loops_of_the_design_keep_their_margins(case, margin, gain_margin):
+    figures, _ = run_loop(CASES / case)
+    assert figures["pm_deg"] == pytest.approx(margin, abs=0.01)
+    assert figures["gm_db"] == pytest.approx(gain_margin, abs=0.01)
+
+
+def test_minimum_phase_of_poles_and_zeros():
+    # a loop of left-half-plane poles and zeros is its own minimum-phase loop
+    gain = poles(DENSE, 1e4, 1.0, 2e6) * (1 + 1j * DENSE / 1e5) / (1 + 1j * DENSE / 1e6)
+    expected = np.degrees(np.unwrap(np.angle(gain)))
+    assert np.max(np.abs(measure.minimum_phase_deg(DENSE, gain) - expected)) < 0.5
+    # the same |L| with the zero in the right half plane has the same minimum phase
+    mirror = poles(DENSE, 1e4, 1.0, 2e6) * (1 - 1j * DENSE / 1e5) / (1 + 1j * DENSE / 1e6)
+    assert np.max(np.abs(measure.minimum_phase_deg(DENSE, mirror) - expected)) < 0.5
+
+
+def test_one_right_half_plane_pole_rises_by_its_180_deg(tmp_path):
+    # 2 atan(f / 1 MHz) up to 31.6 MHz, the top of the judged span
+    gain = poles(DENSE, 1e4, 1.0) / (1 - 1j * DENSE / 1e6)
+    rise, _, end = measure.excess_phase_rise(DENSE, gain)
+    assert rise == pytest.approx(2 * math.degrees(math.atan(31.62)), abs=1.0)
+    assert end == pytest.approx(1e8 / math.sqrt(10), rel=0.01)
+    with pytest.raises(measure.MeasureError, match="inner loop is unstable"):
+        run_loop(loop_file(tmp_path, DENSE, gain))
+
+
+@pytest.mark.parametrize("extra", ["zero", "delay", "both"])
+def test_right_half_plane_zero_and_delay_keep_the_margins(tmp_path, extra):
+    # both only lower the phase below the minimum phase, so the reader gives the margins
+    zero = (1 - 1j * DENSE / 3e6) if extra in ("zero", "both") else 1.0
+    delay = np.exp(-2j * np.pi * DENSE * 50e-9) if extra in ("delay", "both") else 1.0
+    loop_here = lambda f: poles(f, 1e4, 1.0, 1e6) * ((1 - 1j * f / 3e6) if extra in ("zero", "both") else 1.0) \
+        * (np.exp(-2j * np.pi * f * 50e-9) if extra in ("delay", "both") else 1.0)
+    gain = poles(DENSE, 1e4, 1.0, 1e6) * zero * delay
+    assert measure.excess_phase_rise(DENSE, gain)[0] < 1.0
+    margins, _ = fine_margins(loop_here)
+    figures, _ = run_loop(loop_file(tmp_path, DENSE, gain))
+    assert figures["pm_deg"] == pytest.approx(min(margins), abs=0.05)
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.3, 0.6])
+def test_very_sharp_left_half_plane_pair_between_rows(tmp_path, offset):
+    # Q = 2000 on 100 rows a decade: a straight line in ln f across its peak would turn the
+    # minimum phase down beside it and read a rise of about 110 deg
+    frequency = 10 ** ((np.arange(0, 901) + offset) / 100 - 1)
+    gain = poles(frequency, 10 ** (-3 / 20) * 4.2e6 / 2000, 1.0) * resonance(frequency, 4.2e6, 2000.0)
+    assert measure.excess_phase_rise(frequency, gain)[0] < 10
+    run_loop(loop_file(tmp_path, frequency, gain))
+
+
+def test_loop_that_flattens_beyond_the_sweep(tmp_path):
+    # two zeros at 150 MHz, beyond the sweep: the judged span ends half a decade below the top
+    gain = poles(DENSE, 1e4, 1.0, 3e5, 3e5) * (1 + 1j * DENSE / 150e6) ** 2
+    assert measure.excess_phase_rise(DENSE, gain)[0] < 2 * 11.7
+    run_loop(loop_file(tmp_path, DENSE, gain))
 
 
 @pytest.mark.parametrize("offset", [0.0, 0.2, 0.45, 0.7, 0.95])

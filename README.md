@@ -393,8 +393,18 @@ linearly, so a resonance narrower than the grid keeps its peak. Where L never cr
 negative real axis up to 100 MHz, the gain margin is -|L| at 100 MHz, a lower bound, and the
 run's log says so.
 The reader gives no figure for a loop that starts inverted or below 0 dB, and none for a
-loop whose phase rises by more than 90 deg over the octave around a peak of |L|, the mark of
-an inner loop that oscillates with the outer loop broken (see Load ranges).
+loop gain with a pole in the right half plane, the mark of an inner loop that oscillates with
+the outer loop broken (see Load ranges). Such a pole shows against the minimum phase, the
+phase that Bode's gain-phase relation gives from |L| alone: right-half-plane zeros and delay
+only take the phase further below it as the frequency rises, while a right-half-plane pole
+lifts it by 180 deg (a pair by 360 deg). The reader computes the minimum phase on the rows
+(|L| extended beyond the sweep with its slope at each end, and between rows from 1/L where a
+peak lies between them) and refuses a loop whose excess phase, measured less minimum, rises by
+more than 90 deg (`EXCESS_RISE_DEG`) up to half a decade below the top of the sweep. On the
+present design every margin point (range 0 at 2-220 pF, range 1 at 100 pF-1 nF, VIN 0.6 and
+0.9 V, four corners) reads a rise of 0.0 deg, and the loops of range 1 at 2 pF, which ring,
+read 159-189 deg (tests/cases/loop_range1_2pf_ss_cold_bcs.dat, 187 deg, where the phase
+rises through no peak of |L|); the first drawn core at 3 pF read 292 deg.
 
 | bench | what it runs | figures |
 |---|---|---|
