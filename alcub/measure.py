@@ -137,15 +137,16 @@ def plateaus(time, signal):
     return found
 
 
-def find_steps(time, vin, after=None):
-    """The 0.3 V input steps as dicts of edge time, levels and window bounds."""
+def find_steps(time, vin, after=None, sizes=((STEP_V, STEP_TOLERANCE_V),)):
+    """The input steps of the given (size, tolerance) pairs, 0.3 V by default, as dicts of edge
+    time, size, levels and window bounds."""
     flats = plateaus(time, vin)
     steps = []
     for (first_a, last_a), (first_b, last_b) in zip(flats, flats[1:]):
         before = float(np.median(vin[first_a:last_a + 1]))
         after_level = float(np.median(vin[first_b:last_b + 1]))
         size = after_level - before
-        if abs(abs(size) - STEP_V) > STEP_TOLERANCE_V:
+        if not any(abs(abs(size) - wanted) <= tolerance for wanted, tolerance in sizes):
             continue
         edge = crossing(time, vin, before + size / 2, time[last_a], size > 0)
         if edge is None or edge > time[first_b]:
@@ -155,6 +156,8 @@ def find_steps(time, vin, after=None):
         steps.append({
             "edge": edge,
             "size": size,
+            "before": before,
+            "after": after_level,
             "flat_start": time[first_a],
             "flat_end": time[last_a],
             "window_end": time[last_b],
@@ -237,6 +240,86 @@ def settle_figures(table, after=None):
         "settle_fall_us": fall * 1e6,
         "settle_us": max(rise, fall) * 1e6,
     }
+
+
+# ---- step sweep: 30, 100 and 200 mV steps up and down about 0.6 V and about 0.9 V
+
+SWEEP_STEPS_V = (0.03, 0.1, 0.2)
+# an input step counts as one of those sizes within this share of it
+SWEEP_SIZE_TOLERANCE = 0.2
+# each size up and down, in a pulse about the low level and one about the high level
+SWEEP_EDGES = 2 * 2 * len(SWEEP_STEPS_V)
+
+
+def sweep_label(step, middle):
+    """up30_low ... down200_high: direction, size in mV, and the pulse's level against the middle
+    of the input's range."""
+    nominal = min(SWEEP_STEPS_V, key=lambda wanted: abs(abs(step["size"]) - wanted))
+    direction = "up" if step["size"] > 0 else "down"
+    level = "low" if (step["before"] + step["after"]) / 2 < middle else "high"
+    return f"{direction}{round(nominal * 1000)}_{level}"
+
+
+def overshoot_one(time, vout, step):
+    """Overshoot beyond the output's value at the end of the step's window, as a share in % of
+    the move from its mean over the flat before the edge to that value."""
+    label = f"step of {step['size']:+.3f} V at {step['edge'] * 1e6:.2f} us"
+    flat = (time >= max(step["flat_start"], step["flat_end"] - PRESTEP_S)) & (time <= step["flat_end"])
+    inside = (time >= step["edge"]) & (time <= step["window_end"])
+    if np.count_nonzero(flat) < 2 or np.count_nonzero(inside) < 2:
+        raise MeasureError(f"{label}: too few points before or after the step")
+    start = float(np.mean(vout[flat]))
+    out = vout[inside]
+    end = float(out[-1])
+    move = end - start
+    if move * step["size"] <= 0 or abs(move) < abs(step["size"]) / 2:
+        raise MeasureError(f"{label}: the output moves {1e3 * move:+.2f} mV, not with the input")
+    peak = float(out.max() if step["size"] > 0 else out.min())
+    return 100 * (peak - end) / move
+
+
+def sweep_figures(table):
+    """Overshoot and settling time of each of the sweep's steps, and the worst of each.
+
+    Returns (figures, problems). Every step gives its overshoot (up30_low ... up200_high, in %)
+    and overshoot_pct is the worst; every step that settle_one can judge gives
+    settle_<label>_us, and step_settle_us, the slowest, stands only when all of them can.
+    problems holds why a step gave no settling time. Input that is not the sweep raises
+    MeasureError.
+    """
+    time = column(table, "time")
+    vin = column(table, "vin")
+    vout = column(table, "vout")
+    sizes = tuple((wanted, SWEEP_SIZE_TOLERANCE * wanted) for wanted in SWEEP_STEPS_V)
+    steps = find_steps(time, vin, sizes=sizes)
+    middle = (float(vin.max()) + float(vin.min())) / 2
+    labelled = {}
+    for step in steps:
+        label = sweep_label(step, middle)
+        if label in labelled:
+            raise MeasureError(f"two steps read as {label}, at {labelled[label]['edge'] * 1e6:.2f} "
+                               f"and {step['edge'] * 1e6:.2f} us")
+        labelled[label] = step
+    wanted = [f"{direction}{round(size * 1000)}_{level}" for level in ("low", "high")
+              for size in SWEEP_STEPS_V for direction in ("up", "down")]
+    missing = [label for label in wanted if label not in labelled]
+    if missing or len(labelled) != SWEEP_EDGES:
+        raise MeasureError(f"found {len(labelled)} of the {SWEEP_EDGES} steps of the sweep"
+                           + (f", not {', '.join(missing)}" if missing else ""))
+
+    figures = {label: overshoot_one(time, vout, labelled[label]) for label in wanted}
+    figures["overshoot_pct"] = max(figures[label] for label in wanted)
+    problems = []
+    settled = {}
+    for label in wanted:
+        try:
+            settled[label] = settle_one(time, vin, vout, labelled[label]) * 1e6
+        except MeasureError as error:
+            problems.append(f"{label}: {error}")
+    figures |= {f"settle_{label}_us": value for label, value in settled.items()}
+    if not problems:
+        figures["step_settle_us"] = max(settled.values())
+    return figures, problems
 
 
 def logic(table, name):
@@ -561,10 +644,18 @@ def emit(figures):
 
 
 def main(argv):
-    if len(argv) != 3 or argv[1] not in ("settle", "top", "loop"):
-        print("usage: python3 -m alcub.measure settle|top|loop FILE", file=sys.stderr)
+    if len(argv) != 3 or argv[1] not in ("settle", "top", "loop", "sweep"):
+        print("usage: python3 -m alcub.measure settle|top|loop|sweep FILE", file=sys.stderr)
         return 2
     try:
+        if argv[1] == "sweep":
+            # a step that does not settle leaves step_settle_us out, and its row without a
+            # figure, while the overshoot rows keep theirs
+            figures, problems = sweep_figures(read_table(argv[2]))
+            for problem in problems:
+                print(f"measure: no settling time: {problem}", file=sys.stderr)
+            emit(figures)
+            return 0
         if argv[1] == "loop":
             figures, note = loop_figures(read_table(argv[2], scale="frequency"))
             if note:

@@ -388,6 +388,228 @@ def test_command_line_prints_figures(tmp_path):
     assert float(lines["settle_us"]) == pytest.approx(2 * math.log(100), abs=0.05)
 
 
+# step sweep
+
+SWEEP_ROW = 0.05e-6
+SWEEP_WINDOW = 82e-6
+SWEEP_START = 20e-6
+# levels after each edge, as benches/step_sweep.sp: pulses about 0.6 V, the move, pulses about 0.9 V
+SWEEP_LEVELS = [0.63, 0.6, 0.7, 0.6, 0.8, 0.6, 0.9, 0.87, 0.9, 0.8, 0.9, 0.7, 0.9]
+SWEEP_LABELS = ["up30_low", "down30_low", "up100_low", "down100_low", "up200_low", "down200_low", None,
+                "down30_high", "up30_high", "down100_high", "up100_high", "down200_high", "up200_high"]
+
+
+def sweep_edges(levels=SWEEP_LEVELS, window=SWEEP_WINDOW):
+    return [(SWEEP_START + index * window, level) for index, level in enumerate(levels)]
+
+
+def sweep_time(edges, window=SWEEP_WINDOW):
+    return np.arange(0.0, edges[-1][0] + window + SWEEP_ROW / 2, SWEEP_ROW)
+
+
+def tau_by_label(labels, taus):
+    return [taus.get(label, 0.5e-6) for label in labels]
+
+
+def run_sweep(tmp_path, time, vin, vout):
+    return measure.sweep_figures(measure.read_table(str(settle_file(tmp_path, vin, vout, time, "step_sweep.dat"))))
+
+
+def test_sweep_exponential_tail_per_edge(tmp_path):
+    # each edge its own time constant, 0.5 us on the move, and 1 mV of offset
+    taus = {label: (0.6 + 0.3 * index) * 1e-6 for index, label in enumerate(filter(None, SWEEP_LABELS))}
+    edges = sweep_edges()
+    time = sweep_time(edges)
+    vin = input_wave(time, 0.6, edges)
+    vout = exponential_response(time, 0.6, edges, tau_by_label(SWEEP_LABELS, taus), offset=1e-3, delay=0.3e-6)
+    figures, problems = run_sweep(tmp_path, time, vin, vout)
+    assert problems == []
+    for label, tau in taus.items():
+        assert figures[f"settle_{label}_us"] == pytest.approx(0.3 + tau * 1e6 * math.log(100), abs=0.05)
+        assert abs(figures[label]) < 0.01
+    assert figures["step_settle_us"] == pytest.approx(0.3 + 3.9 * math.log(100), abs=0.05)
+    assert figures["step_settle_us"] == figures["settle_up200_high_us"]
+    assert figures["overshoot_pct"] < 0.01
+
+
+def ring_after(time, edge, size, ratio, tau, frequency):
+    """ratio x size x exp(-t / tau) sin(2 pi f t) from the middle of an edge."""
+    age = time - (edge + EDGE / 2)
+    return np.where(age > 0, ratio * size * np.exp(-np.maximum(age, 0) / tau) * np.sin(2 * np.pi * frequency * age), 0.0)
+
+
+def test_sweep_step_that_rings_and_settles_late(tmp_path):
+    # up100_high rings at 50 kHz with an 18 us envelope and 20% of the step: its overshoot and
+    # its last exit from the band are found on the formula at 1 ns
+    edges = sweep_edges()
+    time = sweep_time(edges)
+    vin = input_wave(time, 0.6, edges)
+    vout = exponential_response(time, 0.6, edges, [0.2e-6] * len(edges))
+    index = SWEEP_LABELS.index("up100_high")
+    edge = edges[index][0]
+    vout = vout + ring_after(time, edge, 0.1, 0.2, 18e-6, 50e3)
+
+    fine = np.arange(0.0, SWEEP_WINDOW, 1e-9)
+    main = 0.1 * -np.expm1(-fine / 0.2e-6)
+    wave = main + 0.2 * 0.1 * np.exp(-fine / 18e-6) * np.sin(2 * np.pi * 50e3 * fine)
+    end = wave[-1]
+    expected_overshoot = 100 * (wave.max() - end) / end
+    outside = np.nonzero(np.abs(wave - 0.1) > 1e-3)[0]
+    expected_settle = fine[outside[-1]] * 1e6
+    assert 40 < expected_settle < 60 and 10 < expected_overshoot < 20
+
+    figures, problems = run_sweep(tmp_path, time, vin, vout)
+    assert problems == []
+    assert figures["up100_high"] == pytest.approx(expected_overshoot, abs=0.05)
+    assert figures["overshoot_pct"] == figures["up100_high"]
+    assert figures["settle_up100_high_us"] == pytest.approx(expected_settle, abs=0.1)
+    assert figures["step_settle_us"] == figures["settle_up100_high_us"]
+    assert figures["settle_up100_low_us"] == pytest.approx(0.2 * math.log(100), abs=0.05)
+
+
+def test_sweep_overshoot_is_a_share_of_the_step(tmp_path):
+    # the same ring on a 30 mV and a 200 mV step reads the same share; on the fall the output
+    # dips below its final value
+    edges = sweep_edges()
+    time = sweep_time(edges)
+    vin = input_wave(time, 0.6, edges)
+    vout = exponential_response(time, 0.6, edges, [0.2e-6] * len(edges))
+    for label, size in (("up30_low", 0.03), ("down200_high", -0.2)):
+        vout = vout + ring_after(time, edges[SWEEP_LABELS.index(label)][0], size, 0.1, 3e-6, 200e3)
+    figures, problems = run_sweep(tmp_path, time, vin, vout)
+    assert problems == []
+    assert figures["up30_low"] == pytest.approx(figures["down200_high"], abs=0.02)
+    fine = np.arange(0.0, 10e-6, 1e-9)
+    wave = -np.expm1(-fine / 0.2e-6) + 0.1 * np.exp(-fine / 3e-6) * np.sin(2 * np.pi * 200e3 * fine)
+    expected = 100 * (wave.max() - 1)
+    assert 6 < expected < 7
+    assert figures["up30_low"] == pytest.approx(expected, abs=0.05)
+    assert figures["up100_low"] < 0.01
+
+
+def test_sweep_edges_in_another_order(tmp_path):
+    # from 0.9 V: the pulses about 0.9 V first, then the move down and the pulses about 0.6 V,
+    # each pulse starting with its other edge; the labels follow direction and level
+    levels = [0.8, 0.9, 0.87, 0.9, 0.7, 0.9, 0.6, 0.7, 0.6, 0.63, 0.6, 0.8, 0.6]
+    labels = ["down100_high", "up100_high", "down30_high", "up30_high", "down200_high", "up200_high", None,
+              "up100_low", "down100_low", "up30_low", "down30_low", "up200_low", "down200_low"]
+    taus = {label: (0.6 + 0.3 * index) * 1e-6 for index, label in enumerate(filter(None, labels))}
+    edges = sweep_edges(levels)
+    time = sweep_time(edges)
+    vin = input_wave(time, 0.9, edges)
+    vout = exponential_response(time, 0.9, edges, tau_by_label(labels, taus))
+    figures, problems = run_sweep(tmp_path, time, vin, vout)
+    assert problems == []
+    for label, tau in taus.items():
+        assert figures[f"settle_{label}_us"] == pytest.approx(tau * 1e6 * math.log(100), abs=0.05)
+    assert figures["step_settle_us"] == pytest.approx(3.9 * math.log(100), abs=0.05)
+
+
+def test_sweep_output_against_the_input(tmp_path):
+    edges = sweep_edges()
+    time = sweep_time(edges)
+    vin = input_wave(time, 0.6, edges)
+    vout = 1.5 - exponential_response(time, 0.6, edges, [1e-6] * len(edges))
+    with pytest.raises(measure.MeasureError, match="not with the input"):
+        run_sweep(tmp_path, time, vin, vout)
+
+
+def test_sweep_step_that_never_settles(tmp_path):
+    # after up100_low the output creeps on by 2 mV, twice the band, and keeps that offset: that
+    # step gives no settling time and the sweep no step_settle_us, while every overshoot stands
+    edges = sweep_edges()
+    time = sweep_time(edges)
+    vin = input_wave(time, 0.6, edges)
+    vout = exponential_response(time, 0.6, edges, [1e-6] * len(edges))
+    vout = vout + np.clip((time - edges[2][0] - 10e-6) / 40e-6, 0, 1) * 2e-3
+    figures, problems = run_sweep(tmp_path, time, vin, vout)
+    assert len(problems) == 1 and problems[0].startswith("up100_low:") and "outside the band" in problems[0]
+    assert "step_settle_us" not in figures and "settle_up100_low_us" not in figures
+    assert figures["settle_down100_low_us"] == pytest.approx(math.log(100), abs=0.05)
+    assert set(figures) == {*filter(None, SWEEP_LABELS), "overshoot_pct",
+                            *(f"settle_{label}_us" for label in SWEEP_LABELS if label and label != "up100_low")}
+    assert figures["overshoot_pct"] < 0.01
+
+
+def test_sweep_ring_that_never_dies(tmp_path):
+    edges = sweep_edges()
+    time = sweep_time(edges)
+    vin = input_wave(time, 0.6, edges)
+    vout = exponential_response(time, 0.6, edges, [1e-6] * len(edges))
+    index = SWEEP_LABELS.index("down200_high")
+    age = time - (edges[index][0] + EDGE / 2)
+    vout = vout + np.where((age > 0) & (time < edges[index + 1][0]), 3e-3 * np.sin(2 * np.pi * 1e6 * age), 0.0)
+    figures, problems = run_sweep(tmp_path, time, vin, vout)
+    assert [problem.split(":")[0] for problem in problems] == ["down200_high"]
+    assert "step_settle_us" not in figures
+
+
+def test_sweep_windows_of_30_us_give_no_settling_time(tmp_path):
+    # the bench's former edge every 30 us is shorter than twice the 40 us limit
+    edges = sweep_edges(window=30e-6)
+    time = sweep_time(edges, window=30e-6)
+    vin = input_wave(time, 0.6, edges)
+    vout = exponential_response(time, 0.6, edges, [1e-6] * len(edges))
+    figures, problems = run_sweep(tmp_path, time, vin, vout)
+    assert len(problems) == 12 and all("shorter than 80 us" in problem for problem in problems)
+    assert "step_settle_us" not in figures
+    assert figures["overshoot_pct"] < 0.01
+
+
+def test_sweep_missing_pulse(tmp_path):
+    # the 100 mV pulse about 0.9 V left out
+    levels = SWEEP_LEVELS[:9] + SWEEP_LEVELS[11:]
+    edges = sweep_edges(levels)
+    time = sweep_time(edges)
+    vin = input_wave(time, 0.6, edges)
+    vout = exponential_response(time, 0.6, edges, [1e-6] * len(edges))
+    with pytest.raises(measure.MeasureError, match="found 10 of the 12 steps of the sweep, not up100_high, down100_high"):
+        run_sweep(tmp_path, time, vin, vout)
+
+
+def test_sweep_missing_input_column(tmp_path):
+    edges = sweep_edges()
+    time = sweep_time(edges)
+    vout = exponential_response(time, 0.6, edges, [1e-6] * len(edges))
+    path = write_table(tmp_path / "step_sweep.dat", {"time": time, "v(vout)": vout})
+    with pytest.raises(measure.MeasureError, match="no column vin"):
+        measure.sweep_figures(measure.read_table(str(path)))
+
+
+@pytest.mark.parametrize("case", ["absent.dat", "garbled.dat", "unterminated.dat"])
+def test_sweep_command_fails_without_a_figure(tmp_path, case):
+    path = CASES / case if case != "absent.dat" else tmp_path / case
+    result = subprocess.run([sys.executable, "-m", "alcub.measure", "sweep", str(path)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+    assert "measure:" in result.stderr
+
+
+@pytest.mark.parametrize("settles", [True, False])
+def test_sweep_command_prints_the_figures(tmp_path, settles):
+    edges = sweep_edges()
+    time = sweep_time(edges)
+    vin = input_wave(time, 0.6, edges)
+    vout = exponential_response(time, 0.6, edges, [1e-6] * len(edges))
+    if not settles:
+        vout = vout + np.where(time > edges[-1][0] + 10e-6, 2e-3, 0.0)
+    path = settle_file(tmp_path, vin, vout, time, "step_sweep.dat")
+    result = subprocess.run([sys.executable, "-m", "alcub.measure", "sweep", str(path)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines())
+    labels = [label for label in SWEEP_LABELS if label]
+    assert set(labels) | {"overshoot_pct"} <= set(lines)
+    if settles:
+        assert float(lines["step_settle_us"]) == pytest.approx(math.log(100), abs=0.05)
+        assert len(lines) == 2 * len(labels) + 2
+        assert result.stderr == ""
+    else:
+        assert "step_settle_us" not in lines and "settle_up200_high_us" not in lines
+        assert "measure: no settling time: up200_high:" in result.stderr
+
+
 # whole-circuit sequence
 
 PERIOD = 500e-6
@@ -765,17 +987,20 @@ def test_one_right_half_plane_pole_rises_by_its_180_deg(tmp_path):
         run_loop(loop_file(tmp_path, DENSE, gain))
 
 
-@pytest.mark.parametrize("extra", ["zero", "delay", "both"])
-def test_right_half_plane_zero_and_delay_keep_the_margins(tmp_path, extra):
+@pytest.mark.parametrize("zero, delay", [(True, False), (False, True), (True, True)])
+def test_right_half_plane_zero_and_delay_keep_the_margins(tmp_path, zero, delay):
     # both only lower the phase below the minimum phase, so the reader gives the margins
-    zero = (1 - 1j * DENSE / 3e6) if extra in ("zero", "both") else 1.0
-    delay = np.exp(-2j * np.pi * DENSE * 50e-9) if extra in ("delay", "both") else 1.0
-    loop_here = lambda f: poles(f, 1e4, 1.0, 1e6) * ((1 - 1j * f / 3e6) if extra in ("zero", "both") else 1.0) \
-        * (np.exp(-2j * np.pi * f * 50e-9) if extra in ("delay", "both") else 1.0)
-    gain = poles(DENSE, 1e4, 1.0, 1e6) * zero * delay
-    assert measure.excess_phase_rise(DENSE, gain)[0] < 1.0
-    margins, _ = fine_margins(loop_here)
-    figures, _ = run_loop(loop_file(tmp_path, DENSE, gain))
+    def loop(frequency):
+        gain = poles(frequency, 1e4, 1.0, 1e6)
+        if zero:
+            gain = gain * (1 - 1j * frequency / 3e6)
+        if delay:
+            gain = gain * np.exp(-2j * np.pi * frequency * 50e-9)
+        return gain
+
+    assert measure.excess_phase_rise(DENSE, loop(DENSE))[0] < 1.0
+    margins, _ = fine_margins(loop)
+    figures, _ = run_loop(loop_file(tmp_path, DENSE, loop(DENSE)))
     assert figures["pm_deg"] == pytest.approx(min(margins), abs=0.05)
 
 

@@ -411,7 +411,7 @@ rises through no peak of |L|); the first drawn core at 3 pF read 292 deg.
 | top | whole circuit with the logic in d_cosim | settle_us, offset_mv, offset_raw_mv, code |
 | settle | buffer mode at code 100000, both step directions | settle_us, settle_rise_us, settle_fall_us |
 | small_step | 10 mV steps up and down about 0.6 and 0.9 V | overshoot_pct |
-| step_sweep | 30, 100 and 200 mV steps up from 0.6 V and down from 0.9 V | overshoot_pct |
+| step_sweep | 30, 100 and 200 mV steps up from 0.6 V and down from 0.9 V and back, an edge every 82 us, read by `alcub.measure sweep` | overshoot_pct, step_settle_us; each step's overshoot up30_low ... up200_high and settling time settle_up30_low_us ... |
 | loop | loop broken at the OTA's inverting input, `.ac` at {vin} with 200 points a decade to 100 MHz, margins from the complex loop gain by `alcub.measure loop` | gain_db, ugf_khz, vds_in_mv, pm_deg, gm_db |
 | ring | 10 mV step of VIN up from {vin} in buffer mode with a 5 ns time step, VOUT's peak-to-peak 20-40 us after it | ring_mv |
 | bias | node voltages and replica currents of the bias in buffer mode at {vin} | headroom_mv, bias_err_pct |
