@@ -411,16 +411,18 @@ def top_figures(table):
 
 # ---- loop margins
 
-# Bode's gain-phase relation splits any loop gain into L = L_min B: L_min has no pole or zero in
-# the right half plane and |L_min| = |L| on the jw axis, so its phase follows from |L| alone, and
-# B is an all-pass. Right-half-plane zeros and delay make B a stable all-pass, whose phase only
-# falls with frequency (its group delay is positive). A right-half-plane pole p of L puts
+# A loop gain with a pole in the right half plane is refused. Bode's gain-phase relation writes
+# any loop gain as L = L_min B, where L_min has no pole or zero in the right half plane and the
+# same |L| on the jw axis, so its phase follows from |L| alone, and B is an all-pass. With zeros
+# of the right half plane and delay alone B is a stable all-pass, whose phase only falls with
+# frequency (its group delay is positive). A pole p of the right half plane puts
 # (s + conj(p)) / (s - p) into B, whose phase rises by 180 deg from well below |p| to well above
-# it, 360 deg for a pair: an inner loop that oscillates with the outer loop broken. So the
-# excess phase, arg L - arg L_min, never rises in a loop gain without such poles, and a rise of
-# more than half of one real pole's 180 deg marks one. The margin left covers the error of the
-# integral (under 5 deg on every loop of the design at its margin points) and a zero of the
-# right half plane near the pole that hides part of its rise.
+# it, and by 360 deg for a pair. That is an inner loop that oscillates with the outer loop
+# broken. The excess phase arg L - arg L_min therefore never rises in a loop gain without such
+# poles, and we take a rise of more than half of one real pole's 180 deg as the mark of one. The
+# rest covers the error of the integral (0.0 deg on every loop of the design at its margin
+# points, under 4 deg for a left-half-plane pair of any Q between rows 100 a decade apart) and a
+# zero of the right half plane near the pole, which hides part of its rise.
 EXCESS_RISE_DEG = 90.0
 # |L| is extended beyond the sweep with its slope at each end. At the low end, where the slope
 # only flattens towards DC, that makes the excess fall, never rise. At the top, a change of

@@ -196,13 +196,15 @@ and wide-metal spacing rules on the same GDS.
 ## Load ranges
 
 RANGE is a static level set by the host. Low selects range 0, from no load (2 pF, the
-output's own wiring) to 220 pF, and high selects range 1, from 220 pF to 1 nF. Every 100 pF row
-above belongs to range 0.
+output's own wiring) to 220 pF, and high selects range 1, from 220 pF to 1 nF. Range 1 also
+holds from 100 pF, so the two ranges overlap from 100 to 220 pF. Below that range 1 oscillates
+(176-275 mV p-p at 2 pF on the ring bench, at every corner), and RANGE must stay low for light
+loads. Every 100 pF row above belongs to range 0.
 
 | range | loads | RANGE | supply current at tt (power bench, calibration off) |
 |---|---|---|---|
 | 0 | 2-220 pF | low | 7.59 uA (9.11 uW) |
-| 1 | 220 pF-1 nF | high | 15.5 uA (18.64 uW) |
+| 1 | 220 pF-1 nF, rows from 100 pF | high | 15.5 uA (18.64 uW) |
 
 In range 0 the amplifier is the three-stage core of the first specification with two changes
 for light loads. CC1 closes a loop around stage 3 whose crossover sits near Gm3 / (2 pi CL),
@@ -247,17 +249,46 @@ signoff/alcub.toml` inside `make check` in a clean clone at commit 16a4fa9 (SIGN
 | range1_step_overshoot | reported | 220 pF and 1 nF | 42.4 | 41.7 | 43.1 | 46.7 |
 | model_settle_range1 | reported | 1 nF | 6.6 | 7.6 | 5.6 | 10.8 |
 
-The ring bench backs the gain margin at the light loads, because an amplifier whose inner
+Since that run range 1 holds from 100 pF, the ring rows run at every margin point, the two
+step_overshoot rows of the load ranges bind at 10%, and the step_settle rows are new. The next
+table gives the worst value at each corner over the changed rows' points, from `signoff sim`
+runs of the loop, ring, step_sweep, settle and small_step benches on the same extracted core.
+The two step_overshoot rows of the load ranges are not met and stand in signoff/pending.
+
+| row | limit | points | tt | ss_cold | ff_hot | ss_cold_bcs |
+|---|---|---|---|---|---|---|
+| range0_ring | <= 0.01 mV | 2-220 pF, VIN 0.6 / 0.9 V | 0.00015 | 0.00011 | 0.00019 | 0.00011 |
+| range1_phase_margin | >= 55 deg | 100 pF-1 nF, VIN 0.6 / 0.9 V | 78.2 | 78.8 | 76.9 | 75.5 |
+| range1_gain_margin | >= 10 dB | 100 pF-1 nF, VIN 0.6 / 0.9 V | 11.4 | 11.2 | 11.6 | 10.8 |
+| range1_dc_gain | >= 80 dB | 100 pF-1 nF, VIN 0.6 / 0.9 V | 104.1 | 111.6 | 87.6 | 111.7 |
+| range1_ring | <= 0.01 mV | 100 pF-1 nF, VIN 0.6 / 0.9 V | 0.00016 | 0.00006 | 0.00022 | 0.00008 |
+| range1_settle | <= 40 us | 100 pF | 6.44 | 6.41 | 6.33 | 5.26 |
+| range1_small_step | <= 10 % | 100 pF | 0.00 | 0.00 | 0.00 | 0.00 |
+| step_overshoot | <= 10 % | 100 pF, range 0 | 0.02 | 0.02 | 0.02 | 0.02 |
+| step_settle | <= 40 us | 100 pF, range 0 | 5.45 | 5.25 | 5.51 | 4.25 |
+| range0_step_overshoot | <= 10 % | 220 pF | 15.5 | 15.5 | 18.6 | 25.4 |
+| range1_step_overshoot | <= 10 % | 100 pF, 220 pF, 1 nF | 42.4 | 41.7 | 43.1 | 46.7 |
+| range0_step_settle | <= 40 us | 2 and 220 pF | 7.25 | 6.89 | 7.66 | 6.43 |
+| range1_step_settle | <= 40 us | 100 pF and 1 nF | 11.77 | 11.12 | 12.17 | 9.98 |
+
+In range 1 the least gain margin is at 100 pF (10.8 dB at ss_cold_bcs) and the phase margin
+there is 85.9-87.2 deg.
+
+The ring bench backs the margins at every margin point, because an amplifier whose inner
 loops oscillate with the outer loop broken can show a healthy margin. The first drawing was
 such a case: at 3 pF its loop gain had a peak at 4.2 MHz through which the phase turned up by
 161 deg (a right-half-plane pole pair), L never crossed the negative real axis, and a 10 mV
-step left 36 mV of ringing. `alcub.measure loop` refuses such a loop, so its rows get no figure.
+step left 36 mV of ringing. Range 1 at 2 pF is another, below its loads: at ss_cold_bcs and
+VIN 0.6 V its loop read 87.0 deg and 79.5 dB while the part rang 192 mV p-p, and the phase
+rose by about 100 deg between 8 and 30 MHz through no peak of |L|. `alcub.measure loop` refuses
+both (see Sign-off), so such rows get no figure.
 
-Large steps into the largest loads overshoot more than small ones, and no row binds them
-(reported rows range0_step_overshoot and range1_step_overshoot, step_sweep bench). Rising steps
-of 30-200 mV into 220 pF in range 0 overshoot up to 25.4% (ss_cold_bcs), and into 1 nF in range 1 up to
-46.7% (ss_cold_bcs), while every 0.3 V step still settles to 1% well inside 40 us. The cause is not found
-yet; runs with the enhancer disabled rule it out (doc/failures.rst).
+Large steps into the largest loads overshoot more than small ones. Rising steps of 30-200 mV
+into 220 pF in range 0 overshoot up to 25.4% (ss_cold_bcs), and into 1 nF in range 1 up to
+46.7% (ss_cold_bcs), while into 100 and 220 pF in range 1 they stay below 0.03%. Falling steps
+stay below 0.01% everywhere, and every step of the sweep settles to 1% of its own size within
+12.2 us. The cause is not found yet; runs with the enhancer disabled rule it out
+(doc/failures.rst).
 
 ## Model
 
@@ -405,6 +436,19 @@ present design every margin point (range 0 at 2-220 pF, range 1 at 100 pF-1 nF, 
 0.9 V, four corners) reads a rise of 0.0 deg, and the loops of range 1 at 2 pF, which ring,
 read 159-189 deg (tests/cases/loop_range1_2pf_ss_cold_bcs.dat, 187 deg, where the phase
 rises through no peak of |L|); the first drawn core at 3 pF read 292 deg.
+
+The step_sweep bench steps VIN by 30, 100 and 200 mV up from 0.6 V and back, and down from
+0.9 V and back, with an edge every 82 us. `alcub.measure sweep` finds the twelve steps on
+v(vin) by their size and names each by its direction, size and level (up30_low ...
+up200_high, low for the pulses about 0.6 V). A step's overshoot is the output's excursion past
+its value at the end of the window, as a share of the output's move, and overshoot_pct is the
+worst. Its settling time is found as on the settle bench, to 1% of the step's own size around
+the input plus the offset of the flat before the edge, and the output must then stay in the
+band for 20 us before the window ends. step_settle_us is the slowest of the twelve. When a
+step cannot be judged, the post step names it in the log and prints no step_settle_us, so the
+settling rows get no figure while the overshoot rows keep theirs. The 30 mV steps read their
+settling time within about 0.25 us at the bench's 0.2 us time step (their band is 0.3 mV), and
+the slowest step (a 200 mV one on the present circuit) within 0.02 us.
 
 | bench | what it runs | figures |
 |---|---|---|
