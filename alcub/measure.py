@@ -6,6 +6,7 @@ import re
 import sys
 
 import numpy as np
+from scipy import special
 
 LIMIT_US = 40.0
 BAND = 0.01
@@ -136,15 +137,16 @@ def plateaus(time, signal):
     return found
 
 
-def find_steps(time, vin, after=None):
-    """The 0.3 V input steps as dicts of edge time, levels and window bounds."""
+def find_steps(time, vin, after=None, sizes=((STEP_V, STEP_TOLERANCE_V),)):
+    """The input steps of the given (size, tolerance) pairs, 0.3 V by default, as dicts of edge
+    time, size, levels and window bounds."""
     flats = plateaus(time, vin)
     steps = []
     for (first_a, last_a), (first_b, last_b) in zip(flats, flats[1:]):
         before = float(np.median(vin[first_a:last_a + 1]))
         after_level = float(np.median(vin[first_b:last_b + 1]))
         size = after_level - before
-        if abs(abs(size) - STEP_V) > STEP_TOLERANCE_V:
+        if not any(abs(abs(size) - wanted) <= tolerance for wanted, tolerance in sizes):
             continue
         edge = crossing(time, vin, before + size / 2, time[last_a], size > 0)
         if edge is None or edge > time[first_b]:
@@ -154,6 +156,8 @@ def find_steps(time, vin, after=None):
         steps.append({
             "edge": edge,
             "size": size,
+            "before": before,
+            "after": after_level,
             "flat_start": time[first_a],
             "flat_end": time[last_a],
             "window_end": time[last_b],
@@ -236,6 +240,86 @@ def settle_figures(table, after=None):
         "settle_fall_us": fall * 1e6,
         "settle_us": max(rise, fall) * 1e6,
     }
+
+
+# ---- step sweep: 30, 100 and 200 mV steps up and down about 0.6 V and about 0.9 V
+
+SWEEP_STEPS_V = (0.03, 0.1, 0.2)
+# an input step counts as one of those sizes within this share of it
+SWEEP_SIZE_TOLERANCE = 0.2
+# each size up and down, in a pulse about the low level and one about the high level
+SWEEP_EDGES = 2 * 2 * len(SWEEP_STEPS_V)
+
+
+def sweep_label(step, middle):
+    """up30_low ... down200_high: direction, size in mV, and the pulse's level against the middle
+    of the input's range."""
+    nominal = min(SWEEP_STEPS_V, key=lambda wanted: abs(abs(step["size"]) - wanted))
+    direction = "up" if step["size"] > 0 else "down"
+    level = "low" if (step["before"] + step["after"]) / 2 < middle else "high"
+    return f"{direction}{round(nominal * 1000)}_{level}"
+
+
+def overshoot_one(time, vout, step):
+    """Overshoot beyond the output's value at the end of the step's window, as a share in % of
+    the move from its mean over the flat before the edge to that value."""
+    label = f"step of {step['size']:+.3f} V at {step['edge'] * 1e6:.2f} us"
+    flat = (time >= max(step["flat_start"], step["flat_end"] - PRESTEP_S)) & (time <= step["flat_end"])
+    inside = (time >= step["edge"]) & (time <= step["window_end"])
+    if np.count_nonzero(flat) < 2 or np.count_nonzero(inside) < 2:
+        raise MeasureError(f"{label}: too few points before or after the step")
+    start = float(np.mean(vout[flat]))
+    out = vout[inside]
+    end = float(out[-1])
+    move = end - start
+    if move * step["size"] <= 0 or abs(move) < abs(step["size"]) / 2:
+        raise MeasureError(f"{label}: the output moves {1e3 * move:+.2f} mV, not with the input")
+    peak = float(out.max() if step["size"] > 0 else out.min())
+    return 100 * (peak - end) / move
+
+
+def sweep_figures(table):
+    """Overshoot and settling time of each of the sweep's steps, and the worst of each.
+
+    Returns (figures, problems). Every step gives its overshoot (up30_low ... up200_high, in %)
+    and overshoot_pct is the worst; every step that settle_one can judge gives
+    settle_<label>_us, and step_settle_us, the slowest, stands only when all of them can.
+    problems holds why a step gave no settling time. Input that is not the sweep raises
+    MeasureError.
+    """
+    time = column(table, "time")
+    vin = column(table, "vin")
+    vout = column(table, "vout")
+    sizes = tuple((wanted, SWEEP_SIZE_TOLERANCE * wanted) for wanted in SWEEP_STEPS_V)
+    steps = find_steps(time, vin, sizes=sizes)
+    middle = (float(vin.max()) + float(vin.min())) / 2
+    labelled = {}
+    for step in steps:
+        label = sweep_label(step, middle)
+        if label in labelled:
+            raise MeasureError(f"two steps read as {label}, at {labelled[label]['edge'] * 1e6:.2f} "
+                               f"and {step['edge'] * 1e6:.2f} us")
+        labelled[label] = step
+    wanted = [f"{direction}{round(size * 1000)}_{level}" for level in ("low", "high")
+              for size in SWEEP_STEPS_V for direction in ("up", "down")]
+    missing = [label for label in wanted if label not in labelled]
+    if missing or len(labelled) != SWEEP_EDGES:
+        raise MeasureError(f"found {len(labelled)} of the {SWEEP_EDGES} steps of the sweep"
+                           + (f", not {', '.join(missing)}" if missing else ""))
+
+    figures = {label: overshoot_one(time, vout, labelled[label]) for label in wanted}
+    figures["overshoot_pct"] = max(figures[label] for label in wanted)
+    problems = []
+    settled = {}
+    for label in wanted:
+        try:
+            settled[label] = settle_one(time, vin, vout, labelled[label]) * 1e6
+        except MeasureError as error:
+            problems.append(f"{label}: {error}")
+    figures |= {f"settle_{label}_us": value for label, value in settled.items()}
+    if not problems:
+        figures["step_settle_us"] = max(settled.values())
+    return figures, problems
 
 
 def logic(table, name):
@@ -327,8 +411,32 @@ def top_figures(table):
 
 # ---- loop margins
 
-# a right-half-plane pole pair turns the phase up by about 180 deg over its peak
-RISING_PEAK_DEG = 90.0
+# A loop gain with a pole in the right half plane is refused. Bode's gain-phase relation writes
+# any loop gain as L = L_min B, where L_min has no pole or zero in the right half plane and the
+# same |L| on the jw axis, so its phase follows from |L| alone, and B is an all-pass. With zeros
+# of the right half plane and delay alone B is a stable all-pass, whose phase only falls with
+# frequency (its group delay is positive). A pole p of the right half plane puts
+# (s + conj(p)) / (s - p) into B, whose phase rises by 180 deg from well below |p| to well above
+# it, and by 360 deg for a pair. That is an inner loop that oscillates with the outer loop
+# broken. The excess phase arg L - arg L_min therefore never rises in a loop gain without such
+# poles, and we take a rise of more than half of one real pole's 180 deg as the mark of one. The
+# rest covers the error of the integral (0.0 deg on every loop of the design at its margin
+# points, under 4 deg for a left-half-plane pair of any Q between rows 100 a decade apart) and a
+# zero of the right half plane near the pole, which hides part of its rise.
+EXCESS_RISE_DEG = 90.0
+# |L| is extended beyond the sweep with its slope at each end. At the low end, where the slope
+# only flattens towards DC, that makes the excess fall, never rise. At the top, a change of
+# 20 dB/dec in the slope just beyond the sweep moves the phase by up to 45 deg at the top row,
+# but only by 11.7 deg half a decade below it, so the excess is judged up to there.
+EXCESS_TOP_SPAN = math.sqrt(10.0)
+# the slope at each end is taken over this share of a decade
+END_SLOPE_DECADES = 0.1
+# A row interval whose |L| at its middle, from 1/L, departs from a straight line in ln f by more
+# than this (0.01 dB) holds a peak or a notch, and is halved for the integral, at most
+# SUBROW_DEPTH times. On a stretch of poles alone 1/L is a polynomial in f, and the two agree to
+# 3e-5 at 200 rows a decade.
+SUBROW_NEPER = 1e-3
+SUBROW_DEPTH = 12
 
 
 def loop_gain(table):
@@ -397,47 +505,124 @@ def phase_crossings(frequency, gain):
     return found
 
 
-def rising_resonances(frequency, gain):
-    """(frequency, phase rise in deg) at each peak of |L| where the phase rises by more than
-    RISING_PEAK_DEG over the octave centred on it.
+def bode_kernel_integral(x):
+    """The integral from 0 to x of ln coth(|v| / 2) dv, odd in x.
 
-    A pole pair of the left half plane turns the phase down through its peak, one of the right
-    half plane turns it up. The second is an inner loop that oscillates with the outer loop
-    broken, and its Nyquist curve then need not cross the negative real axis at all.
+    ln coth(v / 2) = 2 (e^-v + e^-3v / 3 + e^-5v / 5 + ...), so for x >= 0 the integral is
+    pi^2 / 4 - 2 chi2(e^-x), with Legendre's chi2(z) = (Li2(z) - Li2(-z)) / 2 and
+    Li2(z) = spence(1 - z).
     """
-    level = np.abs(gain)
-    phase = np.degrees(np.unwrap(np.angle(gain)))
-    found = []
-    for index in range(1, len(frequency) - 1):
-        if not level[index - 1] < level[index] >= level[index + 1]:
-            continue
-        low = np.searchsorted(frequency, frequency[index] / math.sqrt(2))
-        high = np.searchsorted(frequency, frequency[index] * math.sqrt(2), side="right") - 1
-        rise = phase[high] - phase[low]
-        if rise > RISING_PEAK_DEG:
-            found.append((float(frequency[index]), float(rise)))
-    return found
+    x = np.asarray(x, dtype=float)
+    z = np.exp(-np.abs(x))
+    chi2 = 0.5 * (special.spence(1 - z) - special.spence(1 + z))
+    return np.sign(x) * (math.pi ** 2 / 4 - 2 * chi2)
+
+
+def end_slope(u, level, top):
+    """Slope of ln|L| against ln f over END_SLOPE_DECADES at the top or the bottom of the sweep."""
+    span = END_SLOPE_DECADES * math.log(10)
+    if top:
+        index = min(np.searchsorted(u, u[-1] - span), len(u) - 2)
+        return (level[-1] - level[index]) / (u[-1] - u[index])
+    index = max(np.searchsorted(u, u[0] + span, side="right") - 1, 1)
+    return (level[index] - level[0]) / (u[index] - u[0])
+
+
+def fine_level(frequency, gain):
+    """ln f and ln|L| on the rows and on the points that subrows adds between them."""
+    u = np.log(frequency)
+    level = np.log(np.abs(gain))
+    inverse = 1 / gain
+    points = [(u[0], level[0])]
+    for index in range(len(u) - 1):
+        points += subrows(frequency[index], frequency[index + 1], inverse[index], inverse[index + 1], 0)
+        points.append((u[index + 1], level[index + 1]))
+    fine = np.array(points)
+    return fine[:, 0], fine[:, 1]
+
+
+def subrows(low, high, inverse_low, inverse_high, depth):
+    """Points (ln f, ln|L|) inside a row interval where |L| is not a straight line in ln f.
+
+    Between the rows 1/L is taken as linear in frequency, as for the margins, so that the peak of
+    a sharp resonance between two rows is in the integral: a straight line in ln f across it
+    would leave out most of its area and turn the minimum phase down beside it. The interval is
+    halved until |L| at its middle lies within SUBROW_NEPER of the straight line.
+    """
+    middle = (low + high) / 2
+    inverse_middle = (inverse_low + inverse_high) / 2
+    level_low, level_high = -math.log(abs(inverse_low)), -math.log(abs(inverse_high))
+    share = math.log(middle / low) / math.log(high / low)
+    level_middle = -math.log(abs(inverse_middle))
+    if depth >= SUBROW_DEPTH or abs(level_middle - (level_low + share * (level_high - level_low))) <= SUBROW_NEPER:
+        return []
+    return (subrows(low, middle, inverse_low, inverse_middle, depth + 1) + [(math.log(middle), level_middle)]
+            + subrows(middle, high, inverse_middle, inverse_high, depth + 1))
+
+
+def minimum_phase_deg(frequency, gain):
+    """The phase that |L| allows a loop gain with no pole or zero in the right half plane, on
+    the rows.
+
+    Bode: phase(u0) = 1/pi * integral of d ln|L| / du * ln coth(|u - u0| / 2) du over u = ln f.
+    ln|L| is taken as linear in u between the points of fine_level, so each interval adds its
+    slope times the kernel's integral over it, and beyond the sweep the slope at each end holds.
+    """
+    u, level = fine_level(frequency, gain)
+    slopes = np.diff(level) / np.diff(u)
+    low, high = end_slope(u, level, top=False), end_slope(u, level, top=True)
+    quarter = math.pi ** 2 / 4
+    centres = np.log(frequency)
+    phase = np.empty_like(centres)
+    for index, centre in enumerate(centres):
+        kernel = bode_kernel_integral(u - centre)
+        phase[index] = (np.dot(slopes, np.diff(kernel)) + low * (kernel[0] + quarter)
+                        + high * (quarter - kernel[-1])) / math.pi
+    return np.degrees(phase)
+
+
+def excess_phase_rise(frequency, gain):
+    """(rise in deg, from Hz, to Hz): the largest rise of arg L - arg L_min with frequency, up to
+    the top of the sweep over EXCESS_TOP_SPAN."""
+    excess = np.degrees(np.unwrap(np.angle(gain))) - minimum_phase_deg(frequency, gain)
+    judged = np.nonzero(frequency <= frequency[-1] / EXCESS_TOP_SPAN)[0]
+    if judged.size < 2:
+        raise MeasureError(f"sweep up to {frequency[-1]:.4g} Hz is too short to judge its phase")
+    excess = excess[judged]
+    lowest = np.minimum.accumulate(excess)
+    top = int(np.argmax(excess - lowest))
+    bottom = int(np.argmin(excess[:top + 1]))
+    return float(excess[top] - excess[bottom]), float(frequency[bottom]), float(frequency[top])
 
 
 def loop_figures(table):
+    """pm_deg and gm_db of the loop bench's table, after checking that the loop is one to judge."""
+    frequency, gain = loop_gain(table)
+    check_loop(frequency, gain)
+    return loop_margins(frequency, gain)
+
+
+def check_loop(frequency, gain):
+    """Raise MeasureError for a loop that no margin describes: inverted, open, or with a pole in
+    the right half plane."""
+    # a buffer's loop starts positive and above 0 dB, else it is inverted or open
+    if gain[0].real <= 0 or abs(gain[0]) <= 1:
+        raise MeasureError(f"loop gain {gain[0].real:.4g}{gain[0].imag:+.4g}j at "
+                           f"{frequency[0]:.4g} Hz: the loop is inverted or open")
+    rise, start, end = excess_phase_rise(frequency, gain)
+    if rise > EXCESS_RISE_DEG:
+        raise MeasureError(f"the phase rises {rise:.1f} deg above the minimum phase of |L| from "
+                           f"{start:.4g} to {end:.4g} Hz, a pole in the right half plane: an inner "
+                           f"loop is unstable, so no margin holds")
+
+
+def loop_margins(frequency, gain):
     """pm_deg, the least phase margin over the 0 dB crossings, and gm_db, the least gain margin.
 
     Where L never crosses the negative real axis over the sweep, gm_db is -|L| in dB at the
     top of the sweep (100 MHz in the loop bench). That is a lower bound of the margin as long
     as |L| keeps falling beyond the sweep, and a note says so.
     """
-    frequency, gain = loop_gain(table)
-
-    # a buffer's loop starts positive and above 0 dB, else it is inverted or open
-    if gain[0].real <= 0 or abs(gain[0]) <= 1:
-        raise MeasureError(f"loop gain {gain[0].real:.4g}{gain[0].imag:+.4g}j at "
-                           f"{frequency[0]:.4g} Hz: the loop is inverted or open")
-    rising = rising_resonances(frequency, gain)
-    if rising:
-        where, rise = rising[0]
-        raise MeasureError(f"the phase rises by {rise:.1f} deg through the peak of |L| at "
-                           f"{where:.4g} Hz: an inner loop is unstable, so no margin holds")
-
     unity = unity_crossings(frequency, gain)
     if not unity:
         raise MeasureError("|L| never crosses 0 dB over the sweep")
@@ -461,10 +646,18 @@ def emit(figures):
 
 
 def main(argv):
-    if len(argv) != 3 or argv[1] not in ("settle", "top", "loop"):
-        print("usage: python3 -m alcub.measure settle|top|loop FILE", file=sys.stderr)
+    if len(argv) != 3 or argv[1] not in ("settle", "top", "loop", "sweep"):
+        print("usage: python3 -m alcub.measure settle|top|loop|sweep FILE", file=sys.stderr)
         return 2
     try:
+        if argv[1] == "sweep":
+            # a step that does not settle leaves step_settle_us out, and its row without a
+            # figure, while the overshoot rows keep theirs
+            figures, problems = sweep_figures(read_table(argv[2]))
+            for problem in problems:
+                print(f"measure: no settling time: {problem}", file=sys.stderr)
+            emit(figures)
+            return 0
         if argv[1] == "loop":
             figures, note = loop_figures(read_table(argv[2], scale="frequency"))
             if note:
