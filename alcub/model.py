@@ -39,8 +39,9 @@ class Amplifier:
     at the low and the high end of the signal range; i2, i8, i10 and i_ff are the rest
     currents of M6, M8 (and M9), M10 and M11. The v2 clamp MC carries i_clamp at rest with a
     slope gm_clamp from its source. The enhancer's copy of M8 is copy_ratio times M8, its
-    threshold i_threshold, and M14 repeats the difference enhancer_ratio times. MAW feeds
-    the same difference windup_ratio times back into TB.
+    threshold i_threshold, and M14 repeats the difference enhancer_ratio times. The clamp's
+    current less i_windup_threshold is copied windup_copy times, less the same threshold again,
+    and MAW feeds windup_ratio times that back into TB.
 
     In range 1 the slice's M8e, M9e and M10e count with M8, M9 and M10, since its mirror runs
     at the same density and follows the mirror node. Its push-pull pull-up M14e repeats
@@ -67,6 +68,8 @@ class Amplifier:
     copy_ratio: float
     i_threshold: float
     enhancer_ratio: float
+    windup_copy: float
+    i_windup_threshold: float
     windup_ratio: float
     pull_ratio: float
     pull_copy_ratio: float
@@ -124,7 +127,7 @@ class Amplifier:
         """
         v1, v2, vm, vo = state
         return np.array([
-            -pair_current(vd, self.gm1, tail) - self.g1 * v1 + self.windup_ratio * self.excess(v2),
+            -pair_current(vd, self.gm1, tail) - self.g1 * v1 + self.anti_windup(v2),
             transconductor(-v1, self.gm2, self.i2) - self.g2 * v2 - transconductor(v2, self.gm_clamp, self.i_clamp),
             transconductor(-v2, self.gm8, self.i8) - transconductor(vm, self.gm9, self.i8),
             (transconductor(-v1, self.gmf, self.i_ff) - transconductor(vm, self.gm10, self.i10) - self.go * vo
@@ -141,6 +144,18 @@ class Amplifier:
         if copy >= self.i_threshold:
             return 0.0
         return self.copy_ratio * transconductor_slope(-v2, self.gm8, self.i8)
+
+    def anti_windup(self, v2):
+        """i_aw = R max(0, c max(0, i_MC - I_w) - I_w), the clamp's excess mirrored into TB."""
+        clamp = self.i_clamp + transconductor(v2, self.gm_clamp, self.i_clamp)
+        copy = self.windup_copy * max(0.0, clamp - self.i_windup_threshold)
+        return self.windup_ratio * max(0.0, copy - self.i_windup_threshold)
+
+    def anti_windup_slope(self, v2):
+        clamp = self.i_clamp + transconductor(v2, self.gm_clamp, self.i_clamp)
+        if self.windup_copy * (clamp - self.i_windup_threshold) <= self.i_windup_threshold:
+            return 0.0
+        return self.windup_ratio * self.windup_copy * transconductor_slope(v2, self.gm_clamp, self.i_clamp)
 
     def enhancer(self, v2):
         """i14 = R i15, M14 repeating the diode M15."""
@@ -166,7 +181,7 @@ class Amplifier:
         """d currents / d state."""
         v1, v2, vm, _ = state
         return np.array([
-            [-self.g1, self.windup_ratio * self.excess_slope(v2), 0.0, pair_slope(vd, self.gm1, tail)],
+            [-self.g1, self.anti_windup_slope(v2), 0.0, pair_slope(vd, self.gm1, tail)],
             [-transconductor_slope(-v1, self.gm2, self.i2),
              -self.g2 - transconductor_slope(v2, self.gm_clamp, self.i_clamp), 0.0, 0.0],
             [0.0, -transconductor_slope(-v2, self.gm8, self.i8), -transconductor_slope(vm, self.gm9, self.i8), 0.0],

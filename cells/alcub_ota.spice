@@ -46,15 +46,6 @@ xm13c boost VBNC boostc VSS sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps
 xm15 boost boost VDD VDD sg13_lv_pmos w=1u l=0.3u ad=0.29p as=0.29p pd=2.58u ps=2.58u    $ diode, idle while M12 wins
 xm14 OUT boost VDD VDD sg13_lv_pmos w=5u l=0.3u ad=1.45p as=1.45p pd=10.6u ps=10.6u m=14 $ 70 x M15, at most 7 uA into 100 pF
 
-* anti-windup
-* While the pull-ups are fully on, the output slews at their current and not at the first
-* stage's I_tail/CC1 (80 mV/us), so the first stage went on integrating the error on TB. TB
-* then had to climb back through its rest level before M8 conducted again, and the pull-ups
-* held on past the final value: 42% on a 70 mV step into 1 nF. MAW feeds M15's current back
-* into TB three times over, so TB stops falling once the enhancer is on and the pull-ups let go
-* as soon as the error turns. Its gate rests at VDD, so it costs no current at rest. It leaks
-* 1.5 nA into TB at ff_hot (0.3 mV before trim).
-xmaw TB boost VDD VDD sg13_lv_pmos w=3u l=0.3u ad=0.87p as=0.87p pd=6.58u ps=6.58u $ 3 x M15, at most 300 nA against the 400 nA tail; 4x slowed the 1 nF settling to 19 us, 2x left 5% at ff_hot
 
 * compensation
 * CC1 is above the 3.6 pF of eq. 29 because Gm1 came out at 4.6 uS. With 3.6 pF a rising
@@ -76,7 +67,25 @@ xmref clamp clamp replica VDD sg13_lv_pmos w=8u l=0.5u ad=2.32p as=2.32p pd=16.6
 * cascode. The long unit alone keeps its current within 9% of 50 nA up to 0.96 V at ff_hot,
 * and 9% moves the clamp level by only 3 mV.
 xmcs clamp VBN VSS VSS sg13_lv_nmos w=1u l=48u ad=0.29p as=0.29p pd=2.58u ps=2.58u            $ one unit, 50 nA
-xmc VSS clamp v2 VDD sg13_lv_pmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u             $ sinks M6's excess, 4 squares
+xmc excess clamp v2 VDD sg13_lv_pmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u          $ sinks M6's excess, 4 squares
+
+* anti-windup
+* While the pull-ups are fully on, the output slews at their current and not at the first
+* stage's I_tail/CC1 (80 mV/us), so the pair went on integrating the error on TB. TB then had
+* to climb back through its rest level before M8 conducted again, and the pull-ups held on
+* past the final value: 42% on a 70 mV step into 1 nF. Stage 2 is saturated exactly when MC
+* conducts, so MC's current, less a threshold, is mirrored back into TB. TB then stops falling
+* once v2 reaches the clamp, and the pull-ups let go as soon as the error turns. The loop runs
+* through the clamp's low impedance at v2, so it has one slow pole, TB, and does not ring.
+* Each mirror has its own threshold, so the few nA that MC and MXC carry at rest leave the
+* windup node at VDD and MAW off. Driven from the boost node instead, MAW followed TB at rest
+* through M12 and cost 6 dB of DC gain at ff_hot.
+xmx excess excess VSS VSS sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u          $ MC's current
+xmxt excess VBN VSS VSS sg13_lv_nmos w=1u l=48u ad=0.29p as=0.29p pd=2.58u ps=2.58u            $ one unit takes the first 50 nA, 8x MC's rest current
+xmxc windup excess VSS VSS sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u          $ 1:1 copy
+xmwt windup VBP VDD VDD sg13_lv_pmos w=2u l=2u ad=0.58p as=0.58p pd=4.58u ps=4.58u             $ 50 nA against MXC's leakage (8.6 nA at ff_hot)
+xmwd windup windup VDD VDD sg13_lv_pmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmaw TB windup VDD VDD sg13_lv_pmos w=0.5u l=0.5u ad=0.15p as=0.15p pd=1.6u ps=1.6u           $ half of MWD, W/L 1 so it leaks only 0.2 nA into TB at ff_hot
 
 * range 1 (RANGE high, 220 pF to 1 nF)
 * A 10 mV step into 1 nF asks the output for C dV 2 pi f_u, 9 to 12.5 uA over the corners.

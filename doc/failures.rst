@@ -472,23 +472,59 @@ Attempts, schematic, worst of the 12 edges of the step sweep:
    * - a second enhancer sensing TA (the error) instead of v2
      - 41% at tt, 1 nF. During the slew the error stays at the 15-20 mV that balances the
        current through CC1, so it never crossed the threshold.
-   * - MAW at four times M15 with M15 at 0.15/0.3 um
+   * - MAW, a PMOS into TB with its gate on the boost node, at four times M15 with M15 at
+       0.15/0.3 um
      - over 100%, the TB-v2-boost loop oscillated
-   * - MAW at twice M15
+   * - the same MAW at twice M15
      - at most 5.4% (ff_hot, 1 nF)
-   * - MAW at four times M15
-     - at most 1.4%, but the 200 mV step into 1 nF took 19.2 us at ss_cold
-   * - MAW at three times M15 (the design)
-     - at most 0.5% at 2, 100, 220 pF in range 0 and 100, 220 pF and 1 nF in range 1, every
-       corner, slowest step settled in 16.8 us (ss_cold, 1 nF)
+   * - the same MAW at three times M15
+     - at most 0.5% at every corner and load, slowest step 16.8 us (ss_cold, 1 nF)
 
-The fix is the anti-windup device MAW: a PMOS from VDD into TB whose gate sits on the boost
-node, at three times M15's size. When the pull-ups saturate, the boost node falls and MAW feeds
-up to 300 nA into TB, so TB stops falling at the level where the pull-ups just saturate. As
-soon as the output reaches VIN the pair's current turns, v2 comes off its clamp and M8 conducts
-again. At rest the boost node sits at VDD and MAW carries only its leakage, 1.5 nA at ff_hot.
-The anti-windup slows the rising 0.3 V step into 100 pF from 6.0 to 8.0 us at tt, because M11
-now sees less of TB's swing.
+The boost-driven MAW removed the overshoot, but its design review found two faults (R34 and
+R36 in doc/design_review.rst). At rest the boost node sits only 10.8 mV below VDD (M12 in
+triode against M13's 100 nA) and follows TB with a gain of 57 through v2, so MAW's leakage of
+1.5 nA at ff_hot acted like 2 uS on TB and the DC gain fell to 77.0 dB there (schematic, loop
+bench, 100 pF, VIN 0.6 V). And while the enhancer was partly on, for example on a 0.3 V ramp
+over 20 us into 1 nF, the loop from TB through v2 and boost back to TB rang near 1 MHz with
+v2 swinging 63-79 mV p-p, because v2 is a high-impedance node there and the loop had two
+integrators. Moving MAW onto a comparator of its own with a lower threshold (M8 below a
+tenth of its rest current) kept 82.2 dB and ended the ringing at tt, but rang at 49-79 mV p-p
+at ss_cold and ss_cold_bcs, or left 20% at ff_hot with less MAW current.
+
+The design takes the anti-windup signal from the v2 clamp. MC conducts only once stage 2 is
+saturated, and then it carries exactly M6's excess. Its current now flows into a diode (MX)
+with one VBN unit beside it that takes the first 50 nA, MXC copies what is left into the
+windup node against a 50 nA PMOS source at VBP, and MAW (half of the diode MWD there) feeds
+the result into TB. The local loop passes through the clamp, which holds v2 at a low
+impedance, so TB is its only slow pole. At rest MC carries 3.5-6.6 nA, below the first
+threshold, and MXC leaks at most 8.6 nA (ff_hot), below the second, so the windup node sits
+at VDD and MAW, at W/L 1, leaks only about 0.2 nA into TB. Schematic runs of this design, each
+against the landed design without any anti-windup:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - landed design
+     - clamp-driven anti-windup
+   * - worst overshoot of the 12 sweep steps, 2/100/220 pF range 0 and 100/220 pF, 1 nF range 1,
+       tt, ss_cold, ff_hot, ss_cold_bcs
+     - 42.7% (tt, 1 nF), 46.7% (ss_cold_bcs, 1 nF)
+     - 1.96% (ss_cold_bcs, 1 nF)
+   * - slowest of those steps to 1%
+     - 12.2 us
+     - 16.1 us (ss_cold, 1 nF)
+   * - DC gain at ff_hot, 100 pF, VIN 0.6 V
+     - 83.4 dB
+     - 83.0 dB
+   * - v2 during a 0.6 to 0.9 V ramp over 20 us into 1 nF, tt / ss_cold_bcs
+     - 15.7 / 23.8 mV p-p, no ringing
+     - 15.3 / 17.4 mV p-p, no ringing
+   * - rising 0.3 V step into 100 pF, tt
+     - 6.0 us
+     - 6.6 us
+
+The figures on the extracted core are in the README, from the CI run.
 
 Trim DAC (alcub_trimdac)
 ------------------------

@@ -16,7 +16,8 @@ def buffer(**changes):
     """A single-pole buffer: fast, strong stages 2 and 3 behind Gm1 = 5 uS into CC1 = 5 pF."""
     values = dict(gm1=5e-6, tail_low=1e-3, tail_high=1e-3, g1=1e-12, gm2=1e-2, i2=1e-2, g2=1e-9,
                   gmf=0.0, i_ff=1.0, gm8=1e-2, i8=1e-2, gm9=1e-2, gm10=1e-2, i10=1e-2, go=1e-12,
-                  gm_clamp=1e-15, i_clamp=1e-15, copy_ratio=1.0, i_threshold=0.0, enhancer_ratio=1.0, windup_ratio=0.0,
+                  gm_clamp=1e-15, i_clamp=1e-15, copy_ratio=1.0, i_threshold=0.0, enhancer_ratio=1.0, windup_copy=1.0,
+                  i_windup_threshold=0.0, windup_ratio=0.0,
                   pull_ratio=0.0, pull_copy_ratio=0.0, i_pull_fixed=0.0,
                   cc1=5e-12, cc2=1e-12, c_tb=1e-15, c_v2=1e-15, c_mirror=1e-15, c_out=0.0, cl=100e-12)
     values.update(changes)
@@ -400,20 +401,34 @@ def test_load_sets_the_non_dominant_pair():
     assert heavy.capacitance()[3, 3] == pytest.approx(1e-9 + 150e-15 + 5e-12)
 
 
-def test_anti_windup_feeds_the_diode_current_into_tb():
-    # v2 far above rest cuts M8's copy off, so the whole threshold flows in M15
-    amplifier = buffer(i8=1e-6, gm8=1e-6 / 0.035, i_threshold=100e-9, enhancer_ratio=70.0, windup_ratio=3.0)
-    off = amplifier.currents(np.array([0.0, 0.0, 0.0, 0.0]), 0.0, 1e-3)
-    cut = amplifier.currents(np.array([0.0, 1.0, 0.0, 0.0]), 0.0, 1e-3)
-    assert off[0] == pytest.approx(0.0, abs=1e-15)
-    assert cut[0] == pytest.approx(300e-9, rel=1e-3)
-    assert cut[3] - off[3] == pytest.approx(7e-6, rel=1e-3)
+def test_anti_windup_mirrors_the_clamp_excess_into_tb():
+    # MC carries 4 nA at rest; 200 mV up it carries 4 nA e^(200/35) = 1.22 uA
+    amplifier = buffer(i_clamp=4e-9, gm_clamp=4e-9 / 0.035, windup_copy=1.0, i_windup_threshold=50e-9,
+                       windup_ratio=0.5)
+    rest = amplifier.currents(np.array([0.0, 0.0, 0.0, 0.0]), 0.0, 1e-3)
+    clamped = amplifier.currents(np.array([0.0, 0.2, 0.0, 0.0]), 0.0, 1e-3)
+    clamp = 4e-9 * math.exp(0.2 / 0.035)
+    assert amplifier.anti_windup(0.0) == 0.0
+    assert amplifier.anti_windup(0.2) == pytest.approx(0.5 * (clamp - 100e-9), rel=1e-6)
+    # only TB takes it: the same v2 with MAW gone leaves TB alone
+    plain = buffer(i_clamp=4e-9, gm_clamp=4e-9 / 0.035, windup_copy=1.0, i_windup_threshold=50e-9,
+                   windup_ratio=0.0).currents(np.array([0.0, 0.2, 0.0, 0.0]), 0.0, 1e-3)
+    assert clamped[0] - plain[0] == pytest.approx(0.5 * (clamp - 100e-9), rel=1e-6)
+    assert rest[0] == pytest.approx(0.0, abs=1e-18)
+
+
+def test_anti_windup_stays_off_below_both_thresholds():
+    # 60 nA of clamp current passes the first 50 nA threshold but not the second
+    amplifier = buffer(i_clamp=60e-9, gm_clamp=60e-9 / 0.035, windup_copy=1.0, i_windup_threshold=50e-9,
+                       windup_ratio=0.5)
+    assert amplifier.anti_windup(0.0) == 0.0
+    assert amplifier.anti_windup_slope(0.0) == 0.0
 
 
 def test_anti_windup_slope_matches_its_current():
-    amplifier = buffer(i8=100e-9, gm8=100e-9 / 0.035, copy_ratio=1.0, i_threshold=50e-9,
-                       enhancer_ratio=70.0, windup_ratio=3.0)
-    state = np.array([0.0, 0.05, 0.0, 0.0])
+    amplifier = buffer(i_clamp=4e-9, gm_clamp=4e-9 / 0.035, windup_copy=1.0, i_windup_threshold=50e-9,
+                       windup_ratio=0.5)
+    state = np.array([0.0, 0.2, 0.0, 0.0])
     step = 1e-6
     numeric = (amplifier.currents(state + [0.0, step, 0.0, 0.0], 0.0, 1e-3)[0]
                - amplifier.currents(state - [0.0, step, 0.0, 0.0], 0.0, 1e-3)[0]) / (2 * step)
