@@ -17,6 +17,7 @@ tran 0.5u 300u
 meas tran isupply avg i(vdd) from=200u to=300u
 meas tran vsupply avg v(vdd) from=200u to=300u
 let power_uw = -isupply * vsupply * 1e6
-print power_uw
+let supply_ua = -isupply * 1e6
+print power_uw supply_ua
 .endc
 .end
