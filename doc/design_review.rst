@@ -435,3 +435,93 @@ keeps 17.5-19.5 dB of gain margin, range 0 at 220 pF keeps 68.7 deg at ss_cold_b
 switches drop at most 0.6 mV at rest and 6.7 mV during a 1 nF step, the off switches' leakage
 moves the offset by 23 uV at ff_hot, the ring at 1 nF dies out (0.1 uV at tt), and a 5 ns gear
 step damps a 4 MHz ring by only 0.3% a period, so the ring bench cannot hide an oscillation.
+
+Review of the large-step change
+-------------------------------
+
+Large rising steps into the largest load of each range overshot, range 1 rang below its range,
+and the loop reader passed one of those rings (D8-D10). The cause of D8 is wind-up of the first
+stage while the pull-ups are saturated (doc/failures.rst, "Large steps into large loads"). The
+first fix, an anti-windup PMOS driven from the enhancer's boost node, was reviewed from the
+specification, the plan and the change alone, with about 330 schematic runs at the four
+corners and the ff, 85 C, 1.08 V crossing: step sweeps at 2-220 pF in range 0 and 100 pF-1 nF
+in range 1, repeated steps, ramps, loop gain, ring, small steps, settling, trim, power and the
+whole circuit at ff_hot with eight mismatch samples. It found the faults R34-R39. The fix was
+then redrawn to take its signal from the v2 clamp, and that design was reviewed again (R40
+onward).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D8
+     - Rising 30-200 mV steps overshoot 41.7-46.7% into 1 nF in range 1 at every corner and
+       15.5-25.4% into 220 pF in range 0 (extracted core), while 100 pF in range 0 and 220 pF in
+       range 1 stay below 0.001%.
+     - high
+     - Anti-windup from the v2 clamp's current into TB (MX, MXT, MXC, MWT, MWD, MAW).
+     - Rows ``range0_step_overshoot`` (220 pF) and ``range1_step_overshoot`` (100 pF, 220 pF,
+       1 nF), binding at 10%, and ``step_settle``, ``range0_step_settle`` and
+       ``range1_step_settle`` at 40 us; the load sweep of ``make load-sweep`` between the rows.
+   * - D9
+     - The ranges met only at 220 pF, and RANGE high with 2, 10 or 47 pF rings 28-275 mV p-p.
+     - medium
+     - Range 1 holds from 100 pF, so the ranges overlap by a factor of two. The datasheet
+       gives what each range does beyond its bounds.
+     - The 100 pF point of every range-1 row; ``make load-sweep`` beyond the ranges.
+   * - D10
+     - The loop reader read 87.0 deg and 79.5 dB at ss_cold_bcs, 2 pF, RANGE high, VIN 0.6 V
+       while the part rang 192 mV p-p, because the phase rose without a peak of |L|.
+     - medium
+     - The reader compares the phase with the minimum phase of |L| (Bode's gain-phase
+       relation) and refuses an excess phase that rises by more than 90 deg, the mark of a pole
+       in the right half plane. A ring row stands at every margin row's load.
+     - pytest case tests/cases/loop_range1_2pf_ss_cold_bcs.dat (refused); rows
+       ``range0_ring`` and ``range1_ring`` at every margin point.
+   * - R34
+     - The boost-driven MAW cut the DC gain at ff_hot to 77.0 dB (range 0, VIN 0.6 V) and
+       80.5 dB in range 1. At rest the boost node sat 10.8 mV below VDD and followed TB with a
+       gain of 57, so MAW's 1.5 nA of leakage acted as 2 uS on TB.
+     - high
+     - MAW is driven from the clamp through two mirrors with a 50 nA threshold each, so its
+       gate sits at VDD at rest whatever TB does.
+     - Rows ``dc_gain`` and ``range1_dc_gain`` at ff_hot.
+   * - R35
+     - The locked model row failed on the boost-driven MAW (23-25%), since the model had no
+       anti-windup and the 100 pF step slowed from 6.0 to 8.0 us.
+     - high
+     - The model carries the anti-windup current (windup_copy, i_windup_threshold,
+       windup_ratio from the netlist), and the clamp-driven path leaves the 100 pF step at
+       6.6 us.
+     - Row ``model_settle``.
+   * - R36
+     - The TB-v2-boost loop rang near 1 MHz while the enhancer sat in its linear range: v2
+       65-77 mV p-p on a 0.3 V ramp over 20 us into 1 nF, VOUT ripple 1.6-1.8 mV p-p.
+     - medium
+     - The clamp-driven path closes its loop through the clamp's low impedance, so TB is its
+       only slow pole. The same ramp gives 15-17 mV p-p on v2 with no ringing (schematic).
+     - Schematic ramp runs recorded in doc/failures.rst; no row.
+   * - R37
+     - MAW's leakage moved the offset by 0.39 mV from 27 C to 85 C at ff, half of the 0.8 mV
+       budget for a code kept across temperature.
+     - medium
+     - The new MAW is W/L 1 and its gate sits at VDD, about 0.2 nA at ff_hot.
+     - The offset rows after trim; the drift bench of the background mode, which is not built
+       yet.
+   * - R38
+     - The 0.3 V step into 1 nF settled in 15.2-16.8 us instead of 12.4-13.0 us.
+     - low
+     - None needed against 40 us.
+     - Row ``range1_settle``.
+   * - R39
+     - Figures near their limits that the change did not cause: 6.3% on 10 mV steps into 220 pF
+       at ss_cold_bcs, 11.8 dB of gain margin in range 1 at 100 pF (ss_cold_bcs, VIN 0.9 V),
+       7.59 uA in range 0 at tt.
+     - medium
+     - None; each has its row.
+     - Rows ``range0_small_step``, ``range1_gain_margin`` and ``range0_supply``.
