@@ -29,11 +29,16 @@ SIZES = {
     "m13c": (1.0, 1.0, 2),
     "m14": (5.0, 0.3, 14),
     "m15": (1.0, 0.3, 1),
-    "maw": (3.0, 0.3, 1),
     "mc": (2.0, 0.5, 1),
     "ma": (1.0, 1.0, 1),
     "mref": (8.0, 0.5, 3),
     "mcs": (1.0, 48.0, 1),
+    "mx": (1.0, 1.0, 1),
+    "mxt": (1.0, 48.0, 1),
+    "mxc": (1.0, 1.0, 1),
+    "mwt": (2.0, 2.0, 1),
+    "mwd": (1.0, 0.5, 1),
+    "maw": (0.5, 0.5, 1),
     "invn": (0.5, 0.13, 1),
     "invp": (1.0, 0.13, 1),
     "sw8": (2.0, 0.5, 1),
@@ -67,11 +72,16 @@ NETS = {
     "m13c": ("boost", "VBNC", "boostc"),
     "m14": ("OUT", "boost", "VDD"),
     "m15": ("boost", "boost", "VDD"),
-    "maw": ("TB", "boost", "VDD"),
-    "mc": ("VSS", "clamp", "v2"),
+    "mc": ("v2", "clamp", "excess"),  # excess on the inner column, clear of the v2 track
     "ma": ("replica", "replica", "VDD"),
     "mref": ("clamp", "clamp", "replica"),
     "mcs": ("clamp", "VBN", "VSS"),
+    "mx": ("excess", "excess", "VSS"),
+    "mxt": ("excess", "VBN", "VSS"),
+    "mxc": ("windup", "excess", "VSS"),
+    "mwt": ("windup", "VBP", "VDD"),
+    "mwd": ("windup", "windup", "VDD"),
+    "maw": ("TB", "windup", "VDD"),
     "invn": ("range_bar", "RANGE", "VSS"),
     "invp": ("range_bar", "RANGE", "VDD"),
     "sw8": ("g8", "range_bar", "v2"),   # v2 on the outer column, nearest the trunks
@@ -151,12 +161,13 @@ def via(x, y, bottom, top_layer, columns=1, rows=1):
 
 # connection points per net, gathered while drawing and joined at the trunks or a spine
 tracks = {}       # (y, net) -> x of every connection on the track
-drops = []        # (net, x, y) of columns that go down to a track of the row below
+placed = {}       # device -> x of its group
 trunk_points = {}  # net -> y values where a track or strap meets the trunk
 
 # The mirror node's pole sits just above the light-load loop, so its tracks stay inside
-# the rows and meet on a short Metal3 spine instead of running out to a trunk.
-LOCAL = ["mirror"]
+# the rows and meet on a short Metal3 spine instead of running out to a trunk. The two
+# anti-windup nodes are joined the same way.
+LOCAL = ["mirror", "excess", "windup"]
 
 
 def on_track(net, x, y):
@@ -165,16 +176,14 @@ def on_track(net, x, y):
 
 # device groups
 
-def standard(device, kind, up=None, down=None):
+def standard(device, kind, up=None):
     finger_w, length, fingers = SIZES[device]
     drain, gate, source = NETS[device]
     columns = [source if i % 2 == 0 else drain for i in range(fingers + 1)]
-    group = dict(kind=kind, finger_w=finger_w, length=length,
+    group = dict(device=device, kind=kind, finger_w=finger_w, length=length,
                  columns=columns, gates=[gate] * fingers)
     if up is not None:
         group["up"] = set(up)
-    if down is not None:
-        group["down"] = set(down)
     return group
 
 
@@ -218,32 +227,39 @@ def up_nets(group):
     return group.get("up", diode_nets(group))
 
 
-def down_nets(group):
-    return group.get("down", set())
-
-
 def outer_last(nets, outer):
     return [n for n in nets if n not in outer] + [n for n in nets if n in outer]
 
 
-def draw_row(y, groups, x_left=None, record=None, outer=(), extra_sd=(), tracks_out=None):
+def draw_row(y, groups, x_left=None, record=None, outer=(), extra_sd=(), tracks_out=None,
+             shared=None):
     """Place one row of groups from y upwards, flush with the trunk side or from x_left;
-    return the row's top."""
+    return the row's top. A net in shared takes the track of the net it names, which must
+    lie wholly beside it."""
     record = record or on_track
-    sd_nets = ordered([n for g in groups for n in g["columns"]
-                       if n not in up_nets(g) | down_nets(g)] + list(extra_sd))
+    shared = shared or {}
+    sd_nets = ordered([n for g in groups for n in g["columns"] if n not in up_nets(g)]
+                      + list(extra_sd))
     gate_nets = ordered(n for g in groups for n in g["gates"] + sorted(up_nets(g) - set(g["gates"])))
     sd_nets, gate_nets = outer_last(sd_nets, outer), outer_last(gate_nets, outer)
+    sd_nets = [n for n in sd_nets if n not in shared]
+    gate_nets = [n for n in gate_nets if n not in shared]
     tallest = max(g["finger_w"] for g in groups)
     y_activ = y + 0.15 + 0.8 + (len(sd_nets) - 1) * TRACK_PITCH
     sd_track = {net: y_activ - 0.8 - k * TRACK_PITCH for k, net in enumerate(sd_nets)}
     gate_track = {net: y_activ + tallest + 1.0 + k * TRACK_PITCH
                   for k, net in enumerate(gate_nets)}
+    for net, host in shared.items():
+        for channel in (sd_track, gate_track):
+            if host in channel:
+                channel[net] = channel[host]
     if tracks_out is not None:
         tracks_out.update(sd=sd_track, gate=gate_track)
 
     x = width - row_length(groups) if x_left is None else x_left
     for group in groups:
+        if "device" in group:
+            placed[group["device"]] = x
         pitch = group["length"] + 0.38
         fingers = len(group["gates"])
         finger_w = group["finger_w"]
@@ -266,13 +282,6 @@ def draw_row(y, groups, x_left=None, record=None, outer=(), extra_sd=(), tracks_
                              key=lambda g: abs(g - xc))
                     rect(METAL1, min(xc, xg) - 0.08, yt - 0.105, max(xc, xg) + 0.08, yt + 0.105)
                     continue
-            elif net in down_nets(group):
-                yv = y_activ - 0.25
-                rect(METAL1, xc - 0.08, yv - 0.105, xc + 0.08, y_activ + 0.1)
-                via(xc, yv, "Metal1", "Metal3")
-                rect(METAL2, xc - 0.15, yv - 0.1, xc + 0.15, yv + 0.45)  # M2.d area
-                drops.append((net, xc, yv))
-                continue
             else:
                 yt = sd_track[net]
                 rect(METAL1, xc - 0.08, yt - 0.105, xc + 0.08, y_activ + 0.1)
@@ -293,14 +302,6 @@ def draw_row(y, groups, x_left=None, record=None, outer=(), extra_sd=(), tracks_
         x += fingers * pitch + 0.3 + group.get("gap", GROUP_GAP)
 
     return max(gate_track.values()) + 0.15
-
-
-def drop(net, x, y_top):
-    """Take a column down on Metal3 from y_top to the nearest track of its net below."""
-    y_track = max(y for (y, name) in tracks if name == net and y < y_top)
-    rect(METAL3, x - TRACK / 2, y_track - 0.15, x + TRACK / 2, y_top + 0.1)
-    via(x, y_track, "Metal2", "Metal3")
-    on_track(net, x, y_track)
 
 
 def groups_of_units(devices):
@@ -398,42 +399,61 @@ def tie_strip(kind, y, length, x=0.0, into=None):
 # rows
 units = ["m5", "m7", "m13", "mcs"]
 # The mirror row sits right under the PMOS row that holds M8, so the mirror spine runs
-# only across the tie strips between them.
+# only across the tie strips between them. The anti-windup NMOS mirror fills the row left
+# of M9, under MC, with MXT's 48 um unit lying flat between the row's tie strips. VBN,
+# excess and the mirror node share one track end to end, and windup shares OUT's.
 nmos_rows = [
     [standard("m7c", "nmos"), standard("m13c", "nmos")],
     pair(),
-    [standard("m9", "nmos"), standard("m10", "nmos")],
+    [standard("mxt", "nmos", up=["excess"]), standard("mx", "nmos"), standard("mxc", "nmos"),
+     standard("m9", "nmos"), standard("m10", "nmos")],
 ]
+mirror_lanes = {}
+nmos_options = [{}, {}, dict(shared={"VBN": "mirror", "excess": "mirror", "windup": "OUT"},
+                             tracks_out=mirror_lanes)]
 # The boost node's tracks keep away from v2 and the mirror node. With M12 and M15 beside M8,
-# 10 fF from each turned M14 on late after a rising step. MAW shares the boost gate track left
-# of M14, and its drain drops on Metal3 straight onto the TB gate track of M11 below, so TB gets
-# no track of its own beside OUT.
+# 10 fF from each turned M14 on late after a rising step. MWT, MWD and MAW stand left of the
+# loads, so MAW's drain lands on the loads' TB track and windup shares TA's gate track.
 pmos_rows = [
-    [loads(), standard("ma", "pmos"), standard("mref", "pmos"), standard("mc", "pmos"), standard("m8", "pmos")],
+    [standard("mwt", "pmos", up=["windup"]), standard("mwd", "pmos", up=["windup"]),
+     standard("maw", "pmos"), loads(), standard("ma", "pmos"), standard("mref", "pmos"),
+     standard("mc", "pmos"), standard("m8", "pmos")],
     [standard("m6", "pmos"), standard("m11", "pmos"), standard("m12", "pmos")],
-    [standard("maw", "pmos", down=["TB"]), standard("m14", "pmos"), standard("m15", "pmos")],
+    [standard("m14", "pmos"), standard("m15", "pmos")],
 ]
+pmos_options = [dict(outer=["excess", "mirror"], shared={"windup": "TA"}), {}, {}]
 width = snap(max([row_length(r) for r in nmos_rows + pmos_rows] + [array_width(units)]))
 
 # NMOS between substrate tie strips, which keeps every N+ area well inside LU.b
 y = tie_strip("ptap1", 0.0, width)
 y = draw_upright_units(y, units)
 y = tie_strip("ptap1", y + TIE_GAP, width)
-for groups in nmos_rows:
-    y = draw_row(y + TIE_GAP, groups)
+for groups, options in zip(nmos_rows, nmos_options):
+    y = draw_row(y + TIE_GAP, groups, **options)
     y = tie_strip("ptap1", y + TIE_GAP, width)
 
 # PMOS rows in one NWell, between NWell tie strips
 well_bottom = y + 1.5
 y = tie_strip("ntap1", well_bottom + 0.5, width)
-for groups in pmos_rows:
-    y = draw_row(y + TIE_GAP, groups)
+for groups, options in zip(pmos_rows, pmos_options):
+    y = draw_row(y + TIE_GAP, groups, **options)
     y = tie_strip("ntap1", y + TIE_GAP, width)
 well_top = y + 0.5
 rect(NWELL, -0.5, well_bottom, width + 0.5, well_top)
 rows_top = well_top
-for net, x, y in drops:
-    drop(net, x, y)
+
+# MXT's VBN
+# MXT takes VBN from the units' gate track on a spine left of the rows, so no VBN track
+# runs over M9 and M10 beside the mirror node.
+y_lane = snap(mirror_lanes["gate"]["VBN"])
+y_units = max(y for (y, name) in tracks if name == "VBN" and y < y_lane)
+x_feed = placed["m7c"] - 2.0
+xs = tracks.pop((y_lane, "VBN"))
+rect(METAL2, x_feed - 0.3, y_lane - TRACK / 2, max(xs) + 0.3, y_lane + TRACK / 2)
+via(x_feed, y_lane, "Metal2", "Metal3")
+via(x_feed, y_units, "Metal2", "Metal3")
+rect(METAL3, x_feed - TRACK / 2, y_units - 0.15, x_feed + TRACK / 2, y_lane + 0.15)
+on_track("VBN", x_feed, y_units)
 
 # trunks
 # One vertical Metal3 trunk for each net that is not local, right of the rows. The capacitor
@@ -447,6 +467,7 @@ for net in order:
     trunk_x[net] = snap(x)
     x += TRUNK_PITCH if net not in ("TA", "v2", "OUT") else 2.0
 trunks_right = x
+
 
 for (y_track, net), xs in tracks.items():
     if net in LOCAL:
@@ -475,8 +496,11 @@ def local_net(net, track_points, x_spine=None):
     rect(METAL3, x_spine - TRACK / 2, min(spans) - 0.15, x_spine + TRACK / 2, max(spans) + 0.15)
 
 
+# excess climbs between MX and MXC to MC's track, and windup between MWD and MAW, left of
+# the TB track, so neither crosses a track of v2, TB or the mirror node.
+spines = {"excess": placed["mxc"] - GROUP_GAP / 2, "windup": placed["maw"] - GROUP_GAP / 2}
 for net in LOCAL:
-    local_net(net, tracks)
+    local_net(net, tracks, spines.get(net))
 
 for net, y_bottom, y_top in strips:
     rect(METAL1, width - 0.5, y_bottom, trunk_x[net] + 0.3, y_top)
