@@ -159,9 +159,11 @@ TB. Substrate ties follow every NMOS row and every group of long 1/48 um units, 
 NWell has an ntap1. Each row ends flush with the Metal3 trunks on its right, so a track runs
 only from its first device to its trunk. The stage-3 mirror node has no trunk: the M9/M10 row
 sits right under the PMOS row that holds M8, and their tracks meet on a short Metal3 spine
-across the tie strips, which leaves 7.6 fF of extracted wiring on the node. The anti-windup
-device MAW sits left of M14 on the boost gate track, and its drain drops on a short Metal3 line
-onto M11's TB gate track in the row below, so TB runs beside no OUT track.
+across the tie strips, which leaves 7.5 fF of extracted wiring on the node. The anti-windup
+NMOS (MX, MXC and MXT, whose 1/48 um unit lies flat between the row's tie strips) fill the
+mirror row left of M9, under MC, and MWT, MWD and MAW stand left of the PMOS loads, so MAW's
+drain lands on the loads' own TB track. The nets excess and windup each climb between the two
+rows on a short Metal3 spine of their own, away from v2, boost and the mirror node.
 
 The range-1 devices (the RANGE inverter, the slice gate, the stage-3 slice and the push-pull
 pull-up) form a slice of their own above CC2, right of the trunks, in what was empty space
@@ -170,24 +172,25 @@ NWell, and the pull-up's sink with M13e's seven 1.5/24 um units upright beside i
 mirror1, g8, pu and range_bar stay inside the slice, and the slice reaches the trunks on
 Metal4 at its left edge. Of range 1, v2 carries only xsw8's diffusion and about 9 um of wire
 to it, and TB and the mirror node carry nothing. The table gives the wiring capacitance that
-Magic extracts from the drawing (`signoff run signoff/alcub_ota.toml` in the clean-clone CI run
-of commit 16a4fa9).
+Magic extracts from the drawing (`signoff run signoff/alcub_ota.toml` at commit cf33157).
 
 | node | wiring (fF) |
 |---|---|
-| mirror | 7.6 |
+| mirror | 7.5 |
 | mirror1 | 14.4 |
 | g8 | 9.4 |
 | pu | 16.9 |
-| v2 | 88.2 |
+| v2 | 87.7 |
 | OUT | 92.1 |
-| TB | 131.4 |
-| TA | 29.2 |
-| boost | 19.9 |
-| every net | 1,031.2 |
+| TB | 132.5 |
+| TA | 32.5 |
+| boost | 19.8 |
+| excess | 4.1 |
+| windup | 6.4 |
+| every net | 1,062.1 |
 
-The core is still 192.28 x 127.56 um and 24,527 um2 by LVS, 2% below the 0.025 mm2 that the
-plan budgeted.
+The core is 192.28 x 128.26 um and 24,662 um2 by LVS in the same run, 1.4% below the
+0.025 mm2 that the plan budgeted.
 
 `signoff run signoff/alcub_ota.toml` checks the drawn core alone: DRC with the kit's deck, LVS
 against cells/alcub_ota.spice, Magic's extraction, and the phase margin of the extracted OTA
@@ -211,7 +214,7 @@ loads. Every 100 pF row above belongs to range 0.
 In range 0 the amplifier is the three-stage core of the first specification with two changes
 for light loads. CC1 closes a loop around stage 3 whose crossover sits near Gm3 / (2 pi CL),
 about 3 MHz at 3 pF, and the stage-3 mirror pole must stay well above it. The mirror devices
-are therefore 1/1 um fingers, and the mirror node is drawn short (7.6 fF of wiring, against
+are therefore 1/1 um fingers, and the mirror node is drawn short (7.5 fF of wiring, against
 76 fF on the first drawing, which oscillated below 8 pF). The output stage runs at 2.5 times
 the sized current (M11 20 fingers, M10 10), so that a 10 mV step into 220 pF at ss_cold_bcs
 does not ask M10 for more than its rest current.
