@@ -3,7 +3,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check test signoff top clean layout layout-png crossings datasheet logic flow
+.PHONY: all check test signoff top clean layout layout-png crossings load-sweep datasheet logic flow
 
 all: build/deps build/gmid/stamp build/alcub_cal_cosim.so layout
 
@@ -51,6 +51,27 @@ crossings: all
 	@status=0; signoff sim crossings/alcub_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 		--samples 0 -j 2 --out build/crossings > build/crossings.log 2>&1 || status=1; \
 	cat build/crossings.log; exit $$status
+
+# loads between the rows and beyond each range, extracted core, outside CI
+# This is a record for the datasheet, not a gate. The rows outside the ranges are reported as
+# missed, so each group's exit status is only logged, and the target fails only when a group
+# leaves no values.csv.
+LOAD_SWEEP_GROUPS := range0_inside range1_inside range1_below range0_above range0_above_step
+LOAD_SWEEP_range0_inside := step_sweep --corner tt,ss_cold,ff_hot,ss_cold_bcs --at cload=22p,47p,150p --at load_range=0
+LOAD_SWEEP_range1_inside := step_sweep --corner tt,ss_cold,ff_hot,ss_cold_bcs --at cload=150p,330p,470p,680p --at load_range=1
+LOAD_SWEEP_range1_below := ring loop --corner tt,ss_cold_bcs,ff_hot --at cload=2p,10p,47p --at load_range=1 --at vin=0.6,0.9
+LOAD_SWEEP_range0_above := ring loop --corner tt,ss_cold_bcs,ff_hot --at cload=330p,470p,1n --at load_range=0 --at vin=0.6,0.9
+LOAD_SWEEP_range0_above_step := step_sweep --corner tt,ss_cold_bcs,ff_hot --at cload=470p,1n --at load_range=0
+load-sweep: all
+	@rm -rf build/load_sweep; mkdir -p build/load_sweep
+	@$(foreach group,$(LOAD_SWEEP_GROUPS),\
+		echo "== $(group)"; \
+		signoff sim signoff/alcub.toml $(LOAD_SWEEP_$(group)) --samples 0 -j 2 --out build/load_sweep/$(group) \
+			> build/load_sweep/$(group).log 2>&1; \
+		echo "$(group) exit $$?" >> build/load_sweep/status;)
+	@status=0; for group in $(LOAD_SWEEP_GROUPS); do \
+		test -f build/load_sweep/$$group/spec/values.csv || { echo "load-sweep: $$group left no values.csv"; status=1; }; \
+	done; cat build/load_sweep/status; exit $$status
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
