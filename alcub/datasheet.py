@@ -46,7 +46,7 @@ TOP_PINS = [
     (["DETEN"], "input", "High enables the detector, low parks it and holds DOUT low"),
     (["T5", "T4", "T3", "T2", "T1", "T0"], "input", "Trim code, MSB first"),
     (["DOUT"], "output", "Detector decision, high when VOUT rose during PHB"),
-    (["RANGE"], "input", "Load range, static: low for 2 to 220 pF, high for 220 pF to 1 nF"),
+    (["RANGE"], "input", "Load range, static: low for 2 to 220 pF, high for 100 pF to 1 nF"),
 ]
 
 LOGIC_PORTS = [
@@ -70,11 +70,27 @@ CONDITIONS = [
 ]
 
 
-# range, loads, RANGE level, the row of its power at tt, the rows of its margins
+@dataclass(frozen=True)
+class LoadRange:
+    name: str
+    loads: str
+    level: str
+    power_row: str
+    phase_row: str
+    gain_row: str
+    # the loop row with a run at UGF_LOAD in this range
+    ugf_row: str
+
+
 LOAD_RANGES = [
-    ("0", "2 pF to 220 pF", "low", "power", "range0_phase_margin", "range0_gain_margin"),
-    ("1", "220 pF to 1 nF", "high", "range1_power", "range1_phase_margin", "range1_gain_margin"),
+    LoadRange("0", "2 pF to 220 pF", "low", "power", "range0_phase_margin", "range0_gain_margin",
+              "phase_margin"),
+    LoadRange("1", "100 pF to 1 nF", "high", "range1_power", "range1_phase_margin", "range1_gain_margin",
+              "range1_phase_margin"),
 ]
+UGF_CORNER = "tt"
+UGF_LOAD = "100p"
+UGF_VIN = 0.6
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -596,20 +612,155 @@ def margin_curve(row, entries, corner, corners):
     return [(load, worst(row, group)[2]) for load, group in sorted(loads.items())]
 
 
-def range_table(run):
-    """[range, loads, RANGE, supply current at tt] for each load range."""
+def parameter_value(name, text):
+    try:
+        return capacitance(text) if name == "cload" else float(text)
+    except ValueError:
+        raise DatasheetError(f"parameter {name} = {text!r} is not a number")
+
+
+def parameters_agree(parameters, wanted, complete=False):
+    """Whether the parameters hold the wanted values; a name they lack agrees unless complete."""
+    for name, value in wanted.items():
+        if name not in parameters:
+            if complete:
+                return False
+            continue
+        if not math.isclose(parameter_value(name, parameters[name]), value, rel_tol=1e-6):
+            return False
+    return True
+
+
+def folder_name(where):
+    """The run folder that signoff names after a 'where' entry (tt cload=2p vin=0.6: tt_cload_2p_vin_0.6)."""
+    return re.sub(r"[ =]", "_", where.strip())
+
+
+PARAMETER = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|[^\s{}]+)")
+
+
+def deck_parameters(path):
+    """{name: text} of the .param lines of a run's deck, the last definition of each name.
+
+    signoff writes a run's own values again below the fixture's defaults, so the last definition
+    is the one simulated.
+    """
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise DatasheetError(f"cannot read {path}: {getattr(error, 'strerror', None) or error}")
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"(?i)\s*\.param\s+(.*)", line)
+        if match:
+            found |= {name.lower(): value for name, value in PARAMETER.findall(match.group(1))}
+    return found
+
+
+def log_figures(path, names):
+    """{name: number} of the 'name = number' lines of a run's log; each name must be printed."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise DatasheetError(f"cannot read {path}: {getattr(error, 'strerror', None) or error}")
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(.*?)\s*", line)
+        if not match or match.group(1) not in names:
+            continue
+        name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise DatasheetError(f"{path}: {name} = {value!r} is not a number")
+        if not math.isfinite(number):
+            raise DatasheetError(f"{path}: {name} = {value!r} is not finite")
+        if found.get(name, number) != number:
+            raise DatasheetError(f"{path} prints {name} twice, {found[name]:.6g} and {number:.6g}")
+        found[name] = number
+    if missing := [name for name in names if name not in found]:
+        raise DatasheetError(f"{path} prints no {', '.join(missing)}")
+    return found
+
+
+def ifom_s(ugf_khz, load, current_ua):
+    """Small-signal figure of merit UGF x C_L / I_supply in MHz pF/mA, the load in F."""
+    return (ugf_khz * 1e-3) * (load * 1e12) / (current_ua * 1e-3)
+
+
+@dataclass
+class RangeFigures:
+    load_range: LoadRange
+    current_ua: float
+    ugf_khz: float
+    ugf_folder: Path
+
+    @property
+    def ifom(self):
+        if self.current_ua is None:
+            return None
+        return ifom_s(self.ugf_khz, capacitance(UGF_LOAD), self.current_ua)
+
+
+def ugf_run(run, load_range):
+    """(folder, ugf_khz) of the one loop run of the range's ugf row at UGF_CORNER, UGF_LOAD and UGF_VIN."""
+    rows = {row.name: row for row in run.config.rows}
+    row = rows.get(load_range.ugf_row)
+    if row is None:
+        raise DatasheetError(f"{run.config.path} has no row {load_range.ugf_row}")
+    corners = [corner["name"] for corner in run.config.corners]
+    wanted = {"cload": capacitance(UGF_LOAD), "load_range": float(load_range.name), "vin": UGF_VIN}
+
+    # The where entry may leave the fixture's defaults out, so the deck decides.
+    found = []
+    for corner, where, _ in run.values.get(row.name, []):
+        if corner != UGF_CORNER or not parameters_agree(where_parameters(where, corners), wanted):
+            continue
+        folder = bench_folder(run, row.bench, folder_name(where))
+        if parameters_agree(deck_parameters(folder / "run.sp"), wanted, complete=True):
+            found.append(folder)
+    if len(found) != 1:
+        raise DatasheetError(f"row {row.name} has {len(found)} runs at {UGF_CORNER} with cload={UGF_LOAD}, "
+                             f"load_range={load_range.name} and vin={UGF_VIN}, need one")
+    return found[0], log_figures(found[0] / "run.log", ["ugf_khz"])["ugf_khz"]
+
+
+def range_figures(run):
+    """RangeFigures of each load range: supply current at tt, and UGF at UGF_LOAD."""
     tt = next(corner for corner in run.config.corners if corner["name"] == "tt")
     rows = {row.name: row for row in run.config.rows}
+    found = []
+    for load_range in LOAD_RANGES:
+        if load_range.power_row not in rows:
+            raise DatasheetError(f"{run.config.path} has no row {load_range.power_row}")
+        entries = per_corner(run.values.get(load_range.power_row, [])).get("tt")
+        current = worst(rows[load_range.power_row], entries)[2] / tt["vdd"] if entries else None
+        folder, ugf = ugf_run(run, load_range)
+        found.append(RangeFigures(load_range, current, ugf, folder))
+    return found
+
+
+def range_table(figures):
+    """[range, loads, RANGE, supply current, UGF, IFOM_s] for each load range."""
     lines = []
-    for name, loads, level, power_row, _, _ in LOAD_RANGES:
-        if power_row not in rows:
-            raise DatasheetError(f"{run.config.path} has no row {power_row}")
-        entries = per_corner(run.values.get(power_row, [])).get("tt")
-        current = "pending"
-        if entries:
-            current = f"{worst(rows[power_row], entries)[2] / tt['vdd']:.2f} uA"
-        lines.append([name, loads, level, current])
+    for entry in figures:
+        load_range = entry.load_range
+        current = "pending" if entry.current_ua is None else f"{entry.current_ua:.2f} uA"
+        merit = "pending" if entry.ifom is None else f"{entry.ifom:.0f}"
+        lines.append([load_range.name, load_range.loads, load_range.level, current,
+                      f"{entry.ugf_khz:.1f} kHz", merit])
     return lines
+
+
+def load_text(load):
+    return f"{load * 1e9:g} nF" if load >= 1e-9 else f"{load * 1e12:g} pF"
+
+
+def one_source(folders):
+    labels = sorted({folder_source(folder) for folder in folders})
+    if len(labels) != 1:
+        raise DatasheetError(f"runs differ in their netlists: {', '.join(labels)}")
+    return labels[0]
 
 
 # curves
@@ -692,16 +843,16 @@ def curves(runs, out, root):
     corners = [corner["name"] for corner in whole.config.corners]
     rows = {row.name: row for row in whole.config.rows}
     curves_found = {}
-    for name, _, _, _, phase_row, gain_row in LOAD_RANGES:
-        for row_name in (phase_row, gain_row):
+    for load_range in LOAD_RANGES:
+        for row_name in (load_range.phase_row, load_range.gain_row):
             if row_name not in rows:
                 raise DatasheetError(f"{whole.config.path} has no row {row_name}")
         for corner in PLOT_CORNERS:
-            curves_found[(corner, name)] = {
+            curves_found[(corner, load_range.name)] = {
                 quantity: margin_curve(rows[row_name], whole.values.get(row_name, []), corner, corners)
-                for quantity, row_name in (("phase", phase_row), ("gain", gain_row))}
+                for quantity, row_name in (("phase", load_range.phase_row), ("gain", load_range.gain_row))}
     plots.margins_against_load(curves_found, out / "margins.png")
-    source = row_source(whole.config, rows[LOAD_RANGES[0][4]], whole.folder / "spec")
+    source = row_source(whole.config, rows[LOAD_RANGES[0].phase_row], whole.folder / "spec")
     made.append(("margins.png", "Margins against the load",
                  "Phase and gain margin of the loop gain against the load in range 0 (solid) and "
                  f"range 1 (dashed) at {corner_list}, the worse of VIN = 0.6 V and 0.9 V at each "
@@ -778,13 +929,7 @@ def render(runs, pending, figures, missing_plots, commit, signoff, root):
     # conditions
     lines += heading("Operating conditions", "-")
     lines += list_table(["Condition", "Value"], [list(item) for item in CONDITIONS], [40, 60])
-    lines += paragraph(
-        "RANGE is a static level that the host sets for the load it drives. Each range must be "
-        "stable from its smallest to its largest load, and the supply current below is the power "
-        f"row of the range at tt divided by {number(tt['vdd'])} V, bias and IREF included, from the "
-        "run in the results.")
-    lines += list_table(["Range", "Loads", "RANGE", "Supply current at tt"], range_table(whole),
-                        [12, 30, 14, 44])
+    lines += range_section(whole, root)
     lines += paragraph(
         "While the clock is high the buffer is closed at unity gain on VCM and the detector auto-zeroes. "
         "While it is low both amplifier inputs sit on VCM, the open-loop output integrates the offset, "
@@ -845,6 +990,27 @@ def render(runs, pending, figures, missing_plots, commit, signoff, root):
     lines += paragraph("signoff/pending lists what is not met or not built yet, with its reason.")
     lines += list_table(["Entry", "Reason"], [[f"``{key}``", reason] for key, reason in pending], [34, 66])
     return "\n".join(lines).rstrip() + "\n"
+
+
+def range_section(run, root):
+    tt = next(corner for corner in run.config.corners if corner["name"] == "tt")
+    lines = paragraph(
+        "RANGE is a static level that the host sets for the load it drives. Each range must be "
+        "stable from its smallest to its largest load, and the two overlap from 100 to 220 pF, where "
+        "either level serves. The supply current below is the power row of the range at tt divided "
+        f"by {number(tt['vdd'])} V, bias and IREF included, from the run in the results.")
+    ranges = range_figures(run)
+    load = load_text(capacitance(UGF_LOAD))
+    lines += list_table(["Range", "Loads", "RANGE", "Supply current at tt", f"UGF at {load}, {UGF_CORNER}",
+                         f"IFOM_s at {load} (MHz pF/mA)"], range_table(ranges), [8, 18, 8, 20, 20, 26])
+    folders = " and ".join(f"{relative(entry.ugf_folder, root)} (range {entry.load_range.name}, a run "
+                           f"of row {entry.load_range.ugf_row})" for entry in ranges)
+    lines += paragraph(
+        f"The UGF is ugf_khz in run.log of bench loop at {UGF_CORNER} with {load} and VIN = {UGF_VIN} V, "
+        f"from {folders} in the run of {relative(run.config.path, root)} in the results "
+        f"({one_source([entry.ugf_folder for entry in ranges])}). The small-signal figure of merit "
+        f"IFOM_s is UGF x C_L / I_supply with C_L = {load} and the range's supply current.")
+    return lines
 
 
 def results_section(run, root):

@@ -349,27 +349,127 @@ def test_margin_curve_without_loads_fails():
         datasheet.margin_curve(margin_row(), [("tt", "tt vin=0.6", 80.0)], "tt", CORNERS)
 
 
-def range_run(values):
-    rows = [datasheet.Row(name="power", figure="power.power_uw", max=20, unit="uW"),
-            datasheet.Row(name="range1_power", figure="power.power_uw", max=20, unit="uW")]
-    corners = [{"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27}]
-    config = datasheet.Config(Path("case.toml"), "case", corners, rows, {})
-    return datasheet.Run(config, Path("."), {}, values, [])
+RANGES_CONFIG = CASES / "datasheet_ranges_config.toml"
 
 
-def test_range_table_gives_the_supply_current():
-    run = range_run({"power": [("tt", "tt", 8.4)], "range1_power": [("tt", "tt cload=1n load_range=1", 10.2)]})
-    assert datasheet.range_table(run) == [["0", "2 pF to 220 pF", "low", "7.00 uA"],
-                                          ["1", "220 pF to 1 nF", "high", "8.50 uA"]]
-    run = range_run({"power": [("tt", "tt", 8.4)]})
-    assert datasheet.range_table(run)[1][3] == "pending"
+def ranges_config():
+    return datasheet.load_config(RANGES_CONFIG, ROOT)
 
 
-def test_range_table_without_the_power_row_fails():
-    run = range_run({})
-    run.config.rows = run.config.rows[:1]
+def run_folder(spec, bench, name, files):
+    """A run folder under spec/bench, with the cells of an extracted core and the given case files."""
+    folder = spec / bench / name
+    folder.mkdir(parents=True)
+    shutil.copy(CASES / "datasheet_cells_extracted.spice", folder / "cells.spice")
+    for target, case in files.items():
+        shutil.copy(CASES / case, folder / target)
+    return folder
+
+
+UGF_RUNS = {"tt_vin_0.6": ("datasheet_loop_range0.sp", "datasheet_loop_range0_run.log"),
+            "tt_cload_100p_load_range_1_vin_0.6": ("datasheet_loop_range1.sp", "datasheet_loop_range1_run.log")}
+
+
+def range_run(tmp_path, values, runs=UGF_RUNS):
+    for name, (deck, log) in runs.items():
+        run_folder(tmp_path / "spec", "loop", name, {"run.sp": deck, "run.log": log})
+    return datasheet.Run(ranges_config(), tmp_path, {}, values, [])
+
+
+def range_values(power=9.11, range1_power=18.64):
+    values = {"phase_margin": [("tt", "tt vin=0.6", 83.1), ("tt", "tt vin=0.9", 82.9)],
+              "range1_phase_margin": [("tt", "tt cload=1n load_range=1 vin=0.6", 76.9),
+                                      ("tt", "tt cload=100p load_range=1 vin=0.9", 87.0),
+                                      ("tt", "tt cload=100p load_range=1 vin=0.6", 87.3)]}
+    if power is not None:
+        values["power"] = [("tt", "tt", power)]
+    if range1_power is not None:
+        values["range1_power"] = [("tt", "tt cload=1n load_range=1", range1_power)]
+    return values
+
+
+def test_ifom_known_answer():
+    # 141.56 kHz into 100 pF on 7.5917 uA: 0.14156 MHz x 100 pF / 0.0075917 mA
+    assert datasheet.ifom_s(141.56, 100e-12, 7.5917) == pytest.approx(1864.67, rel=1e-4)
+    assert datasheet.ifom_s(1000.0, 1e-9, 1000.0) == pytest.approx(1000.0, rel=1e-9)
+
+
+def test_range_figures_read_the_ugf_runs(tmp_path):
+    figures = datasheet.range_figures(range_run(tmp_path, range_values()))
+    assert [entry.ugf_folder.name for entry in figures] == ["tt_vin_0.6", "tt_cload_100p_load_range_1_vin_0.6"]
+    assert [entry.ugf_khz for entry in figures] == [141.5619, 141.0302]
+    assert figures[0].current_ua == pytest.approx(9.11 / 1.2)
+    assert figures[1].current_ua == pytest.approx(18.64 / 1.2)
+    assert figures[0].ifom == pytest.approx(141.5619 * 100 / (9.11 / 1.2), rel=1e-9)
+    assert figures[0].ifom == pytest.approx(1864.7, abs=0.1)
+    assert figures[1].ifom == pytest.approx(907.9, abs=0.1)
+    assert datasheet.range_table(figures) == [
+        ["0", "2 pF to 220 pF", "low", "7.59 uA", "141.6 kHz", "1865"],
+        ["1", "100 pF to 1 nF", "high", "15.53 uA", "141.0 kHz", "908"]]
+
+
+def test_range_table_pending_power(tmp_path):
+    figures = datasheet.range_figures(range_run(tmp_path, range_values(range1_power=None)))
+    assert datasheet.range_table(figures)[1][3:] == ["pending", "141.0 kHz", "pending"]
+
+
+def test_range_table_without_the_power_row_fails(tmp_path):
+    run = range_run(tmp_path, range_values())
+    run.config.rows = [row for row in run.config.rows if row.name != "range1_power"]
     with pytest.raises(DatasheetError, match="no row range1_power"):
-        datasheet.range_table(run)
+        datasheet.range_figures(run)
+
+
+def test_ugf_follows_the_deck_not_the_folder_name(tmp_path):
+    # the range-1 deck under the range-0 run's name: no run at 100 pF in range 0 is left
+    runs = dict(UGF_RUNS, **{"tt_vin_0.6": UGF_RUNS["tt_cload_100p_load_range_1_vin_0.6"]})
+    with pytest.raises(DatasheetError, match="phase_margin has 0 runs"):
+        datasheet.range_figures(range_run(tmp_path, range_values(), runs))
+
+
+def test_ugf_run_missing_fails(tmp_path):
+    runs = {name: files for name, files in UGF_RUNS.items() if name != "tt_cload_100p_load_range_1_vin_0.6"}
+    with pytest.raises(DatasheetError, match="missing run folder"):
+        datasheet.range_figures(range_run(tmp_path, range_values(), runs))
+    values = range_values()
+    values["phase_margin"] = [("tt", "tt vin=0.9", 82.9)]
+    with pytest.raises(DatasheetError, match="phase_margin has 0 runs"):
+        datasheet.range_figures(range_run(tmp_path / "other", values))
+
+
+@pytest.mark.parametrize("line, words", [(None, "prints no ugf_khz"),
+                                          ("ugf_khz = 1.41e+02x", "not a number"),
+                                          ("ugf_khz = nan", "not finite")])
+def test_ugf_log_garbled_fails(tmp_path, line, words):
+    run = range_run(tmp_path, range_values())
+    log = tmp_path / "spec" / "loop" / "tt_vin_0.6" / "run.log"
+    text = log.read_text().replace("ugf_khz = 1.4156190000e+02\n", "" if line is None else line + "\n")
+    log.write_text(text)
+    with pytest.raises(DatasheetError, match=words):
+        datasheet.range_figures(run)
+    log.unlink()
+    with pytest.raises(DatasheetError, match="cannot read"):
+        datasheet.range_figures(run)
+
+
+def test_log_figure_printed_twice_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("ugf_khz = 141.5\nugf_khz = 70.7\n")
+    with pytest.raises(DatasheetError, match="twice"):
+        datasheet.log_figures(log, ["ugf_khz"])
+
+
+def test_deck_parameters_take_the_last_definition():
+    found = datasheet.deck_parameters(CASES / "datasheet_loop_range1.sp")
+    assert (found["cload"], found["load_range"], found["vin"]) == ("100p", "1", "0.6")
+    assert found["bit4"] == "{floor(code/16)%2}"
+    found = datasheet.deck_parameters(CASES / "datasheet_loop_range0.sp")
+    assert (found["cload"], found["load_range"], found["vin"]) == ("100p", "0", "0.6")
+
+
+def test_folder_name_follows_signoff():
+    assert datasheet.folder_name("tt vin=0.6") == "tt_vin_0.6"
+    assert datasheet.folder_name("tt cload=100p load_range=1 vin=0.6") == "tt_cload_100p_load_range_1_vin_0.6"
 
 
 def test_margins_against_load_plot(tmp_path):
@@ -389,3 +489,16 @@ def test_margins_against_load_plot(tmp_path):
 def test_margins_against_load_refuses_bad_curves(tmp_path, curves, words):
     with pytest.raises(PlotError, match=words):
         datasheet_plots.margins_against_load(curves, tmp_path / "margins.png")
+
+
+# sections and captions
+
+def test_range_section_names_its_runs(tmp_path):
+    run = range_run(tmp_path / "signoff", range_values())
+    text = "\n".join(datasheet.range_section(run, tmp_path))
+    assert "100 pF to 1 nF" in text and "1865" in text and "908" in text
+    assert ("from signoff/spec/loop/tt_vin_0.6 (range 0, a run of row phase_margin) and "
+            "signoff/spec/loop/tt_cload_100p_load_range_1_vin_0.6 (range 1, a run of row "
+            "range1_phase_margin)") in text
+    assert "(extracted alcub_ota (Magic), rest schematic)" in text
+
