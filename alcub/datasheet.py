@@ -15,6 +15,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from alcub import measure
+
 ROOT = Path(__file__).resolve().parent.parent
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -80,13 +82,15 @@ class LoadRange:
     gain_row: str
     # the loop row with a run at UGF_LOAD in this range
     ugf_row: str
+    # the step_sweep row run at both ends of the range
+    ends_row: str
 
 
 LOAD_RANGES = [
     LoadRange("0", "2 pF to 220 pF", "low", "power", "range0_phase_margin", "range0_gain_margin",
-              "phase_margin"),
+              "phase_margin", "range0_step_settle"),
     LoadRange("1", "100 pF to 1 nF", "high", "range1_power", "range1_phase_margin", "range1_gain_margin",
-              "range1_phase_margin"),
+              "range1_phase_margin", "range1_step_settle"),
 ]
 UGF_CORNER = "tt"
 UGF_LOAD = "100p"
@@ -763,6 +767,91 @@ def one_source(folders):
     return labels[0]
 
 
+# step sweeps
+
+SWEEP_LABELS = [f"{direction}{round(size * 1000)}_{level}" for level in ("low", "high")
+                for size in measure.SWEEP_STEPS_V for direction in ("up", "down")]
+SWEEP_LABEL = re.compile(r"(up|down)(\d+)_(low|high)")
+
+
+def read_sweep_log(path, settling=True):
+    """({label: overshoot %}, {label: settling us}) that alcub.measure sweep printed into post.log.
+
+    Without settling only the overshoot is read, and the second dict is empty.
+    """
+    names = SWEEP_LABELS + ["overshoot_pct"]
+    if settling:
+        names += [f"settle_{label}_us" for label in SWEEP_LABELS] + ["step_settle_us"]
+    figures = log_figures(path, names)
+    overshoot = {label: figures[label] for label in SWEEP_LABELS}
+    if any(value < 0 for value in overshoot.values()):
+        raise DatasheetError(f"{path}: a negative overshoot")
+    # The worst is printed with the same digits as each step, so the two must be equal.
+    if figures["overshoot_pct"] != max(overshoot.values()):
+        raise DatasheetError(f"{path}: overshoot_pct {figures['overshoot_pct']:.4g} is not the largest step's")
+    if not settling:
+        return overshoot, {}
+    settle = {label: figures[f"settle_{label}_us"] for label in SWEEP_LABELS}
+    if any(value <= 0 for value in settle.values()):
+        raise DatasheetError(f"{path}: a settling time not above zero")
+    if figures["step_settle_us"] != max(settle.values()):
+        raise DatasheetError(f"{path}: step_settle_us {figures['step_settle_us']:.4g} is not the slowest step's")
+    return overshoot, settle
+
+
+def worst_by_size(overshoot):
+    """{(direction, size in mV): the larger of the pulse about 0.6 V and the one about 0.9 V}."""
+    found = {}
+    for label, value in overshoot.items():
+        match = SWEEP_LABEL.fullmatch(label)
+        if not match:
+            raise DatasheetError(f"{label!r} is no step of the sweep")
+        key = (match.group(1), int(match.group(2)))
+        found[key] = max(found.get(key, value), value)
+    return found
+
+
+def step_words(label):
+    """up30_high: a rising 30 mV step about 0.9 V."""
+    match = SWEEP_LABEL.fullmatch(label)
+    if not match:
+        raise DatasheetError(f"{label!r} is no step of the sweep")
+    direction, size, level = match.groups()
+    return (f"a {'rising' if direction == 'up' else 'falling'} {size} mV step about "
+            f"{'0.6' if level == 'low' else '0.9'} V")
+
+
+def ends_sweeps(run, corners):
+    """{(corner, range, load in F): (folder, {label: overshoot %})} of the step_sweep runs of each
+    range's ends row at the corners."""
+    rows = {row.name: row for row in run.config.rows}
+    all_corners = [corner["name"] for corner in run.config.corners]
+    found = {}
+    for load_range in LOAD_RANGES:
+        row = rows.get(load_range.ends_row)
+        if row is None:
+            raise DatasheetError(f"{run.config.path} has no row {load_range.ends_row}")
+        if row.bench != "step_sweep" or row.quantity != "step_settle_us":
+            raise DatasheetError(f"row {row.name} is not step_sweep.step_settle_us")
+        for corner in corners:
+            entries = [entry for entry in run.values.get(row.name, []) if entry[0] == corner]
+            if not entries:
+                raise DatasheetError(f"row {row.name} has no value at {corner}")
+            for _, where, value in entries:
+                parameters = where_parameters(where, all_corners)
+                if "cload" not in parameters:
+                    raise DatasheetError(f"row {row.name}: {where!r} names no cload")
+                if not parameters_agree(parameters, {"load_range": float(load_range.name)}):
+                    raise DatasheetError(f"row {row.name}: {where!r} is not in range {load_range.name}")
+                folder = bench_folder(run, row.bench, folder_name(where))
+                overshoot, settle = read_sweep_log(folder / "post.log")
+                if f"{max(settle.values()):.4g}" != f"{value:.4g}":
+                    raise DatasheetError(f"{folder / 'post.log'} gives step_settle_us {max(settle.values()):.4g}, "
+                                         f"the run's {row.name} row {value:.4g}")
+                found[(corner, load_range.name, capacitance(parameters["cload"]))] = (folder, overshoot)
+    return found
+
+
 # curves
 
 def bench_folder(run, bench, name):
@@ -779,6 +868,29 @@ def value_at(run, row_name, where):
         if place == where:
             return value
     raise DatasheetError(f"row {row_name} has no value at {where}")
+
+
+def overshoot_figure(run, out, root):
+    """(file, title, caption) of the plot of overshoot against step size at the ends of the ranges."""
+    from alcub import datasheet_plots as plots
+
+    sweeps = ends_sweeps(run, PLOT_CORNERS)
+    plots.overshoot_against_step({key: worst_by_size(overshoot) for key, (_, overshoot) in sweeps.items()},
+                                 Path(out) / "step_overshoot.png")
+    ends = ", ".join(f"range {load_range.name} at " + " and ".join(
+        load_text(load) for load in sorted({key[2] for key in sweeps if key[1] == load_range.name}))
+        for load_range in LOAD_RANGES)
+    rows = " and ".join(load_range.ends_row for load_range in LOAD_RANGES)
+    corners = f"{', '.join(PLOT_CORNERS[:-1])} and {PLOT_CORNERS[-1]}"
+    return ("step_overshoot.png", "Overshoot against step size",
+            "Overshoot of 30, 100 and 200 mV steps in buffer mode, in % of the step, at the ends of "
+            f"both load ranges ({ends}) at {corners}. Rising steps are on the left and falling ones on "
+            "the right, and each point is the worse of the pulse about 0.6 V and the one about 0.9 V. "
+            "The data are the figures of each step that alcub.measure sweep wrote into post.log of "
+            f"bench step_sweep in the run of {relative(run.config.path, root)} above "
+            f"({relative(run.folder / 'spec' / 'step_sweep', root)}, the runs of rows {rows}, "
+            f"{one_source([folder for folder, _ in sweeps.values()])}). Overshoots below "
+            f"{plots.OVERSHOOT_FLOOR_PCT:g}% are drawn at {plots.OVERSHOOT_FLOOR_PCT:g}%.")
 
 
 def model_plots_pending(run):
@@ -861,6 +973,9 @@ def curves(runs, out, root):
                  f"({source}), and the dotted lines are their limits. Where the loop gain never "
                  "crosses the negative real axis up to 100 MHz, the gain margin is -|L| at 100 MHz, "
                  "a lower bound."))
+
+    # overshoot against step size at the ends of the ranges
+    made.append(overshoot_figure(whole, out, root))
 
     # calibration from the model
     reason = model_plots_pending(whole)

@@ -1,4 +1,4 @@
-"""Plots of the datasheet: step response, loop gain, margins against the load, code walk and residual offset."""
+"""Plots of the datasheet: step response, loop gain, margins and step overshoot against the load, code walk and residual offset."""
 
 import csv
 import io
@@ -9,6 +9,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
+from matplotlib.lines import Line2D
 from PIL import Image
 
 from alcub import measure
@@ -20,6 +21,9 @@ OFFSET_LIMIT_MV = 0.8
 PHASE_LIMIT_DEG = 55
 GAIN_LIMIT_DB = 10
 BAND_PCT = 1.0
+# overshoots below this are drawn on it, so that a log axis can hold them
+OVERSHOOT_FLOOR_PCT = 1e-4
+LOAD_STYLES = [("-", "o"), ("--", "s"), ("-.", "^"), (":", "v")]
 MIN_ROWS = 10
 
 
@@ -201,6 +205,54 @@ def margins_against_load(curves, target):
     gain_axis.set_xlabel("load (pF)")
     gain_axis.grid(alpha=0.3, which="both")
     figure.suptitle("Loop margins against the load, range 0 solid, range 1 dashed", fontsize=10)
+    save(figure, target)
+
+
+def load_label(load_range, load):
+    text = f"{load * 1e9:g} nF" if load >= 1e-9 else f"{load * 1e12:g} pF"
+    return f"range {load_range}, {text}"
+
+
+def overshoot_against_step(curves, target):
+    """Plots {(corner, range, load F): {(direction, size mV): overshoot %}} against the step size,
+    rising steps left and falling ones right."""
+    if not curves:
+        raise PlotError("no overshoot to plot")
+    loads = sorted({(load_range, load) for _, load_range, load in curves})
+    if len(loads) > len(LOAD_STYLES):
+        raise PlotError(f"{len(loads)} loads, the plot has line styles for {len(LOAD_STYLES)}")
+    sizes = sorted({size for found in curves.values() for _, size in found})
+    figure, axes = plt.subplots(1, 2, figsize=SIZE, sharey=True)
+    top = OVERSHOOT_FLOOR_PCT
+    for (corner, load_range, load), found in curves.items():
+        if corner not in COLORS:
+            raise PlotError(f"no colour for corner {corner}")
+        style, marker = LOAD_STYLES[loads.index((load_range, load))]
+        for axis, direction in zip(axes, ("up", "down")):
+            if missing := [size for size in sizes if (direction, size) not in found]:
+                raise PlotError(f"{corner}, {load_label(load_range, load)}: no {direction} step of "
+                                f"{', '.join(str(size) for size in missing)} mV")
+            points = np.array([found[(direction, size)] for size in sizes], dtype=float)
+            if not np.all(np.isfinite(points)) or np.any(points < 0):
+                raise PlotError(f"{corner}, {load_label(load_range, load)}: overshoot must be finite "
+                                "and not negative")
+            top = max(top, float(points.max()))
+            axis.semilogy(sizes, np.maximum(points, OVERSHOOT_FLOOR_PCT), style, marker=marker, ms=4,
+                          color=COLORS[corner], lw=1)
+
+    for axis, title in zip(axes, ("rising steps", "falling steps")):
+        axis.set_title(title, fontsize=9)
+        axis.set_xticks(sizes)
+        axis.set_xlabel("step (mV)")
+        axis.grid(alpha=0.3, which="both")
+    axes[0].set_ylim(OVERSHOOT_FLOOR_PCT / 2, top * 3)
+    axes[0].set_ylabel("overshoot (% of the step)")
+    handles = [Line2D([], [], color=COLORS[corner], lw=1, label=corner)
+               for corner in COLORS if any(key[0] == corner for key in curves)]
+    handles += [Line2D([], [], color="gray", ls=style, marker=marker, ms=4, lw=1, label=load_label(*load))
+                for load, (style, marker) in zip(loads, LOAD_STYLES)]
+    axes[1].legend(handles=handles, fontsize=7, loc="upper right")
+    figure.suptitle("Overshoot against step size at the ends of the load ranges", fontsize=10)
     save(figure, target)
 
 

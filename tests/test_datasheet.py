@@ -491,6 +491,115 @@ def test_margins_against_load_refuses_bad_curves(tmp_path, curves, words):
         datasheet_plots.margins_against_load(curves, tmp_path / "margins.png")
 
 
+# step sweep
+
+SWEEP_POST = CASES / "datasheet_step_sweep_post.log"
+
+
+def test_sweep_log_known_answers():
+    overshoot, settle = datasheet.read_sweep_log(SWEEP_POST)
+    assert overshoot["up30_high"] == 0.009608
+    assert overshoot["down200_low"] == 0.0009205
+    assert settle["up200_high"] == 8.842
+    assert len(overshoot) == len(settle) == 12
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_by_size_takes_the_larger_level_in_both_orders(reverse):
+    overshoot, _ = datasheet.read_sweep_log(SWEEP_POST)
+    items = list(overshoot.items())
+    worst = datasheet.worst_by_size(dict(items[::-1] if reverse else items))
+    # the pulse about 0.9 V is worse for up30, the one about 0.6 V for up100 and up200
+    assert worst == {("up", 30): 0.009608, ("down", 30): 0.008231, ("up", 100): 0.002257,
+                     ("down", 100): 0.002977, ("up", 200): 0.0002911, ("down", 200): 0.00104}
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("up100_low = 0.002257", "up100_low = 0.0o2257", "not a number"),
+    ("up100_low = 0.002257\n", "", "prints no up100_low"),
+    ("overshoot_pct = 0.009608", "overshoot_pct = 0.008", "not the largest"),
+    ("step_settle_us = 8.842", "step_settle_us = 9.5", "not the slowest"),
+    ("down30_low = 0.004941", "down30_low = -0.004941", "negative"),
+    ("settle_down30_low_us = 4.079\n", "", "prints no settle_down30_low_us"),
+])
+def test_sweep_log_garbled_fails(tmp_path, old, new, words):
+    path = tmp_path / "post.log"
+    text = SWEEP_POST.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    with pytest.raises(DatasheetError, match=words):
+        datasheet.read_sweep_log(path)
+
+
+def test_sweep_log_without_settling():
+    path = CASES / "datasheet_step_sweep_post.log"
+    overshoot, settle = datasheet.read_sweep_log(path, settling=False)
+    assert settle == {} and max(overshoot.values()) == 0.009608
+
+
+def test_step_words():
+    assert datasheet.step_words("up30_high") == "a rising 30 mV step about 0.9 V"
+    assert datasheet.step_words("down200_low") == "a falling 200 mV step about 0.6 V"
+    with pytest.raises(DatasheetError, match="no step"):
+        datasheet.step_words("up30_mid")
+
+
+ENDS = {"0": ["2p", "220p"], "1": ["100p", "1n"]}
+
+
+def ends_run(tmp_path, settle=8.842):
+    values = {}
+    for load_range, loads in ENDS.items():
+        for corner in datasheet.PLOT_CORNERS:
+            for load in loads:
+                where = f"{corner} cload={load} load_range={load_range}"
+                values.setdefault(f"range{load_range}_step_settle", []).append((corner, where, settle))
+                run_folder(tmp_path / "spec", "step_sweep", datasheet.folder_name(where),
+                           {"post.log": "datasheet_step_sweep_post.log"})
+    return datasheet.Run(ranges_config(), tmp_path, {}, values, [])
+
+
+def test_ends_sweeps_and_their_plot(tmp_path):
+    sweeps = datasheet.ends_sweeps(ends_run(tmp_path), datasheet.PLOT_CORNERS)
+    assert sorted(sweeps) == sorted((corner, load_range, datasheet.capacitance(load))
+                                    for corner in datasheet.PLOT_CORNERS
+                                    for load_range, loads in ENDS.items() for load in loads)
+    folder, overshoot = sweeps[("ss_cold", "1", 1e-9)]
+    assert folder.name == "ss_cold_cload_1n_load_range_1"
+    assert overshoot["up30_high"] == 0.009608
+    assert datasheet.one_source([folder for folder, _ in sweeps.values()]) == \
+        "extracted alcub_ota (Magic), rest schematic"
+    curves = {key: datasheet.worst_by_size(found) for key, (_, found) in sweeps.items()}
+    datasheet_plots.overshoot_against_step(curves, tmp_path / "overshoot.png")
+    assert 1000 < (tmp_path / "overshoot.png").stat().st_size < 60_000
+
+
+def test_ends_sweeps_from_another_run_fail(tmp_path):
+    with pytest.raises(DatasheetError, match="step_settle_us 8.842"):
+        datasheet.ends_sweeps(ends_run(tmp_path, settle=8.9), datasheet.PLOT_CORNERS)
+
+
+def test_ends_sweeps_missing_fail(tmp_path):
+    run = ends_run(tmp_path)
+    shutil.rmtree(tmp_path / "spec" / "step_sweep" / "ff_hot_cload_220p_load_range_0")
+    with pytest.raises(DatasheetError, match="missing run folder"):
+        datasheet.ends_sweeps(run, datasheet.PLOT_CORNERS)
+    run.values["range1_step_settle"] = [entry for entry in run.values["range1_step_settle"] if entry[0] != "tt"]
+    with pytest.raises(DatasheetError, match="range1_step_settle has no value at tt"):
+        datasheet.ends_sweeps(run, ["tt"])
+
+
+@pytest.mark.parametrize("curves, words", [
+    ({}, "no overshoot"),
+    ({("tt", "0", 2e-12): {("up", 30): 0.1, ("down", 30): 0.1, ("up", 100): 0.1}}, "no down step of 100"),
+    ({("tt", "0", 2e-12): {("up", 30): -0.1, ("down", 30): 0.1}}, "not negative"),
+    ({("ss_cold_bcs", "0", 2e-12): {("up", 30): 0.1, ("down", 30): 0.1}}, "no colour"),
+])
+def test_overshoot_plot_refuses_bad_curves(tmp_path, curves, words):
+    with pytest.raises(PlotError, match=words):
+        datasheet_plots.overshoot_against_step(curves, tmp_path / "overshoot.png")
+
+
 # sections and captions
 
 def test_range_section_names_its_runs(tmp_path):
@@ -502,3 +611,10 @@ def test_range_section_names_its_runs(tmp_path):
             "range1_phase_margin)") in text
     assert "(extracted alcub_ota (Magic), rest schematic)" in text
 
+
+def test_overshoot_figure_caption(tmp_path):
+    name, _, caption = datasheet.overshoot_figure(ends_run(tmp_path / "signoff"), tmp_path, tmp_path)
+    assert (tmp_path / name).is_file()
+    assert "(range 0 at 2 pF and 220 pF, range 1 at 100 pF and 1 nF) at tt, ss_cold and ff_hot" in caption
+    assert ("(signoff/spec/step_sweep, the runs of rows range0_step_settle and range1_step_settle, "
+            "extracted alcub_ota (Magic), rest schematic)") in caption
