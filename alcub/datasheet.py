@@ -512,6 +512,11 @@ def list_table(header, lines, widths=None):
     return out + [""]
 
 
+def spoken_list(items):
+    items = list(items)
+    return items[0] if len(items) == 1 else f"{', '.join(items[:-1])} and {items[-1]}"
+
+
 def relative(path, root):
     path = Path(path).resolve()
     try:
@@ -852,6 +857,175 @@ def ends_sweeps(run, corners):
     return found
 
 
+# load sweep (make load-sweep)
+
+# groups under build/load_sweep, as the Makefile names them
+LOAD_SWEEP_INSIDE = ["range0_inside", "range1_inside"]
+LOAD_SWEEP_OUTSIDE = ["range1_below", "range0_above"]
+LOAD_SWEEP_STEPS = ["range0_above_step"]
+RIGHT_HALF_PLANE = "a pole in the right half plane"
+GAIN_BOUND = "does not cross the negative real axis"
+
+
+@dataclass
+class OutsidePoint:
+    load_range: str
+    load: float
+    corner: str
+    ring_mv: float = 0.0
+    unstable: bool = False
+    phase_deg: float = None
+    gain_db: float = None
+    gain_bound: bool = False
+    overshoot_pct: float = None
+    overshoot_label: str = ""
+
+
+@dataclass
+class InsideSummary:
+    load_range: str
+    loads: list
+    corners: list
+    overshoot: tuple
+    settle: tuple
+
+
+@dataclass
+class LoadSweep:
+    folder: Path
+    source: str
+    outside: list
+    inside: list
+
+
+def group_runs(group, config, bench):
+    """[(folder, corner, {parameter: text}, {figure: value})] of a load-sweep group's runs of bench.
+
+    values.csv repeats a figure under every row that uses it, so those must agree.
+    """
+    spec = Path(group) / "spec"
+    values = read_values(spec / "values.csv", config)
+    rows = {row.name: row for row in config.rows}
+    corners = [corner["name"] for corner in config.corners]
+    figures, places = {}, {}
+    for name, entries in values.items():
+        for corner, where, value in entries:
+            places[folder_name(where)] = (corner, where)
+            known = figures.setdefault(where, {})
+            if known.get(rows[name].quantity, value) != value:
+                raise DatasheetError(f"{spec / 'values.csv'}: {rows[name].figure} at {where!r} twice, "
+                                     f"{known[rows[name].quantity]} and {value}")
+            known[rows[name].quantity] = value
+    if not (spec / bench).is_dir():
+        raise DatasheetError(f"missing {spec / bench}")
+    runs = []
+    for folder in sorted(path for path in (spec / bench).iterdir() if path.is_dir()):
+        if folder.name not in places:
+            raise DatasheetError(f"{folder} gave no figure")
+        corner, where = places[folder.name]
+        runs.append((folder, corner, where_parameters(where, corners), figures[where]))
+    if not runs:
+        raise DatasheetError(f"{spec / bench} holds no run")
+    return runs
+
+
+def point_key(parameters, folder):
+    if "cload" not in parameters or "load_range" not in parameters:
+        raise DatasheetError(f"{folder} names no cload or load_range")
+    return f"{parameter_value('load_range', parameters['load_range']):g}", capacitance(parameters["cload"])
+
+
+def outside_points(group, config):
+    """[OutsidePoint] of a ring and loop group, the worst over VIN at each load and corner."""
+    found = {}
+    loops = {folder.name: (folder, figures) for folder, _, _, figures in group_runs(group, config, "loop")}
+    for folder, corner, parameters, figures in group_runs(group, config, "ring"):
+        if "ring_mv" not in figures:
+            raise DatasheetError(f"{folder} gave no ring_mv")
+        if folder.name not in loops:
+            raise DatasheetError(f"{folder} has no loop run beside it")
+        loop_folder, loop = loops.pop(folder.name)
+        load_range, load = point_key(parameters, folder)
+        point = found.setdefault((load_range, load, corner), OutsidePoint(load_range, load, corner))
+        point.ring_mv = max(point.ring_mv, figures["ring_mv"])
+
+        # A loop that alcub.measure refuses gets no margin, and only a right-half-plane pole may explain it.
+        log = loop_folder / "post.log"
+        try:
+            text = log.read_text()
+        except (OSError, UnicodeDecodeError) as error:
+            raise DatasheetError(f"cannot read {log}: {getattr(error, 'strerror', None) or error}")
+        if "pm_deg" not in loop or "gm_db" not in loop:
+            if RIGHT_HALF_PLANE not in text:
+                raise DatasheetError(f"{loop_folder} gave no margin, and {log} names no right-half-plane pole")
+            point.unstable = True
+            continue
+        if point.phase_deg is None or loop["pm_deg"] < point.phase_deg:
+            point.phase_deg = loop["pm_deg"]
+        if point.gain_db is None or loop["gm_db"] < point.gain_db:
+            point.gain_db = loop["gm_db"]
+            point.gain_bound = GAIN_BOUND in text
+    if loops:
+        raise DatasheetError(f"loop runs without a ring run: {', '.join(sorted(loops))}")
+    return list(found.values())
+
+
+def above_steps(group, config, points):
+    """Adds the step sweep's worst overshoot to the points at its loads and corners."""
+    index = {(point.load_range, point.load, point.corner): point for point in points}
+    for folder, corner, parameters, figures in group_runs(group, config, "step_sweep"):
+        overshoot, _ = read_sweep_log(folder / "post.log", settling=False)
+        label = max(SWEEP_LABELS, key=lambda name: overshoot[name])
+        if f"{figures.get('overshoot_pct', math.nan):.4g}" != f"{overshoot[label]:.4g}":
+            raise DatasheetError(f"{folder / 'post.log'} gives overshoot_pct {overshoot[label]:.4g}, "
+                                 f"values.csv {figures.get('overshoot_pct')}")
+        key = (*point_key(parameters, folder), corner)
+        if key not in index:
+            raise DatasheetError(f"{folder} has no ring and loop run at its load and corner")
+        index[key].overshoot_pct, index[key].overshoot_label = overshoot[label], label
+
+
+def inside_summary(group, config):
+    """InsideSummary of a step_sweep group in one range: the worst overshoot and the slowest
+    settling, each as (value, step label, load in F, corner)."""
+    runs = group_runs(group, config, "step_sweep")
+    ranges, loads, corners = set(), set(), set()
+    overshoots, settles = [], []
+    for folder, corner, parameters, figures in runs:
+        overshoot, settle = read_sweep_log(folder / "post.log")
+        if f"{figures.get('step_settle_us', math.nan):.4g}" != f"{max(settle.values()):.4g}":
+            raise DatasheetError(f"{folder / 'post.log'} gives step_settle_us {max(settle.values()):.4g}, "
+                                 f"values.csv {figures.get('step_settle_us')}")
+        load_range, load = point_key(parameters, folder)
+        ranges.add(load_range)
+        loads.add(load)
+        corners.add(corner)
+        overshoots += [(value, label, load, corner) for label, value in overshoot.items()]
+        settles += [(value, label, load, corner) for label, value in settle.items()]
+    if len(ranges) != 1:
+        raise DatasheetError(f"{group} holds runs of {len(ranges)} load ranges, need one")
+    order = [corner["name"] for corner in config.corners]
+    return InsideSummary(ranges.pop(), sorted(loads), [name for name in order if name in corners],
+                         max(overshoots, key=lambda entry: entry[0]), max(settles, key=lambda entry: entry[0]))
+
+
+def read_load_sweep(folder, config):
+    """LoadSweep from the folders that make load-sweep leaves."""
+    folder = Path(folder)
+    groups = LOAD_SWEEP_INSIDE + LOAD_SWEEP_OUTSIDE + LOAD_SWEEP_STEPS
+    if missing := [group for group in groups if not (folder / group).is_dir()]:
+        raise DatasheetError(f"missing {', '.join(str(folder / group) for group in missing)}: the section "
+                             f"on loads outside the ranges comes from `make load-sweep`, run it first")
+    points = [point for group in LOAD_SWEEP_OUTSIDE for point in outside_points(folder / group, config)]
+    for group in LOAD_SWEEP_STEPS:
+        above_steps(folder / group, config, points)
+    order = [corner["name"] for corner in config.corners]
+    points.sort(key=lambda point: (point.load_range, point.load, order.index(point.corner)))
+    inside = [inside_summary(folder / group, config) for group in LOAD_SWEEP_INSIDE]
+    runs = [path for group in groups for path in (folder / group / "spec").glob("*/*") if path.is_dir()]
+    return LoadSweep(folder, one_source(runs), points, inside)
+
+
 # curves
 
 def bench_folder(run, bench, name):
@@ -1003,7 +1177,7 @@ def curves(runs, out, root):
 
 # document
 
-def render(runs, pending, figures, missing_plots, commit, signoff, root):
+def render(runs, pending, figures, missing_plots, commit, signoff, root, sweep):
     whole = runs[0]
     lines = [
         f".. Generated by alcub/datasheet.py (make datasheet) from {relative(signoff, root)}. "
@@ -1044,12 +1218,16 @@ def render(runs, pending, figures, missing_plots, commit, signoff, root):
     # conditions
     lines += heading("Operating conditions", "-")
     lines += list_table(["Condition", "Value"], [list(item) for item in CONDITIONS], [40, 60])
-    lines += range_section(whole, root)
+    lines += range_section(whole, sweep, root)
     lines += paragraph(
         "While the clock is high the buffer is closed at unity gain on VCM and the detector auto-zeroes. "
         "While it is low both amplifier inputs sit on VCM, the open-loop output integrates the offset, "
         "and at the next rising edge the logic keeps the bit when DOUT is high. After bit 0 the code "
         "is frozen, the detector is parked and done is asserted.")
+
+    # outside the load ranges
+    lines += heading("Outside the load ranges", "-")
+    lines += outside_section(sweep, root)
 
     # results
     lines += heading("Results", "-")
@@ -1107,7 +1285,7 @@ def render(runs, pending, figures, missing_plots, commit, signoff, root):
     return "\n".join(lines).rstrip() + "\n"
 
 
-def range_section(run, root):
+def range_section(run, sweep, root):
     tt = next(corner for corner in run.config.corners if corner["name"] == "tt")
     lines = paragraph(
         "RANGE is a static level that the host sets for the load it drives. Each range must be "
@@ -1125,6 +1303,46 @@ def range_section(run, root):
         f"from {folders} in the run of {relative(run.config.path, root)} in the results "
         f"({one_source([entry.ugf_folder for entry in ranges])}). The small-signal figure of merit "
         f"IFOM_s is UGF x C_L / I_supply with C_L = {load} and the range's supply current.")
+    return lines + paragraph(between_rows_text(sweep, root))
+
+
+def between_rows_text(sweep, root):
+    text = (f"Between the rows, ``make load-sweep`` runs the step sweep at more loads in each range, "
+            f"outside CI ({relative(sweep.folder, root)}, {sweep.source}).")
+    for summary in sweep.inside:
+        overshoot, step, load, corner = summary.overshoot
+        settle, slowest, settle_load, settle_corner = summary.settle
+        text += (f" In range {summary.load_range}, at {spoken_list([load_text(load) for load in summary.loads])} "
+                 f"and at {spoken_list(summary.corners)}, no step overshoots by more than {overshoot:.2g}% "
+                 f"({step_words(step)} at {load_text(load)}, {corner}), and the slowest settles to 1% "
+                 f"of its size in {settle:.1f} us ({step_words(slowest)} at {load_text(settle_load)}, "
+                 f"{settle_corner}).")
+    return text
+
+
+def outside_section(sweep, root):
+    lines = paragraph(
+        "RANGE must suit the load. The table shows what a load outside the selected range does, from "
+        f"``make load-sweep`` outside CI ({relative(sweep.folder, root)}, {sweep.source}). Each load "
+        "is run on the ring and loop benches at VIN = 0.6 and 0.9 V, and each cell gives the worse "
+        "of the two. Range 0 beyond 220 pF also gets the step sweep, whose worst overshoot is given "
+        "with the step that makes it (up200_low is the rising 200 mV step from 0.6 V, as alcub.measure "
+        "sweep names it). alcub.measure loop gives no margin for a loop gain with a pole in the right "
+        "half plane, the mark of an inner loop that oscillates, and the ring amplitude then shows the "
+        "oscillation. A gain margin marked >= is -|L| at 100 MHz, where L never crosses the negative "
+        "real axis.")
+    body = []
+    for point in sweep.outside:
+        if point.unstable:
+            margins = "no margin (unstable inner loop)"
+        else:
+            margins = f"{point.phase_deg:.1f} / {'>= ' if point.gain_bound else ''}{point.gain_db:.1f}"
+        step = "–"
+        if point.overshoot_pct is not None:
+            step = f"{point.overshoot_pct:.3g} ({point.overshoot_label})"
+        body.append([point.load_range, load_text(point.load), point.corner, f"{point.ring_mv:.3g}", margins, step])
+    lines += list_table(["Range", "Load", "Corner", "Ring (mV p-p)", "Phase / gain margin (deg / dB)",
+                         "Step overshoot (%)"], body, [8, 10, 14, 16, 28, 24])
     return lines
 
 
@@ -1166,13 +1384,15 @@ def paragraph(text):
 
 # entry
 
-def generate(signoff, out, root=ROOT):
+def generate(signoff, out, root=ROOT, load_sweep=None):
     signoff, out = Path(signoff), Path(out)
+    load_sweep = Path(load_sweep) if load_sweep is not None else root / "build" / "load_sweep"
     pending = read_pending(root / "signoff" / "pending")
     configs = [load_config(path, root) for path in find_configs(root)]
     if not configs or configs[0].name != "alcub":
         raise DatasheetError("signoff/alcub.toml must be the first configuration")
     runs = [read_run(config, signoff, pending, root) for config in configs]
+    sweep = read_load_sweep(load_sweep, configs[0])
 
     check_pins(TOP_PINS, netlist_ports(root / "cells" / "alcub.spice", "alcub"), "cells/alcub.spice")
     check_pins(LOGIC_PORTS, module_ports(root / "rtl" / "alcub_cal.sv", "alcub_cal"), "rtl/alcub_cal.sv")
@@ -1187,7 +1407,7 @@ def generate(signoff, out, root=ROOT):
     with tempfile.TemporaryDirectory(dir=out) as scratch:
         scratch = Path(scratch)
         figures, missing_plots = curves(runs, scratch, root)
-        text = render(runs, pending, figures, missing_plots, commit, signoff, root)
+        text = render(runs, pending, figures, missing_plots, commit, signoff, root, sweep)
         for name, _, _ in figures:
             shutil.move(scratch / name, out / name)
     if out.resolve() != layout.parent.resolve():
@@ -1201,11 +1421,13 @@ def main(argv=None):
     parser.add_argument("--signoff", default=str(ROOT / "build" / "signoff"),
                         help="folder with one sub-folder a configuration, as signoff run leaves it")
     parser.add_argument("--out", default=str(ROOT / "doc"), help="folder for datasheet.rst and its plots")
+    parser.add_argument("--load-sweep", default=str(ROOT / "build" / "load_sweep"),
+                        help="folder that make load-sweep leaves")
     args = parser.parse_args(argv)
     from alcub.datasheet_plots import PlotError
 
     try:
-        path = generate(args.signoff, args.out)
+        path = generate(args.signoff, args.out, load_sweep=args.load_sweep)
     except (DatasheetError, PlotError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

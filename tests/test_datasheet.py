@@ -600,16 +600,159 @@ def test_overshoot_plot_refuses_bad_curves(tmp_path, curves, words):
         datasheet_plots.overshoot_against_step(curves, tmp_path / "overshoot.png")
 
 
+# load sweep
+
+RHP = "datasheet_loop_rhp_post.log"
+STABLE = "datasheet_loop_post.log"
+BOUND = "datasheet_loop_bound_post.log"
+NORMAL = "datasheet_step_sweep_post.log"
+SLOW = "datasheet_step_sweep_slow_post.log"
+
+LOAD_SWEEP = {
+    "range1_below": ("datasheet_sweep_below_values.csv", {
+        "ring": {name: None for name in ("ss_cold_bcs_cload_2p_load_range_1.0_vin_0.6",
+                                         "ss_cold_bcs_cload_2p_load_range_1.0_vin_0.9",
+                                         "tt_cload_47p_load_range_1.0_vin_0.6",
+                                         "tt_cload_47p_load_range_1.0_vin_0.9")},
+        "loop": {"ss_cold_bcs_cload_2p_load_range_1.0_vin_0.6": RHP,
+                 "ss_cold_bcs_cload_2p_load_range_1.0_vin_0.9": RHP,
+                 "tt_cload_47p_load_range_1.0_vin_0.6": STABLE,
+                 "tt_cload_47p_load_range_1.0_vin_0.9": STABLE}}),
+    "range0_above": ("datasheet_sweep_above_values.csv", {
+        "ring": {"tt_cload_1n_load_range_0.0_vin_0.6": None, "tt_cload_1n_load_range_0.0_vin_0.9": None},
+        "loop": {"tt_cload_1n_load_range_0.0_vin_0.6": BOUND, "tt_cload_1n_load_range_0.0_vin_0.9": STABLE}}),
+    "range0_above_step": ("datasheet_sweep_above_step_values.csv", {
+        "step_sweep": {"tt_cload_1n_load_range_0.0": NORMAL}}),
+    "range0_inside": ("datasheet_sweep_inside_values.csv", {
+        "step_sweep": {"tt_cload_47p_load_range_0.0": NORMAL, "ss_cold_cload_150p_load_range_0.0": SLOW}}),
+    "range1_inside": ("datasheet_sweep_inside1_values.csv", {
+        "step_sweep": {"tt_cload_330p_load_range_1.0": NORMAL}}),
+}
+
+
+def load_sweep_tree(tmp_path, groups=LOAD_SWEEP):
+    """A folder as make load-sweep leaves it."""
+    folder = tmp_path / "load_sweep"
+    for group, (values, benches) in groups.items():
+        spec = folder / group / "spec"
+        spec.mkdir(parents=True)
+        shutil.copy(CASES / values, spec / "values.csv")
+        for bench, runs in benches.items():
+            for name, post in runs.items():
+                run_folder(spec, bench, name, {"post.log": post} if post else {})
+    return folder
+
+
+def test_load_sweep_known_answers(tmp_path):
+    sweep = datasheet.read_load_sweep(load_sweep_tree(tmp_path), ranges_config())
+    assert sweep.source == "extracted alcub_ota (Magic), rest schematic"
+    points = {(point.load_range, point.load, point.corner): point for point in sweep.outside}
+    assert list(points) == [("0", 1e-9, "tt"), ("1", 2e-12, "ss_cold_bcs"), ("1", 47e-12, "tt")]
+
+    below = points[("1", 2e-12, "ss_cold_bcs")]
+    assert below.unstable and below.ring_mv == 191.96420553 and below.overshoot_pct is None
+    # worst over VIN: the ring at 0.9 V, the phase margin at 0.9 V, the gain margin at 0.6 V
+    light = points[("1", 47e-12, "tt")]
+    assert not light.unstable
+    assert (light.ring_mv, light.phase_deg, light.gain_db, light.gain_bound) == (0.00012, 68.3, 9.2, False)
+    above = points[("0", 1e-9, "tt")]
+    assert (above.ring_mv, above.phase_deg, above.gain_db, above.gain_bound) == (0.0034, 61.4, 24.7, True)
+    assert (above.overshoot_pct, above.overshoot_label) == (0.009608, "up30_high")
+
+    inside = {summary.load_range: summary for summary in sweep.inside}
+    assert inside["0"].loads == [47e-12, 150e-12]
+    assert inside["0"].corners == ["tt", "ss_cold"]
+    assert inside["0"].overshoot == (0.0121, "up30_high", 150e-12, "ss_cold")
+    assert inside["0"].settle == (9.315, "up200_high", 150e-12, "ss_cold")
+    assert inside["1"].settle == (8.842, "up200_high", 330e-12, "tt")
+
+
+def test_load_sweep_inside_worst_in_both_orders(tmp_path):
+    # the slow run under the other folder name, which sorts after the normal one
+    groups = dict(LOAD_SWEEP)
+    groups["range0_inside"] = ("datasheet_sweep_inside_values.csv", {
+        "step_sweep": {"tt_cload_47p_load_range_0.0": SLOW, "ss_cold_cload_150p_load_range_0.0": NORMAL}})
+    folder = load_sweep_tree(tmp_path, groups)
+    values = folder / "range0_inside" / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("0.009608", "X").replace("0.0121", "0.009608")
+                      .replace("X", "0.0121").replace("8.842", "X").replace("9.315", "8.842")
+                      .replace("X", "9.315"))
+    inside = datasheet.read_load_sweep(folder, ranges_config()).inside[0]
+    assert inside.overshoot == (0.0121, "up30_high", 47e-12, "tt")
+    assert inside.settle == (9.315, "up200_high", 47e-12, "tt")
+
+
+def test_load_sweep_tables(tmp_path):
+    sweep = datasheet.read_load_sweep(load_sweep_tree(tmp_path), ranges_config())
+    lines = datasheet.outside_section(sweep, tmp_path)
+    cells = [line.strip().removeprefix("* ").removeprefix("- ") for line in lines
+             if line.strip().startswith(("* -", "- "))]
+    assert cells[6:12] == ["0", "1 nF", "tt", "0.0034", "61.4 / >= 24.7", "0.00961 (up30_high)"]
+    assert cells[12:18] == ["1", "2 pF", "ss_cold_bcs", "192", "no margin (unstable inner loop)", "–"]
+    assert cells[18:24] == ["1", "47 pF", "tt", "0.00012", "68.3 / 9.2", "–"]
+    text = datasheet.between_rows_text(sweep, tmp_path)
+    assert ("In range 0, at 47 pF and 150 pF and at tt and ss_cold, no step overshoots by more than 0.012% "
+            "(a rising 30 mV step about 0.9 V at 150 pF, ss_cold), and the slowest settles to 1% of its "
+            "size in 9.3 us (a rising 200 mV step about 0.9 V at 150 pF, ss_cold).") in text
+
+
+def test_load_sweep_missing_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="make load-sweep"):
+        datasheet.read_load_sweep(tmp_path / "load_sweep", ranges_config())
+    folder = load_sweep_tree(tmp_path)
+    shutil.rmtree(folder / "range0_above_step")
+    with pytest.raises(DatasheetError, match="range0_above_step: the section .*make load-sweep"):
+        datasheet.read_load_sweep(folder, ranges_config())
+
+
+def test_load_sweep_loop_without_margin_or_reason_fails(tmp_path):
+    groups = dict(LOAD_SWEEP)
+    values, benches = groups["range1_below"]
+    groups["range1_below"] = (values, {"ring": benches["ring"], "loop": dict(
+        benches["loop"], **{"ss_cold_bcs_cload_2p_load_range_1.0_vin_0.9": "datasheet_loop_garbled.dat"})})
+    with pytest.raises(DatasheetError, match="names no right-half-plane pole"):
+        datasheet.read_load_sweep(load_sweep_tree(tmp_path, groups), ranges_config())
+
+
+def test_load_sweep_run_without_figures_fails(tmp_path):
+    folder = load_sweep_tree(tmp_path)
+    values = folder / "range1_below" / "spec" / "values.csv"
+    values.write_text("".join(line for line in values.open() if "tt cload=47p load_range=1.0 vin=0.9" not in line))
+    with pytest.raises(DatasheetError, match="tt_cload_47p_load_range_1.0_vin_0.9 gave no figure"):
+        datasheet.read_load_sweep(folder, ranges_config())
+
+
+def test_load_sweep_garbled_values_fail(tmp_path):
+    folder = load_sweep_tree(tmp_path)
+    values = folder / "range0_above" / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("0.0034", "0.00.34"))
+    with pytest.raises(DatasheetError, match="not a number"):
+        datasheet.read_load_sweep(folder, ranges_config())
+    values.write_text(values.read_text().replace("0.00.34", "0.0034") + "range1_ring,tt cload=1n load_range=0.0 vin=0.6,0.0035,mV,schematic\n")
+    with pytest.raises(DatasheetError, match="ring.ring_mv at .* twice"):
+        datasheet.read_load_sweep(folder, ranges_config())
+
+
+def test_load_sweep_step_from_another_run_fails(tmp_path):
+    groups = dict(LOAD_SWEEP)
+    groups["range0_above_step"] = ("datasheet_sweep_above_step_values.csv", {
+        "step_sweep": {"tt_cload_1n_load_range_0.0": SLOW}})
+    with pytest.raises(DatasheetError, match="overshoot_pct 0.0121"):
+        datasheet.read_load_sweep(load_sweep_tree(tmp_path, groups), ranges_config())
+
+
 # sections and captions
 
 def test_range_section_names_its_runs(tmp_path):
     run = range_run(tmp_path / "signoff", range_values())
-    text = "\n".join(datasheet.range_section(run, tmp_path))
+    sweep = datasheet.read_load_sweep(load_sweep_tree(tmp_path), ranges_config())
+    text = "\n".join(datasheet.range_section(run, sweep, tmp_path))
     assert "100 pF to 1 nF" in text and "1865" in text and "908" in text
     assert ("from signoff/spec/loop/tt_vin_0.6 (range 0, a run of row phase_margin) and "
             "signoff/spec/loop/tt_cload_100p_load_range_1_vin_0.6 (range 1, a run of row "
             "range1_phase_margin)") in text
     assert "(extracted alcub_ota (Magic), rest schematic)" in text
+    assert "``make load-sweep``" in text and "load_sweep, extracted alcub_ota (Magic)" in text
 
 
 def test_overshoot_figure_caption(tmp_path):
