@@ -1145,7 +1145,7 @@ def curves(runs, out, root):
                  "load. The points are the margin rows of both ranges in spec/values.csv of the run "
                  f"of {relative(whole.config.path, root)} above "
                  f"({source}), and the dotted lines are their limits. Where the loop gain never "
-                 "crosses the negative real axis up to 100 MHz, the gain margin is -|L| at 100 MHz, "
+                 "crosses the negative real axis up to 100 MHz, the gain margin is ``-|L|`` at 100 MHz, "
                  "a lower bound."))
 
     # overshoot against step size at the ends of the ranges
@@ -1329,8 +1329,8 @@ def outside_section(sweep, root):
         "with the step that makes it (up200_low is the rising 200 mV step from 0.6 V, as alcub.measure "
         "sweep names it). alcub.measure loop gives no margin for a loop gain with a pole in the right "
         "half plane, the mark of an inner loop that oscillates, and the ring amplitude then shows the "
-        "oscillation. A gain margin marked >= is -|L| at 100 MHz, where L never crosses the negative "
-        "real axis.")
+        "oscillation. A gain margin marked >= is a lower bound (``-|L|`` at 100 MHz), given where L "
+        "does not cross the negative real axis up to 100 MHz.")
     body = []
     for point in sweep.outside:
         if point.unstable:
