@@ -79,7 +79,7 @@ signoff: all
 
 check: test signoff
 
-# datasheet and its plots from the last signoff run (build/signoff)
+# datasheet and its plots from the last signoff run (build/signoff) and make load-sweep
 datasheet: build/deps
 	$(PYTHON) -m alcub.datasheet
 

@@ -1330,7 +1330,11 @@ def outside_section(sweep, root):
         "sweep names it). alcub.measure loop gives no margin for a loop gain with a pole in the right "
         "half plane, the mark of an inner loop that oscillates, and the ring amplitude then shows the "
         "oscillation. A gain margin marked >= is a lower bound (``-|L|`` at 100 MHz), given where L "
-        "does not cross the negative real axis up to 100 MHz.")
+        "does not cross the negative real axis up to 100 MHz."
+        + (" A negative margin, on a loop gain without a right-half-plane pole, marks an unstable "
+           "closed loop."
+           if any(not point.unstable and min(point.phase_deg, point.gain_db) < 0 for point in sweep.outside)
+           else ""))
     body = []
     for point in sweep.outside:
         if point.unstable:

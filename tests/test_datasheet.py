@@ -690,6 +690,9 @@ def test_load_sweep_tables(tmp_path):
     assert cells[6:12] == ["0", "1 nF", "tt", "0.0034", "61.4 / >= 24.7", "0.00961 (up30_high)"]
     assert cells[12:18] == ["1", "2 pF", "ss_cold_bcs", "192", "no margin (unstable inner loop)", "–"]
     assert cells[18:24] == ["1", "47 pF", "tt", "0.00012", "68.3 / 9.2", "–"]
+    assert "A negative margin" not in lines[0]
+    sweep.outside[2].phase_deg = -117.8
+    assert "marks an unstable closed loop" in datasheet.outside_section(sweep, tmp_path)[0]
     text = datasheet.between_rows_text(sweep, tmp_path)
     assert ("In range 0, at 47 pF and 150 pF and at tt and ss_cold, no step overshoots by more than 0.012% "
             "(a rising 30 mV step about 0.9 V at 150 pF, ss_cold), and the slowest settles to 1% of its "
