@@ -901,7 +901,8 @@ class LoadSweep:
 def group_runs(group, config, bench):
     """[(folder, corner, {parameter: text}, {figure: value})] of a load-sweep group's runs of bench.
 
-    values.csv repeats a figure under every row that uses it, so those must agree.
+    values.csv repeats a figure under every row that uses it, so those must agree. It leaves out
+    every value of a row of which one run gave none, so a run's figures may lack that row's.
     """
     spec = Path(group) / "spec"
     values = read_values(spec / "values.csv", config)
@@ -949,21 +950,28 @@ def outside_points(group, config):
         point = found.setdefault((load_range, load, corner), OutsidePoint(load_range, load, corner))
         point.ring_mv = max(point.ring_mv, figures["ring_mv"])
 
-        # A loop that alcub.measure refuses gets no margin, and only a right-half-plane pole may explain it.
+        # signoff leaves every value of a row out of values.csv once one of its runs gives none,
+        # so the margins are read from post.log and checked against values.csv where it has them.
         log = loop_folder / "post.log"
         try:
             text = log.read_text()
         except (OSError, UnicodeDecodeError) as error:
             raise DatasheetError(f"cannot read {log}: {getattr(error, 'strerror', None) or error}")
-        if "pm_deg" not in loop or "gm_db" not in loop:
-            if RIGHT_HALF_PLANE not in text:
-                raise DatasheetError(f"{loop_folder} gave no margin, and {log} names no right-half-plane pole")
+        if RIGHT_HALF_PLANE in text:
             point.unstable = True
             continue
-        if point.phase_deg is None or loop["pm_deg"] < point.phase_deg:
-            point.phase_deg = loop["pm_deg"]
-        if point.gain_db is None or loop["gm_db"] < point.gain_db:
-            point.gain_db = loop["gm_db"]
+        try:
+            margins = log_figures(log, ["pm_deg", "gm_db"])
+        except DatasheetError as error:
+            raise DatasheetError(f"{loop_folder} gave no margin, and {log} names no right-half-plane pole "
+                                 f"({error})")
+        for name, value in margins.items():
+            if name in loop and not math.isclose(loop[name], value, rel_tol=1e-9):
+                raise DatasheetError(f"{log} gives {name} {value:.4g}, values.csv {loop[name]:.4g}")
+        if point.phase_deg is None or margins["pm_deg"] < point.phase_deg:
+            point.phase_deg = margins["pm_deg"]
+        if point.gain_db is None or margins["gm_db"] < point.gain_db:
+            point.gain_db = margins["gm_db"]
             point.gain_bound = GAIN_BOUND in text
     if loops:
         raise DatasheetError(f"loop runs without a ring run: {', '.join(sorted(loops))}")
@@ -976,7 +984,7 @@ def above_steps(group, config, points):
     for folder, corner, parameters, figures in group_runs(group, config, "step_sweep"):
         overshoot, _ = read_sweep_log(folder / "post.log", settling=False)
         label = max(SWEEP_LABELS, key=lambda name: overshoot[name])
-        if f"{figures.get('overshoot_pct', math.nan):.4g}" != f"{overshoot[label]:.4g}":
+        if "overshoot_pct" in figures and f"{figures['overshoot_pct']:.4g}" != f"{overshoot[label]:.4g}":
             raise DatasheetError(f"{folder / 'post.log'} gives overshoot_pct {overshoot[label]:.4g}, "
                                  f"values.csv {figures.get('overshoot_pct')}")
         key = (*point_key(parameters, folder), corner)
@@ -993,7 +1001,7 @@ def inside_summary(group, config):
     overshoots, settles = [], []
     for folder, corner, parameters, figures in runs:
         overshoot, settle = read_sweep_log(folder / "post.log")
-        if f"{figures.get('step_settle_us', math.nan):.4g}" != f"{max(settle.values()):.4g}":
+        if "step_settle_us" in figures and f"{figures['step_settle_us']:.4g}" != f"{max(settle.values()):.4g}":
             raise DatasheetError(f"{folder / 'post.log'} gives step_settle_us {max(settle.values()):.4g}, "
                                  f"values.csv {figures.get('step_settle_us')}")
         load_range, load = point_key(parameters, folder)

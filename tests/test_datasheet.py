@@ -604,6 +604,8 @@ def test_overshoot_plot_refuses_bad_curves(tmp_path, curves, words):
 
 RHP = "datasheet_loop_rhp_post.log"
 STABLE = "datasheet_loop_post.log"
+LOW_PHASE = "datasheet_loop_low_phase_post.log"
+WIDE = "datasheet_loop_wide_post.log"
 BOUND = "datasheet_loop_bound_post.log"
 NORMAL = "datasheet_step_sweep_post.log"
 SLOW = "datasheet_step_sweep_slow_post.log"
@@ -617,10 +619,10 @@ LOAD_SWEEP = {
         "loop": {"ss_cold_bcs_cload_2p_load_range_1.0_vin_0.6": RHP,
                  "ss_cold_bcs_cload_2p_load_range_1.0_vin_0.9": RHP,
                  "tt_cload_47p_load_range_1.0_vin_0.6": STABLE,
-                 "tt_cload_47p_load_range_1.0_vin_0.9": STABLE}}),
+                 "tt_cload_47p_load_range_1.0_vin_0.9": LOW_PHASE}}),
     "range0_above": ("datasheet_sweep_above_values.csv", {
         "ring": {"tt_cload_1n_load_range_0.0_vin_0.6": None, "tt_cload_1n_load_range_0.0_vin_0.9": None},
-        "loop": {"tt_cload_1n_load_range_0.0_vin_0.6": BOUND, "tt_cload_1n_load_range_0.0_vin_0.9": STABLE}}),
+        "loop": {"tt_cload_1n_load_range_0.0_vin_0.6": BOUND, "tt_cload_1n_load_range_0.0_vin_0.9": WIDE}}),
     "range0_above_step": ("datasheet_sweep_above_step_values.csv", {
         "step_sweep": {"tt_cload_1n_load_range_0.0": NORMAL}}),
     "range0_inside": ("datasheet_sweep_inside_values.csv", {
@@ -715,6 +717,14 @@ def test_load_sweep_loop_without_margin_or_reason_fails(tmp_path):
         benches["loop"], **{"ss_cold_bcs_cload_2p_load_range_1.0_vin_0.9": "datasheet_loop_garbled.dat"})})
     with pytest.raises(DatasheetError, match="names no right-half-plane pole"):
         datasheet.read_load_sweep(load_sweep_tree(tmp_path, groups), ranges_config())
+
+
+def test_load_sweep_margins_from_another_run_fail(tmp_path):
+    folder = load_sweep_tree(tmp_path)
+    values = folder / "range0_above" / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("vin=0.9,63.0,deg", "vin=0.9,63.5,deg"))
+    with pytest.raises(DatasheetError, match="gives pm_deg 63, values.csv 63.5"):
+        datasheet.read_load_sweep(folder, ranges_config())
 
 
 def test_load_sweep_run_without_figures_fails(tmp_path):
