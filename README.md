@@ -55,7 +55,8 @@ gm, current and W/L. The cell departs from it where the corners asked for it, ea
 its reason in the netlist: the output stage runs at twice and stage 2 at three times the sized
 current, CC1 is 5.0 pF instead of 3.6 pF, and a clamp keeps v2 from winding up on rising steps.
 Design failures met on the way are in doc/failures.rst, the design reviews in
-doc/design_review.rst, and the runs at the corner crossings in doc/crossings.rst.
+doc/design_review.rst, the runs at the corner crossings in doc/crossings.rst, and the runs at
+loads between the rows and beyond each range in doc/load_sweep.rst.
 
 ## Pins
 
@@ -74,7 +75,7 @@ The top cell `alcub` (cells/alcub.spice) wires the five leaf cells. Its pins, in
 | DETEN | input | high enables the detector, low parks it and holds DOUT low |
 | T5..T0 | input | trim code, MSB first |
 | DOUT | output | detector decision, high when VOUT rose during PHB |
-| RANGE | input | load range, static: low for 2-220 pF, high for 220 pF-1 nF |
+| RANGE | input | load range, static: low for 2-220 pF, high for 100 pF-1 nF |
 
 The calibration logic `alcub_cal` (rtl/alcub_cal.sv) drives those pins:
 
@@ -198,15 +199,17 @@ and wide-metal spacing rules on the same GDS.
 ## Load ranges
 
 RANGE is a static level set by the host. Low selects range 0, from no load (2 pF, the
-output's own wiring) to 220 pF, and high selects range 1, from 220 pF to 1 nF. Range 1 also
-holds from 100 pF, so the two ranges overlap from 100 to 220 pF. Below that range 1 oscillates
+output's own wiring) to 220 pF, and high selects range 1, from 100 pF to 1 nF, so the two
+ranges overlap from 100 to 220 pF. Below that range 1 oscillates
 (176-275 mV p-p at 2 pF on the ring bench, at every corner), and RANGE must stay low for light
-loads. Every 100 pF row above belongs to range 0.
+loads. Above 220 pF range 0 stays stable but loses phase margin, down to 43.9-49.8 deg at
+1 nF (`make load-sweep` at commit dcd81f5, extracted core, doc/load_sweep.rst), so RANGE must
+be high for heavy loads. Every 100 pF row above belongs to range 0.
 
 | range | loads | RANGE | supply current at tt (power bench, calibration off) |
 |---|---|---|---|
 | 0 | 2-220 pF | low | 7.59 uA (9.11 uW) |
-| 1 | 220 pF-1 nF, rows from 100 pF | high | 15.5 uA (18.64 uW) |
+| 1 | 100 pF-1 nF | high | 15.5 uA (18.64 uW) |
 
 In range 0 the amplifier is the three-stage core of the first specification with two changes
 for light loads. CC1 closes a loop around stage 3 whose crossover sits near Gm3 / (2 pi CL),
@@ -401,8 +404,11 @@ core's GDS). `.ci/run` calls `make check`. A CI run took 719 s on 8 cores in a c
 (2026-12-25). One whole-circuit run takes about 63 s of ngspice analysis time on one core.
 
 Other targets: `make logic` runs the logic bench and reset test, `make flow` the stock flow,
-`make crossings` the corner crossings outside CI, and `make datasheet` writes
-doc/datasheet.rst and its plots from the last `signoff run` in build/signoff.
+`make crossings` the corner crossings outside CI, `make load-sweep` the loads between the
+rows and beyond each range outside CI (build/load_sweep, doc/load_sweep.rst), and
+`make datasheet` writes doc/datasheet.rst and its plots from the last `signoff run` in
+build/signoff and from build/load_sweep. It stops with a message when build/load_sweep is
+missing, so `make load-sweep` must run first.
 
 ## Sign-off
 
