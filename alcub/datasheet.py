@@ -1021,9 +1021,11 @@ def read_load_sweep(folder, config):
     """LoadSweep from the folders that make load-sweep leaves."""
     folder = Path(folder)
     groups = LOAD_SWEEP_INSIDE + LOAD_SWEEP_OUTSIDE + LOAD_SWEEP_STEPS
-    if missing := [group for group in groups if not (folder / group).is_dir()]:
-        raise DatasheetError(f"missing {', '.join(str(folder / group) for group in missing)}: the section "
-                             f"on loads outside the ranges comes from `make load-sweep`, run it first")
+    missing = [folder] if not folder.is_dir() else [folder / group for group in groups
+                                                    if not (folder / group).is_dir()]
+    if missing:
+        raise DatasheetError(f"missing {', '.join(str(path) for path in missing)}: the section on loads "
+                             f"outside the ranges comes from `make load-sweep`, run it first")
     points = [point for group in LOAD_SWEEP_OUTSIDE for point in outside_points(folder / group, config)]
     for group in LOAD_SWEEP_STEPS:
         above_steps(folder / group, config, points)

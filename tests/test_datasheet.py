@@ -702,7 +702,7 @@ def test_load_sweep_tables(tmp_path):
 
 
 def test_load_sweep_missing_fails(tmp_path):
-    with pytest.raises(DatasheetError, match="make load-sweep"):
+    with pytest.raises(DatasheetError, match=r"missing \S*load_sweep: .*`make load-sweep`, run it first"):
         datasheet.read_load_sweep(tmp_path / "load_sweep", ranges_config())
     folder = load_sweep_tree(tmp_path)
     shutil.rmtree(folder / "range0_above_step")
