@@ -251,7 +251,7 @@ def overshoot_against_step(curves, target):
                for corner in COLORS if any(key[0] == corner for key in curves)]
     handles += [Line2D([], [], color="gray", ls=style, marker=marker, ms=4, lw=1, label=load_label(*load))
                 for load, (style, marker) in zip(loads, LOAD_STYLES)]
-    axes[1].legend(handles=handles, fontsize=7, loc="upper right")
+    axes[1].legend(handles=handles, fontsize=7, loc="upper left", bbox_to_anchor=(1.02, 1))
     figure.suptitle("Overshoot against step size at the ends of the load ranges", fontsize=10)
     save(figure, target)
 
