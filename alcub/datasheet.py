@@ -15,6 +15,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from alcub import measure
+
 ROOT = Path(__file__).resolve().parent.parent
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -46,7 +48,7 @@ TOP_PINS = [
     (["DETEN"], "input", "High enables the detector, low parks it and holds DOUT low"),
     (["T5", "T4", "T3", "T2", "T1", "T0"], "input", "Trim code, MSB first"),
     (["DOUT"], "output", "Detector decision, high when VOUT rose during PHB"),
-    (["RANGE"], "input", "Load range, static: low for 2 to 220 pF, high for 220 pF to 1 nF"),
+    (["RANGE"], "input", "Load range, static: low for 2 to 220 pF, high for 100 pF to 1 nF"),
 ]
 
 LOGIC_PORTS = [
@@ -70,11 +72,29 @@ CONDITIONS = [
 ]
 
 
-# range, loads, RANGE level, the row of its power at tt, the rows of its margins
+@dataclass(frozen=True)
+class LoadRange:
+    name: str
+    loads: str
+    level: str
+    power_row: str
+    phase_row: str
+    gain_row: str
+    # the loop row with a run at UGF_LOAD in this range
+    ugf_row: str
+    # the step_sweep row run at both ends of the range
+    ends_row: str
+
+
 LOAD_RANGES = [
-    ("0", "2 pF to 220 pF", "low", "power", "range0_phase_margin", "range0_gain_margin"),
-    ("1", "220 pF to 1 nF", "high", "range1_power", "range1_phase_margin", "range1_gain_margin"),
+    LoadRange("0", "2 pF to 220 pF", "low", "power", "range0_phase_margin", "range0_gain_margin",
+              "phase_margin", "range0_step_settle"),
+    LoadRange("1", "100 pF to 1 nF", "high", "range1_power", "range1_phase_margin", "range1_gain_margin",
+              "range1_phase_margin", "range1_step_settle"),
 ]
+UGF_CORNER = "tt"
+UGF_LOAD = "100p"
+UGF_VIN = 0.6
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -492,6 +512,11 @@ def list_table(header, lines, widths=None):
     return out + [""]
 
 
+def spoken_list(items):
+    items = list(items)
+    return items[0] if len(items) == 1 else f"{', '.join(items[:-1])} and {items[-1]}"
+
+
 def relative(path, root):
     path = Path(path).resolve()
     try:
@@ -596,20 +621,419 @@ def margin_curve(row, entries, corner, corners):
     return [(load, worst(row, group)[2]) for load, group in sorted(loads.items())]
 
 
-def range_table(run):
-    """[range, loads, RANGE, supply current at tt] for each load range."""
+def parameter_value(name, text):
+    try:
+        return capacitance(text) if name == "cload" else float(text)
+    except ValueError:
+        raise DatasheetError(f"parameter {name} = {text!r} is not a number")
+
+
+def parameters_agree(parameters, wanted, complete=False):
+    """Whether the parameters hold the wanted values; a name they lack agrees unless complete."""
+    for name, value in wanted.items():
+        if name not in parameters:
+            if complete:
+                return False
+            continue
+        if not math.isclose(parameter_value(name, parameters[name]), value, rel_tol=1e-6):
+            return False
+    return True
+
+
+def folder_name(where):
+    """The run folder that signoff names after a 'where' entry (tt cload=2p vin=0.6: tt_cload_2p_vin_0.6)."""
+    return re.sub(r"[ =]", "_", where.strip())
+
+
+PARAMETER = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|[^\s{}]+)")
+
+
+def deck_parameters(path):
+    """{name: text} of the .param lines of a run's deck, the last definition of each name.
+
+    signoff writes a run's own values again below the fixture's defaults, so the last definition
+    is the one simulated.
+    """
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise DatasheetError(f"cannot read {path}: {getattr(error, 'strerror', None) or error}")
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"(?i)\s*\.param\s+(.*)", line)
+        if match:
+            found |= {name.lower(): value for name, value in PARAMETER.findall(match.group(1))}
+    return found
+
+
+def log_figures(path, names):
+    """{name: number} of the 'name = number' lines of a run's log; each name must be printed."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise DatasheetError(f"cannot read {path}: {getattr(error, 'strerror', None) or error}")
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(.*?)\s*", line)
+        if not match or match.group(1) not in names:
+            continue
+        name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise DatasheetError(f"{path}: {name} = {value!r} is not a number")
+        if not math.isfinite(number):
+            raise DatasheetError(f"{path}: {name} = {value!r} is not finite")
+        if found.get(name, number) != number:
+            raise DatasheetError(f"{path} prints {name} twice, {found[name]:.6g} and {number:.6g}")
+        found[name] = number
+    if missing := [name for name in names if name not in found]:
+        raise DatasheetError(f"{path} prints no {', '.join(missing)}")
+    return found
+
+
+def ifom_s(ugf_khz, load, current_ua):
+    """Small-signal figure of merit UGF x C_L / I_supply in MHz pF/mA, the load in F."""
+    return (ugf_khz * 1e-3) * (load * 1e12) / (current_ua * 1e-3)
+
+
+@dataclass
+class RangeFigures:
+    load_range: LoadRange
+    current_ua: float
+    ugf_khz: float
+    ugf_folder: Path
+
+    @property
+    def ifom(self):
+        if self.current_ua is None:
+            return None
+        return ifom_s(self.ugf_khz, capacitance(UGF_LOAD), self.current_ua)
+
+
+def ugf_run(run, load_range):
+    """(folder, ugf_khz) of the one loop run of the range's ugf row at UGF_CORNER, UGF_LOAD and UGF_VIN."""
+    rows = {row.name: row for row in run.config.rows}
+    row = rows.get(load_range.ugf_row)
+    if row is None:
+        raise DatasheetError(f"{run.config.path} has no row {load_range.ugf_row}")
+    corners = [corner["name"] for corner in run.config.corners]
+    wanted = {"cload": capacitance(UGF_LOAD), "load_range": float(load_range.name), "vin": UGF_VIN}
+
+    # The where entry may leave the fixture's defaults out, so the deck decides.
+    found = []
+    for corner, where, _ in run.values.get(row.name, []):
+        if corner != UGF_CORNER or not parameters_agree(where_parameters(where, corners), wanted):
+            continue
+        folder = bench_folder(run, row.bench, folder_name(where))
+        if parameters_agree(deck_parameters(folder / "run.sp"), wanted, complete=True):
+            found.append(folder)
+    if len(found) != 1:
+        raise DatasheetError(f"row {row.name} has {len(found)} runs at {UGF_CORNER} with cload={UGF_LOAD}, "
+                             f"load_range={load_range.name} and vin={UGF_VIN}, need one")
+    return found[0], log_figures(found[0] / "run.log", ["ugf_khz"])["ugf_khz"]
+
+
+def range_figures(run):
+    """RangeFigures of each load range: supply current at tt, and UGF at UGF_LOAD."""
     tt = next(corner for corner in run.config.corners if corner["name"] == "tt")
     rows = {row.name: row for row in run.config.rows}
+    found = []
+    for load_range in LOAD_RANGES:
+        if load_range.power_row not in rows:
+            raise DatasheetError(f"{run.config.path} has no row {load_range.power_row}")
+        entries = per_corner(run.values.get(load_range.power_row, [])).get("tt")
+        current = worst(rows[load_range.power_row], entries)[2] / tt["vdd"] if entries else None
+        folder, ugf = ugf_run(run, load_range)
+        found.append(RangeFigures(load_range, current, ugf, folder))
+    return found
+
+
+def range_table(figures):
+    """[range, loads, RANGE, supply current, UGF, IFOM_s] for each load range."""
     lines = []
-    for name, loads, level, power_row, _, _ in LOAD_RANGES:
-        if power_row not in rows:
-            raise DatasheetError(f"{run.config.path} has no row {power_row}")
-        entries = per_corner(run.values.get(power_row, [])).get("tt")
-        current = "pending"
-        if entries:
-            current = f"{worst(rows[power_row], entries)[2] / tt['vdd']:.2f} uA"
-        lines.append([name, loads, level, current])
+    for entry in figures:
+        load_range = entry.load_range
+        current = "pending" if entry.current_ua is None else f"{entry.current_ua:.2f} uA"
+        merit = "pending" if entry.ifom is None else f"{entry.ifom:.0f}"
+        lines.append([load_range.name, load_range.loads, load_range.level, current,
+                      f"{entry.ugf_khz:.1f} kHz", merit])
     return lines
+
+
+def load_text(load):
+    return f"{load * 1e9:g} nF" if load >= 1e-9 else f"{load * 1e12:g} pF"
+
+
+def one_source(folders):
+    labels = sorted({folder_source(folder) for folder in folders})
+    if len(labels) != 1:
+        raise DatasheetError(f"runs differ in their netlists: {', '.join(labels)}")
+    return labels[0]
+
+
+# step sweeps
+
+SWEEP_LABELS = [f"{direction}{round(size * 1000)}_{level}" for level in ("low", "high")
+                for size in measure.SWEEP_STEPS_V for direction in ("up", "down")]
+SWEEP_LABEL = re.compile(r"(up|down)(\d+)_(low|high)")
+
+
+def read_sweep_log(path, settling=True):
+    """({label: overshoot %}, {label: settling us}) that alcub.measure sweep printed into post.log.
+
+    Without settling only the overshoot is read, and the second dict is empty.
+    """
+    names = SWEEP_LABELS + ["overshoot_pct"]
+    if settling:
+        names += [f"settle_{label}_us" for label in SWEEP_LABELS] + ["step_settle_us"]
+    figures = log_figures(path, names)
+    overshoot = {label: figures[label] for label in SWEEP_LABELS}
+    if any(value < 0 for value in overshoot.values()):
+        raise DatasheetError(f"{path}: a negative overshoot")
+    # The worst is printed with the same digits as each step, so the two must be equal.
+    if figures["overshoot_pct"] != max(overshoot.values()):
+        raise DatasheetError(f"{path}: overshoot_pct {figures['overshoot_pct']:.4g} is not the largest step's")
+    if not settling:
+        return overshoot, {}
+    settle = {label: figures[f"settle_{label}_us"] for label in SWEEP_LABELS}
+    if any(value <= 0 for value in settle.values()):
+        raise DatasheetError(f"{path}: a settling time not above zero")
+    if figures["step_settle_us"] != max(settle.values()):
+        raise DatasheetError(f"{path}: step_settle_us {figures['step_settle_us']:.4g} is not the slowest step's")
+    return overshoot, settle
+
+
+def worst_by_size(overshoot):
+    """{(direction, size in mV): the larger of the pulse about 0.6 V and the one about 0.9 V}."""
+    found = {}
+    for label, value in overshoot.items():
+        match = SWEEP_LABEL.fullmatch(label)
+        if not match:
+            raise DatasheetError(f"{label!r} is no step of the sweep")
+        key = (match.group(1), int(match.group(2)))
+        found[key] = max(found.get(key, value), value)
+    return found
+
+
+def step_words(label):
+    """up30_high: a rising 30 mV step about 0.9 V."""
+    match = SWEEP_LABEL.fullmatch(label)
+    if not match:
+        raise DatasheetError(f"{label!r} is no step of the sweep")
+    direction, size, level = match.groups()
+    return (f"a {'rising' if direction == 'up' else 'falling'} {size} mV step about "
+            f"{'0.6' if level == 'low' else '0.9'} V")
+
+
+def ends_sweeps(run, corners):
+    """{(corner, range, load in F): (folder, {label: overshoot %})} of the step_sweep runs of each
+    range's ends row at the corners."""
+    rows = {row.name: row for row in run.config.rows}
+    all_corners = [corner["name"] for corner in run.config.corners]
+    found = {}
+    for load_range in LOAD_RANGES:
+        row = rows.get(load_range.ends_row)
+        if row is None:
+            raise DatasheetError(f"{run.config.path} has no row {load_range.ends_row}")
+        if row.bench != "step_sweep" or row.quantity != "step_settle_us":
+            raise DatasheetError(f"row {row.name} is not step_sweep.step_settle_us")
+        for corner in corners:
+            entries = [entry for entry in run.values.get(row.name, []) if entry[0] == corner]
+            if not entries:
+                raise DatasheetError(f"row {row.name} has no value at {corner}")
+            for _, where, value in entries:
+                parameters = where_parameters(where, all_corners)
+                if "cload" not in parameters:
+                    raise DatasheetError(f"row {row.name}: {where!r} names no cload")
+                if not parameters_agree(parameters, {"load_range": float(load_range.name)}):
+                    raise DatasheetError(f"row {row.name}: {where!r} is not in range {load_range.name}")
+                folder = bench_folder(run, row.bench, folder_name(where))
+                overshoot, settle = read_sweep_log(folder / "post.log")
+                if f"{max(settle.values()):.4g}" != f"{value:.4g}":
+                    raise DatasheetError(f"{folder / 'post.log'} gives step_settle_us {max(settle.values()):.4g}, "
+                                         f"the run's {row.name} row {value:.4g}")
+                found[(corner, load_range.name, capacitance(parameters["cload"]))] = (folder, overshoot)
+    return found
+
+
+# load sweep (make load-sweep)
+
+# groups under build/load_sweep, as the Makefile names them
+LOAD_SWEEP_INSIDE = ["range0_inside", "range1_inside"]
+LOAD_SWEEP_OUTSIDE = ["range1_below", "range0_above"]
+LOAD_SWEEP_STEPS = ["range0_above_step"]
+RIGHT_HALF_PLANE = "a pole in the right half plane"
+GAIN_BOUND = "does not cross the negative real axis"
+
+
+@dataclass
+class OutsidePoint:
+    load_range: str
+    load: float
+    corner: str
+    ring_mv: float = 0.0
+    unstable: bool = False
+    phase_deg: float = None
+    gain_db: float = None
+    gain_bound: bool = False
+    overshoot_pct: float = None
+    overshoot_label: str = ""
+
+
+@dataclass
+class InsideSummary:
+    load_range: str
+    loads: list
+    corners: list
+    overshoot: tuple
+    settle: tuple
+
+
+@dataclass
+class LoadSweep:
+    folder: Path
+    source: str
+    outside: list
+    inside: list
+
+
+def group_runs(group, config, bench):
+    """[(folder, corner, {parameter: text}, {figure: value})] of a load-sweep group's runs of bench.
+
+    values.csv repeats a figure under every row that uses it, so those must agree. It leaves out
+    every value of a row of which one run gave none, so a run's figures may lack that row's.
+    """
+    spec = Path(group) / "spec"
+    values = read_values(spec / "values.csv", config)
+    rows = {row.name: row for row in config.rows}
+    corners = [corner["name"] for corner in config.corners]
+    figures, places = {}, {}
+    for name, entries in values.items():
+        for corner, where, value in entries:
+            places[folder_name(where)] = (corner, where)
+            known = figures.setdefault(where, {})
+            if known.get(rows[name].quantity, value) != value:
+                raise DatasheetError(f"{spec / 'values.csv'}: {rows[name].figure} at {where!r} twice, "
+                                     f"{known[rows[name].quantity]} and {value}")
+            known[rows[name].quantity] = value
+    if not (spec / bench).is_dir():
+        raise DatasheetError(f"missing {spec / bench}")
+    runs = []
+    for folder in sorted(path for path in (spec / bench).iterdir() if path.is_dir()):
+        if folder.name not in places:
+            raise DatasheetError(f"{folder} gave no figure")
+        corner, where = places[folder.name]
+        runs.append((folder, corner, where_parameters(where, corners), figures[where]))
+    if not runs:
+        raise DatasheetError(f"{spec / bench} holds no run")
+    return runs
+
+
+def point_key(parameters, folder):
+    if "cload" not in parameters or "load_range" not in parameters:
+        raise DatasheetError(f"{folder} names no cload or load_range")
+    return f"{parameter_value('load_range', parameters['load_range']):g}", capacitance(parameters["cload"])
+
+
+def outside_points(group, config):
+    """[OutsidePoint] of a ring and loop group, the worst over VIN at each load and corner."""
+    found = {}
+    loops = {folder.name: (folder, figures) for folder, _, _, figures in group_runs(group, config, "loop")}
+    for folder, corner, parameters, figures in group_runs(group, config, "ring"):
+        if "ring_mv" not in figures:
+            raise DatasheetError(f"{folder} gave no ring_mv")
+        if folder.name not in loops:
+            raise DatasheetError(f"{folder} has no loop run beside it")
+        loop_folder, loop = loops.pop(folder.name)
+        load_range, load = point_key(parameters, folder)
+        point = found.setdefault((load_range, load, corner), OutsidePoint(load_range, load, corner))
+        point.ring_mv = max(point.ring_mv, figures["ring_mv"])
+
+        # signoff leaves every value of a row out of values.csv once one of its runs gives none,
+        # so the margins are read from post.log and checked against values.csv where it has them.
+        log = loop_folder / "post.log"
+        try:
+            text = log.read_text()
+        except (OSError, UnicodeDecodeError) as error:
+            raise DatasheetError(f"cannot read {log}: {getattr(error, 'strerror', None) or error}")
+        if RIGHT_HALF_PLANE in text:
+            point.unstable = True
+            continue
+        try:
+            margins = log_figures(log, ["pm_deg", "gm_db"])
+        except DatasheetError as error:
+            raise DatasheetError(f"{loop_folder} gave no margin, and {log} names no right-half-plane pole "
+                                 f"({error})")
+        for name, value in margins.items():
+            if name in loop and not math.isclose(loop[name], value, rel_tol=1e-9):
+                raise DatasheetError(f"{log} gives {name} {value:.4g}, values.csv {loop[name]:.4g}")
+        if point.phase_deg is None or margins["pm_deg"] < point.phase_deg:
+            point.phase_deg = margins["pm_deg"]
+        if point.gain_db is None or margins["gm_db"] < point.gain_db:
+            point.gain_db = margins["gm_db"]
+            point.gain_bound = GAIN_BOUND in text
+    if loops:
+        raise DatasheetError(f"loop runs without a ring run: {', '.join(sorted(loops))}")
+    return list(found.values())
+
+
+def above_steps(group, config, points):
+    """Adds the step sweep's worst overshoot to the points at its loads and corners."""
+    index = {(point.load_range, point.load, point.corner): point for point in points}
+    for folder, corner, parameters, figures in group_runs(group, config, "step_sweep"):
+        overshoot, _ = read_sweep_log(folder / "post.log", settling=False)
+        label = max(SWEEP_LABELS, key=lambda name: overshoot[name])
+        if "overshoot_pct" in figures and f"{figures['overshoot_pct']:.4g}" != f"{overshoot[label]:.4g}":
+            raise DatasheetError(f"{folder / 'post.log'} gives overshoot_pct {overshoot[label]:.4g}, "
+                                 f"values.csv {figures.get('overshoot_pct')}")
+        key = (*point_key(parameters, folder), corner)
+        if key not in index:
+            raise DatasheetError(f"{folder} has no ring and loop run at its load and corner")
+        index[key].overshoot_pct, index[key].overshoot_label = overshoot[label], label
+
+
+def inside_summary(group, config):
+    """InsideSummary of a step_sweep group in one range: the worst overshoot and the slowest
+    settling, each as (value, step label, load in F, corner)."""
+    runs = group_runs(group, config, "step_sweep")
+    ranges, loads, corners = set(), set(), set()
+    overshoots, settles = [], []
+    for folder, corner, parameters, figures in runs:
+        overshoot, settle = read_sweep_log(folder / "post.log")
+        if "step_settle_us" in figures and f"{figures['step_settle_us']:.4g}" != f"{max(settle.values()):.4g}":
+            raise DatasheetError(f"{folder / 'post.log'} gives step_settle_us {max(settle.values()):.4g}, "
+                                 f"values.csv {figures.get('step_settle_us')}")
+        load_range, load = point_key(parameters, folder)
+        ranges.add(load_range)
+        loads.add(load)
+        corners.add(corner)
+        overshoots += [(value, label, load, corner) for label, value in overshoot.items()]
+        settles += [(value, label, load, corner) for label, value in settle.items()]
+    if len(ranges) != 1:
+        raise DatasheetError(f"{group} holds runs of {len(ranges)} load ranges, need one")
+    order = [corner["name"] for corner in config.corners]
+    return InsideSummary(ranges.pop(), sorted(loads), [name for name in order if name in corners],
+                         max(overshoots, key=lambda entry: entry[0]), max(settles, key=lambda entry: entry[0]))
+
+
+def read_load_sweep(folder, config):
+    """LoadSweep from the folders that make load-sweep leaves."""
+    folder = Path(folder)
+    groups = LOAD_SWEEP_INSIDE + LOAD_SWEEP_OUTSIDE + LOAD_SWEEP_STEPS
+    missing = [folder] if not folder.is_dir() else [folder / group for group in groups
+                                                    if not (folder / group).is_dir()]
+    if missing:
+        raise DatasheetError(f"missing {', '.join(str(path) for path in missing)}: the section on loads "
+                             f"outside the ranges comes from `make load-sweep`, run it first")
+    points = [point for group in LOAD_SWEEP_OUTSIDE for point in outside_points(folder / group, config)]
+    for group in LOAD_SWEEP_STEPS:
+        above_steps(folder / group, config, points)
+    order = [corner["name"] for corner in config.corners]
+    points.sort(key=lambda point: (point.load_range, point.load, order.index(point.corner)))
+    inside = [inside_summary(folder / group, config) for group in LOAD_SWEEP_INSIDE]
+    runs = [path for group in groups for path in (folder / group / "spec").glob("*/*") if path.is_dir()]
+    return LoadSweep(folder, one_source(runs), points, inside)
 
 
 # curves
@@ -628,6 +1052,29 @@ def value_at(run, row_name, where):
         if place == where:
             return value
     raise DatasheetError(f"row {row_name} has no value at {where}")
+
+
+def overshoot_figure(run, out, root):
+    """(file, title, caption) of the plot of overshoot against step size at the ends of the ranges."""
+    from alcub import datasheet_plots as plots
+
+    sweeps = ends_sweeps(run, PLOT_CORNERS)
+    plots.overshoot_against_step({key: worst_by_size(overshoot) for key, (_, overshoot) in sweeps.items()},
+                                 Path(out) / "step_overshoot.png")
+    ends = ", ".join(f"range {load_range.name} at " + " and ".join(
+        load_text(load) for load in sorted({key[2] for key in sweeps if key[1] == load_range.name}))
+        for load_range in LOAD_RANGES)
+    rows = " and ".join(load_range.ends_row for load_range in LOAD_RANGES)
+    corners = f"{', '.join(PLOT_CORNERS[:-1])} and {PLOT_CORNERS[-1]}"
+    return ("step_overshoot.png", "Overshoot against step size",
+            "Overshoot of 30, 100 and 200 mV steps in buffer mode, in % of the step, at the ends of "
+            f"both load ranges ({ends}) at {corners}. Rising steps are on the left and falling ones on "
+            "the right, and each point is the worse of the pulse about 0.6 V and the one about 0.9 V. "
+            "The data are the figures of each step that alcub.measure sweep wrote into post.log of "
+            f"bench step_sweep in the run of {relative(run.config.path, root)} above "
+            f"({relative(run.folder / 'spec' / 'step_sweep', root)}, the runs of rows {rows}, "
+            f"{one_source([folder for folder, _ in sweeps.values()])}). Overshoots below "
+            f"{plots.OVERSHOOT_FLOOR_PCT:g}% are drawn at {plots.OVERSHOOT_FLOOR_PCT:g}%.")
 
 
 def model_plots_pending(run):
@@ -692,24 +1139,27 @@ def curves(runs, out, root):
     corners = [corner["name"] for corner in whole.config.corners]
     rows = {row.name: row for row in whole.config.rows}
     curves_found = {}
-    for name, _, _, _, phase_row, gain_row in LOAD_RANGES:
-        for row_name in (phase_row, gain_row):
+    for load_range in LOAD_RANGES:
+        for row_name in (load_range.phase_row, load_range.gain_row):
             if row_name not in rows:
                 raise DatasheetError(f"{whole.config.path} has no row {row_name}")
         for corner in PLOT_CORNERS:
-            curves_found[(corner, name)] = {
+            curves_found[(corner, load_range.name)] = {
                 quantity: margin_curve(rows[row_name], whole.values.get(row_name, []), corner, corners)
-                for quantity, row_name in (("phase", phase_row), ("gain", gain_row))}
+                for quantity, row_name in (("phase", load_range.phase_row), ("gain", load_range.gain_row))}
     plots.margins_against_load(curves_found, out / "margins.png")
-    source = row_source(whole.config, rows[LOAD_RANGES[0][4]], whole.folder / "spec")
+    source = row_source(whole.config, rows[LOAD_RANGES[0].phase_row], whole.folder / "spec")
     made.append(("margins.png", "Margins against the load",
                  "Phase and gain margin of the loop gain against the load in range 0 (solid) and "
                  f"range 1 (dashed) at {corner_list}, the worse of VIN = 0.6 V and 0.9 V at each "
                  "load. The points are the margin rows of both ranges in spec/values.csv of the run "
                  f"of {relative(whole.config.path, root)} above "
                  f"({source}), and the dotted lines are their limits. Where the loop gain never "
-                 "crosses the negative real axis up to 100 MHz, the gain margin is -|L| at 100 MHz, "
+                 "crosses the negative real axis up to 100 MHz, the gain margin is ``-|L|`` at 100 MHz, "
                  "a lower bound."))
+
+    # overshoot against step size at the ends of the ranges
+    made.append(overshoot_figure(whole, out, root))
 
     # calibration from the model
     reason = model_plots_pending(whole)
@@ -737,7 +1187,7 @@ def curves(runs, out, root):
 
 # document
 
-def render(runs, pending, figures, missing_plots, commit, signoff, root):
+def render(runs, pending, figures, missing_plots, commit, signoff, root, sweep):
     whole = runs[0]
     lines = [
         f".. Generated by alcub/datasheet.py (make datasheet) from {relative(signoff, root)}. "
@@ -778,18 +1228,16 @@ def render(runs, pending, figures, missing_plots, commit, signoff, root):
     # conditions
     lines += heading("Operating conditions", "-")
     lines += list_table(["Condition", "Value"], [list(item) for item in CONDITIONS], [40, 60])
-    lines += paragraph(
-        "RANGE is a static level that the host sets for the load it drives. Each range must be "
-        "stable from its smallest to its largest load, and the supply current below is the power "
-        f"row of the range at tt divided by {number(tt['vdd'])} V, bias and IREF included, from the "
-        "run in the results.")
-    lines += list_table(["Range", "Loads", "RANGE", "Supply current at tt"], range_table(whole),
-                        [12, 30, 14, 44])
+    lines += range_section(whole, sweep, root)
     lines += paragraph(
         "While the clock is high the buffer is closed at unity gain on VCM and the detector auto-zeroes. "
         "While it is low both amplifier inputs sit on VCM, the open-loop output integrates the offset, "
         "and at the next rising edge the logic keeps the bit when DOUT is high. After bit 0 the code "
         "is frozen, the detector is parked and done is asserted.")
+
+    # outside the load ranges
+    lines += heading("Outside the load ranges", "-")
+    lines += outside_section(sweep, root)
 
     # results
     lines += heading("Results", "-")
@@ -847,6 +1295,71 @@ def render(runs, pending, figures, missing_plots, commit, signoff, root):
     return "\n".join(lines).rstrip() + "\n"
 
 
+def range_section(run, sweep, root):
+    tt = next(corner for corner in run.config.corners if corner["name"] == "tt")
+    lines = paragraph(
+        "RANGE is a static level that the host sets for the load it drives. Each range must be "
+        "stable from its smallest to its largest load, and the two overlap from 100 to 220 pF, where "
+        "either level serves. The supply current below is the power row of the range at tt divided "
+        f"by {number(tt['vdd'])} V, bias and IREF included, from the run in the results.")
+    ranges = range_figures(run)
+    load = load_text(capacitance(UGF_LOAD))
+    lines += list_table(["Range", "Loads", "RANGE", "Supply current at tt", f"UGF at {load}, {UGF_CORNER}",
+                         f"IFOM_s at {load} (MHz pF/mA)"], range_table(ranges), [8, 18, 8, 20, 20, 26])
+    folders = " and ".join(f"{relative(entry.ugf_folder, root)} (range {entry.load_range.name}, a run "
+                           f"of row {entry.load_range.ugf_row})" for entry in ranges)
+    lines += paragraph(
+        f"The UGF is ugf_khz in run.log of bench loop at {UGF_CORNER} with {load} and VIN = {UGF_VIN} V, "
+        f"from {folders} in the run of {relative(run.config.path, root)} in the results "
+        f"({one_source([entry.ugf_folder for entry in ranges])}). The small-signal figure of merit "
+        f"IFOM_s is UGF x C_L / I_supply with C_L = {load} and the range's supply current.")
+    return lines + paragraph(between_rows_text(sweep, root))
+
+
+def between_rows_text(sweep, root):
+    text = (f"Between the rows, ``make load-sweep`` runs the step sweep at more loads in each range, "
+            f"outside CI ({relative(sweep.folder, root)}, {sweep.source}).")
+    for summary in sweep.inside:
+        overshoot, step, load, corner = summary.overshoot
+        settle, slowest, settle_load, settle_corner = summary.settle
+        text += (f" In range {summary.load_range}, at {spoken_list([load_text(load) for load in summary.loads])} "
+                 f"and at {spoken_list(summary.corners)}, no step overshoots by more than {overshoot:.2g}% "
+                 f"({step_words(step)} at {load_text(load)}, {corner}), and the slowest settles to 1% "
+                 f"of its size in {settle:.1f} us ({step_words(slowest)} at {load_text(settle_load)}, "
+                 f"{settle_corner}).")
+    return text
+
+
+def outside_section(sweep, root):
+    lines = paragraph(
+        "RANGE must suit the load. The table shows what a load outside the selected range does, from "
+        f"``make load-sweep`` outside CI ({relative(sweep.folder, root)}, {sweep.source}). Each load "
+        "is run on the ring and loop benches at VIN = 0.6 and 0.9 V, and each cell gives the worse "
+        "of the two. Range 0 beyond 220 pF also gets the step sweep, whose worst overshoot is given "
+        "with the step that makes it (up200_low is the rising 200 mV step from 0.6 V, as alcub.measure "
+        "sweep names it). alcub.measure loop gives no margin for a loop gain with a pole in the right "
+        "half plane, the mark of an inner loop that oscillates, and the ring amplitude then shows the "
+        "oscillation. A gain margin marked >= is a lower bound (``-|L|`` at 100 MHz), given where L "
+        "does not cross the negative real axis up to 100 MHz."
+        + (" A negative margin, on a loop gain without a right-half-plane pole, marks an unstable "
+           "closed loop."
+           if any(not point.unstable and min(point.phase_deg, point.gain_db) < 0 for point in sweep.outside)
+           else ""))
+    body = []
+    for point in sweep.outside:
+        if point.unstable:
+            margins = "no margin (unstable inner loop)"
+        else:
+            margins = f"{point.phase_deg:.1f} / {'>= ' if point.gain_bound else ''}{point.gain_db:.1f}"
+        step = "–"
+        if point.overshoot_pct is not None:
+            step = f"{point.overshoot_pct:.3g} ({point.overshoot_label})"
+        body.append([point.load_range, load_text(point.load), point.corner, f"{point.ring_mv:.3g}", margins, step])
+    lines += list_table(["Range", "Load", "Corner", "Ring (mV p-p)", "Phase / gain margin (deg / dB)",
+                         "Step overshoot (%)"], body, [8, 10, 14, 16, 28, 24])
+    return lines
+
+
 def results_section(run, root):
     config = run.config
     corners = [corner["name"] for corner in config.corners]
@@ -885,13 +1398,15 @@ def paragraph(text):
 
 # entry
 
-def generate(signoff, out, root=ROOT):
+def generate(signoff, out, root=ROOT, load_sweep=None):
     signoff, out = Path(signoff), Path(out)
+    load_sweep = Path(load_sweep) if load_sweep is not None else root / "build" / "load_sweep"
     pending = read_pending(root / "signoff" / "pending")
     configs = [load_config(path, root) for path in find_configs(root)]
     if not configs or configs[0].name != "alcub":
         raise DatasheetError("signoff/alcub.toml must be the first configuration")
     runs = [read_run(config, signoff, pending, root) for config in configs]
+    sweep = read_load_sweep(load_sweep, configs[0])
 
     check_pins(TOP_PINS, netlist_ports(root / "cells" / "alcub.spice", "alcub"), "cells/alcub.spice")
     check_pins(LOGIC_PORTS, module_ports(root / "rtl" / "alcub_cal.sv", "alcub_cal"), "rtl/alcub_cal.sv")
@@ -906,7 +1421,7 @@ def generate(signoff, out, root=ROOT):
     with tempfile.TemporaryDirectory(dir=out) as scratch:
         scratch = Path(scratch)
         figures, missing_plots = curves(runs, scratch, root)
-        text = render(runs, pending, figures, missing_plots, commit, signoff, root)
+        text = render(runs, pending, figures, missing_plots, commit, signoff, root, sweep)
         for name, _, _ in figures:
             shutil.move(scratch / name, out / name)
     if out.resolve() != layout.parent.resolve():
@@ -920,11 +1435,13 @@ def main(argv=None):
     parser.add_argument("--signoff", default=str(ROOT / "build" / "signoff"),
                         help="folder with one sub-folder a configuration, as signoff run leaves it")
     parser.add_argument("--out", default=str(ROOT / "doc"), help="folder for datasheet.rst and its plots")
+    parser.add_argument("--load-sweep", default=str(ROOT / "build" / "load_sweep"),
+                        help="folder that make load-sweep leaves")
     args = parser.parse_args(argv)
     from alcub.datasheet_plots import PlotError
 
     try:
-        path = generate(args.signoff, args.out)
+        path = generate(args.signoff, args.out, load_sweep=args.load_sweep)
     except (DatasheetError, PlotError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
