@@ -62,11 +62,13 @@ LOAD_SWEEP_range1_inside := step_sweep --corner tt,ss_cold,ff_hot,ss_cold_bcs --
 LOAD_SWEEP_range1_below := ring loop --corner tt,ss_cold_bcs,ff_hot --at cload=2p,10p,47p --at load_range=1 --at vin=0.6,0.9
 LOAD_SWEEP_range0_above := ring loop --corner tt,ss_cold_bcs,ff_hot --at cload=330p,470p,1n --at load_range=0 --at vin=0.6,0.9
 LOAD_SWEEP_range0_above_step := step_sweep --corner tt,ss_cold_bcs,ff_hot --at cload=470p,1n --at load_range=0
+LOAD_SWEEP_JOBS ?= 2
+
 load-sweep: all
 	@rm -rf build/load_sweep; mkdir -p build/load_sweep
 	@$(foreach group,$(LOAD_SWEEP_GROUPS),\
 		echo "== $(group)"; \
-		signoff sim signoff/alcub.toml $(LOAD_SWEEP_$(group)) --samples 0 -j 2 --out build/load_sweep/$(group) \
+		signoff sim signoff/alcub.toml $(LOAD_SWEEP_$(group)) --samples 0 -j $(LOAD_SWEEP_JOBS) --out build/load_sweep/$(group) \
 			> build/load_sweep/$(group).log 2>&1; \
 		echo "$(group) exit $$?" >> build/load_sweep/status;)
 	@status=0; for group in $(LOAD_SWEEP_GROUPS); do \
