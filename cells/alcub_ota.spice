@@ -82,8 +82,8 @@ xmc excess clamp v2 VDD sg13_lv_pmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4
 * through M12 and cost 6 dB of DC gain at ff_hot.
 xmx excess excess VSS VSS sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u          $ MC's current
 xmxt excess VBN VSS VSS sg13_lv_nmos w=1u l=48u ad=0.29p as=0.29p pd=2.58u ps=2.58u            $ one unit takes the first 50 nA, 8x MC's rest current
-xmxc windup excess VSS VSS sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u          $ 1:1 copy
-xmwt windup VBP VDD VDD sg13_lv_pmos w=2u l=2u ad=0.58p as=0.58p pd=4.58u ps=4.58u             $ 50 nA against MXC's leakage (8.6 nA at ff_hot)
+xmxc windup excess VSS VSS sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u          $ at least MX's current once on, up to 1.7x at ff_hot through its higher drain
+xmwt windup VBP VDD VDD sg13_lv_pmos w=2u l=2u ad=0.58p as=0.58p pd=4.58u ps=4.58u             $ 50 nA against MXC's 14.5 nA at rest (ff_hot, DIBL with its drain near VDD)
 xmwd windup windup VDD VDD sg13_lv_pmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xmaw TB windup VDD VDD sg13_lv_pmos w=0.5u l=0.5u ad=0.15p as=0.15p pd=1.6u ps=1.6u           $ half of MWD, W/L 1 so it leaks only 0.2 nA into TB at ff_hot
 

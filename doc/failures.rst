@@ -497,8 +497,9 @@ with one VBN unit beside it that takes the first 50 nA, MXC copies what is left 
 windup node against a 50 nA PMOS source at VBP, and MAW (half of the diode MWD there) feeds
 the result into TB. The local loop passes through the clamp, which holds v2 at a low
 impedance, so TB is its only slow pole. At rest MC carries 3.5-6.6 nA, below the first
-threshold, and MXC leaks at most 8.6 nA (ff_hot), below the second, so the windup node sits
-at VDD and MAW, at W/L 1, leaks only about 0.2 nA into TB. Schematic runs of this design, each
+threshold. MXC carries up to 14.5 nA at rest (ff_hot), more than MX because its drain sits near
+VDD, and that stays below the second threshold, so the windup node sits 11 mV below VDD and
+MAW, at W/L 1, leaks only about 0.25 nA into TB. Schematic runs of this design, each
 against the landed design without any anti-windup:
 
 .. list-table::
@@ -513,7 +514,7 @@ against the landed design without any anti-windup:
      - 1.96% (ss_cold_bcs, 1 nF)
    * - slowest of those steps to 1%
      - 12.2 us
-     - 16.1 us (ss_cold, 1 nF)
+     - 11.2 us (ss_cold, 1 nF); the 0.3 V step of the settle bench takes 16.1 us there
    * - DC gain at ff_hot, 100 pF, VIN 0.6 V
      - 83.4 dB
      - 83.0 dB
