@@ -525,3 +525,66 @@ onward).
      - medium
      - None; each has its row.
      - Rows ``range0_small_step``, ``range1_gain_margin`` and ``range0_supply``.
+
+The clamp-driven anti-windup was reviewed the same way, with about 140 schematic runs at the
+four corners and the three crossings: step sweeps at 2-220 pF in range 0 and 100 pF-1 nF in
+range 1, steps of 5-50 mV with and without MAW, ramps of 0.3 V over 2-20 us, stairs and short
+pulses, loop gain at the worst corners, ring, small steps, settling, power, bias, the model,
+operating points of the new path, and the whole circuit at every corner with eight mismatch
+samples and at 1 nF in range 1. It found no row missed. In phase B the output reached 1.316 V
+and recovered in about 10 us, the trimmed offset stayed within 0.314 mV, and the ramps showed no
+ringing and no chatter of the windup node.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R40
+     - Rising steps of 12-17 mV into 1 nF at ss_cold_bcs in range 1, sizes between the small
+       step and the sweep, overshoot 8.83% on the schematic (0.885 to 0.9 V), and 7.51% on the
+       extracted core. The anti-windup engages but changes it by only 0.16 points.
+     - medium
+     - None yet. The lever is the clamp level or the enhancer's release, not the anti-windup.
+     - Extracted runs of 12-17 mV steps at ss_cold_bcs, 1 nF (5.76-7.51%), outside CI; the
+       rows ``range1_small_step`` (10 mV) and ``range1_step_overshoot`` (30 mV up).
+   * - R41
+     - An 11 mV step into 220 pF at ss_cold_bcs in range 0 overshoots 8.09% (schematic), the
+       same without MAW.
+     - medium
+     - None, it predates the change.
+     - Row ``range0_small_step``.
+   * - R42
+     - MXC carries 12.5-14.5 nA at rest at ff_hot and ff_hot_low, not the 8.6 nA that the
+       netlist said, through DIBL with its drain near VDD. MWT's 50 nA still wins by 3.4x and
+       MAW leaks 0.25 nA.
+     - low
+     - The comment and the failure note give the right figure.
+     - Rows ``dc_gain`` and ``range1_dc_gain`` at ff_hot.
+   * - R43
+     - Once on, MXC carries 1.26-1.72 times MX's current, where the model takes the size ratio.
+     - low
+     - None. The model still follows 30 mV steps into 1 nF at ss_cold_bcs (1.77% against
+       1.91%), and without the term it gives 14.6%.
+     - Rows ``model_settle`` and ``model_settle_range1``.
+   * - R44
+     - The failure note gave 16.1 us as the sweep's slowest step; that is the 0.3 V settle
+       bench. The sweep's slowest is 11.2 us.
+     - low
+     - Corrected.
+     - Rows ``range1_step_settle`` and ``range1_settle``.
+   * - R45
+     - The drawing still held the boost-driven MAW.
+     - low
+     - The drawing has the new path, and LVS matches.
+     - ``signoff run signoff/alcub_ota.toml``.
+   * - R46
+     - The model's DC gain reads 109.4 dB at ff_hot, the loop bench 83.0-88.7 dB.
+     - low
+     - None. The model uses it only for the closed-loop final value (1/A below 4 ppm either
+       way), and it leaves out M11's gate tunnelling, as the README says.
+     - Row ``model_offset``.
