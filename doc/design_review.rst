@@ -488,8 +488,8 @@ onward).
        80.5 dB in range 1. At rest the boost node sat 10.8 mV below VDD and followed TB with a
        gain of 57, so MAW's 1.5 nA of leakage acted as 2 uS on TB.
      - high
-     - MAW is driven from the clamp through two mirrors with a 50 nA threshold each, so its
-       gate sits at VDD at rest whatever TB does.
+     - MAW is driven from the clamp through two mirrors with a 50 nA threshold each, so MWT
+       holds its gate 11 mV below VDD at rest whatever TB does. 83.0 dB at ff_hot (schematic).
      - Rows ``dc_gain`` and ``range1_dc_gain`` at ff_hot.
    * - R35
      - The locked model row failed on the boost-driven MAW (23-25%), since the model had no
