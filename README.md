@@ -302,8 +302,8 @@ stay below 0.01% everywhere, and every step of the sweep settles to 1% of its ow
 
 alcub/model.py describes the buffer by its equations. The settling part integrates four nodes
 (TB, v2, the stage-3 mirror node and OUT): the input pair as I_tail tanh(Gm1 vd / I_tail), the
-stage devices M6, M8-M11 by the weak-inversion law I (exp(gm v / I) - 1), the v2 clamp and the
-slew enhancer, with CC1, CC2, the loads on TB and OUT and the load capacitance, and takes the
+stage devices M6, M8-M11 by the weak-inversion law I (exp(gm v / I) - 1), the v2 clamp, the
+slew enhancer and the anti-windup current that the clamp feeds back into TB, with CC1, CC2, the loads on TB and OUT and the load capacitance, and takes the
 time to stay inside 1% of the 0.3 V step in each direction. The offset part runs the sign-only
 search on the DAC's per-bit weights with the half cell, the detector's error and the loop's
 finite gain, and gives the worst residual over initial offsets across the trim range. The
@@ -320,9 +320,10 @@ larger of the two directions), the model's settling time, worst residual offset 
 It does the settling part twice, at 100 pF in range 0 (`settle_err_pct`, the binding row) and
 at 1 nF in range 1 (`range1_settle_err_pct`, reported). Each time the operating points, the
 load run and the transistor step are simulated with that load and RANGE level, which the
-bench sets in a copy of benches/fixture.inc. The model has no devices of range 1: in range 1 its stage 3 is
-the range-0 stage with the range-1 devices' capacitance, so its 1 nF figure is reported and
-gates nothing. The `yield` bench (`python3 -m alcub.yield_bench`)
+bench sets in a copy of benches/fixture.inc. In range 1 the slice's M8e, M9e and M10e count
+with M8, M9 and M10, because its mirror runs at the same density and follows the mirror node,
+and the push-pull pull-up M14e adds twelve times the fixed 0.9 uA less its copy of M8. The
+1 nF figure is reported and gates nothing. The `yield` bench (`python3 -m alcub.yield_bench`)
 takes the untrimmed offset spread and the DAC's spread from 16 seeded mismatch runs, draws
 1000 fixed-seed samples of the calibration, and prints the share within 0.8 mV and within
 0.4 mV. Its tt run leaves the residual histogram and one code walk for the datasheet. The model's DC gain leaves out M11's gate leakage on TB, so it reads above
