@@ -185,12 +185,17 @@ def load_config(path, root=ROOT):
     return Config(path, merged.get("name", path.stem), merged["corner"], rows, benches)
 
 
+def read_text(path):
+    """The text of path, or a DatasheetError that names it."""
+    try:
+        return Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise DatasheetError(f"cannot read {path}: {getattr(error, 'strerror', None) or error}")
+
+
 def read_pending(path):
     """[(key, reason)] from lines 'KEY  reason'."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise DatasheetError(f"cannot read {path}: {error.strerror}")
+    text = read_text(path)
     entries = []
     for number, line in enumerate(text.splitlines(), start=1):
         line = line.strip()
@@ -654,10 +659,7 @@ def deck_parameters(path):
     signoff writes a run's own values again below the fixture's defaults, so the last definition
     is the one simulated.
     """
-    try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise DatasheetError(f"cannot read {path}: {getattr(error, 'strerror', None) or error}")
+    text = read_text(path)
     found = {}
     for line in text.splitlines():
         match = re.match(r"(?i)\s*\.param\s+(.*)", line)
@@ -668,10 +670,7 @@ def deck_parameters(path):
 
 def log_figures(path, names):
     """{name: number} of the 'name = number' lines of a run's log; each name must be printed."""
-    try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise DatasheetError(f"cannot read {path}: {getattr(error, 'strerror', None) or error}")
+    text = read_text(path)
     found = {}
     for line in text.splitlines():
         match = re.fullmatch(r"\s*(\w+)\s*=\s*(.*?)\s*", line)
@@ -953,10 +952,7 @@ def outside_points(group, config):
         # signoff leaves every value of a row out of values.csv once one of its runs gives none,
         # so the margins are read from post.log and checked against values.csv where it has them.
         log = loop_folder / "post.log"
-        try:
-            text = log.read_text()
-        except (OSError, UnicodeDecodeError) as error:
-            raise DatasheetError(f"cannot read {log}: {getattr(error, 'strerror', None) or error}")
+        text = read_text(log)
         if RIGHT_HALF_PLANE in text:
             point.unstable = True
             continue
