@@ -291,12 +291,25 @@ VIN 0.6 V its loop read 87.0 deg and 79.5 dB while the part rang 192 mV p-p, and
 rose by about 100 deg between 8 and 30 MHz through no peak of |L|. `alcub.measure loop` refuses
 both (see Sign-off), so such rows get no figure.
 
-Large steps into the largest loads overshoot more than small ones. Rising steps of 30-200 mV
-into 220 pF in range 0 overshoot up to 25.4% (ss_cold_bcs), and into 1 nF in range 1 up to
-46.7% (ss_cold_bcs), while into 100 and 220 pF in range 1 they stay below 0.03%. Falling steps
-stay below 0.01% everywhere, and every step of the sweep settles to 1% of its own size within
-12.2 us. The cause is not found yet; runs with the enhancer disabled rule it out
-(doc/failures.rst).
+Large steps into large loads used to overshoot: rising steps of 30-200 mV reached 41.7-46.7%
+into 1 nF in range 1 and 15.5-25.4% into 220 pF in range 0, though every step settled. The
+cause was wind-up of the first stage. The first stage slews at I_tail / CC1 = 80 mV/us, and a
+load needs C_L times that from the output while it follows (80 uA at 1 nF, 17.6 uA at 220 pF).
+The pull-ups gave only about 22 uA into 1 nF, so the output slewed at their current while the
+pair kept integrating the error on TB. TB then had to climb back through its rest level before
+M8 conducted again, and the pull-ups stayed on past the final value. Into 100 pF in range 0 and
+220 pF in range 1 the pull-ups keep up, and those steps never overshot.
+
+The fix is an anti-windup path from the v2 clamp. MC conducts only once stage 2 is saturated,
+and then it carries M6's excess current. That current, less a 50 nA threshold (MX, MXT), is
+copied (MXC) against a second 50 nA threshold (MWT), and MAW feeds half of what is left into
+TB, so TB stops falling once v2 reaches the clamp and the pull-ups let go as soon as the error
+turns. At rest both thresholds hold the windup node 11 mV below VDD and MAW leaks about
+0.25 nA at ff_hot. The loop of the path runs through the clamp's low impedance at v2, so TB is
+its only slow pole and it does not ring on ramps. An earlier version drove MAW from the
+enhancer's boost node; it cost 6 dB of DC gain at ff_hot and rang on ramps, and its review and
+the attempts before it are in doc/design_review.rst (R34-R46) and doc/failures.rst ("Large
+steps into large loads").
 
 ## Model
 
