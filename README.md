@@ -41,7 +41,7 @@ blocks are hand-written schematics, simulated with junction areas and estimated 
 | cell | file | job |
 |---|---|---|
 | alcub_bias | cells/alcub_bias.spice | cascoded mirrors from IREF, every bias current a ratio of it |
-| alcub_ota | cells/alcub_ota.spice, layout/alcub_ota.py | flipped RNMC-FF OTA with slew-rate enhancer, CC1 5.0 pF and CC2 0.2 pF as cap_cmim; drawn |
+| alcub_ota | cells/alcub_ota.spice, layout/alcub_ota.py | flipped RNMC-FF OTA with slew-rate enhancer and anti-windup, CC1 5.0 pF and CC2 0.2 pF as cap_cmim; drawn |
 | alcub_trimdac | cells/alcub_trimdac.spice | 6-bit binary steering DAC into TA/TB plus the half cell |
 | alcub_sw | cells/alcub_sw.spice | transmission gates with their own complements and break-before-make |
 | alcub_det | cells/alcub_det.spice | AC-coupled, auto-zeroed, current-starved inverter detector, off after DONE |
