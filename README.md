@@ -204,10 +204,10 @@ and wide-metal spacing rules on the same GDS.
 RANGE is a static level set by the host. Low selects range 0, from no load (2 pF, the
 output's own wiring) to 220 pF, and high selects range 1, from 100 pF to 1 nF, so the two
 ranges overlap from 100 to 220 pF. Below that range 1 oscillates
-(176-275 mV p-p at 2 pF on the ring bench, at every corner), and RANGE must stay low for light
-loads. Above 220 pF range 0 stays stable but loses phase margin, down to 43.9-49.8 deg at
-1 nF (`make load-sweep` at commit dcd81f5, extracted core, doc/load_sweep.rst), so RANGE must
-be high for heavy loads. Every 100 pF row above belongs to range 0.
+(179-270 mV p-p at 2 pF and 29-35 mV at 47 pF on the ring bench), and RANGE must stay low for
+light loads. Above 220 pF range 0 stays stable but loses phase margin, down to 43.4-49.3 deg at
+1 nF (`make load-sweep` at commit 742b290, tt, ff_hot and ss_cold_bcs, extracted core,
+doc/load_sweep.rst), so RANGE must be high for heavy loads. Every 100 pF row above belongs to range 0.
 
 | range | loads | RANGE | supply current at tt (power bench, calibration off) |
 |---|---|---|---|
