@@ -432,11 +432,9 @@ missing, so `make load-sweep` must run first.
 The project needs `signoff`, the project's tested sign-off command, installed on the
 machine. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. signoff/pending
 lists every row and part of the specification that is not met or not built, with its reason,
-and `make check` prints it. The list holds the two step_overshoot rows of the load ranges,
-which the present output stage misses on large rising steps (see Load ranges), and the two
-parts of the later work that are not built yet: the background recalibration mode, and the
-layouts of the bias cell, the trim DAC, the switches and the detector. Every other row of both
-configurations is met.
+and `make check` prints it. The list holds the two parts of the later work that are not built
+yet: the background recalibration mode, and the layouts of the bias cell, the trim DAC, the
+switches and the detector. Every row of both configurations is met.
 
 The benches are plain ngspice decks in benches/, and most of them include benches/fixture.inc
 (supply, reference current, the load `cload` of 100 pF, RANGE from `load_range` at 0,
