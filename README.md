@@ -237,50 +237,42 @@ The benches take the load and the range as the parameters `cload` and `load_rang
 benches/fixture.inc, and a row's `at` sets them (`at = {cload = ["220p", "1n"], load_range = 1}`).
 These rows hold at every corner on the extracted core, with the other blocks as schematics.
 The table gives the worst value at each corner over the row's points, from `signoff run
-signoff/alcub.toml` inside `make check` in a clean clone at commit 16a4fa9 (SIGNOFF PASS):
+signoff/alcub.toml` inside `make check` in a clean clone at commit 8bb4277 (SIGNOFF PASS):
 
 | row | limit | points | tt | ss_cold | ff_hot | ss_cold_bcs |
 |---|---|---|---|---|---|---|
-| range0_phase_margin | >= 55 deg | 2-220 pF, VIN 0.6 / 0.9 V | 76.8 | 76.8 | 75.4 | 73.1 |
-| range0_gain_margin | >= 10 dB | 2-220 pF, VIN 0.6 / 0.9 V | 16.6 | 16.6 | 16.2 | 15.3 |
-| range0_ring | <= 0.01 mV | 2, 5, 7 pF, VIN 0.6 / 0.9 V | 0.00013 | 0.00009 | 0.00014 | 0.00009 |
-| range0_settle | <= 40 us | 2 and 220 pF | 8.39 | 8.09 | 8.73 | 7.43 |
-| range0_small_step | <= 10 % | 2 and 220 pF | 0.00 | 0.00 | 0.00 | 5.74 |
-| range1_phase_margin | >= 55 deg | 220 pF and 1 nF, VIN 0.6 / 0.9 V | 78.2 | 78.8 | 76.9 | 75.5 |
-| range1_gain_margin | >= 10 dB | 220 pF and 1 nF, VIN 0.6 / 0.9 V | 13.7 | 14.0 | 13.4 | 13.0 |
-| range1_dc_gain | >= 80 dB | 220 pF and 1 nF, VIN 0.6 / 0.9 V | 104.1 | 111.6 | 87.6 | 111.7 |
-| range1_ring | <= 0.01 mV | 1 nF, VIN 0.6 / 0.9 V | 0.00016 | 0.00006 | 0.00022 | 0.00008 |
-| range1_settle | <= 40 us | 220 pF and 1 nF | 12.99 | 12.41 | 13.28 | 11.12 |
-| range1_small_step | <= 10 % | 220 pF and 1 nF | 0.00 | 0.00 | 0.00 | 1.02 |
+| range0_phase_margin | >= 55 deg | 2-220 pF, VIN 0.6 / 0.9 V | 76.5 | 76.5 | 75.2 | 72.8 |
+| range0_gain_margin | >= 10 dB | 2-220 pF, VIN 0.6 / 0.9 V | 16.8 | 16.8 | 16.4 | 15.5 |
+| range0_ring | <= 0.01 mV | 2-220 pF, VIN 0.6 / 0.9 V | 0.00013 | 0.00010 | 0.00044 | 0.00010 |
+| range0_settle | <= 40 us | 2 and 220 pF | 9.28 | 9.30 | 9.49 | 8.81 |
+| range0_small_step | <= 10 % | 2 and 220 pF | 0.00 | 0.00 | 0.00 | 5.98 |
+| range0_step_overshoot | <= 10 % | 220 pF | 0.01 | 0.01 | 0.01 | 0.23 |
+| range0_step_settle | <= 40 us | 2 and 220 pF | 7.01 | 7.02 | 7.19 | 6.54 |
+| range0_supply | <= 8.0 uA at tt | 100 pF | 7.59 |  |  |  |
+| range1_phase_margin | >= 55 deg | 100 pF-1 nF, VIN 0.6 / 0.9 V | 78.1 | 78.7 | 76.8 | 75.3 |
+| range1_gain_margin | >= 10 dB | 100 pF-1 nF, VIN 0.6 / 0.9 V | 11.3 | 11.1 | 11.5 | 10.7 |
+| range1_dc_gain | >= 80 dB | 100 pF-1 nF, VIN 0.6 / 0.9 V | 104.1 | 111.6 | 87.3 | 111.7 |
+| range1_ring | <= 0.01 mV | 100 pF-1 nF, VIN 0.6 / 0.9 V | 0.00014 | 0.00009 | 0.00020 | 0.00010 |
+| range1_settle | <= 40 us | 100 pF, 220 pF and 1 nF | 15.40 | 16.09 | 15.30 | 15.89 |
+| range1_small_step | <= 10 % | 100 pF, 220 pF and 1 nF | 0.00 | 0.00 | 0.00 | 1.02 |
+| range1_step_overshoot | <= 10 % | 100 pF, 220 pF and 1 nF | 0.02 | 0.03 | 0.02 | 1.18 |
+| range1_step_settle | <= 40 us | 100 pF and 1 nF | 10.71 | 11.19 | 10.69 | 10.97 |
 | range1_power | <= 20 uW at tt | 1 nF | 18.64 |  |  |  |
-| range0_step_overshoot | reported | 220 pF | 15.5 | 15.5 | 18.6 | 25.4 |
-| range1_step_overshoot | reported | 220 pF and 1 nF | 42.4 | 41.7 | 43.1 | 46.7 |
-| model_settle_range1 | reported | 1 nF | 6.6 | 7.6 | 5.6 | 10.8 |
-
-Since that run range 1 holds from 100 pF, the ring rows run at every margin point, the two
-step_overshoot rows of the load ranges bind at 10%, and the step_settle rows are new. The next
-table gives the worst value at each corner over the changed rows' points, from `signoff sim`
-runs of the loop, ring, step_sweep, settle and small_step benches on the same extracted core.
-The two step_overshoot rows of the load ranges are not met and stand in signoff/pending.
-
-| row | limit | points | tt | ss_cold | ff_hot | ss_cold_bcs |
-|---|---|---|---|---|---|---|
-| range0_ring | <= 0.01 mV | 2-220 pF, VIN 0.6 / 0.9 V | 0.00015 | 0.00011 | 0.00019 | 0.00011 |
-| range1_phase_margin | >= 55 deg | 100 pF-1 nF, VIN 0.6 / 0.9 V | 78.2 | 78.8 | 76.9 | 75.5 |
-| range1_gain_margin | >= 10 dB | 100 pF-1 nF, VIN 0.6 / 0.9 V | 11.4 | 11.2 | 11.6 | 10.8 |
-| range1_dc_gain | >= 80 dB | 100 pF-1 nF, VIN 0.6 / 0.9 V | 104.1 | 111.6 | 87.6 | 111.7 |
-| range1_ring | <= 0.01 mV | 100 pF-1 nF, VIN 0.6 / 0.9 V | 0.00016 | 0.00006 | 0.00022 | 0.00008 |
-| range1_settle | <= 40 us | 100 pF | 6.44 | 6.41 | 6.33 | 5.26 |
-| range1_small_step | <= 10 % | 100 pF | 0.00 | 0.00 | 0.00 | 0.00 |
 | step_overshoot | <= 10 % | 100 pF, range 0 | 0.02 | 0.02 | 0.02 | 0.02 |
-| step_settle | <= 40 us | 100 pF, range 0 | 5.45 | 5.25 | 5.51 | 4.25 |
-| range0_step_overshoot | <= 10 % | 220 pF | 15.5 | 15.5 | 18.6 | 25.4 |
-| range1_step_overshoot | <= 10 % | 100 pF, 220 pF, 1 nF | 42.4 | 41.7 | 43.1 | 46.7 |
-| range0_step_settle | <= 40 us | 2 and 220 pF | 7.25 | 6.89 | 7.66 | 6.43 |
-| range1_step_settle | <= 40 us | 100 pF and 1 nF | 11.77 | 11.12 | 12.17 | 9.98 |
+| step_settle | <= 40 us | 100 pF, range 0 | 5.57 | 5.46 | 5.62 | 4.59 |
+| model_settle_range1 | reported | 1 nF | 4.82 | 8.46 | 4.78 | 8.55 |
 
-In range 1 the least gain margin is at 100 pF (10.8 dB at ss_cold_bcs) and the phase margin
-there is 85.9-87.2 deg.
+The step sweep steps VIN by 30, 100 and 200 mV up and down about 0.6 V and about 0.9 V, an
+edge every 82 us, and step_settle is the slowest of its twelve steps to stay within 1% of its
+own size. The previous clean-clone run (commit 16a4fa9, before the anti-windup) read 41.7-46.7%
+of step overshoot at 1 nF and 15.5-25.4% at 220 pF in range 0. The anti-windup holds TB during
+the slew, so M11 sees less of TB's swing and the 0.3 V step is slower into large loads: at
+1 nF it settles in 15.3-16.1 us instead of 11.1-13.3 us, at 220 pF in range 0 in 8.8-9.5 us
+instead of 7.4-8.7 us, and at 100 pF in 5.6-6.6 us instead of 5.1-6.3 us. The range-1 rows now
+include 100 pF, where the gain margin is least (10.7 dB at ss_cold_bcs, VIN 0.9 V). The DC
+gain at ff_hot falls from 86.9 to 86.3 dB (range 0, VIN 0.6 V) with MAW's leakage. A rising
+15 mV step into 1 nF at ss_cold_bcs, a size between the small step and the sweep, overshoots
+7.5% on the extracted core (R40 in doc/design_review.rst).
 
 The ring bench backs the margins at every margin point, because an amplifier whose inner
 loops oscillate with the outer loop broken can show a healthy margin. The first drawing was
@@ -349,8 +341,8 @@ The configuration signoff/alcub.toml has four corners: tt (1.2 V, 27 C), ss_cold
 -40 C, bcs passives), the crossing where the smaller CC1 once made 10 mV steps overshoot.
 Every transistor figure below comes from runs with the drawn core's extraction and the other
 blocks as schematics (the det bench holds the detector alone, a schematic). All come from one
-run, `signoff run signoff/alcub.toml` inside `make check` in a clean clone at commit 16a4fa9
-(2026-12-25, 719 s for the whole CI), which ended in SIGNOFF PASS, and the phase margin of the
+run, `signoff run signoff/alcub.toml` inside `make check` in a clean clone at commit 8bb4277
+(2026-12-25, 1419 s for the whole CI), which ended in SIGNOFF PASS, and the phase margin of the
 drawn core alone from `signoff run signoff/alcub_ota.toml` in the same run, also SIGNOFF PASS.
 The offset rows are judged over 8 fixed-seed mismatch samples at the three corners that the
 specification names for them, so ss_cold_bcs has no sample there. The limits are those of
@@ -359,25 +351,25 @@ from the same run, gives every row.
 
 | figure | limit | tt | ss_cold | ff_hot | ss_cold_bcs | source |
 |---|---|---|---|---|---|---|
-| whole circuit after self-trim, settling of both steps (top.settle_us) | <= 40 us | 6.21 | 6.19 | 6.13 | 5.11 | extracted core, other blocks schematic |
-| settling to 1%, buffer mode, 0.6 <-> 0.9 V (settle.settle_us) | <= 40 us; stretch <= 20 us at tt | 6.29 | 6.27 | 6.19 | 5.10 | extracted core, other blocks schematic |
-| overshoot of 10 mV steps, % of the step (small_step.overshoot_pct) | <= 10 % | 0.001 | 0.001 | 0.001 | 0.001 | extracted core, other blocks schematic |
-| overshoot of 30-200 mV steps, % of the step (step_sweep.overshoot_pct) | <= 10 % | 0.001 | 0.000 | 0.001 | 0.001 | extracted core, other blocks schematic |
-| unity-gain phase margin, vin 0.6 / 0.9 V (loop.pm_deg) | >= 55 deg | 83.1 / 82.9 | 82.5 / 82.9 | 82.5 / 82.1 | 80.5 / 81.0 | extracted core, other blocks schematic |
-| open-loop DC gain, vin 0.6 / 0.9 V (loop.gain_db) | >= 80 dB | 103.7 / 102.4 | 111.4 / 108.6 | 86.9 / 91.5 | 111.4 / 108.6 | extracted core, other blocks schematic |
-| residual offset after self-trim, 8 mismatch samples, worst (top.offset_mv) | <= 0.8 mV | 0.24 | 0.29 | 0.32 |  | extracted core, other blocks schematic |
-| offset before trim, 8 mismatch samples (top.offset_raw_mv) | reported | -2.02 to 2.97 | -2.06 to 2.94 | -1.98 to 3.02 |  | extracted core, other blocks schematic |
-| power, calibration off, bias and IREF included (power.power_uw) | <= 20 uW at tt | 9.11 | 7.59 | 10.70 | 7.59 | extracted core, other blocks schematic |
+| whole circuit after self-trim, settling of both steps (top.settle_us) | <= 40 us | 6.58 | 6.54 | 6.64 | 5.65 | extracted core, other blocks schematic |
+| settling to 1%, buffer mode, 0.6 <-> 0.9 V (settle.settle_us) | <= 40 us; stretch <= 20 us at tt | 6.55 | 6.51 | 6.61 | 5.64 | extracted core, other blocks schematic |
+| overshoot of 10 mV steps, % of the step (small_step.overshoot_pct) | <= 10 % | 0.001 | 0.001 | 0.002 | 0.001 | extracted core, other blocks schematic |
+| overshoot of 30-200 mV steps, % of the step (step_sweep.overshoot_pct) | <= 10 % | 0.017 | 0.017 | 0.018 | 0.018 | extracted core, other blocks schematic |
+| unity-gain phase margin, vin 0.6 / 0.9 V (loop.pm_deg) | >= 55 deg | 83.0 / 82.7 | 82.4 / 82.8 | 82.4 / 82.0 | 80.3 / 80.8 | extracted core, other blocks schematic |
+| open-loop DC gain, vin 0.6 / 0.9 V (loop.gain_db) | >= 80 dB | 103.7 / 102.4 | 111.4 / 108.6 | 86.3 / 90.4 | 111.4 / 108.6 | extracted core, other blocks schematic |
+| residual offset after self-trim, 8 mismatch samples, worst (top.offset_mv) | <= 0.8 mV | 0.29 | 0.20 | 0.37 |  | extracted core, other blocks schematic |
+| offset before trim, 8 mismatch samples (top.offset_raw_mv) | reported | -1.32 to 3.16 | -1.38 to 3.15 | -1.33 to 3.14 |  | extracted core, other blocks schematic |
+| power, calibration off, bias and IREF included (power.power_uw) | <= 20 uW at tt | 9.11 | 7.59 | 10.72 | 7.59 | extracted core, other blocks schematic |
 | trim range, smaller excursion from mid-code (trim.range_mv) | >= 12 mV | 19.5 | 15.4 | 23.5 | 15.4 | extracted core, other blocks schematic |
 | input noise at 10 kHz, `.noise` (noise.vn_nv) | <= 300 nV/rtHz at tt | 170 | 143 | 195 | 143 | extracted core, other blocks schematic |
 | detector reads +/-0.2 mV of offset (det.sign_ok) | 1 | 1 | 1 | 1 | 1 | schematic (detector alone) |
 | headroom beyond 4.4 kT/q, vin 0.6 / 0.9 V (bias.headroom_mv) | >= 50 mV | 184 / 184 | 175 / 175 | 64 / 65 | 175 / 175 | extracted core, other blocks schematic |
 | bias current error, vin 0.6 / 0.9 V (bias.bias_err_pct) | <= 10 % | 4.8 / 4.9 | 3.9 / 3.9 | 8.3 / 8.3 | 3.9 / 3.9 | extracted core, other blocks schematic |
-| model's settling time against the transistors (model.settle_err_pct) | <= 15 % | 4.58 | 4.58 | 5.20 | 7.52 | model, fed by block runs on the extracted core |
+| model's settling time against the transistors (model.settle_err_pct) | <= 15 % | 4.38 | 4.61 | 4.87 | 5.02 | model, fed by block runs on the extracted core |
 | model's worst residual offset over the trim range (model.offset_mv) | <= 0.8 mV | 0.354 | 0.285 | 0.422 | 0.284 | model, fed by block runs on the extracted core |
-| model samples within 0.8 mV after self-trim, of 1000 (yield.within_pct) | stretch >= 99.5 % | 99.9 | 100.0 | 99.7 | 100.0 | model, spread from 16 seeded mismatch runs |
-| model samples within 0.4 mV after self-trim, of 1000 (yield.within_04_pct) | reported | 98.8 | 99.2 | 96.7 | 99.2 | model, spread from 16 seeded mismatch runs |
-| phase margin of the drawn core alone, vin 0.6 / 0.9 V (ota_loop.pm_deg, signoff/alcub_ota.toml) | >= 55 deg | 83.3 / 83.0 | 83.4 / 83.0 | 82.6 / 82.2 |  | extracted core, schematic bias and DAC |
+| model samples within 0.8 mV after self-trim, of 1000 (yield.within_pct) | stretch >= 99.5 % | 100.0 | 100.0 | 100.0 | 100.0 | model, spread from 16 seeded mismatch runs |
+| model samples within 0.4 mV after self-trim, of 1000 (yield.within_04_pct) | reported | 99.3 | 99.6 | 98.0 | 99.6 | model, spread from 16 seeded mismatch runs |
+| phase margin of the drawn core alone, vin 0.6 / 0.9 V (ota_loop.pm_deg, signoff/alcub_ota.toml) | >= 55 deg | 83.2 / 82.8 | 83.3 / 82.9 | 82.5 / 82.1 |  | extracted core, schematic bias and DAC |
 
 The logic and flow rows run once, with no process corner:
 
@@ -389,7 +381,7 @@ The logic and flow rows run once, with no process corner:
 | worst setup slack, slow and fast, 5% derate, 5 ns clock (flow.setup_slack_ns) | >= 0 ns | 0.330 (slow) | stock flow |
 | worst hold slack, slow and fast, 5% derate (flow.hold_slack_ns) | >= 0 ns | 0.053 (fast) | stock flow |
 
-The model's settling times are 5.36-6.58 us against 5.10-6.29 us on the transistors, and its
+The model's settling times are 5.68-6.58 us against 5.65-6.61 us on the transistors, and its
 input noise 138-189 nV/rtHz against 143-195 nV/rtHz from `.noise`. The detector's decision
 noise during phase B is estimated at 12.6-15.2 uV input-referred, from `.noise` at an operating
 point, because ngspice has no periodic noise analysis. The four planted faults were caught in
@@ -417,8 +409,8 @@ in signoff/, and print signoff/pending:
 
 Both commands build what they need first (`make` installs the Python packages of
 requirements.txt and builds the gm/ID tables, the Verilator library of the logic and the drawn
-core's GDS). `.ci/run` calls `make check`. A CI run took 719 s on 8 cores in a clean clone
-(2026-12-25). One whole-circuit run takes about 63 s of ngspice analysis time on one core.
+core's GDS). `.ci/run` calls `make check`. A CI run took 1419 s on 8 cores in a clean clone
+(2026-12-25), most of it in the 72 ring runs and 24 step sweeps of the load-range rows. One whole-circuit run takes about 63 s of ngspice analysis time on one core.
 
 Other targets: `make logic` runs the logic bench and reset test, `make flow` the stock flow,
 `make crossings` the corner crossings outside CI, `make load-sweep` the loads between the
