@@ -303,6 +303,13 @@ enhancer's boost node; it cost 6 dB of DC gain at ff_hot and rang on ramps, and 
 the attempts before it are in doc/design_review.rst (R34-R46) and doc/failures.rst ("Large
 steps into large loads").
 
+![Overshoot against step size](doc/step_overshoot.png)
+
+The plot gives each step's overshoot at the ends of both ranges at tt, ss_cold and ff_hot,
+from the step_sweep runs of the clean-clone CI run of 8bb4277 (extracted core, other blocks
+schematic), the worse of the two input ends for each size and direction. Every step stays
+below 0.5%. The largest overshoot of the run, 1.18%, is at ss_cold_bcs into 1 nF.
+
 ## Model
 
 alcub/model.py describes the buffer by its equations. The settling part integrates four nodes
