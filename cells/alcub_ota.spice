@@ -46,7 +46,6 @@ xm13c boost VBNC boostc VSS sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps
 xm15 boost boost VDD VDD sg13_lv_pmos w=1u l=0.3u ad=0.29p as=0.29p pd=2.58u ps=2.58u    $ diode, idle while M12 wins
 xm14 OUT boost VDD VDD sg13_lv_pmos w=5u l=0.3u ad=1.45p as=1.45p pd=10.6u ps=10.6u m=14 $ 70 x M15, at most 7 uA into 100 pF
 
-
 * compensation
 * CC1 is above the 3.6 pF of eq. 29 because Gm1 came out at 4.6 uS. With 3.6 pF a rising
 * 10 mV step at ss, -40 C with bcs caps (f_u near 290 kHz) asked M10 for its whole rest
@@ -78,16 +77,16 @@ xmc excess clamp v2 VDD sg13_lv_pmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4
 * once v2 reaches the clamp, and the pull-ups let go as soon as the error turns. The loop runs
 * through the clamp's low impedance at v2, so it has one slow pole, TB, and does not ring.
 * Each mirror has its own threshold, so the few nA that MC and MXC carry at rest leave the
-* windup node at VDD and MAW off. Driven from the boost node instead, MAW followed TB at rest
+* windup node within 11 mV of VDD and MAW off. Driven from the boost node instead, MAW followed TB at rest
 * through M12 and cost 6 dB of DC gain at ff_hot.
 xmx excess excess VSS VSS sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u          $ MC's current
 xmxt excess VBN VSS VSS sg13_lv_nmos w=1u l=48u ad=0.29p as=0.29p pd=2.58u ps=2.58u            $ one unit takes the first 50 nA, 8x MC's rest current
 xmxc windup excess VSS VSS sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u          $ at least MX's current once on, up to 1.7x at ff_hot through its higher drain
 xmwt windup VBP VDD VDD sg13_lv_pmos w=2u l=2u ad=0.58p as=0.58p pd=4.58u ps=4.58u             $ 50 nA against MXC's 14.5 nA at rest (ff_hot, DIBL with its drain near VDD)
 xmwd windup windup VDD VDD sg13_lv_pmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-xmaw TB windup VDD VDD sg13_lv_pmos w=0.5u l=0.5u ad=0.15p as=0.15p pd=1.6u ps=1.6u           $ half of MWD, W/L 1 so it leaks only 0.2 nA into TB at ff_hot
+xmaw TB windup VDD VDD sg13_lv_pmos w=0.5u l=0.5u ad=0.15p as=0.15p pd=1.6u ps=1.6u           $ half of MWD, W/L 1 so it leaks only 0.25 nA into TB at ff_hot
 
-* range 1 (RANGE high, 220 pF to 1 nF)
+* range 1 (RANGE high, 100 pF to 1 nF)
 * A 10 mV step into 1 nF asks the output for C dV 2 pi f_u, 9 to 12.5 uA over the corners.
 * Stage 3 pulls up only by letting go, so a class-A stage of that rest current would cost
 * more than 20 uW. We add a slice at twice the old stage 3 and a pull-up that rises as the
