@@ -270,7 +270,7 @@ the slew, so M11 sees less of TB's swing and the 0.3 V step is slower into large
 1 nF it settles in 15.3-16.1 us instead of 11.1-13.3 us, at 220 pF in range 0 in 8.8-9.5 us
 instead of 7.4-8.7 us, and at 100 pF in 5.6-6.6 us instead of 5.1-6.3 us. The range-1 rows now
 include 100 pF, where the gain margin is least (10.7 dB at ss_cold_bcs, VIN 0.9 V). The DC
-gain at ff_hot falls from 86.9 to 86.3 dB (range 0, VIN 0.6 V) with MAW's leakage. A rising
+gain at ff_hot falls from 86.9 to 86.3 dB (range 0, VIN 0.6 V) with MAW's drain on TB. A rising
 15 mV step into 1 nF at ss_cold_bcs, a size between the small step and the sweep, overshoots
 7.5% on the extracted core (R40 in doc/design_review.rst).
 
@@ -315,7 +315,8 @@ below 0.5%. The largest overshoot of the run, 1.18%, is at ss_cold_bcs into 1 nF
 alcub/model.py describes the buffer by its equations. The settling part integrates four nodes
 (TB, v2, the stage-3 mirror node and OUT): the input pair as I_tail tanh(Gm1 vd / I_tail), the
 stage devices M6, M8-M11 by the weak-inversion law I (exp(gm v / I) - 1), the v2 clamp, the
-slew enhancer and the anti-windup current that the clamp feeds back into TB, with CC1, CC2, the loads on TB and OUT and the load capacitance, and takes the
+slew enhancer and the anti-windup current that the clamp feeds back into TB, with CC1, CC2,
+the loads on TB and OUT and the load capacitance, and takes the
 time to stay inside 1% of the 0.3 V step in each direction. The offset part runs the sign-only
 search on the DAC's per-bit weights with the half cell, the detector's error and the loop's
 finite gain, and gives the worst residual over initial offsets across the trim range. The
