@@ -99,6 +99,54 @@ extracted core at commit da58faa). The power limit of the specification holds at
 27 C only, so the power figures above are reported. Neither run covers the noise bench or the
 mismatch samples of top (``--samples 0``).
 
+Anti-windup
+-----------
+
+The amplifier gained the clamp-driven anti-windup (doc/failures.rst, "Large steps into large
+loads") after the runs above, so the three crossings outside signoff/alcub.toml were run again
+on it, with the same benches and every row of the configuration as it now stands, the
+load-range rows included. The command was the one of ``make crossings`` with ``--corner
+ss_cold_high,ff_hot_low,ff_hot_wcs -j 8`` (build/crossings.log, started at commit 0d12728,
+whose circuit is that of the CI run of 8bb4277, extracted core, other blocks schematic). ss_cold_bcs is a corner of the CI run. Each cell is
+the worst over the row's loads and input levels.
+
+======================= =============== ============ ========== ==========
+row                     limit           ss_cold_high ff_hot_low ff_hot_wcs
+======================= =============== ============ ========== ==========
+function                <= 40 us        6.51         6.64       7.81
+settle                  <= 40 us        6.48         6.61       7.79
+phase_margin            >= 55 deg       83.0         81.8       83.7
+dc_gain                 >= 80 dB        111.4        86.6       86.3
+range0_phase_margin     >= 55 deg       76.9         74.8       78.5
+range0_gain_margin      >= 10 dB        17.4         16.3       17.5
+range0_ring             <= 0.01 mV      0.00013      0.00015    0.00039
+range0_settle           <= 40 us        9.10         9.55       10.24
+range0_small_step       <= 10 %         0.001        0.001      0.001
+range0_step_overshoot   <= 10 %         0.008        0.008      0.009
+range0_step_settle      <= 40 us        6.88         7.23       7.96
+range1_phase_margin     >= 55 deg       79.3         76.1       79.8
+range1_gain_margin      >= 10 dB        10.7         11.7       11.9
+range1_dc_gain          >= 80 dB        115.2        87.6       87.3
+range1_ring             <= 0.01 mV      0.00011      0.00018    0.00023
+range1_settle           <= 40 us        15.43        15.65      15.72
+range1_small_step       <= 10 %         0.001        0.002      0.002
+range1_step_overshoot   <= 10 %         0.022        0.029      0.022
+range1_step_settle      <= 40 us        10.76        10.94      11.27
+step_overshoot          <= 10 %         0.019        0.022      0.019
+step_settle             <= 40 us        5.38         5.62       6.84
+trim_range              >= 12 mV        15.4         23.3       23.5
+headroom                >= 50 mV        192          64         64
+bias_error              <= 10 %         3.7          6.0        8.3
+range0_supply           8.0 uA at tt    7.14         8.01       8.12
+range1_power            20 uW at tt     19.5         17.4       21.6
+======================= =============== ============ ========== ==========
+
+Every row is met at the three crossings. The supply rows are set at 1.2 V and 27 C, so their
+figures here are reported: at the fast crossings range 0 draws 8.0-8.1 uA and range 1 at
+1.32 V 21.6 uW, where tt gives 7.59 uA and 18.64 uW. The least gain margin of range 1 is
+10.7 dB at ss_cold_high (100 pF, VIN 0.9 V), as at ss_cold_bcs in the CI run. The run leaves
+out the noise bench and the mismatch samples of top (``--samples 0``).
+
 First cut
 ---------
 

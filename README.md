@@ -395,7 +395,8 @@ noise during phase B is estimated at 12.6-15.2 uV input-referred, from `.noise` 
 point, because ngspice has no periodic noise analysis. The four planted faults were caught in
 the same run. The crossings ss at 1.32 V, ff at 1.08 V and ff with wcs passives are run by
 `make crossings` outside CI, and doc/crossings.rst records them (the first-specification rows
-before the reset synchroniser, and the load-range rows on the final circuit, every one met).
+before the reset synchroniser, and every row of the configuration on the circuit with the
+anti-windup, every one met; the supply rows, set at tt, read up to 8.12 uA and 21.6 uW there).
 
 ![Self-trim and steps at typical](doc/top_tt.png)
 
