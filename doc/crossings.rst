@@ -107,7 +107,7 @@ loads") after the runs above, so the three crossings outside signoff/alcub.toml 
 on it, with the same benches and every row of the configuration as it now stands, the
 load-range rows included. The command was the one of ``make crossings`` with ``--corner
 ss_cold_high,ff_hot_low,ff_hot_wcs -j 8`` (build/crossings.log, started at commit 0d12728,
-whose circuit is that of the CI runs of 8bb4277 and 3dc0de3, extracted core, other blocks
+whose circuit is that of the CI runs of 8bb4277 and 8170603, extracted core, other blocks
 schematic). ss_cold_bcs is a corner of the CI run. Each cell is the worst over the row's loads
 and input levels.
 

@@ -237,7 +237,7 @@ The benches take the load and the range as the parameters `cload` and `load_rang
 benches/fixture.inc, and a row's `at` sets them (`at = {cload = ["220p", "1n"], load_range = 1}`).
 These rows hold at every corner on the extracted core, with the other blocks as schematics.
 The table gives the worst value at each corner over the row's points, from `signoff run
-signoff/alcub.toml` inside `make check` in a clean clone at commit 3dc0de3 (SIGNOFF PASS):
+signoff/alcub.toml` inside `make check` in a clean clone at commit 8170603 (SIGNOFF PASS):
 
 | row | limit | points | tt | ss_cold | ff_hot | ss_cold_bcs |
 |---|---|---|---|---|---|---|
@@ -306,7 +306,7 @@ steps into large loads").
 ![Overshoot against step size](doc/step_overshoot.png)
 
 The plot gives each step's overshoot at the ends of both ranges at tt, ss_cold and ff_hot,
-from the step_sweep runs of the clean-clone CI run of 3dc0de3 (extracted core, other blocks
+from the step_sweep runs of the clean-clone CI run of 8170603 (extracted core, other blocks
 schematic), the worse of the two input ends for each size and direction. Every step stays
 below 0.5%. The largest overshoot of the run, 1.18%, is at ss_cold_bcs into 1 nF.
 
@@ -349,11 +349,11 @@ The configuration signoff/alcub.toml has four corners: tt (1.2 V, 27 C), ss_cold
 -40 C, bcs passives), the crossing where the smaller CC1 once made 10 mV steps overshoot.
 Every transistor figure below comes from runs with the drawn core's extraction and the other
 blocks as schematics (the det bench holds the detector alone, a schematic). All come from one
-run, `signoff run signoff/alcub.toml` inside `make check` in a clean clone at commit 3dc0de3
-(2026-12-25, 1361 s for the whole CI), which ended in SIGNOFF PASS, and the phase margin of the
+run, `signoff run signoff/alcub.toml` inside `make check` in a clean clone at commit 8170603
+(2026-12-25, 1247 s for the whole CI), which ended in SIGNOFF PASS, and the phase margin of the
 drawn core alone from `signoff run signoff/alcub_ota.toml` in the same run, also SIGNOFF PASS.
-An earlier clean-clone run at commit 8bb4277, whose circuit differs only in comments, gave every
-figure of spec/values.csv the same. The offset rows are judged over 8 fixed-seed mismatch samples at the three corners that the
+Earlier clean-clone runs at commits 8bb4277 and 3dc0de3, which differ from it only in
+comments and documents, gave every figure of spec/values.csv the same. The offset rows are judged over 8 fixed-seed mismatch samples at the three corners that the
 specification names for them, so ss_cold_bcs has no sample there. The limits are those of
 signoff/alcub.limits.toml and signoff/alcub_ota.limits.toml, and doc/datasheet.rst, generated
 from the same run, gives every row.
@@ -419,7 +419,7 @@ in signoff/, and print signoff/pending:
 
 Both commands build what they need first (`make` installs the Python packages of
 requirements.txt and builds the gm/ID tables, the Verilator library of the logic and the drawn
-core's GDS). `.ci/run` calls `make check`. A CI run took 1361 s on 8 cores in a clean clone
+core's GDS). `.ci/run` calls `make check`. A CI run took 1247 s on 8 cores in a clean clone
 (2026-12-25), most of it in the 72 ring runs and 24 step sweeps of the load-range rows. One whole-circuit run takes about 63 s of ngspice analysis time on one core.
 
 Other targets: `make logic` runs the logic bench and reset test, `make flow` the stock flow,
