@@ -16,6 +16,8 @@ STEP_TOLERANCE_V = 0.05
 MOVE_V = 0.05
 # the flat stretch stops this long before the input's edge, while the output still lags
 EDGE_GUARD_S = 1e-6
+# HOLD falls with the clock's falling edge, through the logic's output bridge
+HOLD_EDGE_S = 1e-6
 FLAT_TOLERANCE_V = 0.01
 FLAT_MIN_S = 5e-6
 PRESTEP_S = 20e-6
@@ -331,7 +333,7 @@ def codes(table):
 
 
 def sequence(table):
-    """Times of the first decision's high phase and of DONE, after checking the sequence.
+    """Times of the first decision's high phase, of DONE and of HOLD's fall, after checking the sequence.
 
     DONE rises at the edge that decides bit 0, and the search takes one clock for each of the
     six bits, so the first decision's high phase starts six rising edges before DONE's. The
@@ -382,7 +384,24 @@ def sequence(table):
         raise MeasureError("CAL high after DONE rose")
     if (done[settled] < 0).any():
         raise MeasureError("DONE falls again")
-    return phase_a_start, phase_a_end, done_rise
+
+    # HOLD stays high from the first decision until the falling clock edge after DONE
+    hold = column(table, "hold") - half
+    calibrating = (time >= phase_a_start + 0.1 * span) & (time <= done_rise)
+    if (hold[calibrating] < 0).any():
+        raise MeasureError("HOLD low during the search")
+    clock_fall = crossing(time, clock, 0.0, done_rise, False)
+    if clock_fall is None:
+        raise MeasureError("no falling clock edge after DONE")
+    hold_fall = crossing(time, hold, 0.0, done_rise, False)
+    if hold_fall is None:
+        raise MeasureError("HOLD never falls after DONE")
+    if abs(hold_fall - clock_fall) > HOLD_EDGE_S:
+        raise MeasureError(f"HOLD falls {1e6 * (hold_fall - done_rise):.2f} us after DONE, "
+                           f"not at the falling clock edge {1e6 * (clock_fall - done_rise):.2f} us after it")
+    if (hold[time > hold_fall + HOLD_EDGE_S] > 0).any():
+        raise MeasureError("HOLD rises again after DONE")
+    return phase_a_start, phase_a_end, done_rise, hold_fall
 
 
 def top_figures(table):
@@ -390,23 +409,25 @@ def top_figures(table):
     vin = column(table, "vin")
     vout = column(table, "vout")
     vcm = column(table, "vcm")
-    phase_a_start, phase_a_end, done_rise = sequence(table)
+    # the amplifier's own output, ahead of the hold switch
+    outa = column(table, "outa")
+    phase_a_start, phase_a_end, done_rise, hold_fall = sequence(table)
 
     figures = {"code": float(codes(table)[-1])}
 
     end_of_a = (time >= phase_a_end - 5e-6) & (time <= phase_a_end - 0.2e-6)
     if not end_of_a.any():
         raise MeasureError("no points at the end of the first phase A")
-    figures["offset_raw_mv"] = 1e3 * float(np.mean(vout[end_of_a] - vcm[end_of_a]))
+    figures["offset_raw_mv"] = 1e3 * float(np.mean(outa[end_of_a] - vcm[end_of_a]))
 
-    # flat buffer-mode stretch: second half of the time from DONE to the first input move
-    moved = np.nonzero((time > done_rise) & (np.abs(vin - value_at(time, vin, done_rise)) > MOVE_V))[0]
+    # flat buffer-mode stretch: second half of the time from HOLD's fall to the first input move
+    moved = np.nonzero((time > hold_fall) & (np.abs(vin - value_at(time, vin, hold_fall)) > MOVE_V))[0]
     stretch_end = time[moved[0]] - EDGE_GUARD_S if moved.size else time[-1]
-    stretch = (time >= done_rise + (stretch_end - done_rise) / 2) & (time < stretch_end)
+    stretch = (time >= hold_fall + (stretch_end - hold_fall) / 2) & (time < stretch_end)
     if np.count_nonzero(stretch) < 2:
         raise MeasureError("no flat stretch between DONE and the first step")
     figures["offset_mv"] = abs(1e3 * float(np.mean(vout[stretch] - vin[stretch])))
-    return figures, done_rise
+    return figures, hold_fall
 
 
 # ---- loop margins
@@ -668,14 +689,14 @@ def main(argv):
         if argv[1] == "settle":
             emit(settle_figures(table))
             return 0
-        figures, done_rise = top_figures(table)
+        figures, hold_fall = top_figures(table)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1
 
     emit(figures)
     try:
-        emit(settle_figures(table, after=done_rise))
+        emit(settle_figures(table, after=hold_fall))
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

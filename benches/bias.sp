@@ -3,7 +3,7 @@
 .include benches/fixture.inc
 .param vin=0.75
 
-xdut vdd 0 vin vcm vout iref cal az phb deten t5 t4 t3 t2 t1 t0 dout range alcub
+xdut vdd 0 vin vcm vout iref cal az phb deten t5 t4 t3 t2 t1 t0 dout range hold alcub
 rphb phb low 1k
 
 vvcm vcm_source 0 0.75
@@ -11,7 +11,7 @@ rvcm vcm_source vcm 1k
 vvin vin_source 0 {vin}
 rvin vin_source vin 1k
 
-.nodeset v(vout)={vin} v(xdut.inp)={vin} v(xdut.inn)={vin}
+.nodeset v(vout)={vin} v(xdut.outa)={vin} v(xdut.inp)={vin} v(xdut.inn)={vin}
 
 * thermal voltage from the deck's temperature
 bthermal thermal 0 v={8.617333e-5 * (temper + 273.15)}

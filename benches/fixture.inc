@@ -1,4 +1,4 @@
-* ALCUB bench fixture: supply, reference, load {cload} in range {load_range}, calibration off, trim code {code}
+* ALCUB bench fixture: supply, reference, load {cload} in range {load_range}, hold {hold}, calibration off, trim code {code}
 .param code=32
 .param bit5={floor(code/32)%2} bit4={floor(code/16)%2} bit3={floor(code/8)%2}
 .param bit2={floor(code/4)%2} bit1={floor(code/2)%2} bit0={code%2}
@@ -16,6 +16,11 @@ cload vout 0 {cload}
 .param load_range=0
 vrange range_source 0 {load_range*vdd}
 rrange range_source range 1k
+
+* output hold, a static level set by the logic
+.param hold=0
+vhold hold_source 0 {hold*vdd}
+rhold hold_source hold 1k
 
 * calibration off
 vlow low 0 0

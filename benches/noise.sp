@@ -2,7 +2,7 @@
 .include cells/alcub.spice
 .include benches/fixture.inc
 
-xdut vdd 0 vin vcm vout iref cal az phb deten t5 t4 t3 t2 t1 t0 dout range alcub
+xdut vdd 0 vin vcm vout iref cal az phb deten t5 t4 t3 t2 t1 t0 dout range hold alcub
 rphb phb low 1k
 
 vvcm vcm_source 0 0.75
@@ -11,7 +11,7 @@ vvin vin_source 0 0.75 ac 1
 rvin vin_source vin 1k
 
 * start the operating point at the buffer's level
-.nodeset v(vout)=0.75 v(xdut.inp)=0.75 v(xdut.inn)=0.75
+.nodeset v(vout)=0.75 v(xdut.outa)=0.75 v(xdut.inp)=0.75 v(xdut.inn)=0.75
 
 .control
 noise v(vout) vvin dec 10 1k 100k

@@ -2,7 +2,7 @@
 .include cells/alcub.spice
 .include benches/fixture.inc
 
-xdut vdd 0 vin vcm vout iref cal az phb deten t5 t4 t3 t2 t1 t0 dout range alcub
+xdut vdd 0 vin vcm vout iref cal az phb deten t5 t4 t3 t2 t1 t0 dout range hold alcub
 rphb phb low 1k
 
 * input and common mode at mid-range

@@ -2,7 +2,7 @@
 .include cells/alcub.spice
 .include benches/fixture.inc
 
-xdut vdd 0 vin vcm vout iref cal az phb deten t5 t4 t3 t2 t1 t0 dout range alcub
+xdut vdd 0 vin vcm vout iref cal az phb deten t5 t4 t3 t2 t1 t0 dout range hold alcub
 rphb phb low 1k
 
 vvcm vcm_source 0 0.75
@@ -13,7 +13,7 @@ vvin vin_source 0 pwl(0 0.595 40u 0.595 40.1u 0.605 90u 0.605 90.1u 0.595
 + 140u 0.595 140.1u 0.895 200u 0.895 200.1u 0.905 250u 0.905 250.1u 0.895 300u 0.895)
 rvin vin_source vin 1k
 
-.nodeset v(vout)=0.595 v(xdut.inp)=0.595 v(xdut.inn)=0.595
+.nodeset v(vout)=0.595 v(xdut.outa)=0.595 v(xdut.inp)=0.595 v(xdut.inn)=0.595
 
 .control
 save v(vout)

@@ -2,7 +2,7 @@
 .include cells/alcub.spice
 .include benches/fixture.inc
 
-xdut vdd 0 vin vcm vout iref cal az phb deten t5 t4 t3 t2 t1 t0 dout range alcub
+xdut vdd 0 vin vcm vout iref cal az phb deten t5 t4 t3 t2 t1 t0 dout range hold alcub
 rphb phb low 1k
 
 vvcm vcm_source 0 0.75
@@ -18,7 +18,7 @@ vvin vin_source 0 pwl(0 0.6 20u 0.6 20.1u 0.63 102u 0.63 102.1u 0.6 184u 0.6 184
 + 1004u 0.7 1004.1u 0.9 1086u 0.9)
 rvin vin_source vin 1k
 
-.nodeset v(vout)=0.6 v(xdut.inp)=0.6 v(xdut.inn)=0.6
+.nodeset v(vout)=0.6 v(xdut.outa)=0.6 v(xdut.inp)=0.6 v(xdut.inn)=0.6
 
 .control
 save v(vin) v(vout)

@@ -2,7 +2,7 @@
 .include cells/alcub.spice
 .include benches/fixture.inc
 
-xalcub vdd 0 vin vcm vout iref cal az phb deten t5 t4 t3 t2 t1 t0 dout range alcub
+xalcub vdd 0 vin vcm vout iref cal az phb deten t5 t4 t3 t2 t1 t0 dout range hold alcub
 rphb phb low 1k
 
 vvin vin_source 0 0.75
@@ -12,7 +12,7 @@ rvcm vcm_source vcm 1k
 
 * The ss_cold operating point fails without a hint and the transient fallback can leave
 * the loop unsettled.
-.nodeset v(vout)=0.75 v(xalcub.inp)=0.75 v(xalcub.inn)=0.75
+.nodeset v(vout)=0.75 v(xalcub.outa)=0.75 v(xalcub.inp)=0.75 v(xalcub.inn)=0.75
 
 .control
 save v(vout)

@@ -618,13 +618,15 @@ RELEASE = 675e-6
 VDD = 1.2
 # two synchroniser edges and the wait edge come before the first decision
 FIRST_DECISION = CLOCK_START + 4 * PERIOD
-STEPS = [(5250e-6, 0.6), (5400e-6, 0.9), (5550e-6, 0.6)]
+STEPS = [(5600e-6, 0.6), (5750e-6, 0.9), (5900e-6, 0.6)]
 
 
 def top_columns(first_code=32, cal_after_done=False, offset_raw=-7e-3, offset=0.2e-3, final_code=44,
-                kick=False, lag=0.0, first_decision=FIRST_DECISION, reset_offset=None):
-    """A top run as the bench writes it: reset, synchroniser, six decisions, DONE, then the steps."""
-    time = np.arange(0.0, 5700e-6, 0.1e-6)
+                kick=False, lag=0.0, first_decision=FIRST_DECISION, reset_offset=None, hold_delay=PERIOD / 2,
+                held_level=0.3, held_after=20e-6):
+    """A top run as the bench writes it: reset, synchroniser, six decisions with VOUT held, DONE,
+    HOLD's fall half a period later, then the steps."""
+    time = np.arange(0.0, 6050e-6, 0.1e-6)
     phase = np.mod(time - CLOCK_START, PERIOD)
     clock = np.where((time >= CLOCK_START) & (phase < PERIOD / 2), VDD, 0.0)
     reset = np.where(time > RELEASE, VDD, 0.0)
@@ -641,21 +643,26 @@ def top_columns(first_code=32, cal_after_done=False, offset_raw=-7e-3, offset=0.
         cal = np.where(time >= CLOCK_START, VDD, 0.0)
     done = np.where(time >= done_time, VDD, 0.0)
 
+    hold_time = done_time + hold_delay
+    hold = np.where((time >= CLOCK_START) & (time < hold_time), VDD, 0.0)
+
     vin = input_wave(time, 0.75, STEPS)
-    vout = exponential_response(time, 0.75, STEPS, [1e-6, 1.5e-6, 2e-6], offset=offset, delay=lag)
+    outa = exponential_response(time, 0.75, STEPS, [1e-6, 1.5e-6, 2e-6], offset=offset, delay=lag)
     vcm = np.full_like(time, 0.75)
     during_cal = (time >= CLOCK_START) & (time < done_time)
-    vout = np.where(during_cal, 0.75 + offset_raw, vout)
+    outa = np.where(during_cal, 0.75 + offset_raw, outa)
     if reset_offset is not None:
         # a different output level while the synchroniser runs, before the first decision
-        vout = np.where((time >= CLOCK_START) & (time < first_decision), 0.75 + reset_offset, vout)
+        outa = np.where((time >= CLOCK_START) & (time < first_decision), 0.75 + reset_offset, outa)
     if kick:
         # output railed in the last phase B, and the input switch kicks VIN as DONE rises
-        vout = np.where((time > done_time - 10e-6) & (time < done_time + 5e-6), 0.956, vout)
+        outa = np.where((time > done_time - 10e-6) & (time < done_time + 5e-6), 0.956, outa)
         vin = np.where((time > done_time) & (time < done_time + 0.5e-6), vin + 0.012, vin)
+    # VOUT keeps its held level until HOLD falls, then follows OUTA
+    vout = np.where((time >= CLOCK_START) & (time < hold_time + held_after), held_level, outa)
 
-    columns = {"time": time, "vdd": np.full_like(time, VDD), "vin": vin, "vout": vout, "vcm": vcm,
-               "clk": clock, "rst_n": reset, "cal": cal, "done": done}
+    columns = {"time": time, "vdd": np.full_like(time, VDD), "vin": vin, "vout": vout, "outa": outa,
+               "vcm": vcm, "clk": clock, "rst_n": reset, "cal": cal, "done": done, "hold": hold}
     for bit in range(5, -1, -1):
         columns[f"t{bit}"] = np.where((codes >> bit) & 1, VDD, 0.0)
     return columns
@@ -707,8 +714,8 @@ def test_top_kick_at_done_does_not_cut_the_flat_stretch(tmp_path, capsys):
 def test_top_flat_stretch_ends_before_a_lagging_output(tmp_path, capsys):
     columns = top_columns(lag=0.3e-6)
     time = columns["time"]
-    ramp = (time >= 5250e-6) & (time < 5251e-6)
-    columns["vin"] = np.where(ramp, 0.75 - 0.15 * (time - 5250e-6) / 1e-6, columns["vin"])
+    ramp = (time >= 5600e-6) & (time < 5601e-6)
+    columns["vin"] = np.where(ramp, 0.75 - 0.15 * (time - 5600e-6) / 1e-6, columns["vin"])
     path = write_table(tmp_path / "top.dat", columns)
     status = measure.main(["measure", "top", str(path)])
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
@@ -748,6 +755,57 @@ def test_top_first_decision_at_wrong_code_after_the_synchroniser(tmp_path, capsy
     status, figures = run_top(tmp_path, capsys, first_code=16)
     assert status != 0
     assert figures == {}
+
+
+def test_top_raw_offset_from_the_amplifier_output_not_the_held_pin(tmp_path, capsys):
+    status, figures = run_top(tmp_path, capsys, offset_raw=5e-3, held_level=0.74)
+    assert status == 0
+    assert float(figures["offset_raw_mv"]) == pytest.approx(5.0, abs=0.01)
+
+
+def test_top_offset_read_after_hold_falls(tmp_path, capsys):
+    # VOUT sits at its held level until 100 us after HOLD falls, which a stretch that began at
+    # DONE would take in
+    status, figures = run_top(tmp_path, capsys, offset=0.2e-3, held_after=100e-6)
+    assert status == 0
+    assert float(figures["offset_mv"]) == pytest.approx(0.2, abs=0.01)
+
+
+@pytest.mark.parametrize("hold_delay, message", [
+    (0.0, "not at the falling clock edge"),
+    (PERIOD, "not at the falling clock edge"),
+    (None, "HOLD never falls"),
+])
+def test_top_hold_not_half_a_period_after_done(tmp_path, capsys, hold_delay, message):
+    columns = top_columns(hold_delay=hold_delay if hold_delay is not None else 1.0)
+    path = write_table(tmp_path / "top.dat", columns)
+    status = measure.main(["measure", "top", str(path)])
+    output = capsys.readouterr()
+    assert status != 0
+    assert output.out == ""
+    assert message in output.err
+
+
+def test_top_hold_low_during_the_search(tmp_path, capsys):
+    columns = top_columns()
+    time = columns["time"]
+    columns["hold"] = np.where((time > FIRST_DECISION + 2 * PERIOD) & (time < FIRST_DECISION + 3 * PERIOD),
+                               0.0, columns["hold"])
+    path = write_table(tmp_path / "top.dat", columns)
+    status = measure.main(["measure", "top", str(path)])
+    output = capsys.readouterr()
+    assert status != 0
+    assert "HOLD low during the search" in output.err
+
+
+def test_top_without_hold_column(tmp_path, capsys):
+    columns = top_columns()
+    del columns["hold"]
+    path = write_table(tmp_path / "top.dat", columns)
+    status = measure.main(["measure", "top", str(path)])
+    output = capsys.readouterr()
+    assert status != 0
+    assert "no column hold" in output.err
 
 
 # loop margins

@@ -1,7 +1,7 @@
 * ALCUB model: input-referred weights of the trim bits and of the half cell
 .include benches/fixture.inc
 
-xdut vdd 0 vin vcm vout iref cal az phb deten t5 t4 t3 t2 t1 t0 dout range alcub
+xdut vdd 0 vin vcm vout iref cal az phb deten t5 t4 t3 t2 t1 t0 dout range hold alcub
 rphb phb 0 1k
 
 vvin vin_source 0 0.75
@@ -9,7 +9,7 @@ rvin vin_source vin 1k
 vvcm vcm_source 0 0.75
 rvcm vcm_source vcm 1k
 
-.nodeset v(vout)=0.75 v(xdut.inp)=0.75 v(xdut.inn)=0.75
+.nodeset v(vout)=0.75 v(xdut.outa)=0.75 v(xdut.inp)=0.75 v(xdut.inn)=0.75
 
 * Phase A of the calibration: CAL, AZ and DETEN are raised by lifting the fixture's low
 * node to the supply after each reset, which drops alter's change. PHB stays low.

@@ -1,7 +1,7 @@
 * ALCUB model: untrimmed offset and trim currents of one mismatch sample
 .include benches/fixture.inc
 
-xdut vdd 0 vin vcm vout iref cal az phb deten t5 t4 t3 t2 t1 t0 dout range alcub
+xdut vdd 0 vin vcm vout iref cal az phb deten t5 t4 t3 t2 t1 t0 dout range hold alcub
 rphb phb 0 1k
 
 vvin vin_source 0 0.75
@@ -9,4 +9,4 @@ rvin vin_source vin 1k
 vvcm vcm_source 0 0.75
 rvcm vcm_source vcm 1k
 
-.nodeset v(vout)=0.75 v(xdut.inp)=0.75 v(xdut.inn)=0.75
+.nodeset v(vout)=0.75 v(xdut.outa)=0.75 v(xdut.inp)=0.75 v(xdut.inn)=0.75
