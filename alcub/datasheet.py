@@ -33,6 +33,8 @@ COMMAND_SOURCES = {
     "flow": "stock flow",
     "rules": "drawn geometry",
 }
+# command benches that simulate the whole circuit on the netlist in their cells.spice
+CIRCUIT_COMMANDS = ("drift",)
 
 # pins, in netlist order
 TOP_PINS = [
@@ -49,15 +51,19 @@ TOP_PINS = [
     (["T5", "T4", "T3", "T2", "T1", "T0"], "input", "Trim code, MSB first"),
     (["DOUT"], "output", "Detector decision, high when VOUT rose during PHB"),
     (["RANGE"], "input", "Load range, static: low for 2 to 220 pF, high for 100 pF to 1 nF"),
+    (["HOLD"], "input", "High opens the hold switch, so VOUT keeps its level on the load while the amplifier calibrates"),
 ]
 
 LOGIC_PORTS = [
     (["clk"], "input", "Calibration clock, 2 kHz"),
     (["rst_n"], "input", "Reset, active low, asserted at once and released on the clock by a two-stage synchroniser"),
     (["det"], "input", "From DOUT"),
+    (["bg_req"], "input", "Asks for a background cycle, sampled at a rising clock edge while done is high"),
+    (["load", "code"], "input", "With load high when rst_n is released, code (6 bits) is taken and the search is skipped"),
     (["trim"], "output", "To T5..T0 (6 bits)"),
     (["cal", "az", "phb", "det_en"], "output", "To CAL, AZ, PHB and DETEN"),
-    (["done"], "output", "High once the code is frozen"),
+    (["done"], "output", "High once a code is in use, after the search or the load"),
+    (["hold"], "output", "To HOLD, high through every calibration and until half a clock period after cal falls"),
 ]
 
 CONDITIONS = [
@@ -68,7 +74,9 @@ CONDITIONS = [
     ("Reference current (IREF)", "0.5 uA into the pin"),
     ("Calibration clock (clk)", "2 kHz"),
     ("Reset (rst_n)", "low across two rising clock edges, then released"),
-    ("Calibration time", "9 rising clock edges after the release of rst_n (4.5 ms)"),
+    ("Calibration time", "9 rising clock edges after the release of rst_n (4.5 ms), 3 with load high"),
+    ("VOUT defined", "from half a clock period after done rises (VOUT is held from reset until then)"),
+    ("Background cycle", "VOUT held for 2.5 clock periods (1.25 ms), at least 1.5 periods between cycles"),
 ]
 
 
@@ -91,6 +99,18 @@ LOAD_RANGES = [
               "phase_margin", "range0_step_settle"),
     LoadRange("1", "100 pF to 1 nF", "high", "range1_power", "range1_phase_margin", "range1_gain_margin",
               "range1_phase_margin", "range1_step_settle"),
+]
+# design targets of the residual after background cycles, below the specification's 0.8 mV
+DRIFT_TARGETS_MV = {"tt": 0.4, "ss_cold": 0.4, "ff_hot": 0.5}
+BACKGROUND_PHASES = [
+    ("rising edge R0", "BGREQ high, DONE high: CAL and HOLD rise, AZ rises with the clock"),
+    ("R0 to F0 (clock high)", "phase A at code k: unity gain on VCM, the detector auto-zeroes"),
+    ("F0 to R1 (clock low)", "phase B at code k: both inputs on VCM, OUTA integrates the offset"),
+    ("rising edge R1", "DOUT stored as the decision on k, the code steps to k + 1 (at 111111 CAL falls here)"),
+    ("R1 to F1 and F1 to R2", "phases A and B at code k + 1, with no AZ pulse after F1"),
+    ("rising edge R2", "code to k - 1, k or k + 1, CAL falls, the amplifier returns onto VIN behind the open switch"),
+    ("falling edge F2", "HOLD falls, the switch closes and VOUT follows OUTA again"),
+    ("R3", "no cycle may start, so HOLD stays low for at least 1.5 periods"),
 ]
 UGF_CORNER = "tt"
 UGF_LOAD = "100p"
@@ -414,7 +434,7 @@ def row_source(config, row, spec_folder):
     bench = config.benches.get(row.bench)
     if bench is None:
         return None
-    if "command" in bench:
+    if "command" in bench and row.bench not in CIRCUIT_COMMANDS:
         if row.bench not in COMMAND_SOURCES:
             raise DatasheetError(f"command bench {row.bench} of {config.path} has no known source")
         return COMMAND_SOURCES[row.bench]
@@ -1231,6 +1251,10 @@ def render(runs, pending, figures, missing_plots, commit, signoff, root, sweep):
         "and at the next rising edge the logic keeps the bit when DOUT is high. After bit 0 the code "
         "is frozen, the detector is parked and done is asserted.")
 
+    # background recalibration
+    lines += heading("Background recalibration", "-")
+    lines += background_section(whole)
+
     # outside the load ranges
     lines += heading("Outside the load ranges", "-")
     lines += outside_section(sweep, root)
@@ -1289,6 +1313,47 @@ def render(runs, pending, figures, missing_plots, commit, signoff, root, sweep):
     lines += paragraph("signoff/pending lists what is not met or not built yet, with its reason.")
     lines += list_table(["Entry", "Reason"], [[f"``{key}``", reason] for key, reason in pending], [34, 66])
     return "\n".join(lines).rstrip() + "\n"
+
+
+def worst_value(run, row_name, corner=None):
+    """The least-margin value of a row, over one corner or all of them."""
+    row = next((row for row in run.config.rows if row.name == row_name), None)
+    if row is None:
+        raise DatasheetError(f"{run.config.path} has no row {row_name}")
+    entries = [entry for entry in run.values.get(row_name, []) if corner is None or entry[0] == corner]
+    if not entries:
+        raise DatasheetError(f"row {row_name} has no value" + (f" at {corner}" if corner else ""))
+    if not row.limited:
+        return max(entries, key=lambda entry: abs(entry[2]))[2]
+    return worst(row, entries)[2]
+
+
+def background_section(run):
+    lines = paragraph(
+        "The start-up trim holds only at the temperature and supply where it ran, because the DAC's "
+        "correction is a current ratio that scales with n kT/q while the untrimmed offset does not. "
+        "In service the host can ask for a background cycle with bg_req. The cycle repeats the "
+        "decision of the search around the code in use, with the hold switch open so that VOUT keeps "
+        "its level on the load, and moves the code by at most one step. With bg_req held high the "
+        "cycles follow each other every two clock periods. VOUT is held from reset until half a clock "
+        "period after done rises, and for 2.5 clock periods (1.25 ms at 2 kHz) in each background "
+        "cycle. A stored code can replace the search: with load high when rst_n is released, code is "
+        "taken at the third rising edge and tracking starts from there.")
+    lines += list_table(["Clock edge or half period", "What happens"], [list(item) for item in BACKGROUND_PHASES],
+                        [28, 72])
+    corners = [corner for corner in DRIFT_TARGETS_MV if corner in run.config.row_corners(
+        next(row for row in run.config.rows if row.name == "drift_residual"))]
+    body = [[corner, f"{DRIFT_TARGETS_MV[corner]:.1f}", f"{abs(worst_value(run, 'drift_frozen', corner)):.3f}",
+             f"{worst_value(run, 'drift_residual', corner):.3f}"] for corner in corners]
+    lines += paragraph(
+        "The drift bench trims each mismatch sample at the other end of the temperature and supply "
+        "range (85 C and 1.32 V for tt and ss_cold, -40 C and 1.08 V for ff_hot), loads that code at "
+        "the corner and runs background cycles until the code stops moving. The table gives the "
+        "worst sample of each corner before the cycles (frozen) and after them, against the design "
+        "target. The specification's limit is 0.8 mV, the rows drift_frozen and drift_residual in the "
+        "results.")
+    lines += list_table(["Corner", "Target (mV)", "Frozen code (mV)", "After tracking (mV)"], body, [16, 20, 32, 32])
+    return lines
 
 
 def range_section(run, sweep, root):

@@ -155,6 +155,21 @@ def test_command_benches_by_name(config, tmp_path):
         datasheet.row_source(config, rows["latchup_tie_distance"], tmp_path)
 
 
+def test_circuit_command_bench_takes_its_netlist(config, tmp_path):
+    rows = {row.name: row for row in config.rows}
+    row = rows["latchup_tie_distance"]
+    config.benches["drift"] = {"name": "drift", "command": "python3 -m alcub.drift_bench", "cell": "alcub_ota"}
+    row.figure = "drift.offset_mv"
+    assert datasheet.row_source(config, row, tmp_path / "spec") is None
+    folder = tmp_path / "spec" / "drift" / "tt"
+    folder.mkdir(parents=True)
+    shutil.copy(CASES / "datasheet_cells_extracted.spice", folder / "cells.spice")
+    assert datasheet.row_source(config, row, tmp_path / "spec") == "extracted alcub_ota (Magic), rest schematic"
+    (folder / "cells.spice").write_text("* something else\n")
+    with pytest.raises(DatasheetError, match="cells of bench"):
+        datasheet.row_source(config, row, tmp_path / "spec")
+
+
 # pending
 
 def test_pending_entries():
