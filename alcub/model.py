@@ -342,6 +342,36 @@ def residuals(initials, weights, half, error=0.0, gain=math.inf):
     return buffer_offset(initials - table[codes], half, gain)
 
 
+def track(code, initial, weights, cycles, error=0.0):
+    """Codes after each background cycle from code, for an offset of initial at code 100000.
+
+    A cycle reads the sign of the offset at k and at k + 1 with the half cell on TB, as the
+    search does, and moves to k - 1 if k reads not positive, to k + 1 if k + 1 still reads
+    positive, and stays otherwise. At 111111 only k is read. The code stops at 000000.
+    """
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code <= TOP_CODE:
+        raise ModelError(f"code {code!r} outside 0..{TOP_CODE}")
+    if isinstance(cycles, bool) or not isinstance(cycles, (int, np.integer)) or cycles < 0:
+        raise ModelError(f"cycles {cycles!r} is not a count")
+    weights = np.asarray(weights, dtype=float)
+    if weights.shape != (BITS,) or not np.all(np.isfinite(weights)):
+        raise ModelError(f"trim weights {weights.tolist()} are not {BITS} finite values")
+    if not math.isfinite(initial) or not math.isfinite(error):
+        raise ModelError(f"offset {initial!r} or detector error {error!r} not finite")
+
+    def positive(trial):
+        return calibration_offset(initial, trial, weights) + error > 0
+
+    codes = []
+    for _ in range(cycles):
+        if not positive(code):
+            code = max(code - 1, 0)
+        elif code < TOP_CODE and positive(code + 1):
+            code += 1
+        codes.append(int(code))
+    return codes
+
+
 def trim_span(weights):
     """Initial offsets that some code cancels exactly: from code 000000 to code 111111."""
     low = -dac_offset(START_CODE, weights)

@@ -755,3 +755,25 @@ of an oscillating part can look stable. The reader now fails on a phase that ris
 than 90 deg over the octave around a peak of |L|, and on a loop that starts inverted or below
 0 dB. That sweep is kept as a test case that must fail, and the ring rows back the margins at
 the light loads.
+
+Operating points that fall back to a transient point (D5)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the review, an ``op`` of the whole buffer at ss, 27 C and 1.08 V took ngspice's transient
+fallback in 3 of 16 mismatch samples despite the nodeset at 0.75 V, and read 15-17 mV of
+offset. ngspice reports this only as "Transient op started" in its log, so a search built on
+such points would quietly pick a wrong code. The drift bench finds its codes by operating
+points, so it reads both of ngspice's output streams after every run and fails on that line.
+None of its runs so far took the fallback (drift bench, schematic with the drawn core, tt,
+ss_cold and ff_hot, samples 1 and 2).
+
+Drift bench halt read as a convergence failure
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The drift bench halts its transient after the cycles it expects (``stop when time > ...``)
+and resumes for one spare cycle only if the last one moved the code. The first such run at tt
+failed on "doAnalyses: Too many iterations without convergence", although every point had
+converged. On a halt ngspice prints the last message it holds, here a leftover of the dynamic
+gmin stepping at the transient's first point. The bench now accepts exactly one halt, made of
+its own "condition met" line, one doAnalyses line and "tran simulation interrupted", and
+fails on any other such line. The halt log is kept as a test case.

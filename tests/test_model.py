@@ -172,6 +172,86 @@ def test_vector_search_matches_the_single_one():
     assert np.allclose(model.residuals(initials, weights, 0.3 * MV, 1e-6, 1e4), single, rtol=0, atol=1e-12)
 
 
+# tracking
+
+# The search leaves 37 at 5.5 mV: 0.5 mV at 37, -0.5 mV at 38.
+TRACKED = 5.5 * MV
+
+
+def test_tracking_does_not_hunt():
+    assert model.track(37, TRACKED, IDEAL, 50) == [37] * 50
+
+
+@pytest.mark.parametrize("start, codes", [
+    (39, [38, 37, 37, 37]),
+    (38, [37, 37, 37, 37]),
+    (36, [37, 37, 37, 37]),
+    (35, [36, 37, 37, 37]),
+])
+def test_tracking_moves_one_step_a_cycle(start, codes):
+    assert model.track(start, TRACKED, IDEAL, 4) == codes
+
+
+def test_tracking_saturates_at_both_ends():
+    assert model.track(61, 40 * MV, IDEAL, 4) == [62, 63, 63, 63]
+    assert model.track(2, -40 * MV, IDEAL, 4) == [1, 0, 0, 0]
+    # 63 reads not positive at -0.5 mV and 62 positive at 0.5 mV
+    assert model.track(63, 30.5 * MV, IDEAL, 3) == [62, 62, 62]
+
+
+def test_tracking_tests_only_k_at_the_top(monkeypatch):
+    asked = []
+    offset = model.calibration_offset
+
+    def recorded(initial, code, weights):
+        asked.append(code)
+        return offset(initial, code, weights)
+
+    monkeypatch.setattr(model, "calibration_offset", recorded)
+    assert model.track(63, 40 * MV, IDEAL, 2) == [63, 63]
+    assert asked == [63, 63]
+    asked.clear()
+    assert model.track(37, TRACKED, IDEAL, 1) == [37]
+    assert asked == [37, 38]
+
+
+def test_tracking_takes_the_detector_error():
+    # 5 mV - 1 uV reads negative at 37, unless the detector adds 2 uV
+    assert model.track(37, 5.0 * MV - 1e-6, IDEAL, 1) == [36]
+    assert model.track(37, 5.0 * MV - 1e-6, IDEAL, 1, error=2e-6) == [37]
+
+
+@pytest.mark.parametrize("weights", [IDEAL, [weight * MV for weight in (0.61, 1.26, 2.47, 5.02, 9.9, 20.1)]])
+def test_tracking_ends_where_the_search_would(weights):
+    for initial in np.linspace(-34 * MV, 34 * MV, 137):
+        found, _ = model.search(initial, weights)
+        for start in (0, 32, 63):
+            codes = model.track(start, initial, weights, 64)
+            assert codes[-1] == found
+            assert codes[-2] == found
+
+
+def test_no_cycles_leave_no_codes():
+    assert model.track(37, TRACKED, IDEAL, 0) == []
+
+
+@pytest.mark.parametrize("code, initial, weights, cycles", [
+    (37, math.nan, IDEAL, 3),
+    (37, math.inf, IDEAL, 3),
+    (37, TRACKED, IDEAL[:-1], 3),
+    (37, TRACKED, IDEAL + [64 * MV], 3),
+    (37, TRACKED, IDEAL[:-1] + [math.nan], 3),
+    (37, TRACKED, IDEAL, -1),
+    (37, TRACKED, IDEAL, 2.5),
+    (64, TRACKED, IDEAL, 3),
+    (-1, TRACKED, IDEAL, 3),
+    (37.0, TRACKED, IDEAL, 3),
+])
+def test_garbled_tracking_input_fails(code, initial, weights, cycles):
+    with pytest.raises(model.ModelError):
+        model.track(code, initial, weights, cycles)
+
+
 def test_worst_residual_is_half_a_step_for_an_ideal_dac():
     assert model.worst_residual(IDEAL, 0.5 * MV) == pytest.approx(0.5 * MV, abs=2e-6)
 
