@@ -764,15 +764,15 @@ fallback in 3 of 16 mismatch samples despite the nodeset at 0.75 V, and read 15-
 offset. ngspice reports this only as "Transient op started" in its log, so a search built on
 such points would quietly pick a wrong code. The drift bench finds its codes by operating
 points, so it reads both of ngspice's output streams after every run and fails on that line.
-None of its runs so far took the fallback (drift bench, schematic with the drawn core, tt,
-ss_cold and ff_hot, samples 1 and 2).
+None of its runs so far took the fallback (drift bench, extracted core with the other blocks'
+schematics, tt, ss_cold and ff_hot, samples 1 and 2).
 
 Drift bench halt read as a convergence failure
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The drift bench halts its transient after the cycles it expects (``stop when time > ...``)
-and resumes for one spare cycle only if the last one moved the code. The first such run at tt
-failed on "doAnalyses: Too many iterations without convergence", although every point had
+and resumes for one spare cycle only if the last one moved the code. Its first runs (drift
+bench at tt, samples 1 and 2) failed on "doAnalyses: Too many iterations without convergence", although every point had
 converged. On a halt ngspice prints the last message it holds, here a leftover of the dynamic
 gmin stepping at the transient's first point. The bench now accepts exactly one halt, made of
 its own "condition met" line, one doAnalyses line and "tran simulation interrupted", and

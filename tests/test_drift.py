@@ -257,3 +257,31 @@ def test_broken_wrdata_fails(case):
 def test_bench_without_its_environment_fails(capsys):
     assert drift_bench.main({}) == 1
     assert "SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+# start-up search in a transient
+
+def search_table(trials, final, first=32):
+    """The start-up search: reset released at 675 us, one trial a period from 2050 us, DONE at 5050 us."""
+    time = np.arange(0.0, 5350 * US, 0.5 * US) + 0.25 * US
+    phase = (time - 50 * US) % (500 * US)
+    clock = (time > 50 * US) & (phase < 250 * US)
+    done = time > 5050 * US
+    code = np.full(time.size, first)
+    for index, trial in enumerate(trials):
+        code[time > (2050 + 500 * index) * US] = trial
+    code[done] = final
+    table = {"time": time, "vdd": np.full(time.size, VDD), "clk": clock * VDD, "rst_n": (time > 675 * US) * VDD,
+             "cal": ~done * VDD, "done": done * VDD, "hold": (time < 5300 * US) * VDD}
+    for bit in range(6):
+        table[f"t{bit}"] = (code >> bit & 1) * VDD
+    return table
+
+
+def test_startup_search_gives_its_final_code():
+    assert drift_bench.startup_code(search_table([32, 48, 40, 44, 46, 45], 45)) == 45
+
+
+def test_startup_search_that_does_not_begin_at_100000_fails():
+    with pytest.raises(drift_bench.DriftError):
+        drift_bench.startup_code(search_table([16, 24, 28, 30, 31, 31], 31, first=16))
