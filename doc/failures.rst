@@ -772,8 +772,9 @@ Drift bench halt read as a convergence failure
 
 The drift bench halts its transient after the cycles it expects (``stop when time > ...``)
 and resumes for one spare cycle only if the last one moved the code. Its first runs (drift
-bench at tt, samples 1 and 2) failed on "doAnalyses: Too many iterations without convergence", although every point had
-converged. On a halt ngspice prints the last message it holds, here a leftover of the dynamic
-gmin stepping at the transient's first point. The bench now accepts exactly one halt, made of
-its own "condition met" line, one doAnalyses line and "tran simulation interrupted", and
-fails on any other such line. The halt log is kept as a test case.
+bench at tt, samples 1 and 2) failed on "doAnalyses: Too many iterations without
+convergence", although every point had converged. On a halt ngspice prints the last message
+it holds, here a leftover of the dynamic gmin stepping at the transient's first point. The
+bench now accepts exactly one halt, made of its own "condition met" line, one doAnalyses line
+and "tran simulation interrupted", and fails on any other such line. The halt log is kept as
+a test case.
