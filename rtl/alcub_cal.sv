@@ -130,9 +130,10 @@ module alcub_cal (
   // edge that starts a calibration, with the clock, and falls at a rising edge. az_stop is set
   // at the falling edge that starts the last phase B, so no AZ pulse meets CAL's fall, and is
   // cleared at the falling edge after it. LOAD is read at the falling edge before the wait
-  // edge, so that the wait edge and az_stop act on the same value. phb_en is set once the wait
-  // edge has passed. HOLD is CAL stretched by hold_tail to the falling edge after CAL falls,
-  // and both are set by reset.
+  // edge, so that the wait edge and az_stop act on the same value. phb_en follows CAL at the
+  // falling edges once the wait edge has passed, so it is low when CAL rises at the rising edge
+  // that starts a background cycle, where PHB's gated clock falls. HOLD is CAL stretched by
+  // hold_tail to the falling edge after CAL falls, and both are set by reset.
   // In Verilator these registers take their reset at the first falling edge, so AZ stays
   // low until then, well inside the reset.
   always_ff @(negedge clk or negedge rst_sync_n) begin
@@ -145,8 +146,7 @@ module alcub_cal (
       hold_tail <= cal;
       loading   <= bit_index == 3'd6 && load;
       az_stop   <= cal && (last_b || (bit_index == 3'd6 && load));
-      if (bit_index != 3'd6)
-        phb_en <= 1'b1;
+      phb_en    <= cal && bit_index != 3'd6;
     end
   end
 
