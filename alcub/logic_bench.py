@@ -15,6 +15,8 @@ RESET_RUNS = [
     ("reset_before_first_edge", ["+edge", "+release_us=20"]),
     ("reset_across_two_edges", ["+edge", "+release_us=675"]),
     ("reset_low_from_time_zero", ["+release_us=675"]),
+    ("background_after_search", ["+edge", "+release_us=675", "+bg_req"]),
+    ("load_from_time_zero", ["+release_us=675", "+load=45", "+bg_req"]),
 ]
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
