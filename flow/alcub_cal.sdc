@@ -20,6 +20,13 @@ set_input_delay -clock clk -max [expr $clk_period - 1000.0] [get_ports det]
 set_max_delay -ignore_clock_latency -from [get_ports rst_n] $clk_period
 set_false_path -hold -from [get_ports rst_n]
 
-set_driving_cell -lib_cell sg13g2_buf_1 [get_ports {det rst_n}]
+# host inputs
+# BGREQ comes from the host's logic on this clock. LOAD and CODE hold still from the release
+# of reset to DONE, but are timed as if they too moved right after an edge.
+set host_inputs [get_ports {bg_req load code[*]}]
+set_input_delay -clock clk -min 0.0 $host_inputs
+set_input_delay -clock clk -max [expr 0.2 * $clk_period] $host_inputs
+
+set_driving_cell -lib_cell sg13g2_buf_1 [get_ports {det rst_n bg_req load code[*]}]
 set_output_delay -clock clk [expr 0.2 * $clk_period] [all_outputs]
 set_load 0.02 [all_outputs]
