@@ -97,7 +97,7 @@ module alcub_cal_reset_tb;
   int  count;
   int  stored;
 
-  // The other inputs sit at defined levels from time zero: +bg_req holds BG_REQ high, so
+  // The other inputs sit at defined levels from time zero. With +bg_req, BG_REQ is high and
   // background cycles follow DONE, and +load=N loads code N.
   initial begin
     if (!$value$plusargs("release_us=%f", release_ns)) begin

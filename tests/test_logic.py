@@ -31,6 +31,16 @@ def test_bench_log_lists_its_misses():
     assert "boundary 32" in result["misses"][0]
 
 
+def test_bench_log_of_a_skew_hazard():
+    # PHB's enable high as CAL rose at the first edge of every background cycle
+    result = logic_bench.parse_bench_log(case("logic_bench_skew_misses.log"))
+    assert result["failures"] == 28
+    assert result["checks"] == 4524
+    assert all("1 ns of clock skew" in line for line in result["misses"])
+    assert result["misses"][0].startswith("miss: track down from two above, offset +5.30:")
+    assert "first at 770550.0 us" in result["misses"][0]
+
+
 def test_bench_log_cut_short():
     with pytest.raises(logic_bench.LogicBenchError, match="no failures line"):
         logic_bench.parse_bench_log(case("logic_bench_cut.log"))
@@ -70,6 +80,12 @@ def test_reset_log_counts_unknown_outputs():
     result = logic_bench.parse_reset_log(case("logic_reset_unknown.log"))
     assert result["unknown_outputs"] == 2
     assert result["unknown"][0].startswith("unknown: az")
+
+
+def test_reset_log_names_hold():
+    result = logic_bench.parse_reset_log(case("logic_reset_hold_unknown.log"))
+    assert result["unknown_outputs"] == 1
+    assert result["unknown"] == ["unknown: hold is x at 1.000 us"]
 
 
 def test_reset_log_error_line():
