@@ -658,17 +658,151 @@ def loop_margins(frequency, gain):
     return figures, note
 
 
+# ---- hold: background cycles in service with VOUT held
+
+# VOUT is read this long after HOLD's rise, once the opening edge is over, and up to this long
+# before its fall
+HOLD_GUARD_S = 2e-6
+# before HOLD falls, the held level is the mean over this window
+HELD_WINDOW_S = 5e-6
+# after HOLD falls, VOUT's final level is its mean over this window
+FINAL_START_S = 100e-6
+FINAL_END_S = 200e-6
+
+
+def hold_intervals(table):
+    """(rise, fall) of every hold after DONE rose, each whole inside the file."""
+    time = column(table, "time")
+    half = column(table, "vdd") / 2
+    hold = column(table, "hold") - half
+    done_rise = crossing(time, column(table, "done") - half, 0.0, time[0], True)
+    if done_rise is None:
+        raise MeasureError("DONE never rises")
+    intervals = []
+    start = done_rise
+    while True:
+        rise = crossing(time, hold, 0.0, start, True)
+        if rise is None:
+            break
+        fall = crossing(time, hold, 0.0, rise, False)
+        if fall is None:
+            raise MeasureError(f"HOLD rises at {rise * 1e6:.1f} us and never falls")
+        intervals.append((rise, fall))
+        start = fall
+    return intervals
+
+
+def hold_cycle(table, rise, fall):
+    """Figures of one hold: the kind of input (steady or step), whether the code moved, the
+    droop, the step at reconnection and the settling after it, all in volts and seconds."""
+    time = column(table, "time")
+    vin = column(table, "vin")
+    vout = column(table, "vout")
+    label = f"hold from {rise * 1e6:.1f} to {fall * 1e6:.1f} us"
+    if time[-1] < fall + FINAL_END_S:
+        raise MeasureError(f"{label}: file ends {(time[-1] - fall) * 1e6:.1f} us after HOLD falls, "
+                           f"before the final window")
+
+    # Input levels are medians, because the input switch kicks VIN through its source
+    # resistance by up to 30 mV when CAL moves.
+    ahead = (time >= rise - PRESTEP_S) & (time <= rise - HOLD_GUARD_S)
+    during = (time >= rise) & (time <= fall)
+    final = (time >= fall + FINAL_START_S) & (time <= fall + FINAL_END_S)
+    if np.count_nonzero(ahead) < 2 or np.count_nonzero(during) < 2 or np.count_nonzero(final) < 2:
+        raise MeasureError(f"{label}: too few points before, during or after the hold")
+    start_level = float(np.median(vin[ahead]))
+    held_input = float(np.median(vin[during]))
+    end_level = float(np.median(vin[final]))
+    if abs(end_level - start_level) <= FLAT_TOLERANCE_V and abs(held_input - start_level) <= FLAT_TOLERANCE_V:
+        kind = "steady"
+    elif abs(abs(end_level - start_level) - STEP_V) <= STEP_TOLERANCE_V:
+        kind = "step"
+        moved = crossing(time, vin, (start_level + end_level) / 2, rise, end_level > start_level)
+        if moved is None or moved > fall:
+            raise MeasureError(f"{label}: the input step does not arrive while VOUT is held")
+    else:
+        raise MeasureError(f"{label}: the input moves from {start_level:.3f} V to {end_level:.3f} V, "
+                           f"neither steady nor a {STEP_V:.1f} V step")
+
+    # codes before the hold and once HOLD has fallen
+    code = codes(table)
+    code_before = int(code[np.searchsorted(time, rise - HOLD_GUARD_S)])
+    code_after = int(code[min(np.searchsorted(time, fall + HOLD_GUARD_S), len(time) - 1)])
+
+    held = (time >= rise + HOLD_GUARD_S) & (time <= fall - HOLD_GUARD_S)
+    before = (time >= fall - HOLD_GUARD_S - HELD_WINDOW_S) & (time <= fall - HOLD_GUARD_S)
+    if np.count_nonzero(held) < 2 or np.count_nonzero(before) < 2:
+        raise MeasureError(f"{label}: too few points while held")
+    start_out = value_at(time, vout, rise + HOLD_GUARD_S)
+    droop = float(np.max(np.abs(vout[held] - start_out)))
+    held_level = float(np.mean(vout[before]))
+    final_level = float(np.mean(vout[final]))
+
+    # settling to 1% of the input step from HOLD's fall
+    after = (time >= fall) & (time <= fall + FINAL_END_S)
+    t = time[after]
+    error = vout[after] - final_level
+    band = BAND * STEP_V
+    outside = np.nonzero(np.abs(error) > band)[0]
+    if kind == "step":
+        if abs(final_level - held_level) < STEP_V / 2:
+            raise MeasureError(f"{label}: VOUT moves {1e3 * (final_level - held_level):+.1f} mV at "
+                               f"reconnection, not with the input's step")
+        if outside.size == 0:
+            raise MeasureError(f"{label}: VOUT never leaves the band after the step")
+    if outside.size == 0:
+        settle = 0.0
+    else:
+        last = outside[-1]
+        if last + 1 >= t.size or t[last + 1] > fall + FINAL_START_S:
+            raise MeasureError(f"{label}: VOUT still outside the band {FINAL_START_S * 1e6:.0f} us "
+                               f"after HOLD falls")
+        exit_time = t[last] + band_exit(error[last], error[last + 1], band) * (t[last + 1] - t[last])
+        settle = exit_time - fall
+    return {
+        "kind": kind,
+        "code_moved": code_after != code_before,
+        "droop": droop,
+        "step": abs(final_level - held_level),
+        "settle": settle,
+    }
+
+
+def hold_figures(table):
+    """droop_uv, the largest change of VOUT while held over the holds with a steady input;
+    step_mv, the largest move of VOUT from its held level to its level after reconnection over
+    the steady holds whose code did not move; settle_us, the slowest settling to 1% of a 0.3 V
+    step after HOLD falls, over every hold. A file without a steady hold, a steady hold with
+    the code unchanged, or a hold with the input step gives no figure."""
+    cycles = [hold_cycle(table, rise, fall) for rise, fall in hold_intervals(table)]
+    steady = [cycle for cycle in cycles if cycle["kind"] == "steady"]
+    unchanged = [cycle for cycle in steady if not cycle["code_moved"]]
+    stepped = [cycle for cycle in cycles if cycle["kind"] == "step"]
+    if not steady or not stepped:
+        raise MeasureError(f"{len(steady)} holds with a steady input and {len(stepped)} with a "
+                           f"step, need both")
+    if not unchanged:
+        raise MeasureError(f"the code moved in each of the {len(steady)} holds with a steady input")
+    return {
+        "droop_uv": 1e6 * max(cycle["droop"] for cycle in steady),
+        "step_mv": 1e3 * max(cycle["step"] for cycle in unchanged),
+        "settle_us": 1e6 * max(cycle["settle"] for cycle in cycles),
+        "step_settle_us": 1e6 * max(cycle["settle"] for cycle in stepped),
+        "holds": float(len(cycles)),
+    }
+
+
 def emit(figures):
     for name, value in figures.items():
-        if name == "code":
+        if name in ("code", "holds"):
             print(f"{name} = {int(value)}")
         else:
             print(f"{name} = {value:.4g}")
 
 
 def main(argv):
-    if len(argv) != 3 or argv[1] not in ("settle", "top", "loop", "sweep"):
-        print("usage: python3 -m alcub.measure settle|top|loop|sweep FILE", file=sys.stderr)
+    if len(argv) != 3 or argv[1] not in ("settle", "top", "loop", "sweep", "hold"):
+        print("usage: python3 -m alcub.measure settle|top|loop|sweep|hold FILE", file=sys.stderr)
         return 2
     try:
         if argv[1] == "sweep":
@@ -688,6 +822,9 @@ def main(argv):
         table = read_table(argv[2])
         if argv[1] == "settle":
             emit(settle_figures(table))
+            return 0
+        if argv[1] == "hold":
+            emit(hold_figures(table))
             return 0
         figures, hold_fall = top_figures(table)
     except MeasureError as error:

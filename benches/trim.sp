@@ -32,12 +32,29 @@ op
 let offset = v(vout) - 0.75
 set offset_high = "$&offset"
 
+* offset at code 32 at both ends of the supply range, at the corner's process and temperature
+* The ends are 1.08 and 1.32 V at every corner: at ss -40 C the buffer has no operating point
+* at 0.96 V.
+alterparam code=32
+alterparam vdd=1.08
+reset
+op
+let offset = v(vout) - 0.75
+set offset_supply_low = "$&offset"
+alterparam vdd=1.32
+reset
+op
+let offset = v(vout) - 0.75
+set offset_supply_high = "$&offset"
+
 * figures
 let up = abs($offset_high - $offset_middle)
 let down = abs($offset_low - $offset_middle)
 let range_mv = 1000 * (up * (up le down) + down * (up gt down))
 let step_mv = 1000 * abs($offset_high - $offset_low) / 63
+let supply_mv_per_v = 1000 * abs($offset_supply_high - $offset_supply_low) / 0.24
 echo "offsets $offset_low $offset_middle $offset_high"
-print range_mv step_mv
+echo "offsets at code 32, supply 1.08 and 1.32 V: $offset_supply_low $offset_supply_high"
+print range_mv step_mv supply_mv_per_v
 .endc
 .end

@@ -1,12 +1,14 @@
 * ALCUB input switches and the hold switch
-.subckt alcub_sw VDD VSS VIN VCM OUTA VOUT INP INN CAL PHB HOLD RANGE
+.subckt alcub_sw VDD VSS VIN VCM OUTA VOUT INP INN CAL PHB HOLD RANGE OTA_RANGE
 xinp VDD VSS CAL VCM VIN INP alcub_sw_select
 xinn VDD VSS PHB VCM OUTA INN alcub_sw_select
-xhold VDD VSS HOLD RANGE OUTA VOUT alcub_sw_hold
+xhold VDD VSS VIN HOLD RANGE OUTA VOUT OTA_RANGE alcub_sw_hold
 .ends
 
 * OUTA to VOUT while HOLD is low, with a wider gate beside it while RANGE is high
-.subckt alcub_sw_hold VDD VSS HOLD RANGE A Y
+* The amplifier gets range 1 only while the load is connected (OTA_RANGE). With HOLD high it
+* drives a few pF of its own, where the range 1 stage has an unstable inner loop.
+.subckt alcub_sw_hold VDD VSS VIN HOLD RANGE A Y OTA_RANGE
 
 * drive
 xm_hold_inv_n hold_bar HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ minimum logic
@@ -14,29 +16,36 @@ xm_hold_inv_p hold_bar HOLD VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.1
 xm_hold_buf_n hold_p hold_bar VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ the PMOS gates see a restored level
 xm_hold_buf_p hold_p hold_bar VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
 
-* wide gate enable, NAND of HOLD low and RANGE high
+* wide gate enable and the amplifier's range, HOLD low and RANGE high
 xm_wide_nand_n1 wide_p hold_bar wide_mid VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u $ series pair, twice the width
 xm_wide_nand_n2 wide_mid RANGE VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
 xm_wide_nand_p1 wide_p hold_bar VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
 xm_wide_nand_p2 wide_p RANGE VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
-xm_wide_inv_n wide_n wide_p VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-xm_wide_inv_p wide_n wide_p VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
+xm_wide_inv_n OTA_RANGE wide_p VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+xm_wide_inv_p OTA_RANGE wide_p VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
+
+* gates
+* The gate PMOS sit in their own n-well on VIN, the held level while VIN is steady. VOUT's
+* drain then sees no reverse bias from the well, which cuts the PMOS leakage at ff 85 C to a
+* third, and without body effect R_on at ss -40 C, 0.6 V falls from 76 to 23 kOhm um. The NMOS
+* are off there and are sized to pull back what the PMOS push at ff 85 C (about 0.8 of the
+* width), so the leakage into VOUT changes sign between 0.6 and 0.9 V.
+* If VIN moves while VOUT is held, the well forward-biases VOUT's drain and VOUT drifts
+* towards the new input (5 mV in 650 us at ff 85 C after a 0.3 V step).
 
 * range 0 gate
-* At ss -40 C the NMOS has 3 MOhm um at 0.6 V, so the PMOS alone carries the range there:
-* 76 kOhm um at 0.6 V, 9 kOhm with 8.5 um, R_on C_L 2 us at 220 pF.
-xm_gate_p A hold_p Y VDD sg13_lv_pmos w=9u l=0.13u ng=2 ad=1.305p as=2.61p pd=10.6u ps=21.2u $ 8.4 kOhm at ss -40 C, 0.6 V
-xm_gate_n A hold_bar Y VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ lowers R_on near 0.6 V at tt and ff
+xm_gate_p A hold_p Y VIN sg13_lv_pmos w=3u l=0.13u ad=0.87p as=0.87p pd=6.58u ps=6.58u $ 7.2 kOhm at ss -40 C, 0.6 V: 1.6 us at 220 pF
+xm_gate_n A hold_bar Y VSS sg13_lv_nmos w=2.4u l=0.13u ad=0.696p as=0.696p pd=5.38u ps=5.38u $ leakage balance, lower R_on at tt and ff
 
-* range 1 gate, 2 kOhm with the range 0 gate at ss -40 C, 0.6 V
-xm_wide_p A wide_p Y VDD sg13_lv_pmos w=30u l=0.13u ng=6 ad=4.35p as=5.8p pd=33.2u ps=44.3u $ 2.5 kOhm alone
-xm_wide_n A wide_n Y VSS sg13_lv_nmos w=6u l=0.13u ng=2 ad=0.87p as=1.74p pd=7.2u ps=14.4u
+* range 1 gate
+xm_wide_p A wide_p Y VIN sg13_lv_pmos w=9u l=0.13u ng=2 ad=1.305p as=2.61p pd=10.6u ps=21.2u $ 1.8 kOhm with the small gate: 1.8 us at 1 nF
+xm_wide_n A OTA_RANGE Y VSS sg13_lv_nmos w=7.2u l=0.13u ng=2 ad=1.044p as=2.088p pd=8.6u ps=17.2u $ leakage balance
 
 * wire estimates
 cw_hold_bar hold_bar VSS 2f
 cw_hold_p hold_p VSS 2f
 cw_wide_p wide_p VSS 3f
-cw_wide_n wide_n VSS 2f
+cw_ota_range OTA_RANGE VSS 2f
 cw_wide_mid wide_mid VSS 1f
 .ends
 

@@ -755,3 +755,75 @@ of an oscillating part can look stable. The reader now fails on a phase that ris
 than 90 deg over the octave around a peak of |L|, and on a loop that starts inverted or below
 0 dB. That sweep is kept as a test case that must fail, and the ring rows back the margins at
 the light loads.
+
+Hold switch (alcub_sw)
+----------------------
+
+The hold switch must meet two budgets that pull apart: R_on C_L of at most 2 us at each
+range's largest load (about 9 kOhm at 220 pF, 2 kOhm at 1 nF, 0.6-0.9 V, every corner), and at
+most 4 pA of leakage into VOUT at ff_hot while open (50 uV on 100 pF over the 1.25 ms of a
+background cycle). At ss -40 C the NMOS is off over 0.6-0.9 V, so the PMOS alone sets R_on,
+and at ff 85 C every micron of PMOS on VOUT leaks several pA. The leakage figures below come
+from benches/hold_switch.sp, which forces OUTA and VOUT and reads the current into VOUT with
+HOLD high, range 0.
+
+First cut with the wells on VDD
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first gate had 9 um of PMOS and 2 um of NMOS, and the range 1 gate 30 um and 6 um, every
+PMOS in a well on VDD and every gate at a rail. R_on at ss_cold, 0.6 V was 7.6 kOhm in range 0
+and 1.7 kOhm in range 1, but the open switch put 234 pA into VOUT at ff_hot, 0.6 V, about
+2.9 mV over a hold on 100 pF. The PMOS drain sees the well 0.72 V above it and the gate as
+much, and both add leakage along the whole width, so the open range 1 gate costs as much in
+range 0 as in range 1. The widths could not come down while the well stays on VDD.
+
+Narrow gates balanced against the NMOS
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 3 um and 9 um of PMOS and the NMOS sized to pull back what the PMOS pushes (2.4 um and
+7.2 um), still in wells on VDD, the leakage at ff_hot fell to 66 pA at 0.6 V and 18 pA at
+0.9 V. The PMOS leakage falls with VOUT and the NMOS leakage rises with it, so one ratio can
+only split the error between the ends. R_on at ss_cold, 0.6 V rose to 22 kOhm in range 0 and
+5.5 kOhm in range 1, three times the budget, because the narrow PMOS also carries its body
+effect. Dropped for the well on VIN below.
+
+PMOS wells on VIN
+~~~~~~~~~~~~~~~~~
+
+The gate PMOS now sit in their own well on VIN, which is the held level while VIN is steady.
+The drain then sees no reverse bias from the well, and the missing body effect brings R_on at
+ss_cold, 0.6 V from 76 to 23 kOhm um, so the same 3 um and 9 um give 7.2 kOhm in range 0 and
+1.8 kOhm in range 1, within the budget at every corner. The open switch puts +15 pA into VOUT
+at 0.6 V and -17 pA at 0.9 V at ff_hot, and 88 pA at 0.6 V when OUTA sits 0.35 V above VIN,
+because the well then forward-biases the OUTA side and lowers the PMOS threshold. The hold
+bench at ff_hot read a droop of 187 uV at 0.6 V and 193 uV at 0.9 V, and a step of 0.19 mV at
+reconnection, which is the droop given back. That is a fifteenth of the first cut, but still
+four times the droop row. What remains is gate-to-drain leakage of the open devices at the
+full rail swing, which a rail-driven gate cannot avoid, and 9 um of it belongs to the range 1
+gate, which range 0 does not use.
+
+A T switch with gates that follow VIN
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We simulated the VOUT half of a T switch alone at ff_hot: the middle node held at VIN, a PMOS
+in a well on VIN with its gate lifted from VIN by a PMOS follower, and an NMOS with its gate
+lowered by an NMOS follower, 2.7 um of NMOS per um of PMOS. It leaked 0.01-0.30 pA per um of
+PMOS over 0.6-0.9 V, so 4 pA would be within reach. It was not built, for three reasons. The
+followers kept the gates only 0.26-0.34 V past off, short of the 0.36 V that the budget
+assumes. Both halves are in series, so each needs twice the width for the same R_on. When VIN
+steps by 0.3 V during a hold, the middle node follows it and the far PMOS comes within 0.04 V
+of conduction, so at ff_hot VOUT would follow the input by tens of millivolts before HOLD
+falls, and VIN's source would drive the load. The droop row stays unmet with the wells on VIN.
+
+Range 1 unstable with the output held
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With HOLD high the amplifier drives only OUTA's own few pF, and in range 1 the extra output
+slice then closes an inner loop with a right-half-plane pole. The loop bench with HOLD high
+and RANGE high failed at every corner and at both input levels: the phase rose 143-179 deg
+above the minimum phase of |L| between 8 and 31 MHz. Every calibration runs with HOLD high, so
+a part in range 1 would have trimmed itself with a ringing amplifier. The amplifier's range
+input now comes from the switch cell as OTA_RANGE, high only while RANGE is high and HOLD is
+low, which is the wide gate's own enable. While held, the amplifier therefore runs in range 0,
+which is stable from no load; at tt, RANGE high, HOLD high and VIN = 0.6 V the loop now shows
+87.9 deg and 21.3 dB. The hold rows of the loop and ring benches run in both ranges.

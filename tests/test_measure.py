@@ -1118,3 +1118,196 @@ def test_loop_command_prints_both_margins(tmp_path):
     lines = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert set(lines) == {"pm_deg", "gm_db"}
     assert float(lines["gm_db"]) == pytest.approx(6.02, abs=0.02)
+
+
+# hold bench: background cycles with VOUT held
+
+HOLD_RELEASE = 175e-6
+HOLD_DONE = CLOCK_START + 3 * PERIOD
+HOLD_STARTS = [HOLD_DONE + (2 + 4 * index) * PERIOD for index in range(3)]
+HOLD_LENGTH = 2.5 * PERIOD
+HOLD_INPUT = [(4300e-6, 0.9), (7150e-6, 0.6)]
+LSB = 0.75e-3
+
+
+def hold_columns(droops=(20e-6, 20e-6, 300e-6), kicks=(0.0,) * 3, moves=(-1, 0, 0),
+                 settle_tau=4e-6, glitch=(0.0, 0.0), follow_input=False, end=8050e-6, row=1e-6):
+    """A hold run as the bench writes it: DONE from a stored code, three holds starting every
+    four periods, each with an opening kick, a droop that ramps up over its first 1000 us and
+    a code move at CAL's fall, the last with the input's step inside it. glitch is (size, tau) of
+    an extra move after the second hold's reconnection."""
+    time = np.arange(0.0, end, row)
+    phase = np.mod(time - CLOCK_START, PERIOD)
+    clock = np.where((time >= CLOCK_START) & (phase < PERIOD / 2), VDD, 0.0)
+    reset = np.where(time > HOLD_RELEASE, VDD, 0.0)
+    done = np.where(time >= HOLD_DONE, VDD, 0.0)
+    hold = np.where(time < HOLD_DONE + PERIOD / 2, VDD, 0.0)
+    cal = np.where(time < HOLD_DONE, VDD, 0.0)
+    vin = input_wave(time, 0.6, HOLD_INPUT)
+
+    # VOUT follows VIN plus an offset that moves one step with each code step
+    code = np.full_like(time, 32, dtype=int)
+    offset = np.full_like(time, 0.2e-3)
+    vout = exponential_response(time, 0.6, HOLD_INPUT, [2e-6, 2e-6], offset=0.0) + offset
+    # events fall half a row before their times, so that rounding never moves them a row
+    for start, droop, kick, move in zip(HOLD_STARTS, droops, kicks, moves):
+        start, fall = start - row / 2, start + HOLD_LENGTH - row / 2
+        hold = np.where((time >= start) & (time < fall), VDD, hold)
+        cal = np.where((time >= start) & (time < start + 2 * PERIOD), VDD, cal)
+        moved = time >= start + 2 * PERIOD
+        code = np.where(moved, code + move, code)
+        offset = np.where(moved, offset + move * LSB, offset)
+        held_at = value_at_row(time, vout, start)
+        ramp = np.clip((time - start - 10e-6) / 1000e-6, 0.0, 1.0)
+        held = held_at + kick + droop * ramp
+        if follow_input:
+            held = held + (vin - value_at_row(time, vin, start))
+        target = vin + offset
+        age = np.maximum(time - fall, 0.0)
+        after = target + (value_at_row(time, held, fall) - value_at_row(time, target, fall)) * np.exp(-age / settle_tau)
+        vout = np.where((time >= start) & (time < fall), held, np.where(time >= fall, after, vout))
+    if glitch[0]:
+        fall = HOLD_STARTS[1] + HOLD_LENGTH - row / 2
+        age = np.maximum(time - fall, 0.0)
+        vout = vout + np.where(time >= fall, glitch[0] * np.exp(-age / glitch[1]), 0.0)
+
+    columns = {"time": time, "vdd": np.full_like(time, VDD), "vin": vin, "vout": vout, "outa": vout,
+               "clk": clock, "rst_n": reset, "cal": cal, "done": done, "hold": hold}
+    for bit in range(5, -1, -1):
+        columns[f"t{bit}"] = np.where((code >> bit) & 1, VDD, 0.0)
+    return columns
+
+
+def value_at_row(time, signal, at):
+    return float(signal[np.searchsorted(time, at) - 1])
+
+
+def run_hold(tmp_path, **options):
+    path = write_table(tmp_path / "hold.dat", hold_columns(**options))
+    return measure.hold_figures(measure.read_table(str(path)))
+
+
+def test_hold_known_answers(tmp_path):
+    # droop from the level after the opening kick; step from the held level to the final one
+    figures = run_hold(tmp_path, droops=(35e-6, 20e-6, 300e-6), kicks=(0.0, 60e-6, 0.0), moves=(0, 0, 0))
+    assert figures["droop_uv"] == pytest.approx(35.0, abs=0.5)
+    assert figures["step_mv"] == pytest.approx(0.08, abs=0.001)
+    assert figures["step_settle_us"] == pytest.approx(4 * math.log(100), abs=0.05)
+    assert figures["settle_us"] == figures["step_settle_us"]
+    assert figures["holds"] == 3
+
+
+def test_hold_droop_sign_and_the_step_hold_left_out(tmp_path):
+    # a falling droop counts as much as a rising one; the step hold's droop is not the input's
+    figures = run_hold(tmp_path, droops=(20e-6, -45e-6, 900e-6))
+    assert figures["droop_uv"] == pytest.approx(45.0, abs=0.5)
+
+
+@pytest.mark.parametrize("droops, worst", [
+    ((40e-6, 10e-6, 0.0), 40.0),
+    ((10e-6, 40e-6, 0.0), 40.0),
+])
+def test_hold_worst_droop_in_either_order(tmp_path, droops, worst):
+    assert run_hold(tmp_path, droops=droops)["droop_uv"] == pytest.approx(worst, abs=0.5)
+
+
+@pytest.mark.parametrize("kicks, worst", [
+    ((80e-6, 10e-6, 0.0), 0.1),
+    ((10e-6, 80e-6, 0.0), 0.1),
+])
+def test_hold_worst_step_in_either_order(tmp_path, kicks, worst):
+    figures = run_hold(tmp_path, droops=(20e-6,) * 3, kicks=kicks, moves=(0, 0, 0))
+    assert figures["step_mv"] == pytest.approx(worst, abs=0.001)
+
+
+def test_hold_step_skips_holds_where_the_code_moved(tmp_path):
+    # the first hold moves the code one step (0.75 mV), so its reconnection step is left out
+    figures = run_hold(tmp_path, droops=(20e-6,) * 3, kicks=(200e-6, 0.0, 0.0), moves=(-1, 0, 0))
+    assert figures["step_mv"] == pytest.approx(0.02, abs=0.001)
+
+
+def test_hold_no_steady_hold_with_the_code_unchanged(tmp_path):
+    with pytest.raises(measure.MeasureError, match="code moved in each"):
+        run_hold(tmp_path, moves=(1, -1, 0))
+
+
+@pytest.mark.parametrize("glitch, worst", [
+    ((50e-3, 10e-6), 10 * math.log(50 / 3)),
+    ((10e-3, 5e-6), 4 * math.log(100)),
+])
+def test_hold_slowest_settling_in_either_order(tmp_path, glitch, worst):
+    figures = run_hold(tmp_path, glitch=glitch)
+    assert figures["settle_us"] == pytest.approx(worst, abs=0.05)
+    assert figures["step_settle_us"] == pytest.approx(4 * math.log(100), abs=0.05)
+
+
+def test_hold_that_follows_the_input(tmp_path):
+    with pytest.raises(measure.MeasureError, match="not with the input's step"):
+        run_hold(tmp_path, follow_input=True)
+
+
+def test_hold_without_the_step(tmp_path):
+    columns = hold_columns(end=6500e-6)
+    path = write_table(tmp_path / "hold.dat", columns)
+    with pytest.raises(measure.MeasureError, match="with a step, need both"):
+        measure.hold_figures(measure.read_table(str(path)))
+
+
+def test_hold_file_ends_before_the_final_window(tmp_path):
+    with pytest.raises(measure.MeasureError, match="file ends|never falls"):
+        run_hold(tmp_path, end=7900e-6)
+
+
+def test_hold_never_settles(tmp_path):
+    with pytest.raises(measure.MeasureError, match="still outside the band"):
+        run_hold(tmp_path, settle_tau=200e-6)
+
+
+def test_hold_without_hold_column(tmp_path):
+    columns = hold_columns()
+    del columns["hold"]
+    path = write_table(tmp_path / "hold.dat", columns)
+    with pytest.raises(measure.MeasureError, match="no column hold"):
+        measure.hold_figures(measure.read_table(str(path)))
+
+
+@pytest.mark.parametrize("name, reason", [
+    ("hold_garbled.dat", "non-numeric"),
+    ("hold_unterminated.dat", "truncated"),
+])
+def test_hold_garbled_case_files(name, reason):
+    with pytest.raises(measure.MeasureError, match=reason):
+        measure.hold_figures(measure.read_table(str(CASES / name)))
+
+
+def test_hold_command_line(tmp_path):
+    path = write_table(tmp_path / "hold.dat", hold_columns())
+    result = subprocess.run([sys.executable, "-m", "alcub.measure", "hold", str(path)],
+                            capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 0
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(lines["droop_uv"]) == pytest.approx(20.0, abs=0.5)
+    missing = subprocess.run([sys.executable, "-m", "alcub.measure", "hold", str(tmp_path / "absent.dat")],
+                             capture_output=True, text=True, cwd=ROOT)
+    assert missing.returncode == 1 and missing.stdout == ""
+
+
+def test_hold_input_kicks_leave_the_hold_steady(tmp_path):
+    # the input switch kicks VIN by 30 mV for a few us at every CAL edge
+    columns = hold_columns()
+    time = columns["time"]
+    for start in HOLD_STARTS:
+        for edge in (start, start + 2 * PERIOD):
+            columns["vin"] = columns["vin"] + np.where((time >= edge) & (time < edge + 3e-6), -0.03, 0.0)
+    path = write_table(tmp_path / "hold.dat", columns)
+    figures = measure.hold_figures(measure.read_table(str(path)))
+    assert figures["droop_uv"] == pytest.approx(20.0, abs=0.5)
+
+
+def test_hold_input_that_moves_neither_steady_nor_a_step(tmp_path):
+    columns = hold_columns()
+    time = columns["time"]
+    columns["vin"] = columns["vin"] + np.where((time > HOLD_STARTS[0] + 100e-6) & (time < 4300e-6), 0.1, 0.0)
+    path = write_table(tmp_path / "hold.dat", columns)
+    with pytest.raises(measure.MeasureError, match="neither steady nor"):
+        measure.hold_figures(measure.read_table(str(path)))
