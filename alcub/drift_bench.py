@@ -23,9 +23,10 @@ ROOM_C = 27.0
 BITS = 6
 TOP_CODE = (1 << BITS) - 1
 
-# logic timing at the 2 kHz bench clock, LOAD high at the release of reset
+# logic timing at the 2 kHz bench clock, which benches/drift.sp starts at 150 us after a fast
+# reset with LOAD high
 PERIOD_S = 500e-6
-FIRST_CYCLE_S = 3050e-6
+FIRST_CYCLE_S = 650e-6
 CYCLE_S = 4 * PERIOD_S
 # CAL falls two periods after a cycle starts and HOLD half a period later
 HOLD_AFTER_START_S = 2.5 * PERIOD_S

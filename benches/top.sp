@@ -9,16 +9,20 @@ rshunt vdd iref 100meg
 * common mode and input through their source resistance
 vvcm vcm_source 0 0.75
 rvcm vcm_source vcm 1k
-vvin vin_source 0 pwl(0 0.75 5600u 0.75 5600.05u 0.6 5750u 0.6 5750.05u 0.9 5900u 0.9 5900.05u 0.6)
+vvin vin_source 0 pwl(0 0.75 3700u 0.75 3700.05u 0.6 3850u 0.6 3850.05u 0.9 4000u 0.9 4000.05u 0.6)
 rvin vin_source vin 1k
 
-* clock rising at 50 us, then every 500 us
-vclk clk 0 pulse(0 {vdd} 50u 50n 50n 249.95u 500u)
+* clock
+* The reset and the synchroniser need no analog settling, so their four edges come every
+* 10 us from 50 us, and the 2 kHz clock takes over at 150 us with the wait edge. The search
+* itself runs at 2 kHz.
+vclk_reset clk clk_slow pulse(0 {vdd} 50u 50n 50n 4.95u 10u 4)
+vclk clk_slow 0 pulse(0 {vdd} 150u 50n 50n 249.95u 500u)
 
-* reset low across the edges at 50 us and 550 us, released half way through the high phase
-* DONE comes at 5050 us, after two synchroniser edges, the wait edge and six decisions, and
-* HOLD falls at 5300 us.
-vrst rst_n 0 pwl(0 0 675u 0 675.05u {vdd})
+* reset low across the edges at 50 us and 60 us, released between them and the synchroniser's
+* two edges; DONE comes at 3150 us, after the wait edge and six decisions, and HOLD falls at
+* 3400 us
+vrst rst_n 0 pwl(0 0 65u 0 65.05u {vdd})
 
 * no background cycles and no stored code
 vbgreq bgreq 0 0
@@ -59,7 +63,7 @@ rrange range 0 1k
 set wr_singlescale
 set wr_vecnames
 save vdd vin vout xdut.outa vcm clk rst_n cal done hold t5 t4 t3 t2 t1 t0
-tran 0.1u 6050u 0 1u
+tran 0.1u 4150u 0 1u
 let outa = v(xdut.outa)
 wrdata top.dat vdd vin vout outa vcm clk rst_n cal done hold t5 t4 t3 t2 t1 t0
 rusage time

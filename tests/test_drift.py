@@ -58,8 +58,8 @@ def test_cycles_needed_refuses_a_code_out_of_range(start, expected):
 
 
 def test_run_length():
-    assert drift_bench.run_length(1) == pytest.approx(4545 * US)
-    assert drift_bench.run_length(3) == pytest.approx(8545 * US)
+    assert drift_bench.run_length(1) == pytest.approx(2145 * US)
+    assert drift_bench.run_length(3) == pytest.approx(6145 * US)
     with pytest.raises(drift_bench.DriftError):
         drift_bench.run_length(0)
 
@@ -101,10 +101,10 @@ def test_search_control_sets_each_bit_then_clears_it_on_a_negative_offset():
 
 def test_run_control_halts_after_the_cycles_and_keeps_a_spare():
     lines = drift_bench.run_control(1, VDD)
-    assert "stop when time > 4545.000u" in lines
-    assert "tran 0.1u 6545.000u 0 1u" in lines
-    assert "meas tran before5 find v(t5) at=3045.000u" in lines
-    assert "meas tran after0 find v(t0) at=4055.000u" in lines
+    assert "stop when time > 2145.000u" in lines
+    assert "tran 0.1u 4145.000u 0 1u" in lines
+    assert "meas tran before5 find v(t5) at=645.000u" in lines
+    assert "meas tran after0 find v(t0) at=1655.000u" in lines
     assert lines.index("resume") > lines.index("if code_before ne code_after")
 
 
@@ -176,17 +176,17 @@ def test_halt_then_a_later_error_fails():
 # background cycles
 
 def run_table(start, codes, frozen=0.3e-3, final=-0.2e-3, end=None, hold_falls=True, loaded=None):
-    """A run as the logic drives it: DONE at 2050 us, HOLD low at 2300 us, cycles every 2 ms from 3050 us."""
+    """A run as the logic drives it: DONE at 90 us, HOLD low at 95 us, cycles every 2 ms from 650 us."""
     last = drift_bench.run_length(len(codes))
     time = np.arange(0.0, (end or last) + 0.5 * US, 0.5 * US) + 0.25 * US
-    done = time > 2050 * US
-    hold = time < 2300 * US
+    done = time > 90 * US
+    hold = time < 95 * US
     cal = np.zeros(time.size, dtype=bool)
     code = np.where(done, start if loaded is None else loaded, 32)
-    vout = np.where(time > 2310 * US, VIN + frozen, VIN + 20e-3)
+    vout = np.where(time > 105 * US, VIN + frozen, VIN + 20e-3)
     before = start
     for index, after in enumerate(codes):
-        begin = (3050 + 2000 * index) * US
+        begin = (650 + 2000 * index) * US
         cal |= (time > begin) & (time < begin + 1000 * US)
         hold |= (time > begin) & (time < begin + 1250 * US) | (not hold_falls) & (time > begin)
         code[(time > begin + 500 * US) & (time <= begin + 1000 * US)] = min(before + 1, 63)

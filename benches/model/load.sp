@@ -14,7 +14,9 @@ vta ta 0 {ta_level}
 vtb tb 0 {tb_level} ac 1
 
 * switches in buffer mode and the parked detector on OUT
-xsw vdd 0 vin vcm out inp inn low low alcub_sw
+* The hold switch's far side sits on the load's own source, at OUT's level and AC, so its
+* channel carries nothing and each side's capacitance counts where it is.
+xsw vdd 0 vin vcm out load inp inn low low low low ota_range alcub_sw
 xdet vdd 0 out low low vbd dout alcub_det
 vout out 0 {out_level} ac 1
 vvin vin 0 {out_level}
