@@ -1353,6 +1353,28 @@ def background_section(run):
         "target. The specification's limit is 0.8 mV, the rows drift_frozen and drift_residual in the "
         "results.")
     lines += list_table(["Corner", "Target (mV)", "Frozen code (mV)", "After tracking (mV)"], body, [16, 20, 32, 32])
+
+    corners = [corner["name"] for corner in run.config.corners]
+    hold_rows = [("hold_droop", "hold_droop_10p", "VOUT's droop while held, VIN steady", "uV", "{:.1f}"),
+                 ("hold_step", "hold_step_10p", "VOUT's step when HOLD falls, code unchanged", "mV", "{:.3f}"),
+                 ("hold_settle", "hold_settle_10p", "settling to 1% after HOLD falls", "us", "{:.2f}")]
+    body = [[text, unit] + [style.format(worst_value(run, row, corner)) for corner in corners]
+            + [style.format(worst_value(run, light))]
+            for row, light, text, unit, style in hold_rows]
+    lines += paragraph(
+        "The hold bench runs three background cycles after a stored code: VIN steady at 0.6 V, at "
+        "0.9 V, and with a 0.3 V step of VIN during the hold. The table gives the worst of them at "
+        "100 pF at each corner (rows hold_droop, hold_step and hold_settle) and the worst over the "
+        "corners at 10 pF, which is reported. A droop of 50 uV on 100 pF is 5 fC over the 1.25 ms "
+        "hold, and the same charge moves 10 pF ten times as far.")
+    lines += list_table(["Figure", "Unit", *[f"{corner} 100 pF" for corner in corners], "10 pF"], body,
+                        [30, 6] + [12] * len(corners) + [10])
+    sensitivity = ", ".join(f"{worst_value(run, 'supply_sensitivity', corner):.2f} mV/V at {corner}"
+                            for corner in corners)
+    lines += paragraph(
+        f"The offset at code 32 moves with the supply by {sensitivity} (row supply_sensitivity, "
+        "over 1.08 to 1.32 V at each corner's process and temperature). Background cycles follow "
+        "a slow supply change as they follow temperature.")
     return lines
 
 

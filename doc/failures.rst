@@ -850,3 +850,14 @@ input now comes from the switch cell as OTA_RANGE, high only while RANGE is high
 low, which is the wide gate's own enable. While held, the amplifier therefore runs in range 0,
 which is stable from no load; at tt, RANGE high, HOLD high and VIN = 0.6 V the loop now shows
 87.9 deg and 21.3 dB. The hold rows of the loop and ring benches run in both ranges.
+
+Loop break behind a controlled source
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once the feedback came from OUTA, an internal net, the loop bench first closed its DC path
+through a voltage-controlled copy of OUTA and the 1 GH inductor. In range 0 at 100 pF, tt, the
+AC solution then fell into numerical noise from 2 to 40 kHz: the phase jumped by 180 deg
+between neighbouring points, |L| read exactly 0 dB at some of them, and the reader refused the
+loop as unstable (loop bench at tt, VIN 0.6 V, schematic). Range 1 happened to pass. The
+inductor now taps OUTA directly (``lbreak xdut.outa vcm 1g``), which gives a smooth loop with
+82.9 deg at the same point.

@@ -4,7 +4,9 @@ ALCUB is a micropower unity-gain buffer IP on IHP SG13G2 (sg13_lv MOS, cap_cmim)
 loop-powered sensor transmitters. It drives 100 pF, settles 0.3 V steps between 0.6 and 0.9 V
 to 1% well inside 40 us on about 7.6 uA, runs from 1.08 to 1.32 V over -40 to 85 C, and trims its
 own offset after reset. A static pin, RANGE, selects one of two load ranges, so that the
-amplifier is stable from no load (2 pF) to 1 nF. The amplifier is a three-stage OTA with reverse nested Miller
+amplifier is stable from no load (2 pF) to 1 nF. In service the trim can be checked again in
+background cycles, with the output held on its load by a hold switch meanwhile, so that it
+follows temperature and supply. The amplifier is a three-stage OTA with reverse nested Miller
 compensation and a feed-forward stage (RNMC-FF), sized by gm/ID on ngspice tables of this kit
 from the settling time with slew included. A SystemVerilog successive-approximation search
 sets a 6-bit current-steering trim DAC on the first-stage load. In simulation the search runs
@@ -27,15 +29,18 @@ blocks are hand-written schematics, simulated with junction areas and estimated 
  VIN ---+                  +-----------+   TA TB  +----------v----+
         |  +----------+ INP|           |<---------| alcub_trimdac |<-- T5..T0, CAL
  VCM ---+->| alcub_sw |--->| alcub_ota |          +---------------+
-           |  (TGs)   | INN| RNMC-FF   |---+--- VOUT --- 100 pF
+           |  (TGs)   | INN| RNMC-FF   |---+ OUTA
            |          |<---|           |   |
-           +----------+    +-----------+   |   +-----------+
-              ^ CAL PHB                    +-->| alcub_det |--> DOUT
-              |                                +-----------+
-           +--+-----------------+  AZ DETEN          ^
-           |  alcub_cal (SAR)   |--------------------+
-           |  SystemVerilog     |<-- CLK 2 kHz, RST_N, DOUT
-           +--------------------+--> T5..T0, CAL, AZ, PHB, DETEN, DONE
+           |          |    +-----------+   |
+           |    hold  |<-------------------+------------+
+           |   switch |--- VOUT --- 100 pF              |
+           +----------+                           +-----v-----+
+              ^ CAL PHB HOLD RANGE                | alcub_det |--> DOUT
+              |                                   +-----------+
+           +--+-----------------+  AZ DETEN             ^
+           |  alcub_cal         |-----------------------+
+           |  SystemVerilog     |<-- CLK 2 kHz, RST_N, DOUT, BG_REQ, LOAD, CODE
+           +--------------------+--> T5..T0, CAL, AZ, PHB, DETEN, DONE, HOLD
 ```
 
 | cell | file | job |
@@ -43,10 +48,10 @@ blocks are hand-written schematics, simulated with junction areas and estimated 
 | alcub_bias | cells/alcub_bias.spice | cascoded mirrors from IREF, every bias current a ratio of it |
 | alcub_ota | cells/alcub_ota.spice, layout/alcub_ota.py | flipped RNMC-FF OTA with slew-rate enhancer and anti-windup, CC1 5.0 pF and CC2 0.2 pF as cap_cmim; drawn |
 | alcub_trimdac | cells/alcub_trimdac.spice | 6-bit binary steering DAC into TA/TB plus the half cell |
-| alcub_sw | cells/alcub_sw.spice | transmission gates with their own complements and break-before-make |
+| alcub_sw | cells/alcub_sw.spice | input transmission gates with their own complements and break-before-make, and the hold switch from OUTA to VOUT |
 | alcub_det | cells/alcub_det.spice | AC-coupled, auto-zeroed, current-starved inverter detector, off after DONE |
 | alcub (top) | cells/alcub.spice | wiring only |
-| alcub_cal | rtl/alcub_cal.sv | the search, one bit a clock, MSB first from 100000, with its reset synchroniser and phase gates |
+| alcub_cal | rtl/alcub_cal.sv | the search, one bit a clock, MSB first from 100000, or a stored code, then background cycles, with its reset synchroniser and phase gates |
 
 `alcub/sizing.py` carries out the design procedure of Giustolisi and Palumbo, "A gm/ID-Based
 Design Strategy for IoT and Ultra-Low-Power OTAs with Fast-Settling and Large Capacitive
@@ -67,15 +72,19 @@ The top cell `alcub` (cells/alcub.spice) wires the five leaf cells. Its pins, in
 | VDD, VSS | supply | 1.08-1.32 V |
 | VIN | input | buffer input, 0.6-0.9 V |
 | VCM | input | common-mode level used during calibration (0.75 V in the benches) |
-| VOUT | output | buffer output, 2 pF-1 nF in two load ranges |
+| VOUT | output | buffer output, 2 pF-1 nF in two load ranges; held (undefined after power-up) while HOLD is high |
 | IREF | input | reference current, 0.5 uA into the pin |
 | CAL | input | high while calibrating: INP takes VCM, the half cell sits on TB |
 | AZ | input | high while the detector auto-zeroes |
-| PHB | input | high in the decision phase: INN takes VCM instead of VOUT |
+| PHB | input | high in the decision phase: INN takes VCM instead of OUTA |
 | DETEN | input | high enables the detector, low parks it and holds DOUT low |
 | T5..T0 | input | trim code, MSB first |
-| DOUT | output | detector decision, high when VOUT rose during PHB |
+| DOUT | output | detector decision, high when OUTA rose during PHB |
 | RANGE | input | load range, static: low for 2-220 pF, high for 100 pF-1 nF |
+| HOLD | input | high opens the hold switch, so VOUT keeps its level on the load while the amplifier calibrates |
+
+OUTA, the amplifier's own output, is an internal net. It feeds the detector and, in buffer mode
+and phase A, the inverting input. The hold switch joins it to VOUT while HOLD is low.
 
 The calibration logic `alcub_cal` (rtl/alcub_cal.sv) drives those pins:
 
@@ -84,25 +93,33 @@ The calibration logic `alcub_cal` (rtl/alcub_cal.sv) drives those pins:
 | clk | input | 2 kHz bench clock |
 | rst_n | input | reset, active low, asserted at once and released on the clock by a two-stage synchroniser |
 | det | input | DOUT |
+| bg_req | input | asks for a background cycle, sampled at a rising edge while done is high |
+| load, code[5:0] | input | with load high when rst_n is released, code is taken and the search is skipped |
 | trim[5:0] | output | T5..T0 |
 | cal, az, phb, det_en | output | CAL, AZ, PHB, DETEN |
-| done | output | high once the code is frozen |
+| done | output | high once a code is in use, after the search or the load |
+| hold | output | HOLD; high through every calibration, set with cal by reset, falls half a period after cal |
 
 ## Calibration
 
 After reset the code is 100000 and the search decides one bit a clock cycle, MSB first. In
 each cycle the clock's high half auto-zeroes the detector around the closed buffer, and the low
 half lets the open-loop output integrate the offset. At the next rising edge the logic keeps
-the bit when DOUT is high. After bit 0 the code is frozen and the detector is turned off.
+the bit when DOUT is high. After bit 0 the code is in use and the detector is turned off.
 RST_N is asserted at once and released through a two-stage synchroniser, and one wait edge
 follows, so DONE rises on the ninth rising edge after RST_N is released (4.5 ms at 2 kHz).
+HOLD is high from reset until the falling edge after DONE, so VOUT is held, and undefined
+after power-up, until half a clock period after DONE. A stored code can replace the search:
+with LOAD high when RST_N is released (and until DONE), CODE is taken at the wait edge, where
+DONE rises, and HOLD falls half a period later.
 
-| state | clock | CAL | AZ | PHB | DETEN | what the analog side does |
-|---|---|---|---|---|---|---|
-| reset, synchroniser and wait edge | either | 1 | clock | 0 | 1 | unity gain on VCM, detector zeroing while the clock is high, code 100000 |
-| bit k, phase A | high | 1 | 1 | 0 | 1 | unity gain on VCM, detector zeroing around VCM + Vos |
-| bit k, phase B | low | 1 | 0 | 1 | 1 | both inputs on VCM, output integrates the offset |
-| done | either | 0 | 0 | 0 | 0 | buffer mode, half cell on TA, code frozen |
+| state | clock | CAL | HOLD | AZ | PHB | DETEN | what the analog side does |
+|---|---|---|---|---|---|---|---|
+| reset, synchroniser and wait edge | either | 1 | 1 | clock | 0 | 1 | unity gain on VCM, detector zeroing while the clock is high, code 100000, VOUT held |
+| bit k, phase A | high | 1 | 1 | 1 | 0 | 1 | unity gain on VCM, detector zeroing around VCM + Vos |
+| bit k, phase B | low | 1 | 1 | 0 | 1 | 1 | both inputs on VCM, OUTA integrates the offset |
+| first half period after DONE | high | 0 | 1 | 0 | 0 | 0 | buffer mode behind the open hold switch, OUTA settles onto VIN |
+| done | either | 0 | 0 | 0 | 0 | 0 | buffer mode, half cell on TA, VOUT follows OUTA |
 
 AZ is the clock gated by an enable and PHB the inverted clock gated by an enable and CAL. Each
 enable rises only at the edge where its gated level rises and falls only where it falls, so
@@ -116,6 +133,52 @@ In Verilator's two-state model a reset that is low from time zero gives no falli
 every register also takes its reset at each active edge while it is low, and the bench holds
 RST_N low across the edges at 50 and 550 us and releases it at 675 us.
 
+### Background recalibration
+
+The start-up trim holds only at the temperature and supply where it ran. The untrimmed offset
+is flat in temperature, but the DAC's correction is a current ratio and scales with n kT/q, and
+the offset also moves with the supply. A code found at 85 C and kept at -40 C can leave about
+1 mV. The background mode repeats the search's decision in service, around the code in use,
+and moves the code by at most one step a cycle.
+
+A cycle is asked for with BG_REQ, which the logic samples at each rising edge while DONE is
+high. With the code at k, the cycle tests k and then k + 1, one clock period each, with the
+half cell on TB as in the search. The code then goes to k - 1 if k did not read positive, stays
+at k if k read positive and k + 1 did not, and goes to k + 1 if both did. It saturates at
+000000 and 111111, and at 111111 only k is tested. Those are the search's own decisions, so a
+fixed offset leaves the code where the search would and it never hunts. A cycle never starts at
+the rising edge right after CAL fell, so HOLD stays low for at least 1.5 periods between cycles,
+and with BG_REQ held high the cycles follow every two periods. A reset during a cycle raises CAL
+and HOLD at once and starts the search again from 100000.
+
+| half period | CAL | HOLD | AZ | PHB | code | what happens |
+|---|---|---|---|---|---|---|
+| 1, clock high after the start edge | rises | rises | high | low | k | phase A: unity gain on VCM, detector zeroing |
+| 2, clock low | high | high | low | high | k | phase B: OUTA integrates the offset |
+| 3, clock high | high | high | high | low | k + 1 | decision on k stored, phase A |
+| 4, clock low | high | high | low | high | k + 1 | phase B |
+| 5, clock high | falls | high | low | low | k - 1, k or k + 1 | the amplifier returns onto VIN behind the open switch |
+| 6 on | low | falls at its start | low | low | new code | VOUT follows OUTA again |
+
+VOUT is therefore held for 2.5 clock periods a cycle (1.25 ms at 2 kHz, 1.5 periods at
+111111). At 111111 half periods 3 and 4 are left out. The detector runs only during a cycle.
+
+The hold switch (alcub_sw_hold in cells/alcub_sw.spice) is a transmission gate from OUTA to
+VOUT, with a second, wider gate beside it that closes while RANGE is high. At ss and -40 C the
+NMOS are off over 0.6-0.9 V, so the PMOS alone set R_on there, and at ff and 85 C every micron
+of gate on VOUT leaks several pA into the held node, mostly through the gate overlap and the
+drain to its well. We place the gates' PMOS in an n-well of their own tied to VIN, which equals
+the held level while VIN is steady. VOUT's drain then sees no reverse bias from its well, and
+without body effect R_on falls from 76 to 23 kOhm um at ss, -40 C and 0.6 V. The NMOS are sized
+so that their leakage balances the PMOS leakage at ff, 85 C. Range 0 uses a 3 um PMOS and a
+2.4 um NMOS (R_on C_L at most 1.6 us at 220 pF), and range 1 adds 9 um and 7.2 um (1.8 us at
+1 nF). If VIN moves while VOUT is held, the well pulls VOUT slowly towards the new level.
+
+With HOLD high the amplifier drives only OUTA, the detector and the open gates, a few pF. In
+range 1 its extra output slice has an unstable inner loop there, so the switch cell passes the
+amplifier its range as OTA_RANGE, high only while RANGE is high and HOLD is low, and the
+amplifier calibrates in range 0 in either range.
+
 ### Logic bench, reset test and stock flow
 
 The `logic` bench (`python3 -m alcub.logic_bench`) runs rtl/alcub_cal_tb.sv in Icarus, a
@@ -124,10 +187,17 @@ self-checking testbench of alcub_cal around a behavioural buffer and detector
 cell). Its cases cover offsets across the trim range in both signs, just above and just below
 every code boundary, beyond the range at both ends (the code saturates at 000000 and 111111),
 a reset in the middle of a search, and the phase sequence (AZ never with PHB, no zero-width
-pulse on either, DONE only with CAL low, the code frozen and DETEN low after DONE). It prints
+pulse on either, and none with 1 ns of skew between the clock and the enables at the gate,
+DONE only with CAL low, DETEN low outside a calibration). For the background mode it covers
+LOAD of several codes, tracking from two codes above and two below the right one, no hunting
+at a fixed offset, both saturation ends, BG_REQ during the search and held high, an offset that
+drifts up and down, a reset in each half period of a cycle, and HOLD against CAL on every
+path (high through every calibration, falling half a period after CAL, low for at least 1.5
+periods between cycles, the code moving by one step at most and never in phase B). It prints
 the failed checks. The same command runs rtl/alcub_cal_reset_tb.sv in Icarus, four-state, with
-the reset released before the first clock edge, released after two edges, and held low from
-time zero, and prints the outputs left unknown.
+the reset released before the first clock edge, released after two edges, held low from
+time zero, with BG_REQ high after the search, and with LOAD and BG_REQ high from time zero, and
+prints the outputs left unknown.
 
 flow/run.sh takes alcub_cal through the kit's stock OpenROAD flow (ihp-sg13g2) into
 build/flow: synthesis with read_slang, CORNERS = slow fast with the platform's slow
