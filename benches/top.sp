@@ -7,9 +7,12 @@ iref vdd iref pwl(0 0 20u 0.5u)
 rshunt vdd iref 100meg
 
 * common mode and input through their source resistance
+* VIN sits at vin_start until 3300 us, after DONE and before HOLD falls, because the search
+* must not depend on it.
+.param vin_start=0.75
 vvcm vcm_source 0 0.75
 rvcm vcm_source vcm 1k
-vvin vin_source 0 pwl(0 0.75 3700u 0.75 3700.05u 0.6 3850u 0.6 3850.05u 0.9 4000u 0.9 4000.05u 0.6)
+vvin vin_source 0 pwl(0 {vin_start} 3300u {vin_start} 3300.05u 0.75 3700u 0.75 3700.05u 0.6 3850u 0.6 3850.05u 0.9 4000u 0.9 4000.05u 0.6)
 rvin vin_source vin 1k
 
 * clock

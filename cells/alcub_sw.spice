@@ -25,23 +25,35 @@ xm_wide_inv_n OTA_RANGE wide_p VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=
 xm_wide_inv_p OTA_RANGE wide_p VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
 
 * gates
-* The gate PMOS sit in their own n-well on VIN, the held level while VIN is steady. VOUT's
-* drain then sees no reverse bias from the well, which cuts the PMOS leakage at ff 85 C to a
-* third, and without body effect R_on at ss -40 C, 0.6 V falls from 76 to 23 kOhm um. The NMOS
-* are off there and are sized to pull back what the PMOS push at ff 85 C (about 0.8 of the
-* width), so the leakage into VOUT changes sign between 0.6 and 0.9 V.
-* If VIN moves while VOUT is held, the well forward-biases VOUT's drain and VOUT drifts
-* towards the new input (5 mV in 650 us at ff 85 C after a 0.3 V step).
+* The gate PMOS sit in an n-well of their own (well) that follows the higher of VIN and OUTA,
+* so near the held level while VIN is steady. VOUT's drain then sees little reverse bias from
+* the well, which cuts the PMOS leakage at ff 85 C to a third, and without body effect R_on at
+* ss -40 C, 0.6 V falls from 76 to 23 kOhm um. The NMOS are off there and are sized to pull
+* back what the PMOS push at ff 85 C (about 0.8 of the width), so the leakage into VOUT
+* changes sign between 0.6 and 0.9 V.
+* A well tied to VIN alone let OUTA's drains forward-bias it whenever OUTA ran above VIN: in
+* phase B after a stored code a few steps off, and in the start-up search with VIN low, where
+* the amplifier fed microamps into VIN and the search failed at ff 85 C.
+* If VIN moves while VOUT is held, the well moves with it and VOUT drifts slowly towards the
+* new input.
 
 * range 0 gate
-xm_gate_p A hold_p Y VIN sg13_lv_pmos w=3u l=0.13u ad=0.87p as=0.87p pd=6.58u ps=6.58u $ 7.2 kOhm at ss -40 C, 0.6 V: 1.6 us at 220 pF
+xm_gate_p A hold_p Y well sg13_lv_pmos w=3u l=0.13u ad=0.87p as=0.87p pd=6.58u ps=6.58u $ 7.2 kOhm at ss -40 C, 0.6 V: 1.6 us at 220 pF
 xm_gate_n A hold_bar Y VSS sg13_lv_nmos w=2.4u l=0.13u ad=0.696p as=0.696p pd=5.38u ps=5.38u $ leakage balance, lower R_on at tt and ff
 
 * range 1 gate
-xm_wide_p A wide_p Y VIN sg13_lv_pmos w=9u l=0.13u ng=2 ad=1.305p as=2.61p pd=10.6u ps=21.2u $ 1.8 kOhm with the small gate: 1.8 us at 1 nF
+xm_wide_p A wide_p Y well sg13_lv_pmos w=9u l=0.13u ng=2 ad=1.305p as=2.61p pd=10.6u ps=21.2u $ 1.8 kOhm with the small gate: 1.8 us at 1 nF
 xm_wide_n A OTA_RANGE Y VSS sg13_lv_nmos w=7.2u l=0.13u ng=2 ad=1.044p as=2.088p pd=8.6u ps=17.2u $ leakage balance
 
+* well bias
+* Each device conducts once the other side is a threshold lower, and in between the well
+* floats within a junction drop of both. Minimum devices keep their leakage into VIN near 1 nA
+* at ff 85 C.
+xm_well_vin well A VIN well sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ well to VIN while OUTA is lower
+xm_well_outa well VIN A well sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ well to OUTA while VIN is lower
+
 * wire estimates
+cw_well well VSS 3f
 cw_hold_bar hold_bar VSS 2f
 cw_hold_p hold_p VSS 2f
 cw_wide_p wide_p VSS 3f

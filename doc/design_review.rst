@@ -588,3 +588,134 @@ ringing and no chatter of the windup node.
      - None. The model uses it only for the closed-loop final value (1/A below 4 ppm either
        way), and it leaves out M11's gate tunnelling, as the README says.
      - Row ``model_offset``.
+
+Review of the background mode
+-----------------------------
+
+The background mode was built as the plan has it (architecture, "Background recalibration"),
+with the findings of the plan's reviews each covered as below. Two of its budgets, the hold
+switch's leakage (M1) and its on-resistance (M2), could not both be met on this kit, and the
+switch that was built departs from the plan in its well and in the amplifier's range input.
+That change was reviewed from the specification, the plan and the change alone, with schematic
+runs of the hold, top and switch benches at tt and ff_hot and with the wells moved back to VDD
+for comparison. It found R51-R53. Mismatch, latch-up, the well's own junction to the substrate
+and the range 1 hold runs at ss_cold and ff_hot were not part of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A code found at 85 C and kept at -40 C leaves up to 0.98 mV.
+     - high
+     - Background cycles move the code one step a cycle until it stays.
+     - Row ``drift_residual`` (binding, 8 samples at tt, ss_cold and ff_hot, from a code found
+       at the other end of the temperature and supply range) and ``drift_frozen`` (reported).
+   * - D2
+     - The trimmed offset moves with the supply (3.6 mV/V at ss_cold at the review).
+     - medium
+     - Background cycles follow a slow supply change; the figure is reported.
+     - Row ``supply_sensitivity`` at every corner; the drift bench finds its code at the other
+       end of the supply range too.
+   * - D5
+     - An operating point can fall back to a transient point unseen.
+     - low
+     - The drift bench reads both of ngspice's output streams and fails on "Transient op
+       started".
+     - pytest case tests/cases/drift_search_fallback.log; doc/failures.rst.
+   * - D6
+     - IFOM_s fell as the corners were closed.
+     - low
+     - None; reported.
+     - The datasheet's load-range table, from the loop runs at tt and 100 pF.
+   * - M1
+     - The open switch must leak at most 4 pA at ff_hot (50 uV on 100 pF over 1.25 ms).
+     - high
+     - Not met, see R48: 288 uV at ff_hot. tt, ss_cold and ss_cold_bcs are met.
+     - Rows ``hold_droop`` and ``hold_step`` (open in signoff/pending at ff_hot);
+       ``hold_switch_leakage`` (reported).
+   * - M2
+     - R_on C_L must stay within 2 us at each range's largest load.
+     - high
+     - A wider gate closes in parallel in range 1. 1.6 us at 220 pF and 1.8 us at 1 nF at
+       ss_cold with VIN at the held level.
+     - Rows ``range0_settle`` and ``range1_settle`` with the switch in place;
+       ``hold_switch_ron_range0`` and ``hold_switch_ron_range1`` (reported).
+   * - M3
+     - Hold budgets at 100 pF hide the 10 pF case.
+     - medium
+     - Rows at 100 pF bind; 10 pF is reported.
+     - Rows ``hold_droop_10p``, ``hold_step_10p`` and ``hold_settle_10p``.
+   * - M4
+     - A reset during a cycle must raise HOLD with CAL.
+     - medium
+     - HOLD is CAL or a register that follows CAL at each falling edge, both set by reset.
+     - Logic bench: a reset in each half period of a cycle; top bench measure: HOLD high
+       through the search and falling at the falling clock edge after DONE.
+   * - M5
+     - The 0.4 mV design target is out of reach at ff_hot.
+     - low
+     - Targets 0.4 mV at tt and ss_cold, 0.5 mV at ff_hot.
+     - The datasheet's drift table against the targets.
+   * - R47
+     - The PHB enable stayed high after the search, so at a background cycle's first edge CAL
+       rose where PHB's gated clock fell. With 1 ns of clock skew at the gate that is a PHB
+       pulse, in every background case of the logic bench (28 misses).
+     - medium
+     - The PHB enable follows CAL at each falling edge.
+     - Logic bench skew monitor; tests/cases/logic_bench_skew_misses.log.
+   * - R48
+     - With gates at the rails, M1 and M2 cannot both be met. At ss -40 C the NMOS is off over
+       0.6-0.9 V and the PMOS needs 8.5 um for 9 kOhm (76 kOhm um), while at ff 85 C each um of
+       gate on VOUT leaks 3-6 pA through its gate overlap and its drain to the well, whatever L
+       is. The first cut leaked 234 pA.
+     - high
+     - Gate PMOS in a well of their own near the held level (no body effect, 23 kOhm um),
+       NMOS sized to balance the leakage. Four more attempts are in doc/failures.rst ("Hold
+       switch"). The droop stays above 50 uV at ff_hot.
+     - Rows ``hold_droop`` and ``hold_step`` (open at ff_hot).
+   * - R49
+     - With HOLD high in range 1 the amplifier drives only OUTA, and its range 1 slice has an
+       unstable inner loop: the loop bench refused every corner (phase rising 143-179 deg at
+       8-31 MHz).
+     - high
+     - OTA_RANGE from the switch cell, high only while RANGE is high and HOLD low.
+     - Rows ``hold_phase_margin``, ``hold_gain_margin`` and ``hold_ring`` in both ranges.
+   * - R50
+     - In a tracking cycle OUTA swings down to 0.45 V, not the plan's 0.55 V.
+     - low
+     - None needed; the NMOS stay 0.45 V past off.
+     - Rows ``hold_droop`` and ``hold_step``.
+   * - R51
+     - With the well on VIN, OUTA above VIN forward-biases the gates' drains. First hold after
+       a stored code three steps off (code 29, ff_hot, VIN 0.6 V): OUTA at 1.23 V, VOUT moves
+       18.7 mV on 100 pF and 166 mV on 10 pF, 312 nA into VIN.
+     - high
+     - The well follows the higher of VIN and OUTA. The same case moves VOUT 1.02 mV (VDD
+       wells 1.14 mV). The steady droop at ff_hot rises from 193 to 288 uV.
+     - Hold bench with ``code = 29`` at ff_hot, outside CI (doc/failures.rst).
+   * - R52
+     - With the well on VIN and VIN at 0 V through the start-up search, the amplifier feeds
+       7.9 uA into VIN at ff_hot and the search ends on code 1 with 22.9 mV of offset.
+     - high
+     - As R51: code 32 and 0.278 mV at ff_hot.
+     - Row ``offset_vin_low`` (top bench with VIN at 0 V until after DONE, every corner).
+   * - R53
+     - R_on is reported with VIN at the held level. With VIN 0.3 V above VOUT the well is at
+       VIN and R_on at ss_cold, 0.6 V is 14 kOhm in range 0 (3.1 us at 220 pF) and 3.5 kOhm in
+       range 1 (3.5 us at 1 nF).
+     - low
+     - None; that happens only at the start of a rising step, which the settle rows cover.
+     - Rows ``range0_settle`` and ``range1_settle`` (16.5 us at 1 nF, ss_cold, schematic run).
+
+The review found these sound, from its own runs: a code found in range 0 serves range 1 (at
+most 4.2 uV apart at code 32 at tt, ss_cold and ff_hot), the range 1 hold bench at tt (27.9 uV
+and 2.8 uV of droop at 100 pF and 1 nF, 3.3 us of settling), OUTA's spikes at the CAL edges
+(about 50 ns, negligible charge), VIN driven with the supply ramp (code 32 at tt and ff_hot),
+forward bias on falling steps in buffer mode (0.76 nA), a RANGE change while held, and the
+logic's PHB enable, reset and LOAD paths.

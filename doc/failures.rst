@@ -838,6 +838,22 @@ steps by 0.3 V during a hold, the middle node follows it and the far PMOS comes 
 of conduction, so at ff_hot VOUT would follow the input by tens of millivolts before HOLD
 falls, and VIN's source would drive the load. The droop row stays unmet with the wells on VIN.
 
+Well on VIN forward-biased by OUTA
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The review of the well on VIN (R51, R52 in doc/design_review.rst) found that OUTA's drains
+forward-bias the well whenever OUTA runs more than a junction drop above VIN. In the first
+hold after a stored code three steps off (code 29 at ff_hot, VIN 0.6 V), phase B took OUTA to
+1.23 V and VOUT moved 18.7 mV on 100 pF. With VIN at 0 V through the start-up search the
+amplifier fed 7.9 uA into VIN at ff_hot, could not hold OUTA at VCM, and the search ended on
+code 1 with 22.9 mV of residual offset. The well now follows the higher of VIN and OUTA
+through two minimum PMOS, so no drain forward-biases it by more than about a threshold. The
+same two cases give 1.02 mV (VDD wells gave 1.14 mV) and code 32 with 0.278 mV (hold bench
+with code 29 and top bench with VIN at 0 V until 3300 us, ff_hot, schematic). The price is
+the steady droop at ff_hot, where the well now floats a little above VIN while OUTA sits at
+VCM: 288 uV against 193 uV (hold bench, ff_hot, 100 pF, schematic). tt is unchanged at
+27.9 uV. The row ``offset_vin_low`` keeps the start-up case.
+
 Range 1 unstable with the output held
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
