@@ -554,19 +554,11 @@ module alcub_cal_tb;
   // codes after each background cycle, as found and as expected
   int expected_codes[$];
 
-  function automatic string found_text();
+  function automatic string codes_text(int codes[$]);
     string text;
     text = "";
-    foreach (cycle_codes[i])
-      text = {text, (i == 0) ? "" : " ", $sformatf("%0d", cycle_codes[i])};
-    return text;
-  endfunction
-
-  function automatic string expected_text();
-    string text;
-    text = "";
-    foreach (expected_codes[i])
-      text = {text, (i == 0) ? "" : " ", $sformatf("%0d", expected_codes[i])};
+    foreach (codes[i])
+      text = {text, (i == 0) ? "" : " ", $sformatf("%0d", codes[i])};
     return text;
   endfunction
 
@@ -576,7 +568,7 @@ module alcub_cal_tb;
     foreach (expected_codes[i])
       if (same && cycle_codes[i] != expected_codes[i])
         same = 0;
-    check(same, $sformatf("codes after each cycle %s, expected %s", found_text(), expected_text()));
+    check(same, $sformatf("codes after each cycle %s, expected %s", codes_text(cycle_codes), codes_text(expected_codes)));
   endtask
 
   task automatic expect_codes(input int value, input int count);
@@ -856,7 +848,7 @@ module alcub_cal_tb;
     foreach (cycle_codes[i])
       if (i > 0 && cycle_codes[i] < cycle_codes[i - 1])
         monotonic = 0;
-    check(monotonic, $sformatf("codes %s went down while the offset rose", found_text()));
+    check(monotonic, $sformatf("codes %s went down while the offset rose", codes_text(cycle_codes)));
     last = cycle_codes.size();
     for (int i = 0; i < 60; i++) begin
       #(PERIOD_NS / 3);
@@ -870,7 +862,7 @@ module alcub_cal_tb;
     for (int i = last + 1; i < cycle_codes.size(); i++)
       if (cycle_codes[i] > cycle_codes[i - 1])
         monotonic = 0;
-    check(monotonic, $sformatf("codes %s went up while the offset fell", found_text()));
+    check(monotonic, $sformatf("codes %s went up while the offset fell", codes_text(cycle_codes)));
     end_case();
 
     // a reset in each half period of a background cycle, k = 38 at +5.30 LSB
