@@ -23,8 +23,8 @@ cota_range ota_range 0 20f
 .control
 let ron0 = vector(3)
 let ron1 = vector(3)
-let leak0 = vector(9)
-let leak1 = vector(9)
+let leak0 = vector(15)
+let leak1 = vector(15)
 let levels = vector(3)
 compose levels values 0.6 0.75 0.9
 let index = 0
@@ -48,17 +48,17 @@ while index < 3
   setplot const
   let ron1[$&index] = abs(1m / $value)
 
-  * open, OUTA over its swing in a tracking cycle; current into VOUT
+  * open, OUTA over its swing in a cycle; current into VOUT
   alterparam hold=1
   let side = 0
-  foreach far 0.55 0.75 0.95
+  foreach far 0.3 0.55 0.75 0.95 1.2
     alterparam far=$far
     alterparam load_range=0
     reset
     op
     set value = "$&i(vvout)"
     setplot const
-    let slot = 3 * index + side
+    let slot = 5 * index + side
     let leak0[$&slot] = $value
     alterparam load_range=1
     reset
@@ -77,8 +77,8 @@ let leak0_each = leak0 * 1e12
 let leak1_each = leak1 * 1e12
 echo "kOhm at 0.6 0.75 0.9 V, range 0:" $&ron0_each
 echo "kOhm at 0.6 0.75 0.9 V, range 1:" $&ron1_each
-echo "pA into VOUT at 0.6 0.75 0.9 V, OUTA 0.55 0.75 0.95 V, range 0:" $&leak0_each
-echo "pA into VOUT at 0.6 0.75 0.9 V, OUTA 0.55 0.75 0.95 V, range 1:" $&leak1_each
+echo "pA into VOUT at 0.6 0.75 0.9 V, OUTA 0.3 0.55 0.75 0.95 1.2 V, range 0:" $&leak0_each
+echo "pA into VOUT at 0.6 0.75 0.9 V, OUTA 0.3 0.55 0.75 0.95 1.2 V, range 1:" $&leak1_each
 let ron0_kohm = vecmax(ron0) / 1e3
 let ron1_kohm = vecmax(ron1) / 1e3
 let leak0_pa = vecmax(abs(leak0)) * 1e12

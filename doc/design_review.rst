@@ -598,7 +598,7 @@ switch's leakage (M1) and its on-resistance (M2), could not both be met on this 
 switch that was built departs from the plan in its well and in the amplifier's range input.
 That change was reviewed from the specification, the plan and the change alone, with schematic
 runs of the hold, top and switch benches at tt and ff_hot and with the wells moved back to VDD
-for comparison. It found R51-R53. Mismatch, latch-up, the well's own junction to the substrate
+for comparison. It found R51-R53, and a second review of the fix found R54. Mismatch, latch-up, the well's own junction to the substrate
 and the range 1 hold runs at ss_cold and ff_hot were not part of it.
 
 .. list-table::
@@ -713,7 +713,29 @@ and the range 1 hold runs at ss_cold and ff_hot were not part of it.
      - None; that happens only at the start of a rising step, which the settle rows cover.
      - Rows ``range0_settle`` and ``range1_settle`` (16.5 us at 1 nF, ss_cold, schematic run).
 
-The review found these sound, from its own runs: a code found in range 0 serves range 1 (at
+   * - R54
+     - OUTA swings far beyond the plan's 0.55-0.95 V in phase B while the code is still
+       several steps off, and the well follows it up. Hold bench at ff_hot with a stored code
+       29 (VIN 0.6 V): OUTA 0.60-1.24 V and VOUT moves 1.02 mV in the first hold; code 35:
+       OUTA down to 0.04 V and 0.2 mV. With OUTA at 1.24 V the open switch leaks 4.5 nA into
+       VOUT.
+     - medium
+     - None now. Tracking from a code within a step keeps OUTA within 0.45-0.78 V at ff_hot,
+       the case that the droop row binds, and the wells on VDD gave 1.14 mV in the same case.
+       The switch bench now sweeps OUTA over 0.3-1.2 V.
+     - Row ``hold_switch_leakage`` (reported, OUTA 0.3-1.2 V); hold bench with ``code`` 29 and
+       35 at ff_hot, outside CI.
+
+The change to the well (R51, R52) was reviewed once more in the same way. It found R54 and
+confirmed that settling at 220 pF in range 0 at ss_cold does not depend on where the floating
+well was left (9.35, 9.11 and 9.33 us on repeated steps), that the well floats within 0.1 V of
+the signal in buffer mode, and that the tie devices put 9 pA into VIN at ff_hot while OUTA
+equals VIN and up to 1 nA during a cycle. Neither review could check latch-up: the kit's MOS
+model has no well-to-substrate junction or vertical PNP, and the floating well is the base of
+PNPs with emitters on OUTA, VOUT and VIN. That is left for the drawn switch, with the well's
+own tap.
+
+The first review found these sound, from its own runs: a code found in range 0 serves range 1 (at
 most 4.2 uV apart at code 32 at tt, ss_cold and ff_hot), the range 1 hold bench at tt (27.9 uV
 and 2.8 uV of droop at 100 pF and 1 nF, 3.3 us of settling), OUTA's spikes at the CAL edges
 (about 50 ns, negligible charge), VIN driven with the supply ramp (code 32 at tt and ff_hot),
