@@ -148,6 +148,31 @@ figures here are reported: at the fast crossings range 0 draws 8.0-8.1 uA and ra
 10.7 dB at ss_cold_high (100 pF, VIN 0.9 V), as at ss_cold_bcs in the CI run. The run leaves
 out the noise bench and the mismatch samples of top (``--samples 0``).
 
+Hold switch
+-----------
+
+The background mode added the hold switch, so the hold and switch benches were run at the
+three crossings outside signoff/alcub.toml (``signoff sim crossings/alcub_crossings.toml hold
+hold_switch --corner ss_cold_high,ff_hot_low,ff_hot_wcs --samples 0``, at commit 15933f8,
+extracted core, other blocks schematic).
+
+========================= ============ ============ ========== ==========
+figure                    limit        ss_cold_high ff_hot_low ff_hot_wcs
+========================= ============ ============ ========== ==========
+hold droop, 100 pF (uV)   <= 50        10.4         3688       291
+hold step, 100 pF (mV)    <= 0.1       0.004        3.64       0.296
+hold settle, 100 pF (us)  <= 40        1.61         1.45       0.76
+hold droop, 10 pF (uV)    reported     103          26620      2874
+R_on range 0 (kOhm)       reported     2.04         1.37       0.78
+R_on range 1 (kOhm)       reported     0.51         0.34       0.19
+========================= ============ ============ ========== ==========
+
+ss_cold_high meets the rows. ff_hot_wcs misses the droop and step rows as ff_hot does. At
+ff_hot_low the open switch is far worse: with VIN and VOUT at 0.9 V and VDD at 1.08 V the
+gate PMOS sit only 0.18 V past off at 85 C and their channels leak about 1 nA per um, so a
+held level within about 0.36 V of VDD cannot be kept at a fast, hot, low-supply part. Both
+misses are listed with the droop row in signoff/pending.
+
 First cut
 ---------
 
