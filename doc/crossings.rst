@@ -153,7 +153,7 @@ Hold switch
 
 The background mode added the hold switch, so the hold and switch benches were run at the
 three crossings outside signoff/alcub.toml (``signoff sim crossings/alcub_crossings.toml hold
-hold_switch --corner ss_cold_high,ff_hot_low,ff_hot_wcs --samples 0``, at commit 15933f8,
+hold_switch --corner ss_cold_high,ff_hot_low,ff_hot_wcs --samples 0``, at commit eb9c5e4,
 extracted core, other blocks schematic).
 
 ========================= ============ ============ ========== ==========
