@@ -79,7 +79,12 @@ signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-check: test signoff
+# The pytest cases run beside the sign-off, on one core of the eight that it keeps busy.
+check: all
+	@$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	wait $$tests || status=1; echo "== pytest"; cat build/pytest.log; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # datasheet and its plots from the last signoff run (build/signoff) and make load-sweep
 datasheet: build/deps

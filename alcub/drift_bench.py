@@ -213,10 +213,12 @@ def search(folder, name, root, header, netlist, vdd):
 def run_control(cycles, vdd):
     """The transient halts after cycles background cycles, and goes on for a spare only if the last one moved the code."""
     start = FIRST_CYCLE_S + (cycles - 1) * CYCLE_S
+    # The run starts from the power-off state at t = 0 (uic), so it takes no operating point
+    # that could fall back to a transient one.
     lines = [".control", "set wr_singlescale", "set wr_vecnames",
              "save vdd vin vout cal done hold t5 t4 t3 t2 t1 t0",
              f"stop when time > {run_length(cycles) * 1e6:.3f}u",
-             f"tran 0.1u {run_length(cycles + SPARE_CYCLES) * 1e6:.3f}u 0 1u"]
+             f"tran 0.1u {run_length(cycles + SPARE_CYCLES) * 1e6:.3f}u 0 1u uic"]
     for name, at in (("before", start - EDGE_GUARD_S), ("after", start + 2 * PERIOD_S + EDGE_GUARD_S)):
         lines += [f"meas tran {name}{bit} find v(t{bit}) at={at * 1e6:.3f}u" for bit in range(BITS)]
         weights = " + ".join(f"({name}{bit} gt {vdd / 2:g}) * {1 << bit}" for bit in range(BITS))
@@ -226,11 +228,28 @@ def run_control(cycles, vdd):
     return lines
 
 
-def edges(time, signal, start, rising):
-    """Every crossing of signal through zero after start in one direction, interpolated."""
-    above = signal > 0
-    hits = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    found = time[hits] - signal[hits] * (time[hits + 1] - time[hits]) / (signal[hits + 1] - signal[hits])
+def edges(time, signal, start, rising, band=0.0):
+    """Every edge of signal after start in one direction, interpolated where it crosses zero.
+
+    With a band, a level counts only once the signal is beyond it, so a logic line that the
+    solver walks through its midpoint in tiny steps, wobbling about it, gives one edge.
+    """
+    level = np.where(signal > band, 1, np.where(signal < -band, -1, 0))
+    known = np.nonzero(level)[0]
+    if known.size < 2:
+        return np.array([])
+    changes = known[1:][level[known[1:]] != level[known[:-1]]]
+    found = []
+    for index in changes:
+        if (level[index] > 0) != rising:
+            continue
+        before = index - 1
+        while before > 0 and (signal[before] > 0) == (signal[index] > 0):
+            before -= 1
+        crossed = before + np.nonzero((signal[before:index] > 0) != (signal[before + 1:index + 1] > 0))[0][-1]
+        found.append(time[crossed] - signal[crossed] * (time[crossed + 1] - time[crossed])
+                     / (signal[crossed + 1] - signal[crossed]))
+    found = np.array(found)
     return found[found > start]
 
 
@@ -274,7 +293,9 @@ def cycles_of(table, code_start):
     done = measure.column(table, "done") - half
     hold = measure.column(table, "hold") - half
 
-    done_rises = edges(time, done, time[0], True)
+    # logic levels count beyond a quarter of the supply from the midpoint
+    band = float(np.max(half)) / 2
+    done_rises = edges(time, done, time[0], True, band)
     if done_rises.size != 1:
         raise DriftError(f"DONE rises {done_rises.size} times")
     done_rise = done_rises[0]
@@ -284,9 +305,9 @@ def cycles_of(table, code_start):
     if loaded != code_start:
         raise DriftError(f"code {loaded} after DONE, where {code_start} was loaded")
 
-    starts = edges(time, cal, done_rise + EDGE_GUARD_S, True)
-    ends = edges(time, cal, done_rise + EDGE_GUARD_S, False)
-    falls = edges(time, hold, done_rise, False)
+    starts = edges(time, cal, done_rise + EDGE_GUARD_S, True, band)
+    ends = edges(time, cal, done_rise + EDGE_GUARD_S, False, band)
+    falls = edges(time, hold, done_rise, False, band)
     if not falls.size:
         raise DriftError("HOLD never falls after DONE")
     if not starts.size:
@@ -344,7 +365,7 @@ def startup_search(folder, root, header, netlist):
         template = handle.read()
     control = [".control", "set wr_singlescale", "set wr_vecnames",
                "save vdd clk rst_n cal done hold t5 t4 t3 t2 t1 t0",
-               f"tran 0.1u {SEARCH_END_S * 1e6:.3f}u 0 1u",
+               f"tran 0.1u {SEARCH_END_S * 1e6:.3f}u 0 1u uic",
                "wrdata search.dat vdd clk rst_n cal done hold t5 t4 t3 t2 t1 t0", ".endc"]
     run(folder, "search_transient", deck_text(template, root, header, netlist, control,
                                               {"load_level": 0, "bgreq_level": 0}))

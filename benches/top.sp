@@ -12,7 +12,7 @@ rshunt vdd iref 100meg
 .param vin_start=0.75
 vvcm vcm_source 0 0.75
 rvcm vcm_source vcm 1k
-vvin vin_source 0 pwl(0 {vin_start} 3300u {vin_start} 3300.05u 0.75 3700u 0.75 3700.05u 0.6 3850u 0.6 3850.05u 0.9 4000u 0.9 4000.05u 0.6)
+vvin vin_source 0 pwl(0 {vin_start} 3300u {vin_start} 3300.05u 0.75 3550u 0.75 3550.05u 0.6 3700u 0.6 3700.05u 0.9 3850u 0.9 3850.05u 0.6)
 rvin vin_source vin 1k
 
 * clock
@@ -66,7 +66,7 @@ rrange range 0 1k
 set wr_singlescale
 set wr_vecnames
 save vdd vin vout xdut.outa vcm clk rst_n cal done hold t5 t4 t3 t2 t1 t0
-tran 0.1u 4150u 0 1u
+tran 0.1u 4000u 0 1u
 let outa = v(xdut.outa)
 wrdata top.dat vdd vin vout outa vcm clk rst_n cal done hold t5 t4 t3 t2 t1 t0
 rusage time

@@ -764,8 +764,13 @@ fallback in 3 of 16 mismatch samples despite the nodeset at 0.75 V, and read 15-
 offset. ngspice reports this only as "Transient op started" in its log, so a search built on
 such points would quietly pick a wrong code. The drift bench finds its codes by operating
 points, so it reads both of ngspice's output streams after every run and fails on that line.
-None of its runs so far took the fallback (drift bench, extracted core with the other blocks'
-schematics, tt, ss_cold and ff_hot, samples 1 and 2).
+None of its code searches took the fallback (drift bench, extracted core with the other
+blocks' schematics, tt, ss_cold and ff_hot, samples 1 and 2). The first CI run of the bench
+then failed two of its 24 runs (ss_cold, samples 4 and one other) on the transient's own first
+point: at t = 0 the supply is still 0 V while VIN and VCM sit at 0.75 V, and gmin and source
+stepping gave up. That point is the power-off state, so the transient now starts from it with
+``uic`` and computes no operating point at all. The ss_cold sample 4 run then ends on code 34
+from 33 with 0.116 mV.
 
 Drift bench halt read as a convergence failure
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

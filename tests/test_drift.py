@@ -102,7 +102,7 @@ def test_search_control_sets_each_bit_then_clears_it_on_a_negative_offset():
 def test_run_control_halts_after_the_cycles_and_keeps_a_spare():
     lines = drift_bench.run_control(1, VDD)
     assert "stop when time > 2145.000u" in lines
-    assert "tran 0.1u 4145.000u 0 1u" in lines
+    assert "tran 0.1u 4145.000u 0 1u uic" in lines
     assert "meas tran before5 find v(t5) at=645.000u" in lines
     assert "meas tran after0 find v(t0) at=1655.000u" in lines
     assert lines.index("resume") > lines.index("if code_before ne code_after")
@@ -285,3 +285,39 @@ def test_startup_search_gives_its_final_code():
 def test_startup_search_that_does_not_begin_at_100000_fails():
     with pytest.raises(drift_bench.DriftError):
         drift_bench.startup_code(search_table([16, 24, 28, 30, 31, 31], 31, first=16))
+
+
+# logic edges
+
+def wobbly_fall(at, wobble):
+    """A line at 1.2 V that falls at at, first wobbling about its midpoint as the solver does."""
+    time = np.arange(0.0, 100e-6, 0.01e-6)
+    line = np.where(time < at, 1.2, 0.0)
+    if wobble:
+        near = (time >= at - 0.2e-6) & (time < at + 0.3e-6)
+        line = np.where(near, 0.6 + 0.01 * np.sin(2 * np.pi * (time - at) / 0.1e-6), line)
+    return time, line - 0.6
+
+
+def test_edges_without_a_band_count_each_crossing_of_a_wobble():
+    time, signal = wobbly_fall(40e-6, True)
+    assert drift_bench.edges(time, signal, 0.0, False).size > 1
+
+
+def test_edges_with_a_band_give_one_edge_for_a_wobble():
+    time, signal = wobbly_fall(40e-6, True)
+    falls = drift_bench.edges(time, signal, 0.0, False, 0.3)
+    assert falls.size == 1
+    assert falls[0] == pytest.approx(40.3e-6, abs=0.05e-6)
+    assert drift_bench.edges(time, signal, 0.0, True, 0.3).size == 0
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_edges_with_a_band_known_answers(rising):
+    time = np.arange(200) * 0.5e-6
+    index = np.arange(200)
+    line = np.where((index >= 40) & (index < 120), 1.2, 0.0) - 0.6
+    found = drift_bench.edges(time, line, 0.0, rising, 0.3)
+    assert found.size == 1
+    assert found[0] == pytest.approx(19.75e-6 if rising else 59.75e-6, abs=1e-9)
+    assert drift_bench.edges(time, line, 30e-6, rising, 0.3).size == (0 if rising else 1)

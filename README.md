@@ -389,8 +389,11 @@ slew enhancer and the anti-windup current that the clamp feeds back into TB, wit
 the loads on TB and OUT and the load capacitance, and takes the
 time to stay inside 1% of the 0.3 V step in each direction. The offset part runs the sign-only
 search on the DAC's per-bit weights with the half cell, the detector's error and the loop's
-finite gain, and gives the worst residual over initial offsets across the trim range. The
-noise part adds the stages' thermal noise and the pair's and loads' flicker noise at 10 kHz,
+finite gain, and gives the worst residual over initial offsets across the trim range. It
+also runs the background mode's tracking (`model.track`): from a start code, the DAC's
+weights and an offset, each cycle reads the sign at k and k + 1 with the half cell and moves
+the code by one step at most, so the model shows where a drifted offset leaves the code after
+a given number of cycles. The noise part adds the stages' thermal noise and the pair's and loads' flicker noise at 10 kHz,
 and estimates the detector's decision noise during phase B from `.noise`, because ngspice has
 no periodic noise analysis.
 
@@ -482,8 +485,8 @@ The main job simulates the whole circuit at typical (power-up from 0 V, reset, s
 
     make top
 
-The tests run the pytest cases of the measures and then `signoff run` on each configuration
-in signoff/, and print signoff/pending:
+The tests run the pytest cases of the measures beside `signoff run` on each configuration in
+signoff/, and print the pytest log and signoff/pending:
 
     make check
 
