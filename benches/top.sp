@@ -66,7 +66,7 @@ rrange range 0 1k
 set wr_singlescale
 set wr_vecnames
 save vdd vin vout xdut.outa vcm clk rst_n cal done hold t5 t4 t3 t2 t1 t0
-tran 0.1u 4000u 0 1u
+tran 0.1u 3950u 0 1u
 let outa = v(xdut.outa)
 wrdata top.dat vdd vin vout outa vcm clk rst_n cal done hold t5 t4 t3 t2 t1 t0
 rusage time

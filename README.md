@@ -507,75 +507,9 @@ missing, so `make load-sweep` must run first.
 The project needs `signoff`, the project's tested sign-off command, installed on the
 machine. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. signoff/pending
 lists every row and part of the specification that is not met or not built, with its reason,
-and `make check` prints it. The list holds the two parts of the later work that are not built
-yet: the background recalibration mode, and the layouts of the bias cell, the trim DAC, the
-switches and the detector. Every row of both configurations is met.
-
-The benches are plain ngspice decks in benches/, and most of them include benches/fixture.inc
-(supply, reference current, the load `cload` of 100 pF, RANGE from `load_range` at 0,
-calibration off, trim code). The settling, offset and loop-margin figures come from
-`alcub/measure.py`, which runs as the benches' post step and is tested in
-tests/test_measure.py.
-
-The loop bench writes the complex loop gain L to loop.dat. The phase margin is the smallest
-over every 0 dB crossing of |L|, and the gain margin the smallest over every frequency where
-Im L changes sign with Re L negative. Between the rows of the sweep 1/L is interpolated
-linearly, so a resonance narrower than the grid keeps its peak. Where L never crosses the
-negative real axis up to 100 MHz, the gain margin is -|L| at 100 MHz, a lower bound, and the
-run's log says so.
-The reader gives no figure for a loop that starts inverted or below 0 dB, and none for a
-loop gain with a pole in the right half plane, the mark of an inner loop that oscillates with
-the outer loop broken (see Load ranges). Such a pole shows against the minimum phase, the
-phase that Bode's gain-phase relation gives from |L| alone: right-half-plane zeros and delay
-only take the phase further below it as the frequency rises, while a right-half-plane pole
-lifts it by 180 deg (a pair by 360 deg). The reader computes the minimum phase on the rows
-(|L| extended beyond the sweep with its slope at each end, and between rows from 1/L where a
-peak lies between them) and refuses a loop whose excess phase, measured less minimum, rises by
-more than 90 deg (`EXCESS_RISE_DEG`) up to half a decade below the top of the sweep. On the
-present design every margin point (range 0 at 2-220 pF, range 1 at 100 pF-1 nF, VIN 0.6 and
-0.9 V, four corners) reads a rise of 0.0 deg, and the loops of range 1 at 2 pF, which ring,
-read 159-189 deg (tests/cases/loop_range1_2pf_ss_cold_bcs.dat, 187 deg, where the phase
-rises through no peak of |L|); the first drawn core at 3 pF read 292 deg.
-
-The step_sweep bench steps VIN by 30, 100 and 200 mV up from 0.6 V and back, and down from
-0.9 V and back, with an edge every 82 us. `alcub.measure sweep` finds the twelve steps on
-v(vin) by their size and names each by its direction, size and level (up30_low ...
-up200_high, low for the pulses about 0.6 V). A step's overshoot is the output's excursion past
-its value at the end of the window, as a share of the output's move, and overshoot_pct is the
-worst. Its settling time is found as on the settle bench, to 1% of the step's own size around
-the input plus the offset of the flat before the edge, and the output must then stay in the
-band for 20 us before the window ends. step_settle_us is the slowest of the twelve. When a
-step cannot be judged, the post step names it in the log and prints no step_settle_us, so the
-settling rows get no figure while the overshoot rows keep theirs. The 30 mV steps read their
-settling time within about 0.25 us at the bench's 0.2 us time step (their band is 0.3 mV), and
-the slowest step (a 200 mV one on the present circuit) within 0.02 us.
-
-| bench | what it runs | figures |
-|---|---|---|
-| top | whole circuit with the logic in d_cosim | settle_us, offset_mv, offset_raw_mv, code |
-| settle | buffer mode at code 100000, both step directions | settle_us, settle_rise_us, settle_fall_us |
-| small_step | 10 mV steps up and down about 0.6 and 0.9 V | overshoot_pct |
-| step_sweep | 30, 100 and 200 mV steps up from 0.6 V and down from 0.9 V and back, an edge every 82 us, read by `alcub.measure sweep` | overshoot_pct, step_settle_us; each step's overshoot up30_low ... up200_high and settling time settle_up30_low_us ... |
-| loop | loop broken at the OTA's inverting input, `.ac` at {vin} with 200 points a decade to 100 MHz, margins from the complex loop gain by `alcub.measure loop` | gain_db, ugf_khz, vds_in_mv, pm_deg, gm_db |
-| ring | 10 mV step of VIN up from {vin} in buffer mode with a 5 ns time step, VOUT's peak-to-peak 20-40 us after it | ring_mv |
-| bias | node voltages and replica currents of the bias in buffer mode at {vin} | headroom_mv, bias_err_pct |
-| power | buffer mode after calibration, transient average | power_uw |
-| trim | unity gain on VCM at codes 0, 32 and 63 | range_mv, step_mv |
-| noise | `.noise` of the buffer at VCM | vn_nv |
-| det | detector alone, ramps of +/-0.2 mV of offset over phase B | sign_ok |
-| rules | layout/rules.py on build/gds/alcub_ota.gds | lu_b_violations, wide_space_violations |
-| ota_loop | drawn core alone, loop broken at INN (signoff/alcub_ota.toml) | pm_deg, gain_db, ugf_khz |
-| model | block runs for the model's parameters and one transistor step each way, at 100 pF in range 0 and 1 nF in range 1 (command) | settle_err_pct, range1_settle_err_pct, settle_us, offset_mv, vn_nv |
-| yield | seeded mismatch block runs, then 1000 model samples of the calibration (command) | within_pct, within_04_pct |
-| logic | Icarus testbench of alcub_cal and its reset test (command, no corners) | failures, unknown_outputs |
-| flow | flow/run.sh, the stock OpenROAD flow on alcub_cal (command, no corners) | violations, setup_slack_ns, hold_slack_ns |
-
-Four planted faults check that the sign-off catches a slip, each a patch that `signoff run`
-applies to a copy:
-
-| patch | slip | caught by |
-|---|---|---|
-| tests/faults/det_zero_polarity.patch | the detector's zeroing gates get inverted controls | det_sign |
-| tests/faults/dac_bit_half.patch | one DAC bit's splitter at half its weight | model_offset |
-| tests/faults/logic_inverted_det.patch | the search keeps a bit on the inverted detector output | logic_bench |
-| tests/faults/pair_gate_swap.patch | one input-pair finger wired to the wrong input in the layout script | LVS (signoff/alcub_ota.toml) |
+and `make check` prints it. The list holds two rows of the background mode that are missed at
+ff_hot, hold_droop and hold_step, after five recorded attempts at the hold switch
+(doc/failures.rst, "Hold switch"), and the part of the later work that is not built yet: the
+layouts of the bias cell, the trim DAC, the switches and the detector. signoff/alcub.toml
+therefore ends in SIGNOFF OPEN, and signoff/alcub_ota.toml in SIGNOFF PASS. Every other row of
+both configurations is met.
