@@ -28,6 +28,7 @@ LAYOUT_PNG = "alcub_ota_layout.png"
 # Command benches run no deck, so their cells.spice says nothing about the netlist.
 COMMAND_SOURCES = {
     "model": "model",
+    "model_range1": "model",
     "yield": "model",
     "logic": "logic simulation (Icarus)",
     "flow": "stock flow",

@@ -23,14 +23,15 @@ ROOM_C = 27.0
 BITS = 6
 TOP_CODE = (1 << BITS) - 1
 
-# logic timing at the 2 kHz bench clock, which benches/drift.sp starts at 150 us after a fast
+# logic timing at the 2 kHz bench clock, which benches/drift.sp starts at 350 us after a fast
 # reset with LOAD high
 PERIOD_S = 500e-6
-FIRST_CYCLE_S = 650e-6
+FIRST_CYCLE_S = 350e-6
 CYCLE_S = 4 * PERIOD_S
 # CAL falls two periods after a cycle starts and HOLD half a period later
 HOLD_AFTER_START_S = 2.5 * PERIOD_S
-SPARE_CYCLES = 1
+# The run goes on cycle by cycle while the code moves, up to this many cycles.
+MOST_CYCLES = 3
 
 # offset window after HOLD falls, and the run's end after the last one
 WINDOW_START_S = 150e-6
@@ -46,7 +47,7 @@ FALLBACK = re.compile(r"transient op started", re.I)
 # that repeats whatever message came last, often a stale note of the first operating point.
 STOP_MET = re.compile(r"^\s*\d+\s*: condition met: stop\s+when time > \S+\s*$")
 STOP_CAUSE = re.compile(r"^\s*doAnalyses: ")
-STOP_END = re.compile(r"^\s*tran simulation interrupted\s*$")
+STOP_END = re.compile(r"^\s*(tran )?simulation interrupted\s*$")
 FIGURE = re.compile(r"^\s*(trial|offset)\s*=\s*(\S+)\s*$", re.M)
 
 
@@ -71,14 +72,6 @@ def header_at(text, temperature, vdd):
     lines[temps[0]] = f".temp {temperature:g}"
     lines[supplies[0]] = f".param vdd={vdd:g}"
     return "\n".join(lines) + "\n"
-
-
-def cycles_needed(start, expected):
-    """Cycles of one step each to go from start to expected, and one that leaves the code alone."""
-    for code in (start, expected):
-        if not (isinstance(code, (int, np.integer)) and 0 <= code <= TOP_CODE):
-            raise DriftError(f"code {code!r} outside 0..{TOP_CODE}")
-    return abs(expected - start) + 1
 
 
 def run_length(cycles):
@@ -109,17 +102,19 @@ def deck_text(template, root, header, netlist, control, parameters=None):
 
 
 def without_stop(text):
-    """The text less the lines of one halt at the stop condition; a second halt fails."""
+    """The text less the lines of each halt at a stop condition, at most MOST_CYCLES - 1 halts."""
     lines = text.splitlines()
     met = [index for index, line in enumerate(lines) if STOP_MET.match(line)]
-    if len(met) > 1:
+    if len(met) > MOST_CYCLES - 1:
         raise DriftError(f"ngspice halted {len(met)} times")
-    if not met:
+    dropped = set()
+    for start in met:
+        following = [index for index in range(start + 1, len(lines)) if lines[index].strip()][:2]
+        if len(following) < 2 or not STOP_CAUSE.match(lines[following[0]]) or not STOP_END.match(lines[following[1]]):
+            raise DriftError("ngspice halted at its stop condition, and the lines after it are not those of a halt")
+        dropped |= {start, *following}
+    if not dropped:
         return text
-    following = [index for index in range(met[0] + 1, len(lines)) if lines[index].strip()][:2]
-    if len(following) < 2 or not STOP_CAUSE.match(lines[following[0]]) or not STOP_END.match(lines[following[1]]):
-        raise DriftError("ngspice halted at its stop condition, and the lines after it are not those of a halt")
-    dropped = {met[0], *following}
     return "\n".join(line for index, line in enumerate(lines) if index not in dropped) + "\n"
 
 
@@ -210,21 +205,29 @@ def search(folder, name, root, header, netlist, vdd):
 
 # ---- background cycles
 
-def run_control(cycles, vdd):
-    """The transient halts after cycles background cycles, and goes on for a spare only if the last one moved the code."""
-    start = FIRST_CYCLE_S + (cycles - 1) * CYCLE_S
+def run_control(vdd):
+    """The transient halts after each background cycle and goes on only while the last one moved the code."""
     # The run starts from the power-off state at t = 0 (uic), so it takes no operating point
     # that could fall back to a transient one.
     lines = [".control", "set wr_singlescale", "set wr_vecnames",
              "save vdd vin vout cal done hold t5 t4 t3 t2 t1 t0",
-             f"stop when time > {run_length(cycles) * 1e6:.3f}u",
-             f"tran 0.1u {run_length(cycles + SPARE_CYCLES) * 1e6:.3f}u 0 1u uic"]
-    for name, at in (("before", start - EDGE_GUARD_S), ("after", start + 2 * PERIOD_S + EDGE_GUARD_S)):
-        lines += [f"meas tran {name}{bit} find v(t{bit}) at={at * 1e6:.3f}u" for bit in range(BITS)]
-        weights = " + ".join(f"({name}{bit} gt {vdd / 2:g}) * {1 << bit}" for bit in range(BITS))
-        lines.append(f"let code_{name} = {weights}")
-    lines += ["if code_before ne code_after", "delete all", "resume", "end",
-              f"wrdata {TABLE} vdd vin vout cal done hold t5 t4 t3 t2 t1 t0", ".endc"]
+             f"stop when time > {run_length(1) * 1e6:.3f}u",
+             f"tran 0.1u {run_length(MOST_CYCLES) * 1e6:.3f}u 0 1u uic"]
+    depth = 0
+    for cycle in range(1, MOST_CYCLES):
+        start = FIRST_CYCLE_S + (cycle - 1) * CYCLE_S
+        indent = "  " * depth
+        for name, at in (("before", start - EDGE_GUARD_S), ("after", start + 2 * PERIOD_S + EDGE_GUARD_S)):
+            lines += [f"{indent}meas tran {name}{bit} find v(t{bit}) at={at * 1e6:.3f}u" for bit in range(BITS)]
+            weights = " + ".join(f"({name}{bit} gt {vdd / 2:g}) * {1 << bit}" for bit in range(BITS))
+            lines.append(f"{indent}let code_{name} = {weights}")
+        lines += [f"{indent}if code_before ne code_after", f"{indent}  delete all"]
+        if cycle + 1 < MOST_CYCLES:
+            lines.append(f"{indent}  stop when time > {run_length(cycle + 1) * 1e6:.3f}u")
+        lines.append(f"{indent}  resume")
+        depth += 1
+    lines += ["  " * (depth - 1 - level) + "end" for level in range(depth)]
+    lines += [f"wrdata {TABLE} vdd vin vout cal done hold t5 t4 t3 t2 t1 t0", ".endc"]
     return lines
 
 
@@ -334,14 +337,14 @@ def cycles_of(table, code_start):
     return frozen, final, codes
 
 
-def background(folder, root, header, netlist, code_start, cycles, vdd):
+def background(folder, root, header, netlist, code_start, vdd):
     with open(os.path.join(root, RUN_DECK)) as handle:
         template = handle.read()
-    control = run_control(cycles, vdd)
+    control = run_control(vdd)
     run(folder, "drift", deck_text(template, root, header, netlist, control, {"load_code": code_start}), stopped=True)
     frozen, final, codes = cycles_of(read_run(os.path.join(folder, TABLE)), code_start)
-    if len(codes) not in (cycles, cycles + SPARE_CYCLES):
-        raise DriftError(f"{len(codes)} background cycles ran, {cycles} expected and {SPARE_CYCLES} spare")
+    if not 1 <= len(codes) <= MOST_CYCLES:
+        raise DriftError(f"{len(codes)} background cycles ran, at most {MOST_CYCLES} allowed")
     return frozen, final, codes
 
 
@@ -420,16 +423,14 @@ def main(environ=os.environ):
         folder, header, netlist = environ["SIGNOFF_DIR"], environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"]
         far_header, far_temperature, far_vdd = header_far(environ, temperature)
         code_start, _ = search(folder, "search_far", root, far_header, netlist, far_vdd)
-        code_expected, _ = search(folder, "search_here", root, header, netlist, vdd)
-        cycles = cycles_needed(code_start, code_expected)
-        frozen, final, codes = background(folder, root, header, netlist, code_start, cycles, vdd)
+        frozen, final, codes = background(folder, root, header, netlist, code_start, vdd)
     except (DriftError, OSError) as error:
         print(f"drift bench: {error}", file=sys.stderr)
         return 1
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"note: code {code_start} found at {far_temperature:g} C and {far_vdd:g} V, "
-          f"the search here gives {code_expected}, codes by cycle {[after for _, after in codes]}")
+          f"codes by cycle {[after for _, after in codes]}")
     result = {
         "offset_frozen_mv": abs(frozen) * 1e3,
         "offset_mv": abs(final) * 1e3,
@@ -439,7 +440,6 @@ def main(environ=os.environ):
         "cycles_moved": sum(before != after for before, after in codes),
         "code_start": code_start,
         "code_final": codes[-1][1],
-        "code_expected": code_expected,
         "cpu_s": usage.ru_utime + usage.ru_stime,
     }
     for name, value in result.items():

@@ -596,40 +596,48 @@ def offset_model(bench, point, amplifier_vcm):
     }
 
 
-def main():
+def main(argv=None):
+    """The model against the transistors at 100 pF in range 0, or with --range1 at 1 nF in range 1."""
+    argv = sys.argv[1:] if argv is None else argv
+    if argv not in ([], ["--range1"]):
+        print("usage: python3 -m alcub.model_bench [--range1]", file=sys.stderr)
+        return 2
     started = time.monotonic()
     try:
         bench = Bench()
-        points, amplifiers = block_runs(bench, NOMINAL)
-        nominal = settling(bench, amplifiers, NOMINAL)
-        _, range1_amplifiers = block_runs(bench, RANGE1_LARGEST)
-        range1 = settling(bench, range1_amplifiers, RANGE1_LARGEST)
-
-        offset = offset_model(bench, points[VCM_V], amplifiers[VCM_V])
-        offset_v = model.worst_residual(offset["weights"], offset["half"], offset["error"], offset["noise"],
-                                        offset["gain"])
-        noise_v = model.input_noise(NOISE_HZ, amplifiers[VCM_V].gm1, noise_devices(bench, points[VCM_V]),
-                                    bench.temperature)
+        if argv:
+            _, range1_amplifiers = block_runs(bench, RANGE1_LARGEST)
+            range1 = settling(bench, range1_amplifiers, RANGE1_LARGEST)
+        else:
+            points, amplifiers = block_runs(bench, NOMINAL)
+            nominal = settling(bench, amplifiers, NOMINAL)
+            offset = offset_model(bench, points[VCM_V], amplifiers[VCM_V])
+            offset_v = model.worst_residual(offset["weights"], offset["half"], offset["error"], offset["noise"],
+                                            offset["gain"])
+            noise_v = model.input_noise(NOISE_HZ, amplifiers[VCM_V].gm1, noise_devices(bench, points[VCM_V]),
+                                        bench.temperature)
     except (BenchError, model.ModelError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
 
-    print("note: the decision noise is an estimate from .noise, because ngspice has no periodic noise analysis")
-    result = dict(nominal)
-    result.update({
-        "offset_mv": offset_v * 1e3,
-        "step_mv": sum(offset["weights"]) / model.TOP_CODE * 1e3,
-        "half_mv": offset["half"] * 1e3,
-        "detector_error_uv": offset["error"] * 1e6,
-        "decision_noise_uv": offset["noise"] * 1e6,
-        "vn_nv": noise_v * 1e9,
-        "vn_noise_nv": offset["vn_sim"] * 1e9,
-        "gbw_khz": amplifiers[VCM_V].gbw_hz / 1e3,
-        "non_dominant_khz": amplifiers[VCM_V].non_dominant_hz / 1e3,
-        "dc_gain_db": 20 * math.log10(amplifiers[VCM_V].dc_gain),
-    })
-    result.update({f"range1_{name}": value for name, value in range1.items()})
-    result["range1_non_dominant_khz"] = range1_amplifiers[VCM_V].non_dominant_hz / 1e3
+    if argv:
+        result = {f"range1_{name}": value for name, value in range1.items()}
+        result["range1_non_dominant_khz"] = range1_amplifiers[VCM_V].non_dominant_hz / 1e3
+    else:
+        print("note: the decision noise is an estimate from .noise, because ngspice has no periodic noise analysis")
+        result = dict(nominal)
+        result.update({
+            "offset_mv": offset_v * 1e3,
+            "step_mv": sum(offset["weights"]) / model.TOP_CODE * 1e3,
+            "half_mv": offset["half"] * 1e3,
+            "detector_error_uv": offset["error"] * 1e6,
+            "decision_noise_uv": offset["noise"] * 1e6,
+            "vn_nv": noise_v * 1e9,
+            "vn_noise_nv": offset["vn_sim"] * 1e9,
+            "gbw_khz": amplifiers[VCM_V].gbw_hz / 1e3,
+            "non_dominant_khz": amplifiers[VCM_V].non_dominant_hz / 1e3,
+            "dc_gain_db": 20 * math.log10(amplifiers[VCM_V].dc_gain),
+        })
     result["simulation_s"] = bench.seconds
     result["wall_s"] = time.monotonic() - started
     for name, value in result.items():

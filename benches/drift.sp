@@ -12,11 +12,11 @@ vvin vin_source 0 0.75
 rvin vin_source vin 1k
 
 * clock and reset
-* Reset, the synchroniser and LOAD's wait edge need no analog settling, so their five edges
-* come every 10 us from 50 us. DONE rises at 90 us and HOLD falls at 95 us. The 2 kHz clock
-* takes over at 150 us, an edge at which no cycle may start, so the first cycle starts at 650 us.
-vclk_reset clk clk_slow pulse(0 {vdd} 50u 50n 50n 4.95u 10u 5)
-vclk clk_slow 0 pulse(0 {vdd} 150u 50n 50n 249.95u 500u)
+* Reset, the synchroniser, LOAD's wait edge and the edge after it, at which no cycle may
+* start, need no analog settling, so those six edges come every 10 us from 50 us. DONE rises at
+* 90 us and HOLD falls at 95 us. The 2 kHz clock takes over at 350 us with the first cycle.
+vclk_reset clk clk_slow pulse(0 {vdd} 50u 50n 50n 4.95u 10u 6)
+vclk clk_slow 0 pulse(0 {vdd} 350u 50n 50n 249.95u 500u)
 vrst rst_n 0 pwl(0 0 65u 0 65.05u {vdd})
 
 * stored code through LOAD, background cycles asked for from the start

@@ -12,19 +12,19 @@ rshunt vdd iref 100meg
 * 0.6 V in the middle of the third, before CAL falls.
 vvcm vcm_source 0 0.75
 rvcm vcm_source vcm 1k
-vvin vin_source 0 pwl(0 0.6 2400u 0.6 2400.05u 0.9 5250u 0.9 5250.05u 0.6)
+vvin vin_source 0 pwl(0 0.6 2100u 0.6 2100.05u 0.9 4950u 0.9 4950.05u 0.6)
 rvin vin_source vin 1k
 
 * clock and reset
-* Reset, the synchroniser and LOAD's wait edge need no analog settling, so their five edges
-* come every 10 us from 50 us. DONE rises at 90 us and HOLD falls at 95 us. The 2 kHz clock
-* takes over at 150 us, an edge at which no cycle may start.
-vclk_reset clk clk_slow pulse(0 {vdd} 50u 50n 50n 4.95u 10u 5)
-vclk clk_slow 0 pulse(0 {vdd} 150u 50n 50n 249.95u 500u)
+* Reset, the synchroniser, LOAD's wait edge and the edge after it, at which no cycle may
+* start, need no analog settling, so those six edges come every 10 us from 50 us. DONE rises at
+* 90 us and HOLD falls at 95 us. The 2 kHz clock takes over at 350 us.
+vclk_reset clk clk_slow pulse(0 {vdd} 50u 50n 50n 4.95u 10u 6)
+vclk clk_slow 0 pulse(0 {vdd} 350u 50n 50n 249.95u 500u)
 vrst rst_n 0 pwl(0 0 65u 0 65.05u {vdd})
 
-* stored code 32 on LOAD, then BGREQ high from 200 to 4700 us
-* Cycles start at 650, 2650 and 4650 us and hold VOUT for 1250 us each. Code 32 is within a
+* stored code 32 on LOAD, then BGREQ high from 200 to 4400 us
+* Cycles start at 350, 2350 and 4350 us and hold VOUT for 1250 us each. Code 32 is within a
 * step of the right code at every corner without mismatch, so the code stays put in the
 * steady cycles that measure the step at reconnection.
 .param code=32
@@ -35,7 +35,7 @@ vcode3 code3 0 {vdd*(floor(code/8)%2)}
 vcode2 code2 0 {vdd*(floor(code/4)%2)}
 vcode1 code1 0 {vdd*(floor(code/2)%2)}
 vcode0 code0 0 {vdd*(code%2)}
-vbgreq bgreq 0 pwl(0 0 200u 0 200.05u {vdd} 4700u {vdd} 4700.05u 0)
+vbgreq bgreq 0 pwl(0 0 200u 0 200.05u {vdd} 4400u {vdd} 4400.05u 0)
 
 * calibration logic; inputs and outputs are one vector each, MSB first
 .model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2})
@@ -71,7 +71,7 @@ rrange range 0 1k
 set wr_singlescale
 set wr_vecnames
 save vdd vin vout xdut.outa clk rst_n cal done hold t5 t4 t3 t2 t1 t0
-tran 0.1u 6150u 0 1u
+tran 0.1u 5850u 0 1u
 let outa = v(xdut.outa)
 wrdata hold.dat vdd vin vout outa clk rst_n cal done hold t5 t4 t3 t2 t1 t0
 rusage time

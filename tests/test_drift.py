@@ -46,20 +46,9 @@ def test_header_without_one_temperature_and_supply_fails(header):
         drift_bench.header_at(header, 85.0, 1.32)
 
 
-@pytest.mark.parametrize("start, expected, cycles", [(30, 30, 1), (30, 32, 3), (32, 30, 3), (0, 63, 64)])
-def test_cycles_needed(start, expected, cycles):
-    assert drift_bench.cycles_needed(start, expected) == cycles
-
-
-@pytest.mark.parametrize("start, expected", [(64, 30), (30, -1), (30.0, 30)])
-def test_cycles_needed_refuses_a_code_out_of_range(start, expected):
-    with pytest.raises(drift_bench.DriftError):
-        drift_bench.cycles_needed(start, expected)
-
-
 def test_run_length():
-    assert drift_bench.run_length(1) == pytest.approx(2145 * US)
-    assert drift_bench.run_length(3) == pytest.approx(6145 * US)
+    assert drift_bench.run_length(1) == pytest.approx(1845 * US)
+    assert drift_bench.run_length(3) == pytest.approx(5845 * US)
     with pytest.raises(drift_bench.DriftError):
         drift_bench.run_length(0)
 
@@ -99,13 +88,19 @@ def test_search_control_sets_each_bit_then_clears_it_on_a_negative_offset():
     assert lines.count("if offset le 0") == 6
 
 
-def test_run_control_halts_after_the_cycles_and_keeps_a_spare():
-    lines = drift_bench.run_control(1, VDD)
-    assert "stop when time > 2145.000u" in lines
-    assert "tran 0.1u 4145.000u 0 1u uic" in lines
-    assert "meas tran before5 find v(t5) at=645.000u" in lines
-    assert "meas tran after0 find v(t0) at=1655.000u" in lines
-    assert lines.index("resume") > lines.index("if code_before ne code_after")
+def test_run_control_goes_on_only_while_the_code_moves():
+    lines = [line.strip() for line in drift_bench.run_control(VDD)]
+    assert lines[4:6] == ["stop when time > 1845.000u", "tran 0.1u 5845.000u 0 1u uic"]
+    assert "meas tran before5 find v(t5) at=345.000u" in lines
+    assert "meas tran after0 find v(t0) at=1355.000u" in lines
+    assert "meas tran before5 find v(t5) at=2345.000u" in lines
+    assert "meas tran after0 find v(t0) at=3355.000u" in lines
+    assert lines.count("if code_before ne code_after") == 2
+    assert lines.count("resume") == 2 and lines.count("end") == 2
+    assert lines.count("stop when time > 3845.000u") == 1
+    first, second = [index for index, line in enumerate(lines) if line == "resume"]
+    assert lines.index("stop when time > 3845.000u") < first < lines.index("meas tran before5 find v(t5) at=2345.000u") < second
+    assert lines[-2].startswith("wrdata drift.dat")
 
 
 # code search
@@ -156,9 +151,11 @@ def test_one_halt_at_the_stop_condition_passes():
         drift_bench.check_log("drift", "", read("drift_halt.err"))
 
 
-def test_two_halts_fail():
-    with pytest.raises(drift_bench.DriftError):
-        drift_bench.check_log("drift", "", read("drift_halt.err") * 2, stopped=True)
+def test_two_halts_pass_and_three_fail():
+    two = read("drift_halt.err") + read("drift_halt_second.err")
+    drift_bench.check_log("drift", "", two, stopped=True)
+    with pytest.raises(drift_bench.DriftError, match="halted 3 times"):
+        drift_bench.check_log("drift", "", two + read("drift_halt_second.err"), stopped=True)
 
 
 def test_interruption_without_a_stop_condition_fails():
@@ -176,7 +173,7 @@ def test_halt_then_a_later_error_fails():
 # background cycles
 
 def run_table(start, codes, frozen=0.3e-3, final=-0.2e-3, end=None, hold_falls=True, loaded=None):
-    """A run as the logic drives it: DONE at 90 us, HOLD low at 95 us, cycles every 2 ms from 650 us."""
+    """A run as the logic drives it: DONE at 90 us, HOLD low at 95 us, cycles every 2 ms from 350 us."""
     last = drift_bench.run_length(len(codes))
     time = np.arange(0.0, (end or last) + 0.5 * US, 0.5 * US) + 0.25 * US
     done = time > 90 * US
@@ -186,7 +183,7 @@ def run_table(start, codes, frozen=0.3e-3, final=-0.2e-3, end=None, hold_falls=T
     vout = np.where(time > 105 * US, VIN + frozen, VIN + 20e-3)
     before = start
     for index, after in enumerate(codes):
-        begin = (650 + 2000 * index) * US
+        begin = (350 + 2000 * index) * US
         cal |= (time > begin) & (time < begin + 1000 * US)
         hold |= (time > begin) & (time < begin + 1250 * US) | (not hold_falls) & (time > begin)
         code[(time > begin + 500 * US) & (time <= begin + 1000 * US)] = min(before + 1, 63)

@@ -568,3 +568,8 @@ def test_load_run_gives_the_load():
 def test_load_run_without_a_good_load_fails(case, reason):
     with pytest.raises(model_bench.BenchError, match=reason):
         model_bench.load_figures((CASES / case).read_text())
+
+
+def test_model_bench_refuses_an_unknown_argument(capsys):
+    assert model_bench.main(["--range2"]) == 2
+    assert "usage" in capsys.readouterr().err

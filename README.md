@@ -403,8 +403,9 @@ output load and the node loads, a DAC run for each bit's weight, and `.noise` ru
 OTA is its extraction. The `model` bench (`python3 -m alcub.model_bench`) also simulates the
 buffer's own 0.3 V step both ways on transistors and prints the model's error against it (the
 larger of the two directions), the model's settling time, worst residual offset and noise.
-It does the settling part twice, at 100 pF in range 0 (`settle_err_pct`, the binding row) and
-at 1 nF in range 1 (`range1_settle_err_pct`, reported). Each time the operating points, the
+It does the settling part at 100 pF in range 0 (`settle_err_pct`, the binding row), and the
+`model_range1` bench (`python3 -m alcub.model_bench --range1`) does it again at 1 nF in range 1
+(`range1_settle_err_pct`, reported). Each time the operating points, the
 load run and the transistor step are simulated with that load and RANGE level, which the
 bench sets in a copy of benches/fixture.inc. In range 1 the slice's M8e, M9e and M10e count
 with M8, M9 and M10, because its mirror runs at the same density and follows the mirror node,
