@@ -944,7 +944,11 @@ def group_runs(group, config, bench):
         if folder.name not in places:
             raise DatasheetError(f"{folder} gave no figure")
         corner, where = places[folder.name]
-        runs.append((folder, corner, where_parameters(where, corners), figures[where]))
+        parameters = where_parameters(where, corners)
+        # The hold rows run the same benches with HOLD high, where the load is off the amplifier.
+        if float(parameters.get("hold", "0")) != 0:
+            continue
+        runs.append((folder, corner, parameters, figures[where]))
     if not runs:
         raise DatasheetError(f"{spec / bench} holds no run")
     return runs

@@ -726,6 +726,15 @@ and the range 1 hold runs at ss_cold and ff_hot were not part of it.
      - Row ``hold_switch_leakage`` (reported, OUTA 0.3-1.2 V); hold bench with ``code`` 29 and
        35 at ff_hot, outside CI.
 
+   * - R55
+     - The model has no hold switch, so its settling error grew where R_on is largest: 10.1%
+       at ss_cold and 13.7% at ss_cold_bcs against 4.6% and 5.0% before the switch, where
+       7.2 kOhm adds 0.7 us to the 100 pF step (CI run at 45b3e79). The range 1 figure
+       (reported) reads 34.8% and 41.2% there.
+     - medium
+     - None yet. The model's output load needs the switch's R_on in series, from a block run.
+     - Row ``model_settle`` (limit 15%); ``model_settle_range1`` (reported).
+
 The change to the well (R51, R52) was reviewed once more in the same way. It found R54 and
 confirmed that settling at 220 pF in range 0 at ss_cold does not depend on where the floating
 well was left (9.35, 9.11 and 9.33 us on repeated steps), that the well floats within 0.1 V of

@@ -775,14 +775,19 @@ from 33 with 0.116 mV.
 Drift bench halt read as a convergence failure
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The drift bench halts its transient after the cycles it expects (``stop when time > ...``)
-and resumes for one spare cycle only if the last one moved the code. Its first runs (drift
-bench at tt, samples 1 and 2) failed on "doAnalyses: Too many iterations without
-convergence", although every point had converged. On a halt ngspice prints the last message
-it holds, here a leftover of the dynamic gmin stepping at the transient's first point. The
-bench now accepts exactly one halt, made of its own "condition met" line, one doAnalyses line
-and "tran simulation interrupted", and fails on any other such line. The halt log is kept as
-a test case.
+The drift bench halts its transient after each background cycle (``stop when time > ...``)
+and goes on only while the last cycle moved the code. Its first runs (drift bench at tt,
+samples 1 and 2, then with one halt at most) failed on "doAnalyses: Too many iterations
+without convergence", although every point had converged. On a halt ngspice prints the last
+message it holds, here a leftover of the dynamic gmin stepping at the transient's first point.
+The bench now accepts each of its halts, made of its own "condition met" line, one doAnalyses
+line and "simulation interrupted", up to one fewer than its three cycles, and fails on any
+other such line. A stop condition stays true once met, so before each resume the bench
+deletes it and sets the next one. The halt logs are kept as test cases.
+
+The bench first found the expected code with a second bisection at the corner, only to size
+the run, which cost a sixth of its time. CI then ran past 30 minutes (1930 s on a clean
+clone), so that bisection was dropped for the cycle-by-cycle run.
 
 Hold switch (alcub_sw)
 ----------------------

@@ -179,6 +179,26 @@ range 1 its extra output slice has an unstable inner loop there, so the switch c
 amplifier its range as OTA_RANGE, high only while RANGE is high and HOLD is low, and the
 amplifier calibrates in range 0 in either range.
 
+Three benches judge the mode, each listed with its rows in signoff/alcub.toml. The drift
+bench (`python3 -m alcub.drift_bench`, a command bench on the configured netlist) finds, for
+each mismatch sample, the code of the other end of the temperature and supply range (85 C and
+1.32 V for tt and ss_cold, -40 C and 1.08 V for ff_hot) by a bisection of operating points in
+phase A, which ends where the search would. It then loads that code into the whole circuit at
+the corner and runs background cycles until one leaves the code alone, and prints the offset
+before and after. It fails on an operating point that ngspice reached through its transient
+fallback. The hold bench (benches/hold.sp) loads code 32 and runs three cycles with VIN at
+0.6 V, at 0.9 V and with a 0.3 V step during the hold, and `python3 -m alcub.measure hold`
+reads the droop, the step when HOLD falls and the settling after it. The hold_switch bench
+measures the switch alone: R_on closed and the current into VOUT open, with OUTA from 0.3 to
+1.2 V. The loop and ring benches also run with HOLD high, and the top bench runs once with
+VIN at 0 V through the search, because the switch's well must not let VIN load OUTA. In the
+whole-circuit benches the reset and synchroniser edges come every 10 us before the 2 kHz clock
+takes over, since they need no analog settling.
+
+The design targets of the residual after background cycles are 0.4 mV at tt and ss_cold and
+0.5 mV at ff_hot, where half a step, the input range and the detector already add to 0.43 mV.
+The run in the results gives 0.27, 0.27 and 0.36 mV.
+
 ### Logic bench, reset test and stock flow
 
 The `logic` bench (`python3 -m alcub.logic_bench`) runs rtl/alcub_cal_tb.sv in Icarus, a
@@ -274,10 +294,10 @@ and wide-metal spacing rules on the same GDS.
 RANGE is a static level set by the host. Low selects range 0, from no load (2 pF, the
 output's own wiring) to 220 pF, and high selects range 1, from 100 pF to 1 nF, so the two
 ranges overlap from 100 to 220 pF. Below that range 1 oscillates
-(179-270 mV p-p at 2 pF and 29-35 mV at 47 pF on the ring bench), and RANGE must stay low for
-light loads. Above 220 pF range 0 stays stable but loses phase margin, down to 43.4-49.3 deg at
-1 nF (`make load-sweep` at commit 742b290, tt, ff_hot and ss_cold_bcs, extracted core,
-doc/load_sweep.rst), so RANGE must be high for heavy loads. Every 100 pF row above belongs to range 0.
+(179-266 mV p-p at 2 pF and 75-124 mV at 10 pF on the ring bench), and RANGE must stay low for
+light loads. Above 220 pF range 0 stays stable but loses phase margin, down to 60.6-71.1 deg at
+1 nF, and its large steps overshoot up to 4.7% (`make load-sweep` at commit 45b3e79, tt, ff_hot
+and ss_cold_bcs, extracted core, doc/load_sweep.rst), so RANGE should be high for heavy loads. Every 100 pF row above belongs to range 0.
 
 | range | loads | RANGE | supply current at tt (power bench, calibration off) |
 |---|---|---|---|
@@ -305,44 +325,46 @@ width.
 
 The benches take the load and the range as the parameters `cload` and `load_range` of
 benches/fixture.inc, and a row's `at` sets them (`at = {cload = ["220p", "1n"], load_range = 1}`).
-These rows hold at every corner on the extracted core, with the other blocks as schematics.
-The table gives the worst value at each corner over the row's points, from `signoff run
-signoff/alcub.toml` inside `make check` in a clean clone at commit 8170603 (SIGNOFF PASS):
+These rows hold at every corner on the extracted core, with the other blocks as schematics
+and the hold switch closed between OUTA and VOUT. The table gives the worst value at each corner
+over the row's points, from `signoff run signoff/alcub.toml` inside `make check` in a clean
+clone at commit 45b3e79:
 
 | row | limit | points | tt | ss_cold | ff_hot | ss_cold_bcs |
 |---|---|---|---|---|---|---|
-| range0_phase_margin | >= 55 deg | 2-220 pF, VIN 0.6 / 0.9 V | 76.5 | 76.5 | 75.2 | 72.8 |
-| range0_gain_margin | >= 10 dB | 2-220 pF, VIN 0.6 / 0.9 V | 16.8 | 16.8 | 16.4 | 15.5 |
-| range0_ring | <= 0.01 mV | 2-220 pF, VIN 0.6 / 0.9 V | 0.00013 | 0.00010 | 0.00044 | 0.00010 |
-| range0_settle | <= 40 us | 2 and 220 pF | 9.28 | 9.30 | 9.49 | 8.81 |
-| range0_small_step | <= 10 % | 2 and 220 pF | 0.00 | 0.00 | 0.00 | 5.98 |
-| range0_step_overshoot | <= 10 % | 220 pF | 0.01 | 0.01 | 0.01 | 0.23 |
-| range0_step_settle | <= 40 us | 2 and 220 pF | 7.01 | 7.02 | 7.19 | 6.54 |
+| range0_phase_margin | >= 55 deg | 2-220 pF, VIN 0.6 / 0.9 V | 77.6 | 78.0 | 76.0 | 75.5 |
+| range0_gain_margin | >= 10 dB | 2-220 pF, VIN 0.6 / 0.9 V | 18.7 | 19.8 | 18.1 | 18.2 |
+| range0_ring | <= 0.01 mV | 2-220 pF, VIN 0.6 / 0.9 V | 0.0002 | 0.0001 | 0.0002 | 0.0001 |
+| range0_settle | <= 40 us | 2 and 220 pF | 9.40 | 9.54 | 9.61 | 9.01 |
+| range0_small_step | <= 10 % | 2 and 220 pF | 0.10 | 0.48 | 0.02 | 2.77 |
+| range0_step_overshoot | <= 10 % | 220 pF | 0.42 | 0.21 | 0.20 | 0.67 |
+| range0_step_settle | <= 40 us | 2 and 220 pF | 7.13 | 8.42 | 7.29 | 7.67 |
 | range0_supply | <= 8.0 uA at tt | 100 pF | 7.59 |  |  |  |
-| range1_phase_margin | >= 55 deg | 100 pF-1 nF, VIN 0.6 / 0.9 V | 78.1 | 78.7 | 76.8 | 75.3 |
-| range1_gain_margin | >= 10 dB | 100 pF-1 nF, VIN 0.6 / 0.9 V | 11.3 | 11.1 | 11.5 | 10.7 |
-| range1_dc_gain | >= 80 dB | 100 pF-1 nF, VIN 0.6 / 0.9 V | 104.1 | 111.6 | 87.3 | 111.7 |
-| range1_ring | <= 0.01 mV | 100 pF-1 nF, VIN 0.6 / 0.9 V | 0.00014 | 0.00009 | 0.00020 | 0.00010 |
-| range1_settle | <= 40 us | 100 pF, 220 pF and 1 nF | 15.40 | 16.09 | 15.30 | 15.89 |
-| range1_small_step | <= 10 % | 100 pF, 220 pF and 1 nF | 0.00 | 0.00 | 0.00 | 1.02 |
-| range1_step_overshoot | <= 10 % | 100 pF, 220 pF and 1 nF | 0.02 | 0.03 | 0.02 | 1.18 |
-| range1_step_settle | <= 40 us | 100 pF and 1 nF | 10.71 | 11.19 | 10.69 | 10.97 |
+| range1_phase_margin | >= 55 deg | 100 pF-1 nF, VIN 0.6 / 0.9 V | 79.0 | 79.9 | 77.6 | 77.7 |
+| range1_gain_margin | >= 10 dB | 100 pF-1 nF, VIN 0.6 / 0.9 V | 20.7 | 23.0 | 17.4 | 21.7 |
+| range1_dc_gain | >= 80 dB | 100 pF-1 nF, VIN 0.6 / 0.9 V | 104.3 | 111.6 | 89.2 | 111.7 |
+| range1_ring | <= 0.01 mV | 100 pF-1 nF, VIN 0.6 / 0.9 V | 0.0002 | 0.0001 | 0.0002 | 0.0001 |
+| range1_settle | <= 40 us | 100 pF, 220 pF and 1 nF | 15.65 | 16.49 | 15.46 | 16.24 |
+| range1_small_step | <= 10 % | 100 pF, 220 pF and 1 nF | 0.00 | 0.00 | 0.00 | 0.67 |
+| range1_step_overshoot | <= 10 % | 100 pF, 220 pF and 1 nF | 0.50 | 0.38 | 0.53 | 1.66 |
+| range1_step_settle | <= 40 us | 100 pF and 1 nF | 10.97 | 11.49 | 10.89 | 11.25 |
 | range1_power | <= 20 uW at tt | 1 nF | 18.64 |  |  |  |
-| step_overshoot | <= 10 % | 100 pF, range 0 | 0.02 | 0.02 | 0.02 | 0.02 |
-| step_settle | <= 40 us | 100 pF, range 0 | 5.57 | 5.46 | 5.62 | 4.59 |
-| model_settle_range1 | reported | 1 nF | 4.82 | 8.46 | 4.78 | 8.55 |
+| step_overshoot | <= 10 % | 100 pF, range 0 | 0.01 | 0.01 | 0.02 | 0.08 |
+| step_settle | <= 40 us | 100 pF, range 0 | 5.65 | 6.33 | 5.67 | 5.38 |
+| model_settle_range1 | reported | 1 nF | 2.55 | 34.79 | 2.89 | 41.21 |
 
 The step sweep steps VIN by 30, 100 and 200 mV up and down about 0.6 V and about 0.9 V, an
 edge every 82 us, and step_settle is the slowest of its twelve steps to stay within 1% of its
-own size. The previous clean-clone run (commit 16a4fa9, before the anti-windup) read 41.7-46.7%
-of step overshoot at 1 nF and 15.5-25.4% at 220 pF in range 0. The anti-windup holds TB during
-the slew, so M11 sees less of TB's swing and the 0.3 V step is slower into large loads: at
-1 nF it settles in 15.3-16.1 us instead of 11.1-13.3 us, at 220 pF in range 0 in 8.8-9.5 us
-instead of 7.4-8.7 us, and at 100 pF in 5.6-6.6 us instead of 5.1-6.3 us. The range-1 rows now
-include 100 pF, where the gain margin is least (10.7 dB at ss_cold_bcs, VIN 0.9 V). The DC
-gain at ff_hot falls from 86.9 to 86.3 dB (range 0, VIN 0.6 V) with MAW's drain on TB. A rising
-15 mV step into 1 nF at ss_cold_bcs, a size between the small step and the sweep, overshoots
-7.5% on the extracted core (R40 in doc/design_review.rst).
+own size. The hold switch's R_on (up to 7.2 kOhm in range 0 and 1.8 kOhm in range 1 at
+ss_cold) sits between OUTA and the load. It adds a zero to the loop, so the margins rose (range
+1 gain margin at least 17.4 dB, against 10.7 dB without the switch), and it slows the large
+steps a little: 0.3 V into 1 nF settles in 15.5-16.5 us (15.3-16.1 us without the switch), into
+220 pF in range 0 in 9.0-9.6 us (8.8-9.5 us). The ring bench reads OUTA, the amplifier's own
+output. The model has no switch, so model_settle_range1 (reported) reads 34.8-41.2% at the
+slow corners (R55 in doc/design_review.rst). Before the anti-windup (commit 16a4fa9) the large
+steps overshot 41.7-46.7% at 1 nF and 15.5-25.4% at 220 pF in range 0. A rising 15 mV step
+into 1 nF at ss_cold_bcs, a size between the small step and the sweep, overshot 7.5% on the
+extracted core before the switch (R40 in doc/design_review.rst) and was not run again.
 
 The ring bench backs the margins at every margin point, because an amplifier whose inner
 loops oscillate with the outer loop broken can show a healthy margin. The first drawing was
@@ -376,9 +398,9 @@ steps into large loads").
 ![Overshoot against step size](doc/step_overshoot.png)
 
 The plot gives each step's overshoot at the ends of both ranges at tt, ss_cold and ff_hot,
-from the step_sweep runs of the clean-clone CI run of 8170603 (extracted core, other blocks
-schematic), the worse of the two input ends for each size and direction. Every step stays
-below 0.5%. The largest overshoot of the run, 1.18%, is at ss_cold_bcs into 1 nF.
+from the step_sweep runs of the clean-clone CI run of 45b3e79 (extracted core, other blocks
+schematic), the worse of the two input ends for each size and direction. The largest overshoot
+of the run, 1.66%, is at ss_cold_bcs into 1 nF.
 
 ## Model
 
@@ -423,55 +445,83 @@ The configuration signoff/alcub.toml has four corners: tt (1.2 V, 27 C), ss_cold
 -40 C, bcs passives), the crossing where the smaller CC1 once made 10 mV steps overshoot.
 Every transistor figure below comes from runs with the drawn core's extraction and the other
 blocks as schematics (the det bench holds the detector alone, a schematic). All come from one
-run, `signoff run signoff/alcub.toml` inside `make check` in a clean clone at commit 8170603
-(2026-12-25, 1247 s for the whole CI), which ended in SIGNOFF PASS, and the phase margin of the
-drawn core alone from `signoff run signoff/alcub_ota.toml` in the same run, also SIGNOFF PASS.
-Earlier clean-clone runs at commits 8bb4277 and 3dc0de3, which differ from it only in
-comments and documents, gave every figure of spec/values.csv the same. The offset rows are judged over 8 fixed-seed mismatch samples at the three corners that the
-specification names for them, so ss_cold_bcs has no sample there. The limits are those of
-signoff/alcub.limits.toml and signoff/alcub_ota.limits.toml, and doc/datasheet.rst, generated
-from the same run, gives every row.
+run, `signoff run signoff/alcub.toml` inside `make check` in a clean clone at commit 45b3e79
+(2026-12-25, 1841 s for the whole CI), which ended in SIGNOFF OPEN with only the two hold rows
+of signoff/pending missed, and the phase margin of the drawn core alone from `signoff run
+signoff/alcub_ota.toml` in the same run, which ended in SIGNOFF PASS. The offset and drift
+rows are judged over 8 fixed-seed mismatch samples at the three corners that the
+specification names for its offset rows, so ss_cold_bcs has no sample there. The limits are
+those of signoff/alcub.limits.toml and signoff/alcub_ota.limits.toml and, for the background
+mode, the project's own rows in signoff/alcub.toml. doc/datasheet.rst, generated from the same
+run, gives every row.
 
 | figure | limit | tt | ss_cold | ff_hot | ss_cold_bcs | source |
 |---|---|---|---|---|---|---|
-| whole circuit after self-trim, settling of both steps (top.settle_us) | <= 40 us | 6.58 | 6.54 | 6.64 | 5.65 | extracted core, other blocks schematic |
-| settling to 1%, buffer mode, 0.6 <-> 0.9 V (settle.settle_us) | <= 40 us; stretch <= 20 us at tt | 6.55 | 6.51 | 6.61 | 5.64 | extracted core, other blocks schematic |
-| overshoot of 10 mV steps, % of the step (small_step.overshoot_pct) | <= 10 % | 0.001 | 0.001 | 0.002 | 0.001 | extracted core, other blocks schematic |
-| overshoot of 30-200 mV steps, % of the step (step_sweep.overshoot_pct) | <= 10 % | 0.017 | 0.017 | 0.018 | 0.018 | extracted core, other blocks schematic |
-| unity-gain phase margin, vin 0.6 / 0.9 V (loop.pm_deg) | >= 55 deg | 83.0 / 82.7 | 82.4 / 82.8 | 82.4 / 82.0 | 80.3 / 80.8 | extracted core, other blocks schematic |
-| open-loop DC gain, vin 0.6 / 0.9 V (loop.gain_db) | >= 80 dB | 103.7 / 102.4 | 111.4 / 108.6 | 86.3 / 90.4 | 111.4 / 108.6 | extracted core, other blocks schematic |
-| residual offset after self-trim, 8 mismatch samples, worst (top.offset_mv) | <= 0.8 mV | 0.29 | 0.20 | 0.37 |  | extracted core, other blocks schematic |
-| offset before trim, 8 mismatch samples (top.offset_raw_mv) | reported | -1.32 to 3.16 | -1.38 to 3.15 | -1.33 to 3.14 |  | extracted core, other blocks schematic |
-| power, calibration off, bias and IREF included (power.power_uw) | <= 20 uW at tt | 9.11 | 7.59 | 10.72 | 7.59 | extracted core, other blocks schematic |
+| whole circuit after self-trim, settling of both steps (top.settle_us) | <= 40 us | 6.59 | 7.53 | 6.65 | 6.44 | extracted core, other blocks schematic |
+| settling to 1%, buffer mode, 0.6 <-> 0.9 V (settle.settle_us) | <= 40 us; stretch <= 20 us at tt | 6.56 | 7.29 | 6.62 | 6.21 | extracted core, other blocks schematic |
+| overshoot of 10 mV steps, % of the step (small_step.overshoot_pct) | <= 10 % | 0.000 | 0.002 | 0.002 | 0.022 | extracted core, other blocks schematic |
+| overshoot of 30-200 mV steps, % of the step (step_sweep.overshoot_pct) | <= 10 % | 0.014 | 0.013 | 0.015 | 0.076 | extracted core, other blocks schematic |
+| unity-gain phase margin, vin 0.6 / 0.9 V (loop.pm_deg) | >= 55 deg | 83.2 / 82.8 | 84.1 / 82.9 | 82.5 / 82.1 | 83.2 / 81.1 | extracted core, other blocks schematic |
+| open-loop DC gain, vin 0.6 / 0.9 V (loop.gain_db) | >= 80 dB | 103.8 / 102.5 | 111.4 / 108.6 | 88.0 / 93.3 | 111.4 / 108.6 | extracted core, other blocks schematic |
+| residual offset after self-trim, 8 mismatch samples, worst (top.offset_mv) | <= 0.8 mV | 0.27 | 0.27 | 0.36 |  | extracted core, other blocks schematic |
+| offset before trim, 8 mismatch samples (top.offset_raw_mv) | reported | -1.34 to 1.21 | -1.40 to 1.18 | -1.37 to 1.21 |  | extracted core, other blocks schematic |
+| power, calibration off, bias and IREF included (power.power_uw) | <= 20 uW at tt | 9.11 | 7.59 | 10.73 | 7.59 | extracted core, other blocks schematic |
 | trim range, smaller excursion from mid-code (trim.range_mv) | >= 12 mV | 19.5 | 15.4 | 23.5 | 15.4 | extracted core, other blocks schematic |
-| input noise at 10 kHz, `.noise` (noise.vn_nv) | <= 300 nV/rtHz at tt | 170 | 143 | 195 | 143 | extracted core, other blocks schematic |
+| input noise at 10 kHz, `.noise` (noise.vn_nv) | <= 300 nV/rtHz at tt | 171 | 143 | 195 | 143 | extracted core, other blocks schematic |
 | detector reads +/-0.2 mV of offset (det.sign_ok) | 1 | 1 | 1 | 1 | 1 | schematic (detector alone) |
 | headroom beyond 4.4 kT/q, vin 0.6 / 0.9 V (bias.headroom_mv) | >= 50 mV | 184 / 184 | 175 / 175 | 64 / 65 | 175 / 175 | extracted core, other blocks schematic |
 | bias current error, vin 0.6 / 0.9 V (bias.bias_err_pct) | <= 10 % | 4.8 / 4.9 | 3.9 / 3.9 | 8.3 / 8.3 | 3.9 / 3.9 | extracted core, other blocks schematic |
-| model's settling time against the transistors (model.settle_err_pct) | <= 15 % | 4.38 | 4.61 | 4.87 | 5.02 | model, fed by block runs on the extracted core |
+| model's settling time against the transistors (model.settle_err_pct) | <= 15 % | 1.77 | 10.05 | 3.77 | 13.73 | model, fed by block runs on the extracted core |
 | model's worst residual offset over the trim range (model.offset_mv) | <= 0.8 mV | 0.354 | 0.285 | 0.422 | 0.284 | model, fed by block runs on the extracted core |
-| model samples within 0.8 mV after self-trim, of 1000 (yield.within_pct) | stretch >= 99.5 % | 100.0 | 100.0 | 100.0 | 100.0 | model, spread from 16 seeded mismatch runs |
-| model samples within 0.4 mV after self-trim, of 1000 (yield.within_04_pct) | reported | 99.3 | 99.6 | 98.0 | 99.6 | model, spread from 16 seeded mismatch runs |
+| model samples within 0.8 mV after self-trim, of 1000 (yield.within_pct) | stretch >= 99.5 % | 99.9 | 100.0 | 99.8 | 100.0 | model, spread from 16 seeded mismatch runs |
+| model samples within 0.4 mV after self-trim, of 1000 (yield.within_04_pct) | reported | 98.5 | 99.1 | 97.0 | 99.1 | model, spread from 16 seeded mismatch runs |
 | phase margin of the drawn core alone, vin 0.6 / 0.9 V (ota_loop.pm_deg, signoff/alcub_ota.toml) | >= 55 deg | 83.2 / 82.8 | 83.3 / 82.9 | 82.5 / 82.1 |  | extracted core, schematic bias and DAC |
+
+The background mode's rows, from the same run:
+
+| figure | limit | tt | ss_cold | ff_hot | ss_cold_bcs | source |
+|---|---|---|---|---|---|---|
+| residual offset after background cycles from a code found at the other end of the range, 8 samples, worst (drift.offset_mv) | <= 0.8 mV (design 0.4, 0.4, 0.5) | 0.27 | 0.27 | 0.36 |  | extracted core, other blocks schematic |
+| the same before the cycles, with the stored code (drift.offset_frozen_mv) | reported | 0.44 | 0.66 | 1.02 |  | extracted core, other blocks schematic |
+| VOUT's droop while held, 100 pF (hold.droop_uv) | <= 50 uV | 27.9 | 12.3 | **288** (open) | 11.6 | extracted core, other blocks schematic |
+| VOUT's step when HOLD falls, code unchanged, 100 pF (hold.step_mv) | <= 0.1 mV | 0.026 | 0.007 | **0.294** (open) | 0.007 | extracted core, other blocks schematic |
+| settling after HOLD falls, 100 pF (hold.settle_us) | <= 40 us | 1.74 | 3.61 | 0.89 | 3.23 | extracted core, other blocks schematic |
+| droop and step at 10 pF (hold.droop_uv, hold.step_mv) | reported | 279 uV, 0.26 mV | | 2846 uV, 2.91 mV | | extracted core, other blocks schematic |
+| phase margin with HOLD high, both ranges, vin 0.6 / 0.9 V (loop.pm_deg) | >= 55 deg | 87.9 | 87.2 | 87.8 | 86.7 | extracted core, other blocks schematic |
+| gain margin with HOLD high (loop.gm_db) | >= 10 dB | 19.2 | 20.5 | 18.6 | 18.2 | extracted core, other blocks schematic |
+| ring of OUTA with HOLD high (ring.ring_mv) | <= 0.01 mV | 0.0001 | 0.0000 | 0.0001 | 0.0000 | extracted core, other blocks schematic |
+| residual offset after self-trim with VIN at 0 V through the search (top.offset_mv) | <= 0.8 mV |  |  | 0.28 |  | extracted core, other blocks schematic |
+| offset change per volt of supply at code 32 (trim.supply_mv_per_v) | reported | 0.19 | 0.11 | 0.25 | 0.11 | extracted core, other blocks schematic |
+| hold switch R_on, range 0 / range 1, worst of 0.6-0.9 V (hold_switch.ron0_kohm, ron1_kohm) | reported | 1.67 / 0.40 | 7.25 / 1.80 | 0.78 / 0.19 | 7.25 / 1.80 | schematic (switch alone) |
+| open switch's largest current into VOUT, OUTA 0.3-1.2 V (hold_switch.leak0_pa) | reported | 247 pA | 6.8 pA | 1902 pA | 6.8 pA | schematic (switch alone) |
+
+The residual after background cycles equals the residual after the start-up search in every
+sample's worst case, because tracking leaves the code where the search would and both are read
+at VIN = 0.75 V. Every one of the 24 drift runs needed at most one step. The droop at ff_hot is
+the open switch's leakage, about 23 pA over the 1.25 ms hold. At the largest swings of OUTA in
+phase B (1.2 V) the switch leaks nanoamperes, but a tracking cycle keeps OUTA within 0.45-0.78 V
+at ff_hot.
 
 The logic and flow rows run once, with no process corner:
 
 | figure | limit | value | source |
 |---|---|---|---|
-| failed checks of the logic bench (logic.failures) | 0 | 0 | Icarus, 1658 checks |
-| outputs unknown after reset (logic.unknown_outputs) | 0 | 0 | Icarus, three reset cases |
-| routing, antenna, rule-deck and timing violations (flow.violations) | 0 | 0 | stock flow, 60 cells after synthesis (15 flip-flops) |
-| worst setup slack, slow and fast, 5% derate, 5 ns clock (flow.setup_slack_ns) | >= 0 ns | 0.330 (slow) | stock flow |
-| worst hold slack, slow and fast, 5% derate (flow.hold_slack_ns) | >= 0 ns | 0.053 (fast) | stock flow |
+| failed checks of the logic bench (logic.failures) | 0 | 0 | Icarus, 4524 checks in 140 cases |
+| outputs unknown after reset (logic.unknown_outputs) | 0 | 0 | Icarus, five reset cases |
+| routing, antenna, rule-deck and timing violations (flow.violations) | 0 | 0 | stock flow, 217 cells |
+| worst setup slack, slow and fast, 5% derate, 5 ns clock (flow.setup_slack_ns) | >= 0 ns | 0.531 (slow) | stock flow |
+| worst hold slack, slow and fast, 5% derate (flow.hold_slack_ns) | >= 0 ns | 0.071 (fast) | stock flow |
 
-The model's settling times are 5.68-6.58 us against 5.65-6.61 us on the transistors, and its
-input noise 138-189 nV/rtHz against 143-195 nV/rtHz from `.noise`. The detector's decision
-noise during phase B is estimated at 12.6-15.2 uV input-referred, from `.noise` at an operating
-point, because ngspice has no periodic noise analysis. The four planted faults were caught in
-the same run. The crossings ss at 1.32 V, ff at 1.08 V and ff with wcs passives are run by
-`make crossings` outside CI, and doc/crossings.rst records them (the first-specification rows
-before the reset synchroniser, and every row of the configuration on the circuit with the
-anti-windup, every one met; the supply rows, set at tt, read up to 8.12 uA and 21.6 uW there).
+The model's settling times are 5.68-6.58 us against 6.21-7.29 us on the transistors. The model
+has no hold switch, so its error grows where R_on is largest: 1.8% at tt, 10.1% at ss_cold and
+13.7% at ss_cold_bcs, where the switch's 7.2 kOhm adds 0.7 us to the 100 pF step (R55 in
+doc/design_review.rst). Its input noise is 138-189 nV/rtHz against 143-195 nV/rtHz from
+`.noise`. The detector's decision noise during phase B is estimated at 12.6-15.2 uV
+input-referred, from `.noise` at an operating point, because ngspice has no periodic noise
+analysis. The five planted faults were caught in the same run. The crossings ss at 1.32 V, ff
+at 1.08 V and ff with wcs passives are run by `make crossings` outside CI, and
+doc/crossings.rst records them, with the hold and switch benches at the crossings (ff at
+1.08 V misses the droop row by far, because the gate PMOS sit only 0.18 V past off there).
 
 ![Self-trim and steps at typical](doc/top_tt.png)
 
@@ -493,8 +543,12 @@ signoff/, and print the pytest log and signoff/pending:
 
 Both commands build what they need first (`make` installs the Python packages of
 requirements.txt and builds the gm/ID tables, the Verilator library of the logic and the drawn
-core's GDS). `.ci/run` calls `make check`. A CI run took 1247 s on 8 cores in a clean clone
-(2026-12-25), most of it in the 72 ring runs and 24 step sweeps of the load-range rows. One whole-circuit run takes about 63 s of ngspice analysis time on one core.
+core's GDS). `.ci/run` calls `make check`. A CI run took 1841 s on 8 cores in a clean clone
+(2026-12-25, commit 45b3e79), 41 s over the 30 minutes that CI aims at. Most of it goes to the
+whole-circuit runs (29 top runs, 24 drift runs and 6 hold runs, 6,800 s of the 13,500 s of
+run time in the sign-off, timed from their run folders) and the 80 ring runs (3,400 s). One top run takes about 75 s of
+ngspice analysis time on one core with the machine otherwise idle, and about 110 s when eight
+run together.
 
 Other targets: `make logic` runs the logic bench and reset test, `make flow` the stock flow,
 `make crossings` the corner crossings outside CI, `make load-sweep` the loads between the
