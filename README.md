@@ -167,10 +167,13 @@ The hold switch (alcub_sw_hold in cells/alcub_sw.spice) is a transmission gate f
 VOUT, with a second, wider gate beside it that closes while RANGE is high. At ss and -40 C the
 NMOS are off over 0.6-0.9 V, so the PMOS alone set R_on there, and at ff and 85 C every micron
 of gate on VOUT leaks several pA into the held node, mostly through the gate overlap and the
-drain to its well. We place the gates' PMOS in an n-well of their own tied to VIN, which equals
-the held level while VIN is steady. VOUT's drain then sees no reverse bias from its well, and
-without body effect R_on falls from 76 to 23 kOhm um at ss, -40 C and 0.6 V. The NMOS are sized
-so that their leakage balances the PMOS leakage at ff, 85 C. Range 0 uses a 3 um PMOS and a
+drain to its well. We place the gates' PMOS in an n-well of their own that two minimum PMOS
+tie to the higher of VIN and OUTA, so that it sits near the held level while VIN is steady.
+VOUT's drain then sees little reverse bias from its well, and without body effect R_on falls
+from 76 to 23 kOhm um at ss, -40 C and 0.6 V. A well tied to VIN alone let OUTA forward-bias it
+whenever OUTA ran above VIN, in phase B and in the start-up search with VIN low (R51 and R52 in
+doc/design_review.rst). The NMOS are sized so that their leakage balances the PMOS leakage at
+ff, 85 C. Range 0 uses a 3 um PMOS and a
 2.4 um NMOS (R_on C_L at most 1.6 us at 220 pF), and range 1 adds 9 um and 7.2 um (1.8 us at
 1 nF). If VIN moves while VOUT is held, the well pulls VOUT slowly towards the new level.
 
