@@ -130,8 +130,10 @@ OUT by about 2 uV, far below what the detector resolves (R19 in doc/design_revie
 whole-circuit bench PHB rises over 50 ns while AZ falls in 20 ns.
 
 In Verilator's two-state model a reset that is low from time zero gives no falling edge, so
-every register also takes its reset at each active edge while it is low, and the bench holds
-RST_N low across the edges at 50 and 550 us and releases it at 675 us.
+every register also takes its reset at each active edge while it is low, and the top bench
+holds RST_N low across two rising edges and releases it between them and the synchroniser's
+two edges. Those four edges come every 10 us from 50 us, and the 2 kHz clock takes over with
+the wait edge at 150 us, so DONE rises at 3150 us and HOLD falls at 3400 us.
 
 ### Background recalibration
 
@@ -173,9 +175,8 @@ VOUT's drain then sees little reverse bias from its well, and without body effec
 from 76 to 23 kOhm um at ss, -40 C and 0.6 V. A well tied to VIN alone let OUTA forward-bias it
 whenever OUTA ran above VIN, in phase B and in the start-up search with VIN low (R51 and R52 in
 doc/design_review.rst). The NMOS are sized so that their leakage balances the PMOS leakage at
-ff, 85 C. Range 0 uses a 3 um PMOS and a
-2.4 um NMOS (R_on C_L at most 1.6 us at 220 pF), and range 1 adds 9 um and 7.2 um (1.8 us at
-1 nF). If VIN moves while VOUT is held, the well pulls VOUT slowly towards the new level.
+ff, 85 C. Range 0 uses a 3 um PMOS and a 2.4 um NMOS (R_on C_L at most 1.6 us at 220 pF),
+and range 1 adds 9 um and 7.2 um (1.8 us at 1 nF). If VIN moves while VOUT is held, the well pulls VOUT slowly towards the new level.
 
 With HOLD high the amplifier drives only OUTA, the detector and the open gates, a few pF. In
 range 1 its extra output slice has an unstable inner loop there, so the switch cell passes the
