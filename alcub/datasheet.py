@@ -1362,13 +1362,14 @@ def background_section(run):
     corners = [corner["name"] for corner in run.config.corners]
     hold_rows = [("hold_droop", "hold_droop_10p", "VOUT's droop while held, VIN steady", "uV", "{:.1f}"),
                  ("hold_step", "hold_step_10p", "VOUT's step when HOLD falls, code unchanged", "mV", "{:.3f}"),
-                 ("hold_settle", "hold_settle_10p", "settling to 1% after HOLD falls", "us", "{:.2f}")]
+                 ("hold_settle", "hold_settle_10p", "settling to 1% after HOLD falls, VIN steady or falling", "us", "{:.2f}")]
     body = [[text, unit] + [style.format(worst_value(run, row, corner)) for corner in corners]
             + [style.format(worst_value(run, light))]
             for row, light, text, unit, style in hold_rows]
     lines += paragraph(
         "The hold bench runs three background cycles after a stored code: VIN steady at 0.6 V, at "
-        "0.9 V, and with a 0.3 V step of VIN during the hold. The table gives the worst of them at "
+        "0.9 V, and with VIN falling by 0.3 V during the hold. The hold bench steps VIN down only. "
+        "A rising step settles more slowly. The table gives the worst of them at "
         "100 pF at each corner (rows hold_droop, hold_step and hold_settle) and the worst over the "
         "corners at 10 pF, which is reported. A droop of 50 uV on 100 pF is 5 fC over the 1.25 ms "
         "hold, and the same charge moves 10 pF ten times as far.")

@@ -734,6 +734,12 @@ and the range 1 hold runs at ss_cold and ff_hot were not part of it.
      - medium
      - None yet. The model's output load needs the switch's R_on in series, from a block run.
      - Row ``model_settle`` (limit 15%); ``model_settle_range1`` (reported).
+   * - R56
+     - Documents claimed hold settling for either VIN step direction and model settling within
+       8%; the bench steps VIN down only; model error reaches 13.7%.
+     - low
+     - Statements narrowed to the runs.
+     - Row ``hold_settle``; README; datasheet.
 
 The change to the well (R51, R52) was reviewed once more in the same way. It found R54 and
 confirmed that settling at 220 pF in range 0 at ss_cold does not depend on where the floating

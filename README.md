@@ -12,7 +12,8 @@ from the settling time with slew included. A SystemVerilog successive-approximat
 sets a 6-bit current-steering trim DAC on the first-stage load. In simulation the search runs
 in ngspice through d_cosim with Verilator, with every analog block as transistors. A Python
 model of settling, offset and noise (alcub/model.py) takes its parameters from block
-simulations at each corner and follows the transistors' settling time within 8%.
+simulations at each corner and follows the transistors' settling time at 100 pF in range 0
+within 14% (13.7% at ss_cold_bcs in the CI run at 45b3e79).
 
 The amplifier core (alcub_ota with CC1, CC2 and a common-centroid input pair) is drawn from the
 kit's PCells by layout/alcub_ota.py, and every bench simulates its Magic extraction. The other
@@ -191,8 +192,9 @@ phase A, which ends where the search would. It then loads that code into the who
 the corner and runs background cycles until one leaves the code alone, and prints the offset
 before and after. It fails on an operating point that ngspice reached through its transient
 fallback. The hold bench (benches/hold.sp) loads code 32 and runs three cycles with VIN at
-0.6 V, at 0.9 V and with a 0.3 V step during the hold, and `python3 -m alcub.measure hold`
-reads the droop, the step when HOLD falls and the settling after it. The hold_switch bench
+0.6 V, at 0.9 V and with VIN falling by 0.3 V during the hold, and `python3 -m alcub.measure hold`
+reads the droop, the step when HOLD falls and the settling after it. The hold bench steps VIN
+down only. A rising step settles more slowly. The hold_switch bench
 measures the switch alone: R_on closed and the current into VOUT open, with OUTA from 0.3 to
 1.2 V. The loop and ring benches also run with HOLD high, and the top bench runs once with
 VIN at 0 V through the search, because the switch's well must not let VIN load OUTA. In the
@@ -489,7 +491,7 @@ The background mode's rows, from the same run:
 | the same before the cycles, with the stored code (drift.offset_frozen_mv) | reported | 0.44 | 0.66 | 1.02 |  | extracted core, other blocks schematic |
 | VOUT's droop while held, 100 pF (hold.droop_uv) | <= 50 uV | 27.9 | 12.3 | **288** (open) | 11.6 | extracted core, other blocks schematic |
 | VOUT's step when HOLD falls, code unchanged, 100 pF (hold.step_mv) | <= 0.1 mV | 0.026 | 0.007 | **0.294** (open) | 0.007 | extracted core, other blocks schematic |
-| settling after HOLD falls, 100 pF (hold.settle_us) | <= 40 us | 1.74 | 3.61 | 0.89 | 3.23 | extracted core, other blocks schematic |
+| settling after HOLD falls, VIN steady or falling 0.3 V during the hold, 100 pF (hold.settle_us) | <= 40 us | 1.74 | 3.61 | 0.89 | 3.23 | extracted core, other blocks schematic |
 | droop and step at 10 pF (hold.droop_uv, hold.step_mv) | reported | 279 uV, 0.26 mV | | 2846 uV, 2.91 mV | | extracted core, other blocks schematic |
 | phase margin with HOLD high, both ranges, vin 0.6 / 0.9 V (loop.pm_deg) | >= 55 deg | 87.9 | 87.2 | 87.8 | 86.7 | extracted core, other blocks schematic |
 | gain margin with HOLD high (loop.gm_db) | >= 10 dB | 19.2 | 20.5 | 18.6 | 18.2 | extracted core, other blocks schematic |
