@@ -552,7 +552,8 @@ requirements.txt and builds the gm/ID tables, the Verilator library of the logic
 core's GDS). `.ci/run` calls `make check`. A CI run took 1841 s on 8 cores in a clean clone
 (2026-12-25, commit 45b3e79), 41 s over the 30 minutes that CI aims at, and 1890 s at commit
 1876769, which changes only the documents and the datasheet generator and gave the same
-spec/values.csv. Most of it goes to the
+spec/values.csv. At 7a0ccb0, which changes only documents and the generator's text, it took
+1993 s with the same figures. Most of it goes to the
 whole-circuit runs (29 top runs, 24 drift runs and 6 hold runs, 6,800 s of the 13,500 s of
 run time in the sign-off, timed from their run folders) and the 80 ring runs (3,400 s). One top run takes about 75 s of
 ngspice analysis time on one core with the machine otherwise idle, and about 110 s when eight
